@@ -1,0 +1,70 @@
+# noonshaper
+
+BLOCKS := bias preamp integrator fvf bandpass peak_det
+BUILD := build
+NETLISTS := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
+CHANNEL := $(BUILD)/noonshaper.spice
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORNER ?= tt
+BENCH ?= function
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist channel lock test unit sim block review clean
+
+all: channel
+	tclsh scripts/main.tcl
+
+netlist: $(NETLISTS)
+
+channel: $(CHANNEL)
+
+$(BUILD)/netlist/%.spice: design/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+$(CHANNEL): $(NETLISTS) scripts/channel.tcl
+	tclsh scripts/channel.tcl $(BUILD)/netlist $@
+
+# copy of the locked limits
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+test: channel
+	tclsh tests/all.tcl
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+unit:
+	tclsh tests/all.tcl
+
+# one bench at one corner while designing: make sim BENCH=peaking CORNER=ss_hot
+sim: channel
+	signoff sim signoff/noonshaper.toml $(BENCH) --corner $(CORNER)
+
+# one plain deck at one corner: make block DECK=sim/blocks/fvf_loop.sp CORNER=ss_cold
+block: netlist
+	tclsh scripts/run_deck.tcl $(DECK) $(CORNER)
+
+# design-review runs, printed and kept in build/review.log
+REVIEW := sim/blocks/bandpass_code0.sp:tt sim/blocks/bandpass_code0.sp:ss_cold \
+	sim/blocks/bandpass_code0.sp:ss_hot sim/blocks/bandpass_code0.sp:ff_hot \
+	sim/blocks/fvf_window.sp:ss_cold sim/blocks/fvf_window.sp:ff_hot \
+	sim/blocks/preamp_step.sp:ss_cold sim/blocks/preamp_step.sp:ff_hot \
+	sim/blocks/preamp_gain.sp:ss_cold sim/review/gain.sp:ss_cold \
+	sim/blocks/peak_det_follow.sp:ss_cold sim/linearity.sp:ss_cold \
+	sim/peaking.sp:ff_cold_lowrc sim/review/plates.sp:ff_hot sim/linearity.sp:ff_hot \
+	sim/blocks/preamp_op.sp:tt sim/blocks/preamp_op.sp:ss_cold \
+	sim/blocks/preamp_op.sp:ss_hot sim/blocks/preamp_op.sp:ff_hot
+
+review: channel
+	@rm -f $(BUILD)/review.log
+	@for run in $(REVIEW); do \
+		deck=$${run%%:*}; corner=$${run##*:}; \
+		tclsh scripts/run_deck.tcl $$deck $$corner $(BUILD)/runs/review/$$(basename $$deck .sp)_$$corner \
+			2>&1 | tee -a $(BUILD)/review.log || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

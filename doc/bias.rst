@@ -1,0 +1,66 @@
+Bias (bias)
+===========
+
+The bias block turns the 10 uA that you source into IBIAS into one 10 uA
+current for each analog block and into the two reference voltages of the
+channel. The schematic is ``design/bias.sch`` and the subcircuit is ``bias``.
+
+How it works
+------------
+
+The input diode MN0 mirrors the pin current through MN1 into the PMOS diode
+MP0. Six PMOS outputs (MP1 to MP6, 8/2 each) share one filtered gate, pmirf.
+Four of them feed the blocks, which terminate their ``ib`` port in an NMOS
+diode and make their own cascode biases from it. The other two feed the
+references.
+
+The mirror gate is filtered by MN3, an nfet_01v8 in triode with its gate on
+vdd (about 0.3 MOhm), and 24 Cu of MIM to vdd. Without the filter the noise of
+MN0, MN1 and MP0 reached sh_out through the fvf current source (about 260 uV
+rms at tt, code 2).
+
+vref_csa is the drain of MN2, an nfet_01v8 diode of W = 1 um and L = 3.3 um at
+10 uA. At that current density the diode sits near its zero-temperature-
+coefficient point, so vref_csa stays between 1.06 and 1.18 V over the corners.
+The fvf input window (see the fvf block) then has room for the full 50-pe
+swing below vref_csa and at least 0.2 V above it at every corner. vcm_sh is
+10 uA in 25 kOhm of res_high_po, about 0.25 V.
+
+Note that vref_csa does not come from a replica of the fvf window. A replica
+of the lvt follower plus a resistor drop moved with the resistor corner
+(about 15%), which pushed vref_csa out of the window at ff_hot. The strongly
+inverted diode is flat enough that no tracking is needed.
+
+Ports
+-----
+
+========== ========= ==================================================
+Port       Direction Function
+========== ========= ==================================================
+ibias      input     10 uA sourced into the pin
+ib_pre     output    10 uA to the preamplifier
+ib_fvf     output    10 uA to the fvf
+ib_bp      output    10 uA to the band-pass stage
+ib_pd      output    10 uA to the peak detector
+vref_csa   output    preamplifier reference, high impedance
+vcm_sh     output    band-pass common mode, high impedance
+vdd, vss   supply    1.62 to 1.98 V
+========== ========= ==================================================
+
+Results
+-------
+
+From ``sim/blocks/bias_op.sp`` on the schematic, with the block outputs held
+at 0.7 V and the values read after 20 us of transient.
+
+=============== ======= ======= ======= ======= ==============
+Figure          tt      ss_cold ss_hot  ff_hot  ff_cold_lowrc
+=============== ======= ======= ======= ======= ==============
+vref_csa (V)    1.117   1.108   1.176   1.115   1.058
+vcm_sh (V)      0.249   0.261   0.285   0.228   0.212
+ib_pre (uA)     9.83    9.45    9.71    10.04   9.90
+supply (uA)     78.8    76.2    77.9    80.3    79.3
+=============== ======= ======= ======= ======= ==============
+
+The supply figure includes the 10 uA of the pin and the 40 uA delivered to
+the blocks. Mismatch was not run on this block alone.

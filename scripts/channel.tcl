@@ -1,0 +1,88 @@
+#!/usr/bin/env tclsh
+# Channel netlist from the block netlists
+
+set blocks {bias preamp integrator fvf bandpass peak_det}
+
+# block port -> channel net, loop pairs joined
+set joined {
+    bias       {ibias ibias ib_pre ib_pre ib_fvf ib_fvf ib_bp ib_bp ib_pd ib_pd
+                vref_csa vref_csa vcm_sh vcm_sh vdd vdd vss vss}
+    preamp     {fb in inm in out csa_out vref vref_csa gain gain ib ib_pre vdd vdd vss vss}
+    integrator {in csa_out out x tau0 tau0 tau1 tau1 tau2 tau2 vdd vdd vss vss}
+    fvf        {in x out fvf_out drain fvf_drain gate fvf_drain ib ib_fvf vdd vdd vss vss}
+    bandpass   {in fvf_out vsum vsum vn vsum out sh_out vcm vcm_sh tau0 tau0 tau1 tau1 tau2 tau2
+                ib ib_bp vdd vdd vss vss}
+    peak_det   {in sh_out fbn out out out hold hold reset reset ib ib_pd vdd vdd vss vss}
+}
+
+# the same with every loop open at its own pair of ports
+set opened [dict replace $joined \
+    preamp   {fb in inm inm out csa_out vref vref_csa gain gain ib ib_pre vdd vdd vss vss} \
+    fvf      {in x out fvf_out drain fvf_drain gate fvf_gate ib ib_fvf vdd vdd vss vss} \
+    bandpass {in fvf_out vsum vsum vn vn out sh_out vcm vcm_sh tau0 tau0 tau1 tau1 tau2 tau2
+              ib ib_bp vdd vdd vss vss} \
+    peak_det {in sh_out fbn fbn out out hold hold reset reset ib ib_pd vdd vdd vss vss}]
+
+set pins {in out tau0 tau1 tau2 gain hold reset ibias vdd vss}
+set loop_pins {inm fvf_gate fvf_drain vn vsum fbn}
+
+proc read_block {path name} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    # join continuation lines and drop the deck end
+    set text [string map [list "\n+" " "] $text]
+    regsub -all -line -nocase {^\.end\s*$} $text {} text
+    if {![regexp -line -nocase "^\\.subckt\\s+$name\\s+(.*)\$" $text -> ports]} {
+        error "$path has no .subckt $name"
+    }
+    return [list [string trim $text] $ports]
+}
+
+proc instance {name ports connections} {
+    set nets {}
+    foreach port $ports {
+        if {![dict exists $connections $port]} {
+            error "port $port of $name has no net in the channel"
+        }
+        lappend nets [dict get $connections $port]
+    }
+    foreach port [dict keys $connections] {
+        if {$port ni $ports} {
+            error "$name has no port $port"
+        }
+    }
+    return "x$name $nets $name"
+}
+
+proc top {name pins blocks ports connections} {
+    set lines [list ".subckt $name $pins"]
+    foreach block $blocks {
+        lappend lines [instance $block [dict get $ports $block] [dict get $connections $block]]
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: channel.tcl NETLIST_DIR OUTPUT"
+    exit 2
+}
+lassign $argv netlist_dir output
+
+set bodies {}
+set ports {}
+foreach block $blocks {
+    lassign [read_block [file join $netlist_dir $block.spice] $block] body block_ports
+    lappend bodies $body
+    dict set ports $block $block_ports
+}
+
+set handle [open $output w]
+puts $handle "* noonshaper channel, written by scripts/channel.tcl from the block netlists; do not edit\n"
+puts $handle [join $bodies \n\n]
+puts $handle "\n[top noonshaper $pins $blocks $ports $joined]"
+puts $handle "\n[top noonshaper_loops [concat $pins $loop_pins] $blocks $ports $opened]"
+close $handle
+puts "wrote $output"

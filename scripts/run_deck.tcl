@@ -1,0 +1,58 @@
+#!/usr/bin/env tclsh
+# Run one plain ngspice deck at one corner
+
+source [file join [file dirname [info script]] corner.tcl]
+
+if {[llength $argv] < 2} {
+    puts stderr "usage: run_deck.tcl DECK CORNER ?RUN_DIR?"
+    exit 2
+}
+lassign $argv deck corner run_dir
+set root [file normalize [file join [file dirname [info script]] ..]]
+if {$run_dir eq ""} {
+    set run_dir [file join $root build runs [file rootname [file tail $deck]] $corner]
+}
+file mkdir $run_dir
+
+# put the corner header after the title line
+set handle [open $deck]
+set title [gets $handle]
+set body [read $handle]
+close $handle
+set handle [open [file join $run_dir run.sp] w]
+puts $handle $title
+puts $handle [header $corner]
+set body [string map [list {$ROOT} $root] $body]
+regsub -all -line {^(\.include\s+)([^/$\s]\S*)} $body "\\1$root/\\2" body
+puts $handle $body
+close $handle
+
+puts "running [file tail $deck] at $corner in $run_dir"
+cd $run_dir
+set failed [catch {exec ngspice -b run.sp > run.log 2> stderr.log}]
+
+# a deck that errs or prints no figure has failed
+set handle [open run.log]
+set log [read $handle]
+close $handle
+set figures [regexp -all -inline -line {^\s*\w+\s*=\s*[-+0-9.eE]+(?=\s*$|\s+at=)} $log]
+foreach line $figures {
+    regexp {(\w+)\s*=\s*(\S+)} $line -> name value
+    puts "$name = $value"
+}
+if {[regexp -nocase -line {^\s*(error|fatal)} $log] || [llength $figures] == 0} {
+    puts stderr "[file tail $deck] at $corner failed, see $run_dir/run.log"
+    exit 1
+}
+if {$failed} {
+    puts stderr "ngspice returned an error for [file tail $deck] at $corner, see $run_dir"
+    exit 1
+}
+
+# figures that the measurement script takes from the deck's tables
+set bench [file rootname [file tail $deck]]
+set figures_script [file join $root sim figures.tcl]
+source $figures_script
+if {[info procs bench_$bench] ne ""} {
+    bench_$bench $run_dir
+}

@@ -1,0 +1,32 @@
+bias outputs at one corner
+* include
+.include $ROOT/build/netlist/bias.spice
+
+* options
+.option num_threads=1
+
+* force
+Vdd vdd 0 {vdd}
+Iin vdd ibias dc 10u
+Vpre ib_pre 0 dc 0.7
+Vfvf ib_fvf 0 dc 0.7
+Vbp ib_bp 0 dc 0.7
+Vpd ib_pd 0 dc 0.7
+
+* dut
+xbias ibias ib_pre ib_fvf ib_bp ib_pd vref_csa vcm_sh vdd 0 bias
+
+* control
+.control
+tran 10n 20u
+meas tran vref_csa_v find v(vref_csa) at=20u
+meas tran vcm_sh_v find v(vcm_sh) at=20u
+meas tran ib_pre_ua find i(vpre) at=20u
+meas tran ib_bp_ua find i(vbp) at=20u
+meas tran supply_ua find i(vdd) at=20u
+let ib_pre = ib_pre_ua*1e6
+let supply = -supply_ua*1e6
+echo "ib_out_ua = $&ib_pre"
+echo "bias_supply_ua = $&supply"
+.endc
+.end

@@ -1,0 +1,107 @@
+preamp GAIN switch and 100 pe range
+
+* include
+.include $ROOT/build/netlist/preamp.spice
+
+* options
+.option num_threads=1
+.option reltol=1e-5 abstol=1e-13 vntol=1e-8
+
+* parameters
+.param npe=1 tq=100n gain_state=1
+
+* force
+Vdd vdd 0 {vdd}
+Iib vdd ib dc 10u
+Vgain gain_src 0 {gain_state * vdd}
+Rgain gain_src gain 1k
+
+* vref level of the corner, behind the bias block's 20 kOhm
+* Rset carries 1 mA, so vset reads 1.15 V at 1.62 V and -40 C, 0.85 V at
+* 1.98 V and 1.0 V otherwise. It is a resistor because only instance
+* expressions can see temper.
+Iset 0 vset dc 1m
+Rset vset 0 R={1000*(vdd < 1.7 ? (temper < 0 ? 1.15 : 1.0) : (vdd > 1.9 ? 0.85 : 1.0))}
+Eref vref_src 0 vset 0 1
+Rref vref_src vref 20k
+
+* sipm, npe photoelectrons of 160 fC
+Irise cath sipm EXP(0 {npe*160u} {tq} 1n 1 1)
+Ifall sipm cath EXP(0 {npe*160u} {tq} 2n 1 1)
+Cd sipm cath 320p
+Rs sipm in 50
+Vcath cath 0 0
+
+* integrator load at code 7
+XR1 out x 0 sky130_fd_pr__res_high_po W=0.69 L=44.3
+XC1 x 0 sky130_fd_pr__cap_mim_m3_1 W=7.55 L=7.55 MF=49 m=49
+
+* dut
+Xdut in in out vref gain ib vdd 0 preamp
+
+* probe
+.save v(out) v(in) v(xdut.cg)
+.save @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[gds]
+
+.control
+* Keep the step at 0.05 ns, as in preamp_step.sp, so that 1 and 100 pe are
+* integrated alike.
+
+* switch resistance at the fb level, from the idle part of the run
+echo "preamp_gain: GAIN = 1, 1 pe"
+alterparam gain_state = 1
+alterparam npe = 1
+reset
+tran 0.05n 500n 0 0.05n
+meas tran gds_p avg @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[gds] from=50n to=90n
+meas tran gds_n avg @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[gds] from=50n to=90n
+meas tran v_fb avg v(in) from=50n to=90n
+meas tran base avg v(out) from=50n to=90n
+meas tran level find v(out) at=400n
+let ron = 1 / (gds_p + gds_n)
+let step = base - level
+set ron = "$&ron"
+set fb_level = "$&v_fb"
+set step_1 = "$&step"
+
+* 100 pe, the top of the range
+echo "preamp_gain: GAIN = 1, 100 pe"
+alterparam npe = 100
+reset
+tran 0.05n 500n 0 0.05n
+meas tran base avg v(out) from=50n to=90n
+meas tran level find v(out) at=400n
+meas tran out_low min v(out)
+let step = (base - level) / 100
+let swing = out_low - base
+set step_100 = "$&step"
+set swing_100 = "$&swing"
+
+* same 1 pe event with the switch open
+echo "preamp_gain: GAIN = 0, 1 pe"
+alterparam gain_state = 0
+alterparam npe = 1
+reset
+tran 0.05n 500n 0 0.05n
+meas tran base avg v(out) from=50n to=90n
+meas tran level find v(out) at=400n
+meas tran cg_base avg v(xdut.cg) from=50n to=90n
+let step = base - level
+let cg_offset = cg_base - base
+set step_0 = "$&step"
+set cg_offset = "$&cg_offset"
+
+* figures
+let ron_ohm = $ron
+let fb_level_v = $fb_level
+let step_mv_pe = ($step_1) * 1e3
+let step_100pe_mv_pe = ($step_100) * 1e3
+let lin_err_100_pct = ($step_100 / $step_1 - 1) * 100
+let swing_100_v = $swing_100
+let step_gain0_mv_pe = ($step_0) * 1e3
+let gain_ratio = $step_1 / $step_0
+let cg_offset_mv = ($cg_offset) * 1e3
+print ron_ohm fb_level_v step_mv_pe step_100pe_mv_pe lin_err_100_pct swing_100_v step_gain0_mv_pe gain_ratio cg_offset_mv
+.endc
+
+.end

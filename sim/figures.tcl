@@ -1,0 +1,141 @@
+#!/usr/bin/env tclsh
+# Bench figures from the tables a deck wrote
+
+source [file join [file dirname [info script]] measure.tcl]
+
+# event times of the decks
+set event_time 400e-9
+set baseline_window 100e-9
+
+proc pulse_table {dir name} {
+    set table [measure::read_table [file join $dir $name]]
+    return [list [measure::column $table time] [measure::column $table sh]]
+}
+
+proc peaking_ns {dir name} {
+    global event_time baseline_window
+    lassign [pulse_table $dir $name] times values
+    set baseline [measure::mean_between $times $values [expr {$event_time - $baseline_window}] $event_time]
+    return [expr {[measure::peaking_time $times $values $event_time $baseline] * 1e9}]
+}
+
+proc pulse_height {dir name} {
+    global event_time baseline_window
+    lassign [pulse_table $dir $name] times values
+    set baseline [measure::mean_between $times $values [expr {$event_time - $baseline_window}] $event_time]
+    return [lindex [measure::pulse_peak $times $values $event_time $baseline] 1]
+}
+
+# figures printed by the deck itself, name = value
+proc logged {dir name} {
+    set handle [open [file join $dir run.log]]
+    set log [read $handle]
+    close $handle
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $log -> value]} {
+        error "run.log has no $name"
+    }
+    if {![string is double -strict $value]} {
+        error "$name in run.log is '$value'"
+    }
+    return $value
+}
+
+proc loop_margin {dir name} {
+    set voltages [measure::read_complex_table [file join $dir v_$name.txt]]
+    set currents [measure::read_complex_table [file join $dir i_$name.txt]]
+    lassign [dict keys $voltages] scale x_side y_side
+    set probe [lindex [dict keys $currents] 1]
+    set freqs [dict get $voltages $scale]
+    if {$freqs ne [dict get $currents $scale]} {
+        error "the two injections of $name were not run at the same frequencies"
+    }
+    set gains {}
+    foreach vx [dict get $voltages $x_side] vy [dict get $voltages $y_side] current [dict get $currents $probe] {
+        lassign $vy re im
+        set voltage_ratio [measure::cdiv [list [expr {-$re}] [expr {-$im}]] $vx]
+        lassign $current re im
+        set current_ratio [measure::cdiv $current [list [expr {1 - $re}] [expr {-$im}]]]
+        lappend gains [measure::loop_gain $voltage_ratio $current_ratio]
+    }
+    return [measure::phase_margin $freqs $gains]
+}
+
+proc bench_peaking {dir} {
+    set settings {25 50 75 100 125 150 175}
+    set line_settings {}
+    set line_times {}
+    foreach setting $settings code {1 2 3 4 5 6 7} {
+        set tp [peaking_ns $dir sh_code$code.txt]
+        measure::figure tp_${setting}_ns $tp
+        if {$setting >= 50} {
+            lappend line_settings $setting
+            lappend line_times $tp
+        }
+    }
+    measure::figure line_dev_pct [measure::line_deviation_pct $line_settings $line_times]
+}
+
+proc bench_walk {dir} {
+    set small [peaking_ns $dir sh_pe1.txt]
+    set large [peaking_ns $dir sh_pe50.txt]
+    measure::figure tp_1pe_ns $small
+    measure::figure tp_50pe_ns $large
+    measure::figure tp_shift_pct [expr {abs($large - $small) / $small * 100}]
+}
+
+proc bench_linearity {dir} {
+    set pedestal [logged $dir held_pe0]
+    set charges {1 2 5 10 20 30 40 50}
+    set heights {}
+    foreach charge $charges {
+        set held [logged $dir held_pe$charge]
+        if {$held < 0} {
+            error "the held value at $charge pe was not measured"
+        }
+        lappend heights [expr {$held - $pedestal}]
+    }
+    lassign [measure::line_fit $charges $heights] slope
+    measure::figure gain_mv_pe [expr {$slope * 1000}]
+    measure::figure inl_pct [measure::inl_pct $charges $heights]
+}
+
+proc bench_noise {dir} {
+    set table [measure::read_table [file join $dir noise_sh.txt]]
+    set rms [measure::noise_rms [measure::column $table frequency] [measure::column $table onoise_spectrum]]
+    set peak [pulse_height $dir sh_pe1.txt]
+    measure::figure noise_uv [expr {$rms * 1e6}]
+    measure::figure peak_1pe_mv [expr {$peak * 1e3}]
+    measure::figure enc_pe [expr {$rms / $peak}]
+}
+
+proc bench_stability {dir} {
+    foreach {figure name} {pm_csa_deg csa pm_fvf_deg fvf pm_shaper_25_deg shaper1 pm_shaper_175_deg shaper7} {
+        lassign [loop_margin $dir $name] margin crossing
+        measure::figure $figure $margin
+        measure::figure [string map {_deg _hz} $figure] $crossing
+    }
+    lassign [loop_margin $dir pd_low] low_margin
+    lassign [loop_margin $dir pd_high] high_margin
+    measure::figure pm_pd_low_deg $low_margin
+    measure::figure pm_pd_high_deg $high_margin
+    measure::figure pm_pd_deg [measure::lower $low_margin $high_margin]
+}
+
+if {[info script] eq $argv0} {
+    lassign $argv bench dir
+    if {$dir eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            puts stderr "usage: figures.tcl BENCH ?DIR? (or set SIGNOFF_DIR)"
+            exit 2
+        }
+        set dir $env(SIGNOFF_DIR)
+    }
+    if {[info procs bench_$bench] eq ""} {
+        puts stderr "no figures for bench $bench"
+        exit 2
+    }
+    if {[catch {bench_$bench $dir} message]} {
+        puts stderr "figures of $bench: $message"
+        exit 1
+    }
+}

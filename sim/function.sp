@@ -1,0 +1,31 @@
+function: held amplitude of a 10-pe event at the 50 ns setting
+* include
+.include build/noonshaper.spice
+.include sim/force.spice
+
+* options
+.option num_threads=1
+
+* parameters
+.param code=2 gain_level=0 npe=10
+.param t_release=300n tq=500n t_hold=800n
+
+* dut
+xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 noonshaper
+
+* control
+.control
+save v(out)
+tran 0.5n 900n
+meas tran held find v(out) at=880n
+set held_value = "$&held"
+alterparam npe=0
+reset
+tran 0.5n 900n
+meas tran pedestal find v(out) at=880n
+let gain_mv_pe = ($held_value - pedestal)/10*1000
+echo "held = $held_value"
+echo "pedestal = $&pedestal"
+echo "gain_mv_pe = $&gain_mv_pe"
+.endc
+.end

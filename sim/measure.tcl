@@ -1,0 +1,376 @@
+# Bench measurements
+
+namespace eval measure {}
+
+# read a wrdata table with a header of vector names
+proc measure::read_table {path} {
+    if {![file exists $path]} {
+        error "no table $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 2} {
+        error "table $path has no rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row_number 1
+    foreach line [lrange $lines 1 end] {
+        incr row_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$path line $row_number has [llength $fields] fields, expected [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field]} {
+                error "$path line $row_number: '$field' is not a number"
+            }
+            dict lappend columns $name $field
+        }
+    }
+    return $columns
+}
+
+# read a wrdata table of complex vectors: {scale {values} name {{re im} ...} ...}
+proc measure::read_complex_table {path} {
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set count [expr {[llength $names] - 1}]
+    if {$count < 2 || $count % 2} {
+        error "$path does not hold pairs of real and imaginary columns"
+    }
+    set vectors {}
+    for {set index 1} {$index < [llength $names]} {incr index 2} {
+        if {[lindex $names $index] ne [lindex $names [expr {$index + 1}]]} {
+            error "$path: columns [lindex $names $index] and [lindex $names [expr {$index + 1}]] do not pair"
+        }
+        lappend vectors [lindex $names $index]
+    }
+    set table [read_table_rows $path $lines [llength $names]]
+    set result [dict create [lindex $names 0] [lindex $table 0]]
+    foreach name $vectors column [lrange $table 1 end] {
+        dict set result $name $column
+    }
+    return $result
+}
+
+# rows of numbers as columns, the scale alone and the rest paired
+proc measure::read_table_rows {path lines width} {
+    if {[llength $lines] < 2} {
+        error "table $path has no rows"
+    }
+    set scale {}
+    set pairs [lrepeat [expr {($width - 1) / 2}] {}]
+    set row_number 1
+    foreach line [lrange $lines 1 end] {
+        incr row_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "$path line $row_number has [llength $fields] fields, expected $width"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "$path line $row_number: '$field' is not a number"
+            }
+        }
+        lappend scale [lindex $fields 0]
+        for {set index 0} {$index < [llength $pairs]} {incr index} {
+            set re [lindex $fields [expr {1 + 2 * $index}]]
+            set im [lindex $fields [expr {2 + 2 * $index}]]
+            lset pairs $index [concat [lindex $pairs $index] [list [list $re $im]]]
+        }
+    }
+    return [concat [list $scale] $pairs]
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column $name among [dict keys $table]"
+    }
+    return [dict get $table $name]
+}
+
+proc measure::check_pairs {xs ys {least 2}} {
+    if {[llength $xs] != [llength $ys]} {
+        error "[llength $xs] x values against [llength $ys] y values"
+    }
+    if {[llength $xs] < $least} {
+        error "need at least $least points, got [llength $xs]"
+    }
+    foreach value [concat $xs $ys] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+}
+
+# mean of the samples in a time window
+proc measure::mean_between {times values from to} {
+    check_pairs $times $values 1
+    set sum 0.0
+    set count 0
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            set sum [expr {$sum + $v}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no sample between $from and $to"
+    }
+    return [expr {$sum / $count}]
+}
+
+# linear interpolation at time t
+proc measure::value_at {times values at} {
+    check_pairs $times $values
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "time $at lies outside the waveform"
+    }
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set t1 [lindex $times $index]
+        if {$t1 >= $at} {
+            set t0 [lindex $times [expr {$index - 1}]]
+            set v0 [lindex $values [expr {$index - 1}]]
+            set v1 [lindex $values $index]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+        }
+    }
+}
+
+# largest positive excursion after from: {time height}, parabola through the top three samples
+proc measure::pulse_peak {times values from baseline} {
+    check_pairs $times $values 3
+    set best -1
+    set count [llength $times]
+    for {set index 0} {$index < $count} {incr index} {
+        if {[lindex $times $index] < $from} {
+            continue
+        }
+        if {$best < 0 || [lindex $values $index] > [lindex $values $best]} {
+            set best $index
+        }
+    }
+    if {$best < 0} {
+        error "no sample after $from"
+    }
+    set t [lindex $times $best]
+    set v [lindex $values $best]
+    if {$best > 0 && $best < $count - 1} {
+        set ta [lindex $times [expr {$best - 1}]]
+        set va [lindex $values [expr {$best - 1}]]
+        set tb [lindex $times [expr {$best + 1}]]
+        set vb [lindex $values [expr {$best + 1}]]
+        set step [expr {($tb - $ta) / 2.0}]
+        set curve [expr {$va - 2.0 * $v + $vb}]
+        if {abs($tb - $t - ($t - $ta)) < 1e-3 * $step && $curve < 0} {
+            set shift [expr {0.5 * ($va - $vb) / $curve}]
+            set t [expr {$t + $shift * $step}]
+            set v [expr {$v - 0.25 * ($va - $vb) * $shift}]
+        }
+    }
+    set height [expr {$v - $baseline}]
+    if {$height <= 0} {
+        error "no positive pulse after $from"
+    }
+    return [list $t $height]
+}
+
+# from the first crossing of share x height to the peak
+proc measure::peaking_time {times values from baseline {share 0.01}} {
+    lassign [pulse_peak $times $values $from $baseline] t_peak height
+    set level [expr {$baseline + $share * $height}]
+    set previous_t {}
+    foreach t $times v $values {
+        if {$t < $from} {
+            continue
+        }
+        if {$previous_t ne {} && $previous_v < $level && $v >= $level} {
+            set t_cross [expr {$previous_t + ($t - $previous_t) * ($level - $previous_v) / ($v - $previous_v)}]
+            return [expr {$t_peak - $t_cross}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    error "the pulse never crosses [expr {$share * 100}]% of its height"
+}
+
+# least-squares line: {slope intercept}
+proc measure::line_fit {xs ys} {
+    check_pairs $xs $ys
+    set n [llength $xs]
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$n * $sxx - $sx * $sx}]
+    if {$denominator == 0} {
+        error "all x values are equal"
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / $denominator}]
+    return [list $slope [expr {($sy - $slope * $sx) / $n}]]
+}
+
+# largest distance from the line as a share of the line's value there
+proc measure::line_deviation_pct {xs ys} {
+    lassign [line_fit $xs $ys] slope intercept
+    set worst 0.0
+    foreach x $xs y $ys {
+        set line [expr {$slope * $x + $intercept}]
+        if {$line == 0} {
+            error "the line passes through zero at x = $x"
+        }
+        set deviation [expr {abs($y - $line) / abs($line) * 100.0}]
+        if {$deviation > $worst} {
+            set worst $deviation
+        }
+    }
+    return $worst
+}
+
+# integral nonlinearity as a share of the value at the largest x
+proc measure::inl_pct {xs ys} {
+    lassign [line_fit $xs $ys] slope intercept
+    set full_scale {}
+    set largest {}
+    foreach x $xs y $ys {
+        if {$largest eq {} || $x > $largest} {
+            set largest $x
+            set full_scale $y
+        }
+    }
+    if {$full_scale <= 0} {
+        error "full scale $full_scale is not positive"
+    }
+    set worst 0.0
+    foreach x $xs y $ys {
+        set error [expr {abs($y - ($slope * $x + $intercept))}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return [expr {$worst / $full_scale * 100.0}]
+}
+
+# lower of two margins, both required
+proc measure::lower {first second} {
+    check_pairs [list $first] [list $second] 1
+    return [expr {min($first, $second)}]
+}
+
+# complex helpers on {re im}
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} {
+        error "division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+# loop gain from the voltage and current return ratios (double injection)
+proc measure::loop_gain {tv ti} {
+    lassign [cmul $tv $ti] pr pi
+    lassign $tv vr vi
+    lassign $ti ir ii
+    return [cdiv [list [expr {$pr - 1}] $pi] [list [expr {$vr + $ir + 2}] [expr {$vi + $ii}]]]
+}
+
+# phase margin of a loop gain given as frequencies and {re im} pairs
+proc measure::phase_margin {freqs gains} {
+    check_pairs $freqs $freqs 2
+    if {[llength $freqs] != [llength $gains]} {
+        error "[llength $freqs] frequencies against [llength $gains] gains"
+    }
+    lassign [lindex $gains 0] re0 im0
+    if {$re0 <= 0} {
+        error "the loop gain is not positive at the lowest frequency, so the feedback is not negative"
+    }
+
+    # unwrap the phase from the lowest frequency
+    set phases {}
+    set offset 0.0
+    set previous {}
+    foreach gain $gains {
+        lassign $gain re im
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1) + $offset}]
+        if {$previous ne {}} {
+            while {$phase - $previous > 180} {
+                set phase [expr {$phase - 360}]
+                set offset [expr {$offset - 360}]
+            }
+            while {$phase - $previous < -180} {
+                set phase [expr {$phase + 360}]
+                set offset [expr {$offset + 360}]
+            }
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+
+    set previous_magnitude {}
+    foreach f $freqs gain $gains phase $phases {
+        lassign $gain re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$previous_magnitude ne {} && $previous_magnitude >= 1 && $magnitude < 1} {
+            set share [expr {log($previous_magnitude) / (log($previous_magnitude) - log($magnitude))}]
+            set crossing_phase [expr {$previous_phase + $share * ($phase - $previous_phase)}]
+            set crossing [expr {exp(log($previous_f) + $share * (log($f) - log($previous_f)))}]
+            return [list [expr {180.0 + $crossing_phase}] $crossing]
+        }
+        set previous_magnitude $magnitude
+        set previous_phase $phase
+        set previous_f $f
+    }
+    error "the loop gain never falls through unity"
+}
+
+# rms from a noise spectrum in V/sqrt(Hz), trapezoids on its square
+proc measure::noise_rms {freqs spectrum} {
+    check_pairs $freqs $spectrum 2
+    set total 0.0
+    for {set index 1} {$index < [llength $freqs]} {incr index} {
+        set f0 [lindex $freqs [expr {$index - 1}]]
+        set f1 [lindex $freqs $index]
+        if {$f1 <= $f0} {
+            error "frequencies must rise"
+        }
+        set s0 [lindex $spectrum [expr {$index - 1}]]
+        set s1 [lindex $spectrum $index]
+        if {$s0 < 0 || $s1 < 0} {
+            error "negative noise spectrum"
+        }
+        set total [expr {$total + 0.5 * ($s0 * $s0 + $s1 * $s1) * ($f1 - $f0)}]
+    }
+    return [expr {sqrt($total)}]
+}
+
+# print a figure as name = value
+proc measure::figure {name value} {
+    if {![string is double -strict $value]} {
+        error "figure $name has no numeric value: '$value'"
+    }
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,87 @@
+stability: loop gain of every feedback loop at its own port pair
+* include
+.include build/noonshaper.spice
+.include sim/force.spice
+
+* options
+.option num_threads=1
+
+* parameters
+.param code=2 gain_level=0 npe=0
+.param t_release=0 tq=1 t_hold=1
+
+* dut
+xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 inm fvf_gate fvf_drain vn vsum fbn noonshaper_loops
+
+* probes: voltage and current injection at each break, x side first
+Vcsa inm in dc 0 ac 0
+Icsa 0 inm dc 0 ac 0
+Vfvf fvf_gate fvf_drain dc 0 ac 0
+Ifvf 0 fvf_gate dc 0 ac 0
+Vbp vn vsum dc 0 ac 0
+Ibp 0 vn dc 0 ac 0
+Vpd fbn out dc 0 ac 0
+Ipd 0 fbn dc 0 ac 0
+
+* current drawn from OUT so that the charging device conducts
+Idraw out 0 dc 0.5u
+
+* control
+.control
+set wr_singlescale
+set wr_vecnames
+
+* preamplifier with the SiPM model
+alter vcsa acmag=1
+ac dec 20 100 10g
+wrdata v_csa.txt v(inm) v(in)
+alter vcsa acmag=0
+alter icsa acmag=1
+ac dec 20 100 10g
+wrdata i_csa.txt i(vcsa)
+alter icsa acmag=0
+
+* flipped-voltage follower with the band-pass input as its load
+alter vfvf acmag=1
+ac dec 20 100 10g
+wrdata v_fvf.txt v(fvf_gate) v(fvf_drain)
+alter vfvf acmag=0
+alter ifvf acmag=1
+ac dec 20 100 10g
+wrdata i_fvf.txt i(vfvf)
+alter ifvf acmag=0
+
+* peak detector tracking at 0.5 uA
+alter vpd acmag=1
+ac dec 20 100 10g
+wrdata v_pd_low.txt v(fbn) v(out)
+alter vpd acmag=0
+alter ipd acmag=1
+ac dec 20 100 10g
+wrdata i_pd_low.txt i(vpd)
+alter ipd acmag=0
+
+* peak detector tracking at 25 uA
+alter idraw dc=25u
+alter vpd acmag=1
+ac dec 20 100 10g
+wrdata v_pd_high.txt v(fbn) v(out)
+alter vpd acmag=0
+alter ipd acmag=1
+ac dec 20 100 10g
+wrdata i_pd_high.txt i(vpd)
+
+* band-pass stage at the 25 ns and 175 ns settings
+foreach setting 1 7
+  alterparam code=$setting
+  reset
+  alter vbp acmag=1
+  ac dec 20 100 10g
+  wrdata v_shaper{$setting}.txt v(vn) v(vsum)
+  alter vbp acmag=0
+  alter ibp acmag=1
+  ac dec 20 100 10g
+  wrdata i_shaper{$setting}.txt i(vbp)
+end
+.endc
+.end

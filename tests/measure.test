@@ -1,0 +1,203 @@
+# Bench measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. sim measure.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# sample a function of time into two lists
+proc sampled {from to step body} {
+    set times {}
+    set values {}
+    for {set index 0} {$from + $index * $step <= $to + 1e-18} {incr index} {
+        set t [expr {$from + $index * $step}]
+        lappend times $t
+        lappend values [apply [list t $body] $t]
+    }
+    return [list $times $values]
+}
+
+# line fit
+test line-fit-known {slope and intercept of y = 3x - 1} -body {
+    lassign [measure::line_fit {1 2 3 4} {2 5 8 11}] slope intercept
+    list [near $slope 3 1e-12] [near $intercept -1 1e-12]
+} -result {1 1}
+
+test line-fit-negative {a falling line keeps its sign} -body {
+    lassign [measure::line_fit {0 1 2} {4 2 0}] slope intercept
+    list [near $slope -2 1e-12] [near $intercept 4 1e-12]
+} -result {1 1}
+
+test line-fit-garbled {a word among the values fails} -body {
+    measure::line_fit {1 2 x} {1 2 3}
+} -returnCodes error -match glob -result {*'x' is not a number*}
+
+test line-fit-short {one point is no line} -body {
+    measure::line_fit {1} {1}
+} -returnCodes error -match glob -result {*at least 2*}
+
+# line deviation, worst point in either order
+test line-deviation-known {one raised point on y = 10x} -body {
+    # fit of {10 20 33 40} at x 1..4: slope 10.3, intercept 0
+    set deviation [measure::line_deviation_pct {1 2 3 4} {10 20 33 40}]
+    # worst at x = 3: line 30.9, distance 2.1
+    near $deviation [expr {2.1 / 30.9 * 100}] 1e-9
+} -result 1
+
+test line-deviation-order {the worst point is found in reversed order too} -body {
+    set forward [measure::line_deviation_pct {1 2 3 4} {10 20 33 40}]
+    set reverse [measure::line_deviation_pct {4 3 2 1} {40 33 20 10}]
+    near $forward $reverse 1e-12
+} -result 1
+
+# integral nonlinearity
+test inl-known {one point 2 mV off a 0.4 V line} -body {
+    set xs {1 2 5 10 20 30 40 50}
+    set ys {}
+    foreach x $xs {
+        lappend ys [expr {0.008 * $x + ($x == 20 ? 0.002 : 0.0)}]
+    }
+    # residual at x = 20 after the fit, over the 50-pe value
+    lassign [measure::line_fit $xs $ys] slope intercept
+    set residual [expr {0.002 + 0.008 * 20 - ($slope * 20 + $intercept)}]
+    set expected [expr {$residual / [lindex $ys end] * 100}]
+    list [near [measure::inl_pct $xs $ys] $expected 1e-9] [expr {$expected > 0.3 && $expected < 0.5}]
+} -result {1 1}
+
+test inl-order {full scale is the value at the largest x in any order} -body {
+    set forward [measure::inl_pct {1 10 50} {0.01 0.09 0.4}]
+    set reverse [measure::inl_pct {50 10 1} {0.4 0.09 0.01}]
+    near $forward $reverse 1e-12
+} -result 1
+
+test inl-linear {a straight line has no nonlinearity} -body {
+    near [measure::inl_pct {1 2 3} {0.5 1.0 1.5}] 0 1e-12
+} -result 1
+
+# pulses
+test peak-parabola {peak of a sampled parabola between samples} -body {
+    lassign [sampled 0 200e-9 1e-9 {expr {0.1 - 1e13 * ($t - 100.4e-9) ** 2}}] times values
+    lassign [measure::pulse_peak $times $values 0 0.02] t height
+    list [near $t 100.4e-9 1e-12] [near $height 0.08 1e-9]
+} -result {1 1}
+
+test peaking-cr-rc2 {a CR-RC2 pulse with tau 50 ns starting at 50 ns} -body {
+    lassign [sampled 0 600e-9 0.5e-9 {
+        set x [expr {max(0.0, ($t - 50e-9) / 50e-9)}]
+        expr {0.25 + 0.4 * $x * $x * exp(2 - $x) / 4}
+    }] times values
+    # x^2 exp(-x) reaches 1% of its peak 4 exp(-2) at x = 0.076444, the peak is at x = 2
+    near [measure::peaking_time $times $values 40e-9 0.25] [expr {(2 - 0.076444) * 50e-9}] 0.05e-9
+} -result 1
+
+test peak-negative {a falling pulse has no positive peak} -body {
+    measure::pulse_peak {0 1 2 3} {0 -1 -2 -1} 0 0
+} -returnCodes error -match glob -result {*no positive pulse*}
+
+test value-outside {a time outside the waveform fails} -body {
+    measure::value_at {0 1 2} {0 1 2} 3
+} -returnCodes error -match glob -result {*outside*}
+
+# loop gain from double injection
+test loop-gain-known {return ratios of a circuit solved by hand} -body {
+    # transconductor 1 mS into 10 kOhm, 10 kOhm back to a 10 kOhm input: T = 10/3
+    lassign [measure::loop_gain {12 0} {5.5 0}] re im
+    set second [lindex [measure::loop_gain {18.3333333333 0} {1.32 0}] 0]
+    list [near $re [expr {10.0 / 3}] 1e-9] [near $im 0 1e-12] [near $second 1.0714286 1e-6]
+} -result {1 1 1}
+
+# phase margin of A0 / ((1 + j f/f1)(1 + j f/f2)) with A0 f1 = f2
+proc two_pole {freqs} {
+    set gains {}
+    foreach f $freqs {
+        set first [list 1.0 [expr {$f / 1e3}]]
+        set second [list 1.0 [expr {$f / 1e7}]]
+        lappend gains [measure::cdiv {1e4 0} [measure::cmul $first $second]]
+    }
+    return $gains
+}
+
+proc decades {from to per_decade} {
+    set freqs {}
+    for {set index 0} {$from * 10 ** ($index / double($per_decade)) <= $to * 1.0001} {incr index} {
+        lappend freqs [expr {$from * 10 ** ($index / double($per_decade))}]
+    }
+    return $freqs
+}
+
+test phase-margin-two-pole {unity crossing at 0.786 f2 with 51.8 deg} -body {
+    set freqs [decades 1 1e9 100]
+    lassign [measure::phase_margin $freqs [two_pole $freqs]] margin crossing
+    list [near $margin 51.83 0.3] [near $crossing 7.86e6 0.05e6]
+} -result {1 1}
+
+test phase-margin-positive-feedback {a loop gain negative at low frequency fails} -body {
+    measure::phase_margin {1 10 100} {{-10 0} {-5 -1} {-0.5 -1}}
+} -returnCodes error -match glob -result {*not negative*}
+
+test phase-margin-no-crossing {a loop gain that stays above unity fails} -body {
+    measure::phase_margin {1 10 100} {{10 0} {9 -1} {8 -2}}
+} -returnCodes error -match glob -result {*never falls*}
+
+# lower of two margins
+test lower-both-orders {the lower margin in either order} -body {
+    list [measure::lower 52.5 47.1] [measure::lower 47.1 52.5]
+} -result {47.1 47.1}
+
+test lower-missing {a missing margin fails} -body {
+    measure::lower 52.5 {}
+} -returnCodes error -match glob -result {*not a number*}
+
+# noise
+test noise-flat {10 nV/rtHz over 1 MHz is 10 uV rms} -body {
+    near [measure::noise_rms {0 5e5 1e6} {1e-8 1e-8 1e-8}] 1e-5 1e-12
+} -result 1
+
+test noise-falling {frequencies that fall fail} -body {
+    measure::noise_rms {1e3 1e2} {1e-8 1e-8}
+} -returnCodes error -match glob -result {*must rise*}
+
+# tables
+test table-missing {a table that is not there fails} -body {
+    measure::read_table /nonexistent/table.txt
+} -returnCodes error -match glob -result {no table*}
+
+test table-garbled {a row with a word fails} -setup {
+    set path [makeFile "time v(out)\n0 0.1\n1e-9 nan?\n" garbled.txt]
+} -body {
+    measure::read_table $path
+} -returnCodes error -match glob -result {*is not a number*}
+
+test table-short-row {a row with a missing field fails} -setup {
+    set path [makeFile "time v(out)\n0 0.1\n1e-9\n" short.txt]
+} -body {
+    measure::read_table $path
+} -returnCodes error -match glob -result {*fields*}
+
+test table-read {columns by name} -setup {
+    set path [makeFile "time v(out)\n0 0.1\n1e-9 0.2\n" good.txt]
+} -body {
+    measure::column [measure::read_table $path] v(out)
+} -result {0.1 0.2}
+
+test complex-table {pairs of real and imaginary columns} -setup {
+    set path [makeFile "frequency v(b) v(b) i(v1) i(v1)\n1e3 1.0 -0.5 2e-6 -3e-6\n1e4 0.5 -0.25 1e-6 -1e-6\n" complex.txt]
+} -body {
+    set table [measure::read_complex_table $path]
+    list [dict get $table frequency] [dict get $table v(b)] [lindex [dict get $table i(v1)] 1]
+} -result {{1e3 1e4} {{1.0 -0.5} {0.5 -0.25}} {1e-6 -1e-6}}
+
+test complex-table-unpaired {a lone column fails} -setup {
+    set path [makeFile "frequency v(b) v(c)\n1e3 1.0 -0.5\n" unpaired.txt]
+} -body {
+    measure::read_complex_table $path
+} -returnCodes error -match glob -result {*do not pair*}
+
+test figure-garbled {a figure with no number fails} -body {
+    measure::figure tp_50_ns {}
+} -returnCodes error -match glob -result {*no numeric value*}
+
+cleanupTests
