@@ -17,13 +17,13 @@ C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=ib}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vss}
 T {bias and code-0 gating} 0 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mib L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mib L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {ib diode, 10 uA at low density for a small VDSAT} -100 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mbn L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ib diode at high density, so the sinks it biases have a low gm} -100 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mbn L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l5 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l7 sig_type=std_logic lab=vss}
@@ -127,61 +127,73 @@ C {devices/lab_pin.sym} 2320 30 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 0 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {series clamp, small to keep out light} 2200 50 0 0 0.2 0.2 {}
 T {two-stage Miller OTA} 3200 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=Mtail L=0.5 W=50 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=Mtail L=0.5 W=120 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -30 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l74 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 3220 30 0 1 {name=l75 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {10 units, 100 uA tail} 3100 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 300 0 0 {name=M1 L=0.7 W=30 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {24 units, 240 uA tail, most of the OTA current goes to the pair for its gm} 3100 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 300 0 0 {name=M1 L=0.5 W=90 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3220 270 0 1 {name=l77 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3180 300 0 0 {name=l78 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 3220 330 0 1 {name=l79 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 3220 300 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {lvt pair for a 0.25 V common mode, W sets gm against the gate load on vsum} 3100 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 600 0 0 {name=M2 L=0.7 W=30 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair for a 0.25 V common mode, 1.3 mS each, Cgg about 0.14 pF on vsum} 3100 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 600 0 0 {name=M2 L=0.5 W=90 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3220 570 0 1 {name=l81 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3180 600 0 0 {name=l82 sig_type=std_logic lab=vcmf}
 C {devices/lab_pin.sym} 3220 630 0 1 {name=l83 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 3220 600 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {matched to M1} 3100 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 900 0 0 {name=M3 L=0.5 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 900 0 0 {name=M3 L=0.5 W=12 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3220 870 0 1 {name=l85 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 3180 900 0 0 {name=l86 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 3220 930 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3220 900 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {lvt load keeps d1 low enough for the pair to stay saturated at ff_hot} 3100 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1200 0 0 {name=M4 L=0.5 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {mirror carries only the part of the pair current the sinks leave, so its gm and noise stay low} 3100 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1200 0 0 {name=M4 L=0.5 W=12 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1170 0 1 {name=l89 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 3180 1200 0 0 {name=l90 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 3220 1230 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3220 1200 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {matched to M3} 3100 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1500 0 0 {name=M7 L=0.5 W=150 nf=30 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1500 0 0 {name=M7 L=0.5 W=75 nf=15 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1470 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3180 1500 0 0 {name=l94 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 3220 1530 0 1 {name=l95 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3220 1500 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {30 units, 300 uA output stage} 3100 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1800 0 0 {name=M6 L=0.5 W=120 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {15 units, 150 uA output stage, enough for the second pole} 3100 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1800 0 0 {name=M6 L=0.5 W=60 nf=15 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1770 0 1 {name=l97 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3180 1800 0 0 {name=l98 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 3220 1830 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3220 1800 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {same current density as M4 to avoid systematic offset, gm sets the second pole} 3100 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3200 2100 0 0 {name=Rz W=0.69 L=1.5 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 3200 2100 0 0 {name=Rz W=0.69 L=1 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 3200 2070 0 1 {name=l101 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 3200 2130 0 1 {name=l102 sig_type=std_logic lab=nz}
 C {devices/lab_pin.sym} 3180 2100 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {moves the Miller zero into the left half plane} 3100 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 0 0 0 {name=Cc W=9.25 L=9.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {moves the Miller zero into the left half plane, short because its noise reaches out} 3100 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 0 0 0 {name=Cc W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3900 -30 0 1 {name=l104 sig_type=std_logic lab=nz}
 C {devices/lab_pin.sym} 3900 30 0 1 {name=l105 sig_type=std_logic lab=out}
-T {0.17 pF Miller capacitor for about 60 deg at code 7, bottom plate on out} 3800 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3900 300 0 0 {name=Cwcc m=1 value=0.0086p}
+T {about 0.45 pF Miller capacitor, holds the code-1 crossing near 145 MHz, bottom plate on out} 3800 50 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3900 300 0 0 {name=Cwcc m=1 value=0.0225p}
 C {devices/lab_pin.sym} 3900 270 0 1 {name=l106 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3900 330 0 1 {name=l107 sig_type=std_logic lab=vss}
 T {estimated wire load} 3800 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 600 0 0 {name=Msk1 L=4 W=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3920 570 0 1 {name=l245 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 3880 600 0 0 {name=l246 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 3920 630 0 1 {name=l247 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 600 0 1 {name=l248 sig_type=std_logic lab=vss}
+T {sink of 7 ib units at a large VDSAT, takes most of the pair current away from the mirror} 3800 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 900 0 0 {name=Msk2 L=4 W=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3920 870 0 1 {name=l249 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 3880 900 0 0 {name=l250 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 3920 930 0 1 {name=l251 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 900 0 1 {name=l252 sig_type=std_logic lab=vss}
+T {matched to Msk1} 3800 950 0 0 0.2 0.2 {}
 T {vcm filter} 4800 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 4800 0 0 0 {name=Rvcm0 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 4800 -30 0 1 {name=l108 sig_type=std_logic lab=vcm}

@@ -14,24 +14,24 @@ C {devices/ipin.sym} 750 -400 0 0 {name=p6 lab=ib}
 C {devices/iopin.sym} 900 -400 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 1050 -400 0 0 {name=p8 lab=vss}
 T {input pair and tail} -100 -200 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M1 L=0.5 W=100 nf=20 mult=20 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M1 L=0.35 W=100 nf=20 mult=30 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=p9 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=p10 sig_type=std_logic lab=inm}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=p11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=p12 sig_type=std_logic lab=vss}
-T {gm 13 mS at 0.58 mA (tt), W 2000 keeps Cgs small beside 320 pF} -60 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -50 0 0 {name=M2 L=0.5 W=100 nf=20 mult=20 model=nfet_01v8 spiceprefix=X}
+T {gm 18.7 mS at 0.81 mA (tt), W 3000 L 0.35 near weak inversion} -60 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -50 0 0 {name=M2 L=0.35 W=100 nf=20 mult=30 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -80 0 1 {name=p13 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 480 -50 0 0 {name=p14 sig_type=std_logic lab=vrf}
 C {devices/lab_pin.sym} 520 -20 0 1 {name=p15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 -50 0 1 {name=p16 sig_type=std_logic lab=vss}
 T {matched to M1, separate instance} 440 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=M11 L=1 W=100 nf=20 mult=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=M11 L=1 W=104 nf=16 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -80 0 1 {name=p17 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 980 -50 0 0 {name=p18 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 980 -50 0 0 {name=p18 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1020 -20 0 1 {name=p19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -50 0 1 {name=p20 sig_type=std_logic lab=vss}
-T {tail 1.15 mA} 940 30 0 0 0.2 0.2 {}
+T {tail 1.62 mA, 160 x the ib diode} 940 30 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1500 -50 0 0 {name=Cw1 value=0.3p}
 C {devices/lab_pin.sym} 1500 -80 0 1 {name=p21 sig_type=std_logic lab=inm}
 C {devices/lab_pin.sym} 1500 -20 0 1 {name=p22 sig_type=std_logic lab=vss}
@@ -40,14 +40,23 @@ C {devices/capa.sym} 2000 -50 0 0 {name=Cw2 value=0.3p}
 C {devices/lab_pin.sym} 2000 -80 0 1 {name=p23 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2000 -20 0 1 {name=p24 sig_type=std_logic lab=vss}
 T {estimated wire load} 1940 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 -50 0 0 {name=R30 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 2500 -80 0 1 {name=p222 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 2500 -20 0 1 {name=p223 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2480 -50 0 0 {name=p224 sig_type=std_logic lab=vss}
+T {tail gate filter, one Ru} 2440 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -50 0 0 {name=C4 W=24.85 L=24.85 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 -80 0 1 {name=p225 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3000 -20 0 1 {name=p226 sig_type=std_logic lab=vss}
+T {20 pF, 0.4 us with R30, ib noise kept out of the tail} 2940 30 0 0 0.2 0.2 {}
 T {folded cascode} -100 300 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=M3 L=0.5 W=100 nf=20 mult=12 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=M3 L=0.5 W=105 nf=21 mult=15 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 420 0 1 {name=p25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 450 0 0 {name=p26 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 480 0 1 {name=p27 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 20 450 0 1 {name=p28 sig_type=std_logic lab=vdd}
-T {0.78 mA, VDSAT under 0.15 V at ss_cold} -60 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 450 0 0 {name=M4 L=0.5 W=100 nf=20 mult=12 model=pfet_01v8 spiceprefix=X}
+T {1.02 mA, VDSAT under 0.15 V at ss_cold} -60 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 450 0 0 {name=M4 L=0.5 W=105 nf=21 mult=15 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 420 0 1 {name=p29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 450 0 0 {name=p30 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 520 480 0 1 {name=p31 sig_type=std_logic lab=f2}
@@ -81,13 +90,13 @@ C {devices/lab_pin.sym} 480 750 0 0 {name=p48 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 520 780 0 1 {name=p49 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 520 750 0 1 {name=p50 sig_type=std_logic lab=vss}
 T {matched to M7} 440 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M9 L=1 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M9 L=1 W=100 nf=20 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 720 0 1 {name=p51 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 980 750 0 0 {name=p52 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 1020 780 0 1 {name=p53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 750 0 1 {name=p54 sig_type=std_logic lab=vss}
-T {wide-swing mirror, L 1 for matching} 940 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=M10 L=1 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+T {wide-swing mirror, L 1, W 200 for ff_hot margin} 940 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=M10 L=1 W=100 nf=20 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 720 0 1 {name=p55 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1480 750 0 0 {name=p56 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 1520 780 0 1 {name=p57 sig_type=std_logic lab=vss}
@@ -103,7 +112,7 @@ C {devices/lab_pin.sym} 20 1220 0 1 {name=p61 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -20 1250 0 0 {name=p62 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=p63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=p64 sig_type=std_logic lab=vss}
-T {ib diode, 10 uA, tail at 115 x} -60 1330 0 0 0.2 0.2 {}
+T {ib diode, 10 uA, tail at 160 x} -60 1330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1250 0 0 {name=M13 L=1 W=5.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1220 0 1 {name=p65 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 480 1250 0 0 {name=p66 sig_type=std_logic lab=ib}
@@ -115,7 +124,7 @@ C {devices/lab_pin.sym} 1020 1220 0 1 {name=p69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 1250 0 0 {name=p70 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1020 1280 0 1 {name=p71 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 1020 1250 0 1 {name=p72 sig_type=std_logic lab=vdd}
-T {replica of M3 at 1/77} 940 1330 0 0 0.2 0.2 {}
+T {replica of M3 at 1/101} 940 1330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1250 0 0 {name=M24 L=0.5 W=15 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1220 0 1 {name=p73 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 1480 1250 0 0 {name=p74 sig_type=std_logic lab=vcp}

@@ -10,20 +10,29 @@ schematic is ``design/preamp.sch``.
 Circuit
 -------
 
-The input pair M1 and M2 (2,000 um each at L = 0.5 um) runs at 0.58 mA per
-side from the tail M11, which gives 13 mS at tt. M1 takes ``inm`` and M2
+The input pair M1 and M2 (3,000 um each at L = 0.35 um) runs at 0.81 mA per
+side from the tail M11, which gives 18.7 mS at tt and 16.3 mS at ss_hot. The
+pair sits close to weak inversion, so its gm per unit current is near the
+limit of the device. Its gate area is about that of a 2,000 um pair at L =
+0.5 um, so its offset and 1/f noise are not worse. M1 takes ``inm`` and M2
 takes a filtered copy of ``vref``. The pair folds into the PMOS sources M3
-and M4, which carry 0.78 mA each at a VDSAT of 0.12 V or less, so each
-folded branch keeps 0.15 to 0.23 mA. The PMOS cascodes M5 and M6 and the
-wide-swing NMOS mirror M7 to M10 complete the stage. ``out`` sits on the M1
-side, so a rise at ``inm`` pulls ``out`` down. The output node is the only
-high-impedance node and sets the dominant pole, with the SiPM and the
-integrator attached.
+and M4, which carry 1.02 mA each at a VDSAT of 0.12 V or less, so each
+folded branch keeps 0.15 to 0.25 mA. The PMOS cascodes M5 and M6 and the
+wide-swing NMOS mirror M7 to M10 complete the stage. M9 and M10 are 200 um
+wide, so that they stay saturated at ff_hot, where the folded branches carry
+the most current. ``out`` sits on the M1 side, so a rise at ``inm`` pulls
+``out`` down. The output node is the only high-impedance node and sets the
+dominant pole, with the SiPM and the integrator attached.
+
+The closed-loop rise of the preamplifier (about Cd/gm) is the largest lag
+in the channel's peaking time at code 1. The input-pair gm is therefore set
+as high as the 2.1 mA supply budget at tt allows.
 
 Every current and cascode bias comes from the 10 uA at ``ib``:
 
-- M12 is the ``ib`` diode. The tail is 115 times its size.
-- M14 is a 1/77 replica of M3, cascoded by M24 so that it sees the VDS of
+- M12 is the ``ib`` diode. The tail is 160 times its size, and its gate
+  ``vbn`` is filtered by one Ru (R30) and a 20 pF MIM (C4).
+- M14 is a 1/101 replica of M3, cascoded by M24 so that it sees the VDS of
   M3. Without that cascode the mirror error starved the folded branches at
   ss_cold (see the note on the PMOS source mirror).
 - M26 and one Ru (R1) set ``vcp`` so that M3 and M4 sit at a VDS of about
@@ -31,16 +40,30 @@ Every current and cascode bias comes from the 10 uA at ``ib``:
 - M15, R2 and the replica M16 set ``vcn`` for the NMOS cascodes in the same
   way.
 
+The tail gate filter is needed because the tail noise does not cancel
+fully. M2's gate sits on the high-impedance ``vrf`` node, so M2's Cgs lets
+the tail node move it, while M1's gate sits on 320 pF. Part of the tail's
+common-mode noise therefore reaches ``out``. Without R30 and C4, M12 was
+the largest single noise contributor at ``out`` (see the note on tail
+noise). The filter also keeps the noise of the bias block's ``ib`` current
+out of the tail.
+
 The feedback network joins ``out`` and ``fb``. Cf is 24 cells of
 cap_mim_m3_1 (30 pF) with its bottom plate on ``out``. Rf is 7 Ru in series
 (150 kOhm), so Rf Cf is 4.5 us. The OTA input ``inm`` is a separate port.
 The channel netlist joins ``fb`` and ``inm``, and the loop bench breaks the
 loop there.
 
+The two 1.5 pF estimated wire loads on ``out`` are the bottom-plate
+estimates of Cf and C2 (5% of 29.6 pF each). They stay in the schematic.
+Moving Cf's bottom plate to ``fb`` would take 1.5 pF off ``out``, but it
+shortened tp_25 at ss_hot by only 0.5 ns in a channel run and would couple
+the substrate into the input.
+
 ``vref`` passes through 20 Ru (428 kOhm) and a 40 pF MIM (17 us) before it
 reaches M2. Because vref reaches ``out`` with the noise gain of about 12,
 the filter must keep its own noise small beside the input pair. At tt it
-adds 1.3% of the pair's noise power at 2.5 MHz and 5.7% at 1 MHz. The
+adds 1.7% of the pair's noise power at 2.5 MHz and 7.1% at 1 MHz. The
 filter starts from the operating point in every bench, so its settling is
 never seen. On a real power-up you must allow about 100 us for it.
 
@@ -50,11 +73,12 @@ GAIN switch
 With ``gain`` low, the range is 50 pe and no switch is in the signal path.
 With ``gain`` high, a second 30 pF (C2) is connected from ``out`` to ``fb``
 through the lvt transmission gate M17 and M18, and the step per pe halves.
-The switch sits on the ``fb`` side. Its Ron is 41 Ohm at ss_cold, so Ron
-times 30 pF is about 1 ns. While the switch is open, the weak lvt keeper M19
-ties the free plate ``cg`` to ``out``, so C2 holds no charge and ``cg``
-follows ``out`` inside the rails. The keeper is off when ``gain`` is high.
-Two inverters (M20 to M23) drive the switch gates from the pin.
+The switch sits on the ``fb`` side. Its Ron is 32 to 61 Ohm over the
+corners (highest at ss_hot), so Ron times 30 pF is 1.8 ns or less. While
+the switch is open, the weak lvt keeper M19 ties the free plate ``cg`` to
+``out``, so C2 holds no charge and ``cg`` follows ``out`` inside the rails.
+The keeper is off when ``gain`` is high. Two inverters (M20 to M23) drive
+the switch gates from the pin.
 
 Ports
 -----
@@ -101,8 +125,9 @@ into 49 Cu) and hangs the SiPM model (320 pF behind 50 Ohm) on ``fb``.
 Bench                   What it runs
 ======================  ======================================================
 preamp_op.sp            idle transient of 2 us. Input-pair gm, supply current
-                        at ``vdd``, ``out`` level, VDSAT and VDS of M3 and the
-                        smallest VDS - VDSAT of the OTA devices
+                        at ``vdd``, tail and M3 currents, ``out`` level, VDSAT
+                        and VDS of M3 and the smallest VDS - VDSAT of the OTA
+                        devices
 preamp_loop.sp          loop gain at the (``inm``, ``fb``) break by voltage
                         and current injection, with ``gain`` low and high
 preamp_step.sp          1 pe and 50 pe events with ``gain`` low, then events
@@ -111,7 +136,8 @@ preamp_step.sp          1 pe and 50 pe events with ``gain`` low, then events
 preamp_gain.sp          Ron of the GAIN switch at the ``fb`` level, 1 pe and
                         100 pe with ``gain`` high, and 1 pe with ``gain`` low
 preamp_noise.sp         .noise at ``out``, split into the input pair, the PMOS
-                        sources, the NMOS mirror and the vref filter
+                        sources, the NMOS mirror, the tail with its bias and
+                        filter (M11, M12, R30) and the vref filter
 ======================  ======================================================
 
 The step per pe is read 300 ns after the event. By then Rf has taken back
@@ -131,99 +157,128 @@ Operating point (``preamp_op.sp``):
 =========================  ======  =======  ======  ======
 Figure                     tt      ss_cold  ss_hot  ff_hot
 =========================  ======  =======  ======  ======
-gm_ms (M1)                 12.96   15.56    11.37   10.91
-idd_ma (``vdd`` pin)       1.586   1.537    1.577   1.618
+gm_ms (M1)                 18.72   22.82    16.33   15.60
+idd_ma (``vdd`` pin)       2.071   2.010    2.060   2.109
+itail_ma (M11)             1.623   1.684    1.634   1.569
+itop_ma (M3)               1.020   0.990    1.014   1.038
 vout_v                     1.000   1.150    1.000   0.850
 vdsat_top_v (M3)           0.108   0.094    0.120   0.119
-vds_top_v (M3)             0.222   0.226    0.252   0.208
-sat_margin_mv              114     132      132     89
+vds_top_v (M3)             0.219   0.227    0.249   0.202
+sat_margin_mv              111     134      129     83
 =========================  ======  =======  ======  ======
 
 The supply current includes the 40 uA of the local bias branches and
-excludes the 10 uA at ``ib``.
+excludes the 10 uA at ``ib``. The limit is 2.1 mA at tt.
 
 Loop gain (``preamp_loop.sp``):
 
 ==========================  ======  =======  ======  ======
 Figure                      tt      ss_cold  ss_hot  ff_hot
 ==========================  ======  =======  ======  ======
-pm_csa_deg                  118.5   123.8    115.1   114.5
-f_cross_mhz                 5.52    7.26     4.79    4.26
-t_low_db (1 kHz)            70.3    69.9     68.1    68.4
-t_above_db                  -3.7    -3.0     -4.1    -4.2
-pm_csa_gain1_deg            119.0   124.7    115.3   114.5
-f_cross_gain1_mhz           5.98    7.88     5.12    4.66
+pm_csa_deg                  127.7   135.2    122.6   121.4
+f_cross_mhz                 8.82    13.30    7.26    6.37
+t_low_db (1 kHz)            71.1    70.4     68.7    69.2
+t_above_db                  -2.4    -1.5     -3.0    -3.3
+pm_csa_gain1_deg            129.1   137.0    123.4   122.2
+f_cross_gain1_mhz           9.81    15.47    7.87    7.02
 ==========================  ======  =======  ======  ======
 
 ``t_above_db`` is the largest loop gain above twice the crossing. Above
 about 20 MHz the 50 Ohm isolates the 320 pF, and the loop gain flattens at
-roughly gm times 50 Ohm instead of falling. It stays below 0 dB at every
-corner, so there is a single crossing. At tt the phase passes -180 deg near
-530 MHz, where the loop gain is about -20 dB.
+roughly gm times 50 Ohm instead of falling. It must stay below 0 dB at
+every corner, so that there is a single crossing. It comes closest at
+ss_cold, where gm is highest, and any further rise in gm must be checked
+there first. At tt the phase passes -180 deg near 570 MHz, where the loop
+gain is about -23 dB.
 
 Charge step and output range (``preamp_step.sp``, ``gain`` low):
 
 ==========================  ======  =======  ======  ======
 Figure                      tt      ss_cold  ss_hot  ff_hot
 ==========================  ======  =======  ======  ======
-step_1pe_mv                 4.981   4.483    4.470   5.544
-step_50pe_mv                4.982   4.486    4.472   5.544
-lin_err_pct                 0.014   0.064    0.036   -0.003
-out_low_50_v                0.750   0.925    0.776   0.572
-in_step_50_mv               14.4    13.4     15.1    15.5
-sat_50_mv                   100     119      111     73
-swing_low_v                 -0.345  -0.342   -0.344  -0.344
-sat_low_mv                  83      97       80      62
-swing_high_v                0.060   0.059    0.058   0.056
-sat_high_mv                 109     98       125     85
+step_1pe_mv                 4.997   4.492    4.493   5.571
+step_50pe_mv                4.998   4.495    4.495   5.571
+lin_err_pct                 0.018   0.073    0.041   0.005
+out_low_50_v                0.748   0.923    0.774   0.569
+in_step_50_mv               12.7    11.6     13.4    13.8
+sat_50_mv                   94      116      110     67
+swing_low_v                 -0.348  -0.345   -0.343  -0.348
+sat_low_mv                  89      107      101     64
+swing_high_v                0.060   0.059    0.059   0.056
+sat_high_mv                 105     97       122     79
 ==========================  ======  =======  ======  ======
 
 The ``sat`` rows give the smallest VDS - VDSAT over time of M1 to M11 during
 each event. Every OTA device stays in saturation while ``out`` swings from
-vref - 0.34 V to vref + 55 mV at each corner run.
+vref - 0.34 V to vref + 55 mV at each corner run. At ff_hot the smallest
+margin is that of M4 at the low end.
 
 GAIN switch (``preamp_gain.sp``):
 
-==========================  ======  =======  ======
-Figure                      tt      ss_cold  ff_hot
-==========================  ======  =======  ======
-ron_ohm                     41.8    40.8     31.6
-step_mv_pe (``gain`` high)  2.572   2.304    2.884
-step_100pe_mv_pe            2.572   2.304    2.884
-lin_err_100_pct             0.006   0.016    -0.002
-swing_100_v                 -0.257  -0.231   -0.288
-gain_ratio                  0.516   0.514    0.520
-==========================  ======  =======  ======
+==========================  ======  =======  ======  ======
+Figure                      tt      ss_cold  ss_hot  ff_hot
+==========================  ======  =======  ======  ======
+ron_ohm                     41.8    40.8     60.5    31.6
+step_mv_pe (``gain`` high)  2.578   2.307    2.306   2.895
+step_100pe_mv_pe            2.579   2.308    2.307   2.895
+lin_err_100_pct             0.010   0.038    0.027   0.004
+swing_100_v                 -0.259  -0.232   -0.231  -0.290
+gain_ratio                  0.516   0.514    0.513   0.520
+==========================  ======  =======  ======  ======
 
 The ratio is slightly above one half because Rf takes back less of the
 charge in 300 ns when the feedback capacitance is 60 pF.
 
 Noise at ``out`` in nV per root Hz at 2.5 MHz (``preamp_noise.sp``):
 
-==========================  ======  ======
-Figure                      tt      ss_hot
-==========================  ======  ======
-pair_2m5_nv                 22.7    22.6
-sources_2m5_nv (M3, M4)     13.3    13.5
-mirror_2m5_nv (M9, M10)     15.0    14.7
-filter_2m5_nv               2.6     2.1
-total_2m5_nv                35.2    33.9
-filter_pair_1m_pct          5.7     3.9
-filter_pair_2m5_pct         1.3     0.9
-==========================  ======  ======
+============================  ======  ======
+Figure                        tt      ss_hot
+============================  ======  ======
+pair_2m5_nv                   21.0    21.0
+sources_2m5_nv (M3, M4)       11.3    11.7
+mirror_2m5_nv (M9, M10)       12.1    11.9
+tail_2m5_nv (M11, M12, R30)   2.9     2.4
+filter_2m5_nv                 2.8     2.3
+total_2m5_nv                  32.3    31.2
+filter_pair_1m_pct            7.1     5.0
+filter_pair_2m5_pct           1.7     1.2
+============================  ======  ======
 
-The PMOS sources and the NMOS mirror together add about 80% to the noise
-power of the input pair. The channel noise bench judges whether that fits
-the preamplifier's share.
+The PMOS sources and the NMOS mirror together add about 60% to the noise
+power of the input pair.
+
+Channel figures
+---------------
+
+The channel benches were run on ``build/noonshaper.spice``, built by
+``make channel`` from this schematic and the other blocks in the
+repository. Peaking times are at code 1 (tp_25_ns) and code 7
+(tp_175_ns).
+
+==========================  ======  =======  ======  ======
+Figure (bench)              tt      ss_cold  ss_hot  ff_hot
+==========================  ======  =======  ======  ======
+tp_25_ns (peaking)          63.2             78.6    54.3
+tp_175_ns (peaking)         267.7            344.4   221.3
+gain_mv_pe (function)       7.42    7.14     6.86    7.43
+pm_csa_deg (stability)      126.8   132.3    121.5   121.2
+enc_pe (noise)              0.067            0.075
+tp_shift_pct (walk)         0.11    0.04
+inl_pct (linearity)         0.056
+==========================  ======  =======  ======  ======
+
+The limits are tp_25 of 80 ns or less and tp_175 of 210 ns or more at every
+corner, so the margin at code 1 and ss_hot is 1.4 ns.
 
 What was not run
 ----------------
 
-- The step bench was not run with the GAIN switch closed at ss_hot, and the
-  gain bench was not run at ss_hot.
+- The step bench was not run with the GAIN switch closed. The gain bench
+  covers 100 pe with ``gain`` high at all four corners.
 - No mismatch run and no crossing corner (ff_cold_lowrc, ff_cold_low,
-  ss_hot_low) was run on this block.
+  ss_hot_low) was run on this block or on the channel.
 - The vref filter's power-up settling and a GAIN change while events arrive
-  were not simulated.
-- The channel benches (peaking, linearity at OUT, noise in pe) belong to the
-  channel and were not run here.
+  were not simulated. The tail gate filter (about 0.4 us) settles well
+  within the vref filter's 100 us.
+- The channel peaking bench was not run at ss_cold, and the channel noise
+  bench only at tt and ss_hot.

@@ -31,28 +31,31 @@ puts "running [file tail $deck] at $corner in $run_dir"
 cd $run_dir
 set failed [catch {exec ngspice -b run.sp > run.log 2> stderr.log}]
 
-# a deck that errs or prints no figure has failed
+# a deck that errs, or that prints no figure itself or through its tables, has failed
 set handle [open run.log]
 set log [read $handle]
 close $handle
+set handle [open stderr.log]
+set errors [read $handle]
+close $handle
+if {$failed || [regexp -nocase -line {^\s*(error|fatal)} "$log\n$errors"]} {
+    puts stderr "[file tail $deck] at $corner failed, see $run_dir/run.log"
+    exit 1
+}
 set figures [regexp -all -inline -line {^\s*\w+\s*=\s*[-+0-9.eE]+(?=\s*$|\s+at=)} $log]
 foreach line $figures {
     regexp {(\w+)\s*=\s*(\S+)} $line -> name value
     puts "$name = $value"
 }
-if {[regexp -nocase -line {^\s*(error|fatal)} $log] || [llength $figures] == 0} {
-    puts stderr "[file tail $deck] at $corner failed, see $run_dir/run.log"
-    exit 1
-}
-if {$failed} {
-    puts stderr "ngspice returned an error for [file tail $deck] at $corner, see $run_dir"
-    exit 1
-}
 
-# figures that the measurement script takes from the deck's tables
 set bench [file rootname [file tail $deck]]
-set figures_script [file join $root sim figures.tcl]
-source $figures_script
+source [file join $root sim figures.tcl]
 if {[info procs bench_$bench] ne ""} {
-    bench_$bench $run_dir
+    if {[catch {bench_$bench $run_dir} message]} {
+        puts stderr "figures of $bench at $corner: $message"
+        exit 1
+    }
+} elseif {[llength $figures] == 0} {
+    puts stderr "[file tail $deck] at $corner printed no figure, see $run_dir/run.log"
+    exit 1
 }

@@ -1,7 +1,7 @@
 bandpass at code 0 from power-up
 
 * include
-.include $ROOT/build/blocks/bandpass.spice
+.include $ROOT/build/netlist/bandpass.spice
 
 * options
 .option num_threads=1

@@ -1,7 +1,7 @@
 bandpass loop gain at codes 1 and 7
 
 * include
-.include $ROOT/build/blocks/bandpass.spice
+.include $ROOT/build/netlist/bandpass.spice
 
 * options
 .option num_threads=1

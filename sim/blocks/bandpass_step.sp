@@ -1,7 +1,7 @@
 bandpass step response
 
 * include
-.include $ROOT/build/blocks/bandpass.spice
+.include $ROOT/build/netlist/bandpass.spice
 
 * options
 .option num_threads=1

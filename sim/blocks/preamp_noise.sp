@@ -45,6 +45,7 @@ setplot noise1
 let pair = v(onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8)^2 + v(onoise.m.xdut.xm2.msky130_fd_pr__nfet_01v8)^2
 let sources = v(onoise.m.xdut.xm3.msky130_fd_pr__pfet_01v8)^2 + v(onoise.m.xdut.xm4.msky130_fd_pr__pfet_01v8)^2
 let mirror = v(onoise.m.xdut.xm9.msky130_fd_pr__nfet_01v8)^2 + v(onoise.m.xdut.xm10.msky130_fd_pr__nfet_01v8)^2
+let tail = v(onoise.m.xdut.xm11.msky130_fd_pr__nfet_01v8)^2 + v(onoise.m.xdut.xm12.msky130_fd_pr__nfet_01v8)^2 + v(onoise_r.xdut.xr30.rhead)^2 + v(onoise_r.xdut.xr30.rbody)^2
 let filter_10 = v(onoise_r.xdut.xr10.rhead)^2 + v(onoise_r.xdut.xr10.rbody)^2 + v(onoise_r.xdut.xr11.rhead)^2 + v(onoise_r.xdut.xr11.rbody)^2 + v(onoise_r.xdut.xr12.rhead)^2 + v(onoise_r.xdut.xr12.rbody)^2 + v(onoise_r.xdut.xr13.rhead)^2 + v(onoise_r.xdut.xr13.rbody)^2
 let filter_14 = v(onoise_r.xdut.xr14.rhead)^2 + v(onoise_r.xdut.xr14.rbody)^2 + v(onoise_r.xdut.xr15.rhead)^2 + v(onoise_r.xdut.xr15.rbody)^2 + v(onoise_r.xdut.xr16.rhead)^2 + v(onoise_r.xdut.xr16.rbody)^2 + v(onoise_r.xdut.xr17.rhead)^2 + v(onoise_r.xdut.xr17.rbody)^2
 let filter_18 = v(onoise_r.xdut.xr18.rhead)^2 + v(onoise_r.xdut.xr18.rbody)^2 + v(onoise_r.xdut.xr19.rhead)^2 + v(onoise_r.xdut.xr19.rbody)^2 + v(onoise_r.xdut.xr20.rhead)^2 + v(onoise_r.xdut.xr20.rbody)^2 + v(onoise_r.xdut.xr21.rhead)^2 + v(onoise_r.xdut.xr21.rbody)^2
@@ -58,6 +59,7 @@ let pair_1m = pair[20]
 let pair_2m5 = pair[28]
 let sources_2m5 = sources[28]
 let mirror_2m5 = mirror[28]
+let tail_2m5 = tail[28]
 let filter_1m = filter[20]
 let filter_2m5 = filter[28]
 let total_2m5 = total[28]
@@ -67,11 +69,12 @@ echo "  points at $&f_low and $&f_high Hz"
 let pair_2m5_nv = sqrt(pair_2m5) * 1e9
 let sources_2m5_nv = sqrt(sources_2m5) * 1e9
 let mirror_2m5_nv = sqrt(mirror_2m5) * 1e9
+let tail_2m5_nv = sqrt(tail_2m5) * 1e9
 let filter_2m5_nv = sqrt(filter_2m5) * 1e9
 let total_2m5_nv = sqrt(total_2m5) * 1e9
 let filter_pair_1m_pct = filter_1m / pair_1m * 100
 let filter_pair_2m5_pct = filter_2m5 / pair_2m5 * 100
-print pair_2m5_nv sources_2m5_nv mirror_2m5_nv filter_2m5_nv total_2m5_nv filter_pair_1m_pct filter_pair_2m5_pct
+print pair_2m5_nv sources_2m5_nv mirror_2m5_nv tail_2m5_nv filter_2m5_nv total_2m5_nv filter_pair_1m_pct filter_pair_2m5_pct
 .endc
 
 .end

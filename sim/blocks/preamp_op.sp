@@ -85,7 +85,6 @@ let itail_ma = itail * 1e3
 let itop_ma = itop * 1e3
 let vdsat_top_v = abs(vdsat_top)
 let vds_top_v = abs(vds_top)
-let sat_margin_mv = sat_margin * 1e3
 print gm_ms idd_ma vout_v itail_ma itop_ma vdsat_top_v vds_top_v sat_margin_mv
 .endc
 
