@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 4800 2070 0 1 {name=l129 sig_type=std_logic lab=vcmf}
 C {devices/lab_pin.sym} 4800 2130 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {corner near 250 kHz, far below the shaping band, bottom plate on vss} 4700 2150 0 0 0.2 0.2 {}
 T {R2 and C2 bank} 5700 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 5700 0 0 0 {name=R2 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 5700 0 0 0 {name=R2 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 5700 -30 0 1 {name=l131 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 5700 30 0 1 {name=l132 sig_type=std_logic lab=vsum}
 C {devices/lab_pin.sym} 5680 0 0 0 {name=l133 sig_type=std_logic lab=vss}
@@ -317,37 +317,37 @@ C {devices/lab_pin.sym} 7100 -30 0 1 {name=l176 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 7100 30 0 1 {name=l177 sig_type=std_logic lab=vss}
 T {estimated wire load} 7000 50 0 0 0.2 0.2 {}
 T {R3 and C3 bank} 8000 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 8000 0 0 0 {name=R3u0 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 8000 0 0 0 {name=R3u0 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 8000 -30 0 1 {name=l178 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 8000 30 0 1 {name=l179 sig_type=std_logic lab=r3n1}
 C {devices/lab_pin.sym} 7980 0 0 0 {name=l180 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series} 7900 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 8000 300 0 0 {name=R3u1 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 8000 300 0 0 {name=R3u1 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 8000 270 0 1 {name=l181 sig_type=std_logic lab=r3n1}
 C {devices/lab_pin.sym} 8000 330 0 1 {name=l182 sig_type=std_logic lab=r3n2}
 C {devices/lab_pin.sym} 7980 300 0 0 {name=l183 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series} 7900 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 8000 600 0 0 {name=R3u2 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 8000 600 0 0 {name=R3u2 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 8000 570 0 1 {name=l184 sig_type=std_logic lab=r3n2}
 C {devices/lab_pin.sym} 8000 630 0 1 {name=l185 sig_type=std_logic lab=r3n3}
 C {devices/lab_pin.sym} 7980 600 0 0 {name=l186 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series} 7900 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 8000 900 0 0 {name=R3u3 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 8000 900 0 0 {name=R3u3 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 8000 870 0 1 {name=l187 sig_type=std_logic lab=r3n3}
 C {devices/lab_pin.sym} 8000 930 0 1 {name=l188 sig_type=std_logic lab=r3n4}
 C {devices/lab_pin.sym} 7980 900 0 0 {name=l189 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series} 7900 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 8000 1200 0 0 {name=R3u4 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 8000 1200 0 0 {name=R3u4 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 8000 1170 0 1 {name=l190 sig_type=std_logic lab=r3n4}
 C {devices/lab_pin.sym} 8000 1230 0 1 {name=l191 sig_type=std_logic lab=r3n5}
 C {devices/lab_pin.sym} 7980 1200 0 0 {name=l192 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series} 7900 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 8000 1500 0 0 {name=R3u5 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 8000 1500 0 0 {name=R3u5 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 8000 1470 0 1 {name=l193 sig_type=std_logic lab=r3n5}
 C {devices/lab_pin.sym} 8000 1530 0 1 {name=l194 sig_type=std_logic lab=r3n6}
 C {devices/lab_pin.sym} 7980 1500 0 0 {name=l195 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series} 7900 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 8000 1800 0 0 {name=R3u6 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 8000 1800 0 0 {name=R3u6 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 8000 1770 0 1 {name=l196 sig_type=std_logic lab=r3n6}
 C {devices/lab_pin.sym} 8000 1830 0 1 {name=l197 sig_type=std_logic lab=vsum}
 C {devices/lab_pin.sym} 7980 1800 0 0 {name=l198 sig_type=std_logic lab=vss}

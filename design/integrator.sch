@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l_R1_P sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l_R1_M sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_R1_B sig_type=std_logic lab=vss}
