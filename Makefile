@@ -63,7 +63,9 @@ review: channel
 	@for run in $(REVIEW); do \
 		deck=$${run%%:*}; corner=$${run##*:}; \
 		tclsh scripts/run_deck.tcl $$deck $$corner $(BUILD)/runs/review/$$(basename $$deck .sp)_$$corner \
-			2>&1 | tee -a $(BUILD)/review.log || exit 1; \
+			> $(BUILD)/review.last 2>&1; status=$$?; \
+		cat $(BUILD)/review.last; cat $(BUILD)/review.last >> $(BUILD)/review.log; \
+		[ $$status -eq 0 ] || exit 1; \
 	done
 
 clean:

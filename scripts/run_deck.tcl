@@ -12,6 +12,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 if {$run_dir eq ""} {
     set run_dir [file join $root build runs [file rootname [file tail $deck]] $corner]
 }
+set run_dir [file normalize $run_dir]
 file mkdir $run_dir
 
 # put the corner header after the title line

@@ -34,7 +34,7 @@ proc logged {dir name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $log -> value]} {
         error "run.log has no $name"
     }
-    if {![string is double -strict $value]} {
+    if {![measure::is_number $value]} {
         error "$name in run.log is '$value'"
     }
     return $value

@@ -2,6 +2,11 @@
 
 namespace eval measure {}
 
+# a finite number as ngspice prints it; nan and inf are not
+proc measure::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
 # read a wrdata table with a header of vector names
 proc measure::read_table {path} {
     if {![file exists $path]} {
@@ -26,7 +31,7 @@ proc measure::read_table {path} {
             error "$path line $row_number has [llength $fields] fields, expected [llength $names]"
         }
         foreach name $names field $fields {
-            if {![string is double -strict $field]} {
+            if {![is_number $field]} {
                 error "$path line $row_number: '$field' is not a number"
             }
             dict lappend columns $name $field
@@ -37,6 +42,9 @@ proc measure::read_table {path} {
 
 # read a wrdata table of complex vectors: {scale {values} name {{re im} ...} ...}
 proc measure::read_complex_table {path} {
+    if {![file exists $path]} {
+        error "no table $path"
+    }
     set handle [open $path]
     set lines [split [string trim [read $handle]] \n]
     close $handle
@@ -75,7 +83,7 @@ proc measure::read_table_rows {path lines width} {
             error "$path line $row_number has [llength $fields] fields, expected $width"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![is_number $field]} {
                 error "$path line $row_number: '$field' is not a number"
             }
         }
@@ -104,7 +112,7 @@ proc measure::check_pairs {xs ys {least 2}} {
         error "need at least $least points, got [llength $xs]"
     }
     foreach value [concat $xs $ys] {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "'$value' is not a number"
         }
     }
@@ -369,7 +377,7 @@ proc measure::noise_rms {freqs spectrum} {
 
 # print a figure as name = value
 proc measure::figure {name value} {
-    if {![string is double -strict $value]} {
+    if {![is_number $value]} {
         error "figure $name has no numeric value: '$value'"
     }
     puts [format "%s = %.6g" $name $value]

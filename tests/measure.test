@@ -2,6 +2,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
+configure -tmpdir [file join [file dirname [file normalize [info script]]] .. build tests]
 source [file join [file dirname [info script]] .. sim measure.tcl]
 
 proc near {value expected tolerance} {
@@ -195,6 +196,10 @@ test complex-table-unpaired {a lone column fails} -setup {
 } -body {
     measure::read_complex_table $path
 } -returnCodes error -match glob -result {*do not pair*}
+
+test number-nan {nan and inf are not numbers} -body {
+    list [measure::is_number nan] [measure::is_number inf] [measure::is_number -1.5e-3] [measure::is_number 7]
+} -result {0 0 1 1}
 
 test figure-garbled {a figure with no number fails} -body {
     measure::figure tp_50_ns {}

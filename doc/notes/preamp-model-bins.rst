@@ -17,6 +17,6 @@ that.
 Fix
 ---
 
-Every wide device in ``design/preamp.sch`` is an instance of W = 100 um
-(20 fingers of 5 um) with ``mult`` setting the total, such as
-``mult=20`` for the input pair.
+Every wide device in ``design/preamp.sch`` is an instance of about 100 um
+(fingers of about 5 um) with ``mult`` setting the total, well under the
+1,010 um limit of the widest bin.
