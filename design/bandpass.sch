@@ -195,37 +195,37 @@ C {devices/lab_pin.sym} 3920 930 0 1 {name=l251 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3920 900 0 1 {name=l252 sig_type=std_logic lab=vss}
 T {matched to Msk1} 3800 950 0 0 0.2 0.2 {}
 T {vcm filter} 4800 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 4800 0 0 0 {name=Rvcm0 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 4800 0 0 0 {name=Rvcm0 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 4800 -30 0 1 {name=l108 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 4800 30 0 1 {name=l109 sig_type=std_logic lab=vcmr1}
 C {devices/lab_pin.sym} 4780 0 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series as in R3} 4700 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4800 300 0 0 {name=Rvcm1 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 4800 300 0 0 {name=Rvcm1 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 4800 270 0 1 {name=l111 sig_type=std_logic lab=vcmr1}
 C {devices/lab_pin.sym} 4800 330 0 1 {name=l112 sig_type=std_logic lab=vcmr2}
 C {devices/lab_pin.sym} 4780 300 0 0 {name=l113 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series as in R3} 4700 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4800 600 0 0 {name=Rvcm2 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 4800 600 0 0 {name=Rvcm2 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 4800 570 0 1 {name=l114 sig_type=std_logic lab=vcmr2}
 C {devices/lab_pin.sym} 4800 630 0 1 {name=l115 sig_type=std_logic lab=vcmr3}
 C {devices/lab_pin.sym} 4780 600 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series as in R3} 4700 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4800 900 0 0 {name=Rvcm3 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 4800 900 0 0 {name=Rvcm3 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 4800 870 0 1 {name=l117 sig_type=std_logic lab=vcmr3}
 C {devices/lab_pin.sym} 4800 930 0 1 {name=l118 sig_type=std_logic lab=vcmr4}
 C {devices/lab_pin.sym} 4780 900 0 0 {name=l119 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series as in R3} 4700 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4800 1200 0 0 {name=Rvcm4 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 4800 1200 0 0 {name=Rvcm4 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 4800 1170 0 1 {name=l120 sig_type=std_logic lab=vcmr4}
 C {devices/lab_pin.sym} 4800 1230 0 1 {name=l121 sig_type=std_logic lab=vcmr5}
 C {devices/lab_pin.sym} 4780 1200 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series as in R3} 4700 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4800 1500 0 0 {name=Rvcm5 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 4800 1500 0 0 {name=Rvcm5 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 4800 1470 0 1 {name=l123 sig_type=std_logic lab=vcmr5}
 C {devices/lab_pin.sym} 4800 1530 0 1 {name=l124 sig_type=std_logic lab=vcmr6}
 C {devices/lab_pin.sym} 4780 1500 0 0 {name=l125 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series as in R3} 4700 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4800 1800 0 0 {name=Rvcm6 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 4800 1800 0 0 {name=Rvcm6 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 4800 1770 0 1 {name=l126 sig_type=std_logic lab=vcmr6}
 C {devices/lab_pin.sym} 4800 1830 0 1 {name=l127 sig_type=std_logic lab=vcmf}
 C {devices/lab_pin.sym} 4780 1800 0 0 {name=l128 sig_type=std_logic lab=vss}
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 5720 870 0 1 {name=l138 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 5680 900 0 0 {name=l139 sig_type=std_logic lab=tau0}
 C {devices/lab_pin.sym} 5720 930 0 1 {name=l140 sig_type=std_logic lab=p2b0}
 C {devices/lab_pin.sym} 5720 900 0 1 {name=l141 sig_type=std_logic lab=vss}
-T {Ron x C2 bit near 1% of 18 ns, sized with the bit} 5600 950 0 0 0.2 0.2 {}
+T {Ron x C2 bit near 1% of the 17.4 ns unit, sized with the bit} 5600 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5700 1200 0 0 {name=Mk2b0 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5720 1170 0 1 {name=l142 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 5680 1200 0 0 {name=l143 sig_type=std_logic lab=tau0}
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 6420 -30 0 1 {name=l152 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 6380 0 0 0 {name=l153 sig_type=std_logic lab=tau1}
 C {devices/lab_pin.sym} 6420 30 0 1 {name=l154 sig_type=std_logic lab=p2b1}
 C {devices/lab_pin.sym} 6420 0 0 1 {name=l155 sig_type=std_logic lab=vss}
-T {Ron x C2 bit near 1% of 18 ns, sized with the bit} 6300 50 0 0 0.2 0.2 {}
+T {Ron x C2 bit near 1% of the 17.4 ns unit, sized with the bit} 6300 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6400 300 0 0 {name=Mk2b1 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6420 270 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 6380 300 0 0 {name=l157 sig_type=std_logic lab=tau1}
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 6420 1470 0 1 {name=l166 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 6380 1500 0 0 {name=l167 sig_type=std_logic lab=tau2}
 C {devices/lab_pin.sym} 6420 1530 0 1 {name=l168 sig_type=std_logic lab=p2b2}
 C {devices/lab_pin.sym} 6420 1500 0 1 {name=l169 sig_type=std_logic lab=vss}
-T {Ron x C2 bit near 1% of 18 ns, sized with the bit} 6300 1550 0 0 0.2 0.2 {}
+T {Ron x C2 bit near 1% of the 17.4 ns unit, sized with the bit} 6300 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6400 1800 0 0 {name=Mk2b2 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6420 1770 0 1 {name=l170 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 6380 1800 0 0 {name=l171 sig_type=std_logic lab=tau2}

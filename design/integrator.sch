@@ -8,11 +8,11 @@ C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.69 L=43.4 mult=1 model=res
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l_R1_P sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l_R1_M sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_R1_B sig_type=std_logic lab=vss}
-T {one Ru, 21.4 kOhm} 40 40 0 0 0.18 0.18 {}
+T {one Ru, 21.0 kOhm at tt} 40 40 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=C1A W=7.55 L=7.55 MF=7 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l_C1A_c0 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l_C1A_c1 sig_type=std_logic lab=plate0}
-T {7 Cu, 18 ns with one Ru} 460 40 0 0 0.18 0.18 {}
+T {7 Cu, 17.4 ns with one Ru at tt} 460 40 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=C1B W=7.55 L=7.55 MF=14 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -30 0 1 {name=l_C1B_c0 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 840 30 0 1 {name=l_C1B_c1 sig_type=std_logic lab=plate1}

@@ -6,7 +6,7 @@ The band-pass stage (``design/bandpass.sch``, subcircuit ``bandpass``) is the ac
 How it works
 ------------
 
-R2 is one unit Ru (res_high_po, W = 0.69 um, L = 44.3 um). R3 is seven such units in series. The C2 bank holds 7, 14 and 28 units Cu (cap_mim_m3_1, 7.55 um square) and the C3 bank holds 1, 2 and 4, each bit selected by ``tau0``, ``tau1`` and ``tau2``. Every tau is therefore 18 ns x code and the ratio C2/C3 is a ratio of unit counts.
+R2 is one unit Ru (res_high_po, W = 0.69 um, L = 43.4 um, about 21.0 kOhm at tt). R3 is seven such units in series. The C2 bank holds 7, 14 and 28 units Cu (cap_mim_m3_1, 7.55 um square) and the C3 bank holds 1, 2 and 4, each bit selected by ``tau0``, ``tau1`` and ``tau2``. Every tau is therefore 17.4 ns x code at tt and the ratio C2/C3 is a ratio of unit counts.
 
 The C2 bottom plates sit on ``in``, which is driven at low impedance. Each C2 top plate reaches the node between the bank and R2 through an nfet_01v8 switch (W = 3, 6 and 12 um), so every switch sits at the ``vsum`` DC level with a gate drive of about vdd - 0.25 V. Ron x C of each bit is about 1% of 18 ns. Wider switches were tried and made the stage slower, because their junction capacitance on that node acts against R2.
 
@@ -23,7 +23,7 @@ The input pair is pfet_01v8_lvt (W/L = 90/0.5) under a 240 uA tail, so each side
 
 The output stage is an nfet_01v8_lvt common source (M6, W/L = 60/0.5) against a 150 uA pfet_01v8 source (M7). M6 runs at the same current density as the mirror load, which keeps the systematic offset within about 1 mV except at ff_hot. That density also keeps its VDSAT near 0.1 V, so M6 stays saturated with ``out`` at 0.19 V. A Miller capacitor of about 0.45 pF (15 um square MIM) with a res_high_po zero resistor of W/L = 0.69/1 compensates the OTA. The capacitor holds the code-1 loop crossing near 145 MHz at tt, as before, so the stage adds no lag. The zero resistor is kept short because its noise reaches ``out`` directly above the crossing.
 
-The non-inverting input takes ``vcm`` through seven units Ru (150 kOhm) and a 3.8 pF MIM to vss, a corner near 250 kHz. This keeps the bias block's noise out of the stage's noise gain.
+The non-inverting input takes ``vcm`` through seven units Ru (147 kOhm) and a 3.8 pF MIM to vss, a corner near 250 kHz. This keeps the bias block's noise out of the stage's noise gain.
 
 Bias and code 0
 ---------------

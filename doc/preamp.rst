@@ -50,7 +50,9 @@ out of the tail.
 
 The feedback network joins ``out`` and ``fb``. Cf is 24 cells of
 cap_mim_m3_1 (30 pF) with its bottom plate on ``out``. Rf is 7 Ru in series
-(150 kOhm), so Rf Cf is 4.5 us. The OTA input ``inm`` is a separate port.
+(150 kOhm), so Rf Cf is 4.5 us. In this block Ru is a res_high_po segment of
+0.69 by 44.3 um (21.4 kOhm at tt), 2% longer than the unit resistor of the
+shaper, whose length was set from the peaking bench. The OTA input ``inm`` is a separate port.
 The channel netlist joins ``fb`` and ``inm``, and the loop bench breaks the
 loop there.
 

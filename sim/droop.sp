@@ -3,9 +3,6 @@ droop: a held 50-pe value 2 us after hold
 .include build/noonshaper.spice
 .include sim/force.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param code=2 gain_level=0 npe=50
 .param t_release=300n tq=500n t_hold=800n
@@ -15,6 +12,7 @@ xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 noonshaper
 
 * control
 .control
+set num_threads=1
 save v(out)
 tran 1n 2.82u
 meas tran held find v(out) at=820n

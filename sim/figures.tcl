@@ -51,11 +51,7 @@ proc loop_margin {dir name} {
     }
     set gains {}
     foreach vx [dict get $voltages $x_side] vy [dict get $voltages $y_side] current [dict get $currents $probe] {
-        lassign $vy re im
-        set voltage_ratio [measure::cdiv [list [expr {-$re}] [expr {-$im}]] $vx]
-        lassign $current re im
-        set current_ratio [measure::cdiv $current [list [expr {1 - $re}] [expr {-$im}]]]
-        lappend gains [measure::loop_gain $voltage_ratio $current_ratio]
+        lappend gains [measure::double_injection $vx $vy $current]
     }
     return [measure::phase_margin $freqs $gains]
 }

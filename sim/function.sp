@@ -3,9 +3,6 @@ function: held amplitude of a 10-pe event at the 50 ns setting
 .include build/noonshaper.spice
 .include sim/force.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param code=2 gain_level=0 npe=10
 .param t_release=300n tq=500n t_hold=800n
@@ -15,6 +12,7 @@ xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 noonshaper
 
 * control
 .control
+set num_threads=1
 save v(out)
 tran 0.5n 900n
 meas tran held find v(out) at=880n

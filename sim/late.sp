@@ -3,9 +3,6 @@ late: a 1-pe event after 100 us of waiting, against one after 200 ns
 .include build/noonshaper.spice
 .include sim/force.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param code=2 gain_level=0 npe=1
 .param t_release=300n tq=100.3u t_hold=100.6u
@@ -19,6 +16,7 @@ xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 noonshaper
 
 * control
 .control
+set num_threads=1
 save v(out)
 
 * wait 100 us, then the event

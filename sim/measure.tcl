@@ -7,8 +7,8 @@ proc measure::is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
-# read a wrdata table with a header of vector names
-proc measure::read_table {path} {
+# header names and numeric rows of a wrdata table
+proc measure::table_rows {path} {
     if {![file exists $path]} {
         error "no table $path"
     }
@@ -19,10 +19,7 @@ proc measure::read_table {path} {
         error "table $path has no rows"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
+    set rows {}
     set row_number 1
     foreach line [lrange $lines 1 end] {
         incr row_number
@@ -30,10 +27,25 @@ proc measure::read_table {path} {
         if {[llength $fields] != [llength $names]} {
             error "$path line $row_number has [llength $fields] fields, expected [llength $names]"
         }
-        foreach name $names field $fields {
+        foreach field $fields {
             if {![is_number $field]} {
                 error "$path line $row_number: '$field' is not a number"
             }
+        }
+        lappend rows $fields
+    }
+    return [list $names $rows]
+}
+
+# read a wrdata table of real vectors: {name {values} ...}
+proc measure::read_table {path} {
+    lassign [table_rows $path] names rows
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    foreach row $rows {
+        foreach name $names field $row {
             dict lappend columns $name $field
         }
     }
@@ -42,59 +54,25 @@ proc measure::read_table {path} {
 
 # read a wrdata table of complex vectors: {scale {values} name {{re im} ...} ...}
 proc measure::read_complex_table {path} {
-    if {![file exists $path]} {
-        error "no table $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    lassign [table_rows $path] names rows
     set count [expr {[llength $names] - 1}]
     if {$count < 2 || $count % 2} {
         error "$path does not hold pairs of real and imaginary columns"
     }
-    set vectors {}
+    set result [dict create [lindex $names 0] {}]
     for {set index 1} {$index < [llength $names]} {incr index 2} {
         if {[lindex $names $index] ne [lindex $names [expr {$index + 1}]]} {
             error "$path: columns [lindex $names $index] and [lindex $names [expr {$index + 1}]] do not pair"
         }
-        lappend vectors [lindex $names $index]
+        dict set result [lindex $names $index] {}
     }
-    set table [read_table_rows $path $lines [llength $names]]
-    set result [dict create [lindex $names 0] [lindex $table 0]]
-    foreach name $vectors column [lrange $table 1 end] {
-        dict set result $name $column
+    foreach row $rows {
+        dict lappend result [lindex $names 0] [lindex $row 0]
+        for {set index 1} {$index < [llength $names]} {incr index 2} {
+            dict lappend result [lindex $names $index] [lrange $row $index [expr {$index + 1}]]
+        }
     }
     return $result
-}
-
-# rows of numbers as columns, the scale alone and the rest paired
-proc measure::read_table_rows {path lines width} {
-    if {[llength $lines] < 2} {
-        error "table $path has no rows"
-    }
-    set scale {}
-    set pairs [lrepeat [expr {($width - 1) / 2}] {}]
-    set row_number 1
-    foreach line [lrange $lines 1 end] {
-        incr row_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "$path line $row_number has [llength $fields] fields, expected $width"
-        }
-        foreach field $fields {
-            if {![is_number $field]} {
-                error "$path line $row_number: '$field' is not a number"
-            }
-        }
-        lappend scale [lindex $fields 0]
-        for {set index 0} {$index < [llength $pairs]} {incr index} {
-            set re [lindex $fields [expr {1 + 2 * $index}]]
-            set im [lindex $fields [expr {2 + 2 * $index}]]
-            lset pairs $index [concat [lindex $pairs $index] [list [list $re $im]]]
-        }
-    }
-    return [concat [list $scale] $pairs]
 }
 
 proc measure::column {table name} {
@@ -304,6 +282,16 @@ proc measure::loop_gain {tv ti} {
     lassign $tv vr vi
     lassign $ti ir ii
     return [cdiv [list [expr {$pr - 1}] $pi] [list [expr {$vr + $ir + 2}] [expr {$vi + $ii}]]]
+}
+
+# loop gain from the probe readings: x and y voltages of the voltage run,
+# probe current of the current run
+proc measure::double_injection {vx vy current} {
+    lassign $vy re im
+    set voltage_ratio [cdiv [list [expr {-$re}] [expr {-$im}]] $vx]
+    lassign $current re im
+    set current_ratio [cdiv $current [list [expr {1 - $re}] [expr {-$im}]]]
+    return [loop_gain $voltage_ratio $current_ratio]
 }
 
 # phase margin of a loop gain given as frequencies and {re im} pairs

@@ -3,9 +3,6 @@ noise: output noise at sh_out over the 1-pe peak, 50 ns setting
 .include build/noonshaper.spice
 .include sim/force.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param code=2 gain_level=0 npe=1
 .param t_release=200n tq=400n t_hold=10u
@@ -15,6 +12,7 @@ xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 noonshaper
 
 * control
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 alter vcath acmag=1

@@ -3,9 +3,6 @@ peaking: peaking time of a 10-pe event at every code
 .include build/noonshaper.spice
 .include sim/force.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param code=1 gain_level=0 npe=10
 .param t_release=200n tq=400n t_hold=10u
@@ -15,6 +12,7 @@ xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 noonshaper
 
 * control
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.sh_out)

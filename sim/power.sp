@@ -3,9 +3,6 @@ power: idle power from a transient
 .include build/noonshaper.spice
 .include sim/force.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param code=2 gain_level=0 npe=0
 .param t_release=100n tq=1u t_hold=10u
@@ -15,6 +12,7 @@ xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 noonshaper
 
 * control
 .control
+set num_threads=1
 save i(vdd) v(vdd)
 tran 1n 1u
 meas tran supply_current avg i(vdd) from=500n to=1u

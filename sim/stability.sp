@@ -3,9 +3,6 @@ stability: loop gain of every feedback loop at its own port pair
 .include build/noonshaper.spice
 .include sim/force.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param code=2 gain_level=0 npe=0
 .param t_release=0 tq=1 t_hold=1
@@ -28,6 +25,7 @@ Idraw out 0 dc 0.5u
 
 * control
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

@@ -110,6 +110,17 @@ test loop-gain-known {return ratios of a circuit solved by hand} -body {
     list [near $re [expr {10.0 / 3}] 1e-9] [near $im 0 1e-12] [near $second 1.0714286 1e-6]
 } -result {1 1 1}
 
+test double-injection-known {probe readings of the circuit solved by hand} -body {
+    # voltage run: v(x) = 1, v(y) = -12 gives Tv = 12; current run: i = 5.5/6.5 gives Ti = 5.5
+    lassign [measure::double_injection {1 0} {-12 0} [list [expr {5.5 / 6.5}] 0]] re im
+    list [near $re [expr {10.0 / 3}] 1e-9] [near $im 0 1e-12]
+} -result {1 1}
+
+test double-injection-sign {a return of the wrong sign gives no negative feedback} -body {
+    lassign [measure::double_injection {1 0} {12 0} [list [expr {-5.5 / -4.5}] 0]] re
+    expr {$re < 0}
+} -result 1
+
 # phase margin of A0 / ((1 + j f/f1)(1 + j f/f2)) with A0 f1 = f2
 proc two_pole {freqs} {
     set gains {}

@@ -18,5 +18,6 @@ Fix
 ---
 
 The RESET and HOLD sources carry ``dc 0`` besides their PWL, so .ac and .noise
-see a tracking detector while the transients still start in reset. The
+see a tracking detector. A transient starts from that operating point and
+asserts RESET at time zero, as before. The
 detector margin then reads 60 to 64 deg at 0.5 uA.

@@ -3,9 +3,6 @@ bandpass loop gain at codes 1 and 7
 * include
 .include $ROOT/build/netlist/bandpass.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param vin0=1.0 vcm0=0.25
 

@@ -3,9 +3,6 @@ bandpass supply current at code 2
 * include
 .include $ROOT/build/netlist/bandpass.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param vin0=1.0 vcm0=0.25
 

@@ -2,9 +2,6 @@ bias outputs at one corner
 * include
 .include $ROOT/build/netlist/bias.spice
 
-* options
-.option num_threads=1
-
 * force
 Vdd vdd 0 {vdd}
 Iin vdd ibias dc 10u
@@ -18,6 +15,7 @@ xbias ibias ib_pre ib_fvf ib_bp ib_pd vref_csa vcm_sh vdd 0 bias
 
 * control
 .control
+set num_threads=1
 tran 10n 20u
 meas tran vref_csa_v find v(vref_csa) at=20u
 meas tran vcm_sh_v find v(vcm_sh) at=20u

@@ -2,9 +2,6 @@ fvf loop gain
 * include
 .include $ROOT/build/netlist/fvf.spice
 
-* options
-.option num_threads=1
-
 * force
 Vdd vdd 0 {vdd}
 Iib vdd ib dc 10u
@@ -24,6 +21,7 @@ Ii 0 gate dc 0 ac 0
 
 * control
 .control
+set num_threads=1
 ac dec 40 1k 10g
 let tv = -v(drain)/v(gate)
 alter vi acmag=0

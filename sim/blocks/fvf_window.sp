@@ -2,9 +2,6 @@ fvf input window
 * include
 .include $ROOT/build/netlist/fvf.spice
 
-* options
-.option num_threads=1
-
 * force
 Vdd vdd 0 {vdd}
 Iib vdd ib dc 10u
@@ -15,6 +12,7 @@ xfvf in out drain drain ib vdd 0 fvf
 
 * control
 .control
+set num_threads=1
 dc vin 0.3 1.7 5m
 let gain = deriv(v(out))
 meas dc gain_peak max gain

@@ -2,9 +2,6 @@ integrator time constant at every code
 * include
 .include $ROOT/build/netlist/integrator.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param code=1
 .param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)} bit2={floor(code/4)}
@@ -22,6 +19,7 @@ Cgate out 0 20f
 
 * control
 .control
+set num_threads=1
 save v(out)
 foreach setting 1 2 3 4 5 6 7
   alterparam code=$setting

@@ -3,9 +3,6 @@ peak_det follower sweep over the input range
 * include
 .include $ROOT/build/netlist/peak_det.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param tper=5u
 

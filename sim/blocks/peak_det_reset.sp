@@ -3,9 +3,6 @@ peak_det reset and restart
 * include
 .include $ROOT/build/netlist/peak_det.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param vbase=0.25
 

@@ -4,7 +4,6 @@ preamp GAIN switch and 100 pe range
 .include $ROOT/build/netlist/preamp.spice
 
 * options
-.option num_threads=1
 .option reltol=1e-5 abstol=1e-13 vntol=1e-8
 
 * parameters
@@ -44,6 +43,7 @@ Xdut in in out vref gain ib vdd 0 preamp
 .save @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[gds]
 
 .control
+set num_threads=1
 * Keep the step at 0.05 ns, as in preamp_step.sp, so that 1 and 100 pe are
 * integrated alike.
 

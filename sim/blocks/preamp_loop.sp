@@ -3,9 +3,6 @@ preamp loop gain at the inm, fb break
 * include
 .include $ROOT/build/netlist/preamp.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param gain_state=0
 
@@ -43,6 +40,7 @@ Xdut fb inm out vref gain ib vdd 0 preamp
 .save v(inm) v(fb) i(vi)
 
 .control
+set num_threads=1
 echo "preamp_loop: GAIN = 0, voltage injection"
 ac dec 50 1k 3g
 let tv = -v(fb) / v(inm)

@@ -4,7 +4,6 @@ preamp output noise by source
 .include $ROOT/build/netlist/preamp.spice
 
 * options
-.option num_threads=1
 * Leave the default sparse solver, KLU breaks .noise.
 
 * parameters
@@ -37,6 +36,7 @@ XC1 x 0 sky130_fd_pr__cap_mim_m3_1 W=7.55 L=7.55 MF=49 m=49
 Xdut fb fb out vref gain ib vdd 0 preamp
 
 .control
+set num_threads=1
 echo "preamp_noise: output noise density"
 noise v(out) Iset dec 20 100k 20meg 1
 setplot noise1

@@ -3,9 +3,6 @@ preamp operating point
 * include
 .include $ROOT/build/netlist/preamp.spice
 
-* options
-.option num_threads=1
-
 * force
 Vdd vdd 0 {vdd}
 Vsense vdd vdd_dut 0
@@ -49,6 +46,7 @@ Xdut in in out vref gain ib vdd_dut 0 preamp
 .save @m.xdut.xm6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
+set num_threads=1
 echo "preamp_op: idle transient"
 tran 2n 2u
 

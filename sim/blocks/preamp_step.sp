@@ -4,7 +4,6 @@ preamp charge step and output range
 .include $ROOT/build/netlist/preamp.spice
 
 * options
-.option num_threads=1
 .option reltol=1e-5 abstol=1e-13 vntol=1e-8
 
 * parameters
@@ -54,6 +53,7 @@ Xdut in in out vref gain ib vdd 0 preamp
 .save @m.xdut.xm6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
+set num_threads=1
 * Keep the step at 0.05 ns for the whole run. A coarser step lets the
 * timestep control integrate the 1 ns source differently at 1 and 50 pe,
 * which reads as 0.2% of false nonlinearity.

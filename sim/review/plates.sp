@@ -3,9 +3,6 @@ plates: C1 bank plate voltages through a 50-pe event at the 50 ns setting
 .include build/noonshaper.spice
 .include sim/force.spice
 
-* options
-.option num_threads=1
-
 * parameters
 .param code=2 gain_level=0 npe=50
 .param t_release=300n tq=500n t_hold=800n
@@ -15,6 +12,7 @@ xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 noonshaper
 
 * control
 .control
+set num_threads=1
 save v(xdut.xintegrator.plate0) v(xdut.xintegrator.plate1) v(xdut.xintegrator.plate2) v(xdut.x)
 tran 0.5n 900n
 meas tran plate0_min_v min v(xdut.xintegrator.plate0) from=400n to=900n
