@@ -7,22 +7,25 @@ source [file join [file dirname [info script]] measure.tcl]
 set event_time 400e-9
 set baseline_window 100e-9
 
+# a shaper pulse and its baseline just before the event: {times values baseline}
 proc pulse_table {dir name} {
+    global event_time baseline_window
     set table [measure::read_table [file join $dir $name]]
-    return [list [measure::column $table time] [measure::column $table sh]]
+    set times [measure::column $table time]
+    set values [measure::column $table sh]
+    set baseline [measure::mean_between $times $values [expr {$event_time - $baseline_window}] $event_time]
+    return [list $times $values $baseline]
 }
 
 proc peaking_ns {dir name} {
-    global event_time baseline_window
-    lassign [pulse_table $dir $name] times values
-    set baseline [measure::mean_between $times $values [expr {$event_time - $baseline_window}] $event_time]
+    global event_time
+    lassign [pulse_table $dir $name] times values baseline
     return [expr {[measure::peaking_time $times $values $event_time $baseline] * 1e9}]
 }
 
 proc pulse_height {dir name} {
-    global event_time baseline_window
-    lassign [pulse_table $dir $name] times values
-    set baseline [measure::mean_between $times $values [expr {$event_time - $baseline_window}] $event_time]
+    global event_time
+    lassign [pulse_table $dir $name] times values baseline
     return [lindex [measure::pulse_peak $times $values $event_time $baseline] 1]
 }
 
