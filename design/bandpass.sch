@@ -178,10 +178,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 0 0 0 {name=Cc W=15 L=15 MF=1 model=cap_m
 C {devices/lab_pin.sym} 3900 -30 0 1 {name=l104 sig_type=std_logic lab=nz}
 C {devices/lab_pin.sym} 3900 30 0 1 {name=l105 sig_type=std_logic lab=out}
 T {about 0.45 pF Miller capacitor, holds the code-1 crossing near 145 MHz, bottom plate on out} 3800 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3900 300 0 0 {name=Cwcc m=1 value=0.0225p}
-C {devices/lab_pin.sym} 3900 270 0 1 {name=l106 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 3900 330 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {estimated wire load} 3800 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 600 0 0 {name=Msk1 L=4 W=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 570 0 1 {name=l245 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 3880 600 0 0 {name=l246 sig_type=std_logic lab=ib}
@@ -240,82 +236,54 @@ C {devices/lab_pin.sym} 5700 -30 0 1 {name=l131 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 5700 30 0 1 {name=l132 sig_type=std_logic lab=vsum}
 C {devices/lab_pin.sym} 5680 0 0 0 {name=l133 sig_type=std_logic lab=vss}
 T {one unit Ru} 5600 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5700 300 0 0 {name=C2b0 W=7.55 L=7.55 MF=7 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5700 300 0 0 {name=C2b0 W=8.2 L=8.2 MF=7 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 5700 270 0 1 {name=l134 sig_type=std_logic lab=p2b0}
 C {devices/lab_pin.sym} 5700 330 0 1 {name=l135 sig_type=std_logic lab=in}
 T {bottom plate on the low-impedance in node} 5600 350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5700 600 0 0 {name=Cw2b0 m=1 value=0.0417p}
-C {devices/lab_pin.sym} 5700 570 0 1 {name=l136 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 5700 630 0 1 {name=l137 sig_type=std_logic lab=vss}
-T {estimated wire load} 5600 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5700 900 0 0 {name=Ms2b0 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5720 870 0 1 {name=l138 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 5680 900 0 0 {name=l139 sig_type=std_logic lab=tau0}
 C {devices/lab_pin.sym} 5720 930 0 1 {name=l140 sig_type=std_logic lab=p2b0}
 C {devices/lab_pin.sym} 5720 900 0 1 {name=l141 sig_type=std_logic lab=vss}
-T {Ron x C2 bit near 1% of the 17.4 ns unit, sized with the bit} 5600 950 0 0 0.2 0.2 {}
+T {Ron x C2 bit near 1% of the 20.6 ns unit, sized with the bit} 5600 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5700 1200 0 0 {name=Mk2b0 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5720 1170 0 1 {name=l142 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 5680 1200 0 0 {name=l143 sig_type=std_logic lab=tau0}
 C {devices/lab_pin.sym} 5720 1230 0 1 {name=l144 sig_type=std_logic lab=p2b0}
 C {devices/lab_pin.sym} 5720 1200 0 1 {name=l145 sig_type=std_logic lab=vdd}
 T {weak keeper, off plate at vdd falls by 0.25 V at most} 5600 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5700 1500 0 0 {name=Cwp2b0 m=1 value=0.01p}
-C {devices/lab_pin.sym} 5700 1470 0 1 {name=l146 sig_type=std_logic lab=p2b0}
-C {devices/lab_pin.sym} 5700 1530 0 1 {name=l147 sig_type=std_logic lab=vss}
-T {estimated wire load} 5600 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5700 1800 0 0 {name=C2b1 W=7.55 L=7.55 MF=14 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5700 1800 0 0 {name=C2b1 W=8.2 L=8.2 MF=14 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 5700 1770 0 1 {name=l148 sig_type=std_logic lab=p2b1}
 C {devices/lab_pin.sym} 5700 1830 0 1 {name=l149 sig_type=std_logic lab=in}
 T {bottom plate on the low-impedance in node} 5600 1850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5700 2100 0 0 {name=Cw2b1 m=1 value=0.0833p}
-C {devices/lab_pin.sym} 5700 2070 0 1 {name=l150 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 5700 2130 0 1 {name=l151 sig_type=std_logic lab=vss}
-T {estimated wire load} 5600 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 0 0 0 {name=Ms2b1 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6420 -30 0 1 {name=l152 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 6380 0 0 0 {name=l153 sig_type=std_logic lab=tau1}
 C {devices/lab_pin.sym} 6420 30 0 1 {name=l154 sig_type=std_logic lab=p2b1}
 C {devices/lab_pin.sym} 6420 0 0 1 {name=l155 sig_type=std_logic lab=vss}
-T {Ron x C2 bit near 1% of the 17.4 ns unit, sized with the bit} 6300 50 0 0 0.2 0.2 {}
+T {Ron x C2 bit near 1% of the 20.6 ns unit, sized with the bit} 6300 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6400 300 0 0 {name=Mk2b1 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6420 270 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 6380 300 0 0 {name=l157 sig_type=std_logic lab=tau1}
 C {devices/lab_pin.sym} 6420 330 0 1 {name=l158 sig_type=std_logic lab=p2b1}
 C {devices/lab_pin.sym} 6420 300 0 1 {name=l159 sig_type=std_logic lab=vdd}
 T {weak keeper, off plate at vdd falls by 0.25 V at most} 6300 350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6400 600 0 0 {name=Cwp2b1 m=1 value=0.01p}
-C {devices/lab_pin.sym} 6400 570 0 1 {name=l160 sig_type=std_logic lab=p2b1}
-C {devices/lab_pin.sym} 6400 630 0 1 {name=l161 sig_type=std_logic lab=vss}
-T {estimated wire load} 6300 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 900 0 0 {name=C2b2 W=7.55 L=7.55 MF=28 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 900 0 0 {name=C2b2 W=8.2 L=8.2 MF=28 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 6400 870 0 1 {name=l162 sig_type=std_logic lab=p2b2}
 C {devices/lab_pin.sym} 6400 930 0 1 {name=l163 sig_type=std_logic lab=in}
 T {bottom plate on the low-impedance in node} 6300 950 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6400 1200 0 0 {name=Cw2b2 m=1 value=0.1666p}
-C {devices/lab_pin.sym} 6400 1170 0 1 {name=l164 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 6400 1230 0 1 {name=l165 sig_type=std_logic lab=vss}
-T {estimated wire load} 6300 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 1500 0 0 {name=Ms2b2 L=0.15 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6420 1470 0 1 {name=l166 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 6380 1500 0 0 {name=l167 sig_type=std_logic lab=tau2}
 C {devices/lab_pin.sym} 6420 1530 0 1 {name=l168 sig_type=std_logic lab=p2b2}
 C {devices/lab_pin.sym} 6420 1500 0 1 {name=l169 sig_type=std_logic lab=vss}
-T {Ron x C2 bit near 1% of the 17.4 ns unit, sized with the bit} 6300 1550 0 0 0.2 0.2 {}
+T {Ron x C2 bit near 1% of the 20.6 ns unit, sized with the bit} 6300 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6400 1800 0 0 {name=Mk2b2 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6420 1770 0 1 {name=l170 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 6380 1800 0 0 {name=l171 sig_type=std_logic lab=tau2}
 C {devices/lab_pin.sym} 6420 1830 0 1 {name=l172 sig_type=std_logic lab=p2b2}
 C {devices/lab_pin.sym} 6420 1800 0 1 {name=l173 sig_type=std_logic lab=vdd}
 T {weak keeper, off plate at vdd falls by 0.25 V at most} 6300 1850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6400 2100 0 0 {name=Cwp2b2 m=1 value=0.01p}
-C {devices/lab_pin.sym} 6400 2070 0 1 {name=l174 sig_type=std_logic lab=p2b2}
-C {devices/lab_pin.sym} 6400 2130 0 1 {name=l175 sig_type=std_logic lab=vss}
-T {estimated wire load} 6300 2150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 7100 0 0 0 {name=Cwn2 m=1 value=0.01p}
-C {devices/lab_pin.sym} 7100 -30 0 1 {name=l176 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 7100 30 0 1 {name=l177 sig_type=std_logic lab=vss}
-T {estimated wire load} 7000 50 0 0 0.2 0.2 {}
 T {R3 and C3 bank} 8000 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 8000 0 0 0 {name=R3u0 W=0.69 L=43.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 8000 -30 0 1 {name=l178 sig_type=std_logic lab=out}
@@ -352,14 +320,10 @@ C {devices/lab_pin.sym} 8000 1770 0 1 {name=l196 sig_type=std_logic lab=r3n6}
 C {devices/lab_pin.sym} 8000 1830 0 1 {name=l197 sig_type=std_logic lab=vsum}
 C {devices/lab_pin.sym} 7980 1800 0 0 {name=l198 sig_type=std_logic lab=vss}
 T {unit Ru, 7 in series} 7900 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 8000 2100 0 0 {name=C3b0 W=7.55 L=7.55 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8000 2100 0 0 {name=C3b0 W=8.2 L=8.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 8000 2070 0 1 {name=l199 sig_type=std_logic lab=p3b0}
 C {devices/lab_pin.sym} 8000 2130 0 1 {name=l200 sig_type=std_logic lab=out}
 T {bottom plate on out, driven by the OTA} 7900 2150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 8700 0 0 0 {name=Cw3b0 m=1 value=0.0060p}
-C {devices/lab_pin.sym} 8700 -30 0 1 {name=l201 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 8700 30 0 1 {name=l202 sig_type=std_logic lab=vss}
-T {estimated wire load} 8600 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8700 300 0 0 {name=Ms3b0 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8720 270 0 1 {name=l203 sig_type=std_logic lab=p3b0}
 C {devices/lab_pin.sym} 8680 300 0 0 {name=l204 sig_type=std_logic lab=tau0}
@@ -372,18 +336,10 @@ C {devices/lab_pin.sym} 8680 600 0 0 {name=l208 sig_type=std_logic lab=taub0}
 C {devices/lab_pin.sym} 8720 630 0 1 {name=l209 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 8720 600 0 1 {name=l210 sig_type=std_logic lab=vss}
 T {weak keeper ties an off plate to out, so the bit carries no charge} 8600 650 0 0 0.2 0.2 {}
-C {devices/capa.sym} 8700 900 0 0 {name=Cwp3b0 m=1 value=0.005p}
-C {devices/lab_pin.sym} 8700 870 0 1 {name=l211 sig_type=std_logic lab=p3b0}
-C {devices/lab_pin.sym} 8700 930 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {estimated wire load} 8600 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 8700 1200 0 0 {name=C3b1 W=7.55 L=7.55 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8700 1200 0 0 {name=C3b1 W=8.2 L=8.2 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 8700 1170 0 1 {name=l213 sig_type=std_logic lab=p3b1}
 C {devices/lab_pin.sym} 8700 1230 0 1 {name=l214 sig_type=std_logic lab=out}
 T {bottom plate on out, driven by the OTA} 8600 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 8700 1500 0 0 {name=Cw3b1 m=1 value=0.0119p}
-C {devices/lab_pin.sym} 8700 1470 0 1 {name=l215 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 8700 1530 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {estimated wire load} 8600 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8700 1800 0 0 {name=Ms3b1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8720 1770 0 1 {name=l217 sig_type=std_logic lab=p3b1}
 C {devices/lab_pin.sym} 8680 1800 0 0 {name=l218 sig_type=std_logic lab=tau1}
@@ -396,18 +352,10 @@ C {devices/lab_pin.sym} 8680 2100 0 0 {name=l222 sig_type=std_logic lab=taub1}
 C {devices/lab_pin.sym} 8720 2130 0 1 {name=l223 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 8720 2100 0 1 {name=l224 sig_type=std_logic lab=vss}
 T {weak keeper ties an off plate to out, so the bit carries no charge} 8600 2150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 9400 0 0 0 {name=Cwp3b1 m=1 value=0.005p}
-C {devices/lab_pin.sym} 9400 -30 0 1 {name=l225 sig_type=std_logic lab=p3b1}
-C {devices/lab_pin.sym} 9400 30 0 1 {name=l226 sig_type=std_logic lab=vss}
-T {estimated wire load} 9300 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 9400 300 0 0 {name=C3b2 W=7.55 L=7.55 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 9400 300 0 0 {name=C3b2 W=8.2 L=8.2 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 9400 270 0 1 {name=l227 sig_type=std_logic lab=p3b2}
 C {devices/lab_pin.sym} 9400 330 0 1 {name=l228 sig_type=std_logic lab=out}
 T {bottom plate on out, driven by the OTA} 9300 350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 9400 600 0 0 {name=Cw3b2 m=1 value=0.0238p}
-C {devices/lab_pin.sym} 9400 570 0 1 {name=l229 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 9400 630 0 1 {name=l230 sig_type=std_logic lab=vss}
-T {estimated wire load} 9300 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 9400 900 0 0 {name=Ms3b2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 9420 870 0 1 {name=l231 sig_type=std_logic lab=p3b2}
 C {devices/lab_pin.sym} 9380 900 0 0 {name=l232 sig_type=std_logic lab=tau2}
@@ -420,15 +368,3 @@ C {devices/lab_pin.sym} 9380 1200 0 0 {name=l236 sig_type=std_logic lab=taub2}
 C {devices/lab_pin.sym} 9420 1230 0 1 {name=l237 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 9420 1200 0 1 {name=l238 sig_type=std_logic lab=vss}
 T {weak keeper ties an off plate to out, so the bit carries no charge} 9300 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 9400 1500 0 0 {name=Cwp3b2 m=1 value=0.005p}
-C {devices/lab_pin.sym} 9400 1470 0 1 {name=l239 sig_type=std_logic lab=p3b2}
-C {devices/lab_pin.sym} 9400 1530 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {estimated wire load} 9300 1550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 9400 1800 0 0 {name=Cwvsum m=1 value=0.02p}
-C {devices/lab_pin.sym} 9400 1770 0 1 {name=l241 sig_type=std_logic lab=vsum}
-C {devices/lab_pin.sym} 9400 1830 0 1 {name=l242 sig_type=std_logic lab=vss}
-T {estimated wire load} 9300 1850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 9400 2100 0 0 {name=Cwout m=1 value=0.02p}
-C {devices/lab_pin.sym} 9400 2070 0 1 {name=l243 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 9400 2130 0 1 {name=l244 sig_type=std_logic lab=vss}
-T {estimated wire load} 9300 2150 0 0 0.2 0.2 {}

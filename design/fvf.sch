@@ -54,6 +54,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 260 0 0 {name=Cc W=7.55 L=7.55 MF=1 model
 C {devices/lab_pin.sym} 1260 230 0 1 {name=l_Cc_c0 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 1260 290 0 1 {name=l_Cc_c1 sig_type=std_logic lab=vss}
 T {one Cu sets the drain pole, 71 deg at about 430 MHz} 1300 300 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1680 260 0 0 {name=Cdnw value=0.14p m=1}
+C {devices/lab_pin.sym} 1680 230 0 1 {name=l_Cdnw_c0 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1680 290 0 1 {name=l_Cdnw_c1 sig_type=std_logic lab=vdd}
+T {estimated junction of the follower's isolated p-well to its deep n-well on vdd, 104 um2 at the kit's zero-bias pw2nd figure} 1720 300 0 0 0.18 0.18 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -300 40 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=drain}

@@ -9,15 +9,15 @@ C {devices/lab_pin.sym} 0 -30 0 1 {name=l_R1_P sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l_R1_M sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_R1_B sig_type=std_logic lab=vss}
 T {one Ru, 21.0 kOhm at tt} 40 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=C1A W=7.55 L=7.55 MF=7 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=C1A W=8.2 L=8.2 MF=7 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l_C1A_c0 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l_C1A_c1 sig_type=std_logic lab=plate0}
-T {7 Cu, 17.4 ns with one Ru at tt} 460 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=C1B W=7.55 L=7.55 MF=14 model=cap_mim_m3_1 spiceprefix=X}
+T {7 Cu of 8.2 um, 20.6 ns with one Ru at tt} 460 40 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=C1B W=8.2 L=8.2 MF=14 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -30 0 1 {name=l_C1B_c0 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 840 30 0 1 {name=l_C1B_c1 sig_type=std_logic lab=plate1}
 T {14 Cu} 880 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=C1C W=7.55 L=7.55 MF=28 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=C1C W=8.2 L=8.2 MF=28 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l_C1C_c0 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l_C1C_c1 sig_type=std_logic lab=plate2}
 T {28 Cu} 1300 40 0 0 0.18 0.18 {}
@@ -75,15 +75,15 @@ C {devices/lab_pin.sym} 820 520 0 0 {name=l_MI2N_G sig_type=std_logic lab=tau2}
 C {devices/lab_pin.sym} 860 550 0 1 {name=l_MI2N_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 520 0 1 {name=l_MI2N_B sig_type=std_logic lab=vss}
 T {switch gate driver} 880 560 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1260 520 0 0 {name=Cw0 value=17f m=1}
+C {devices/capa.sym} 1260 520 0 0 {name=Cw0 value=20f m=1}
 C {devices/lab_pin.sym} 1260 490 0 1 {name=l_Cw0_p sig_type=std_logic lab=plate0}
 C {devices/lab_pin.sym} 1260 550 0 1 {name=l_Cw0_m sig_type=std_logic lab=vss}
 T {estimated wire load, MIM bottom plate 2%} 1300 560 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1680 520 0 0 {name=Cw1 value=34f m=1}
+C {devices/capa.sym} 1680 520 0 0 {name=Cw1 value=40f m=1}
 C {devices/lab_pin.sym} 1680 490 0 1 {name=l_Cw1_p sig_type=std_logic lab=plate1}
 C {devices/lab_pin.sym} 1680 550 0 1 {name=l_Cw1_m sig_type=std_logic lab=vss}
 T {estimated wire load, MIM bottom plate 2%} 1720 560 0 0 0.18 0.18 {}
-C {devices/capa.sym} 0 780 0 0 {name=Cw2 value=67f m=1}
+C {devices/capa.sym} 0 780 0 0 {name=Cw2 value=79f m=1}
 C {devices/lab_pin.sym} 0 750 0 1 {name=l_Cw2_p sig_type=std_logic lab=plate2}
 C {devices/lab_pin.sym} 0 810 0 1 {name=l_Cw2_m sig_type=std_logic lab=vss}
 T {estimated wire load, MIM bottom plate 2%} 40 820 0 0 0.18 0.18 {}

@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 2020 1550 0 1 {name=p98 sig_type=std_logic lab=vss}
 T {denser than M9, M10} 1940 1630 0 0 0.2 0.2 {}
 T {feedback network} -100 1900 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2050 0 0 {name=C1 W=24.85 L=24.85 MF=24 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2020 0 1 {name=p99 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 0 2020 0 1 {name=p99 sig_type=std_logic lab=cfz}
 C {devices/lab_pin.sym} 0 2080 0 1 {name=p100 sig_type=std_logic lab=out}
 T {Cf 30 pF, bottom plate on out} -60 2130 0 0 0.2 0.2 {}
 C {devices/capa.sym} 500 2050 0 0 {name=Cw5 value=1.5p}
@@ -213,6 +213,11 @@ C {devices/capa.sym} 2000 2350 0 0 {name=Cw6 value=0.5p}
 C {devices/lab_pin.sym} 2000 2320 0 1 {name=p124 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 2000 2380 0 1 {name=p125 sig_type=std_logic lab=vss}
 T {estimated wire load} 1940 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 2050 0 0 {name=Rz1 W=5.73 L=9 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 2500 2020 0 1 {name=p233 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2500 2080 0 1 {name=p234 sig_type=std_logic lab=cfz}
+C {devices/lab_pin.sym} 2480 2050 0 0 {name=p235 sig_type=std_logic lab=vss}
+T {Rz 0.58 kOhm, zero Rz Cf near 17.5 ns at tt cancels part of the input pole and tracks the unit RC over corners} 2440 2130 0 0 0.2 0.2 {}
 T {GAIN capacitor and switch} -100 2700 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2850 0 0 {name=C2 W=24.85 L=24.85 MF=24 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2820 0 1 {name=p126 sig_type=std_logic lab=cg}
@@ -225,11 +230,11 @@ T {estimated wire load} 440 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2850 0 0 {name=M17 L=0.35 W=100 nf=20 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2820 0 1 {name=p130 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 980 2850 0 0 {name=p131 sig_type=std_logic lab=gainn}
-C {devices/lab_pin.sym} 1020 2880 0 1 {name=p132 sig_type=std_logic lab=cg}
+C {devices/lab_pin.sym} 1020 2880 0 1 {name=p132 sig_type=std_logic lab=cgs}
 C {devices/lab_pin.sym} 1020 2850 0 1 {name=p133 sig_type=std_logic lab=vdd}
 T {lvt, wide so that Ron is 41 Ohm at ss_cold} 940 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2850 0 0 {name=M18 L=0.35 W=50 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 2820 0 1 {name=p134 sig_type=std_logic lab=cg}
+C {devices/lab_pin.sym} 1520 2820 0 1 {name=p134 sig_type=std_logic lab=cgs}
 C {devices/lab_pin.sym} 1480 2850 0 0 {name=p135 sig_type=std_logic lab=gainp}
 C {devices/lab_pin.sym} 1520 2880 0 1 {name=p136 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1520 2850 0 1 {name=p137 sig_type=std_logic lab=vss}
@@ -240,6 +245,11 @@ C {devices/lab_pin.sym} 1980 2850 0 0 {name=p139 sig_type=std_logic lab=gainp}
 C {devices/lab_pin.sym} 2020 2880 0 1 {name=p140 sig_type=std_logic lab=cg}
 C {devices/lab_pin.sym} 2020 2850 0 1 {name=p141 sig_type=std_logic lab=vdd}
 T {weak keeper, holds cg at out while GAIN = 0} 1940 2930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 2850 0 0 {name=Rz2 W=5.73 L=9 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 2500 2820 0 1 {name=p236 sig_type=std_logic lab=cgs}
+C {devices/lab_pin.sym} 2500 2880 0 1 {name=p237 sig_type=std_logic lab=cg}
+C {devices/lab_pin.sym} 2480 2850 0 0 {name=p238 sig_type=std_logic lab=vss}
+T {matched to Rz1, same zero with GAIN = 1} 2440 2930 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 3150 0 0 {name=Cw8 value=0.2p}
 C {devices/lab_pin.sym} 0 3120 0 1 {name=p142 sig_type=std_logic lab=cg}
 C {devices/lab_pin.sym} 0 3180 0 1 {name=p143 sig_type=std_logic lab=vss}
@@ -270,14 +280,14 @@ C {devices/lab_pin.sym} 2020 3150 0 1 {name=p159 sig_type=std_logic lab=vss}
 T {drives M18 and M19} 1940 3230 0 0 0.2 0.2 {}
 T {vref filter} -100 3500 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 0 3650 0 0 {name=R10 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 0 3620 0 1 {name=p160 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 0 3680 0 1 {name=p161 sig_type=std_logic lab=vf1}
-C {devices/lab_pin.sym} -20 3650 0 0 {name=p162 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 3620 0 1 {name=p227 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 0 3680 0 1 {name=p228 sig_type=std_logic lab=vf1}
+C {devices/lab_pin.sym} -20 3650 0 0 {name=p229 sig_type=std_logic lab=vss}
 T {vref filter, 20 Ru} -60 3730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 3650 0 0 {name=R11 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 500 3620 0 1 {name=p163 sig_type=std_logic lab=vf1}
-C {devices/lab_pin.sym} 500 3680 0 1 {name=p164 sig_type=std_logic lab=vf2}
-C {devices/lab_pin.sym} 480 3650 0 0 {name=p165 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 3620 0 1 {name=p230 sig_type=std_logic lab=vf1}
+C {devices/lab_pin.sym} 500 3680 0 1 {name=p231 sig_type=std_logic lab=vf2}
+C {devices/lab_pin.sym} 480 3650 0 0 {name=p232 sig_type=std_logic lab=vss}
 T {filter unit 2} 440 3730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 3650 0 0 {name=R12 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1000 3620 0 1 {name=p166 sig_type=std_logic lab=vf2}

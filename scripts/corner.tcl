@@ -6,9 +6,20 @@ set corners {
     ss_cold       {ss 1.62 -40 high    high}
     ss_hot        {ss 1.62  85 high    high}
     ff_hot        {ff 1.98  85 low     low}
-    ff_cold_lowrc {ff 1.98 -40 low     low}
-    ff_cold_low   {ff 1.62 -40 low     low}
-    ss_hot_low    {ss 1.62  85 low     low}
+    ff_cold       {ff 1.98 -40 low     low}
+    ss_cold_lowrc {ss 1.62 -40 low     low}
+    ss_hot_lowrc  {ss 1.62  85 low     low}
+    ff_cold_highrc {ff 1.98 -40 high   high}
+    ff_hot_highrc {ff 1.98  85 high    high}
+}
+
+# signoff's ngspice init for the kit
+set spice_init {
+    {set num_threads=1}
+    {set ng_nomodcheck}
+    {set norefvalue}
+    {set numdgt=10}
+    {set ngbehavior=hsa}
 }
 
 proc header {name} {

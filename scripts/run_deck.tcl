@@ -28,6 +28,12 @@ regsub -all -line {^(\.include\s+)([^/$\s]\S*)} $body "\\1$root/\\2" body
 puts $handle $body
 close $handle
 
+# read the kit as signoff does
+set handle [open [file join $run_dir .spiceinit] w]
+puts $handle [join $spice_init \n]
+close $handle
+set env(SPICE_USERINIT_DIR) $run_dir
+
 puts "running [file tail $deck] at $corner in $run_dir"
 cd $run_dir
 set failed [catch {exec ngspice -b run.sp > run.log 2> stderr.log}]
