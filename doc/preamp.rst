@@ -49,10 +49,28 @@ noise). The filter also keeps the noise of the bias block's ``ib`` current
 out of the tail.
 
 The feedback network joins ``out`` and ``fb``. Cf is 24 cells of
-cap_mim_m3_1 (30 pF) with its bottom plate on ``out``. Rf is 7 Ru in series
-(150 kOhm), so Rf Cf is 4.5 us. In this block Ru is a res_high_po segment of
+cap_mim_m3_1 (30 pF) with its bottom plate on ``out``. Its top plate reaches
+``fb`` through Rz1, a res_high_po of 5.73 by 9 um (0.58 kOhm at tt).
+Rf is 7 Ru in series (150 kOhm) from ``out`` to ``fb``, so Rf Cf is 4.5 us.
+
+Rz puts a zero at about Cf (Rz - 1/gm), 16 ns at tt, into the step at
+``out``. It cancels part of the input pole Cd (Rs + 1/gm), which is the
+largest lag at code 1. Rz and Cf follow the unit RC of the shaper over
+corners, so the zero is longest at ss_hot (21 ns), where the lag is worst,
+and shortest at ff_cold (12 ns), where the code-7 peaking time is shortest.
+The zero stays below the input pole at every corner, so the step at ``out``
+does not overshoot Q/Cf. A matched Rz2 sits between the GAIN switch and the
+second 30 pF, so GAIN = 1 keeps nearly the same zero (tp_25 73.1 ns and
+tp_50 130.3 ns at ss_hot with GAIN = 1, plain run of ``sim/peaking.sp``).
+Rz adds about 0.002 pe rms of noise at code 2.
+
+Rf and Cf are the same res_high_po and MIM as the shaper's units, so Rf Cf
+stays about 31 times the longest shaping time constant (7 Cu Ru at code 7,
+144 ns at tt) at every corner. In this block Ru is a res_high_po segment of
 0.69 by 44.3 um (21.4 kOhm at tt), 2% longer than the unit resistor of the
-shaper, whose length was set from the peaking bench. The OTA input ``inm`` is a separate port.
+shaper.
+
+The OTA input ``inm`` is a separate port.
 The channel netlist joins ``fb`` and ``inm``, and the loop bench breaks the
 loop there.
 
@@ -252,35 +270,19 @@ power of the input pair.
 Channel figures
 ---------------
 
-The channel benches were run on ``build/noonshaper.spice``, built by
-``make channel`` from this schematic and the other blocks in the
-repository. Peaking times are at code 1 (tp_25_ns) and code 7
-(tp_175_ns).
-
-==========================  ======  =======  ======  ======
-Figure (bench)              tt      ss_cold  ss_hot  ff_hot
-==========================  ======  =======  ======  ======
-tp_25_ns (peaking)          63.2             78.6    54.3
-tp_175_ns (peaking)         267.7            344.4   221.3
-gain_mv_pe (function)       7.42    7.14     6.86    7.43
-pm_csa_deg (stability)      126.8   132.3    121.5   121.2
-enc_pe (noise)              0.067            0.075
-tp_shift_pct (walk)         0.11    0.04
-inl_pct (linearity)         0.056
-==========================  ======  =======  ======  ======
-
-The limits are tp_25 of 80 ns or less and tp_175 of 210 ns or more at every
-corner, so the margin at code 1 and ss_hot is 1.4 ns.
+The channel rows that this block sets (peaking times, held gain, pm_csa,
+noise, walk and linearity) are given once, in the results table of the
+README, from the signoff run at the five corners.
 
 What was not run
 ----------------
 
 - The step bench was not run with the GAIN switch closed. The gain bench
   covers 100 pe with ``gain`` high at all four corners.
-- No mismatch run and no crossing corner (ff_cold_lowrc, ff_cold_low,
-  ss_hot_low) was run on this block or on the channel.
+- The block's own benches were not run with mismatch. The channel's
+  mismatch rows are listed in the README.
 - The vref filter's power-up settling and a GAIN change while events arrive
   were not simulated. The tail gate filter (about 0.4 us) settles well
   within the vref filter's 100 us.
-- The channel peaking bench was not run at ss_cold, and the channel noise
-  bench only at tt and ss_hot.
+- The channel noise bench runs only at tt and ss_hot, as the specification
+  names.

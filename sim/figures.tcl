@@ -120,6 +120,17 @@ proc bench_stability {dir} {
     measure::figure pm_pd_deg [measure::lower $low_margin $high_margin]
 }
 
+proc bench_bandpass_loop {dir} {
+    set margins {}
+    foreach code {1 2 3 4 5 6 7} {
+        lassign [loop_margin $dir code$code] margin crossing
+        measure::figure pm_code${code}_deg $margin
+        measure::figure fc_code${code}_hz $crossing
+        lappend margins $margin
+    }
+    measure::figure pm_min_deg [measure::lowest $margins]
+}
+
 if {[info script] eq $argv0} {
     lassign $argv bench dir
     if {$dir eq ""} {

@@ -253,10 +253,14 @@ proc measure::inl_pct {xs ys} {
     return [expr {$worst / $full_scale * 100.0}]
 }
 
-# lower of two margins, both required
+# lowest of a list of margins, every one required
+proc measure::lowest {values} {
+    check_pairs $values $values 1
+    return [tcl::mathfunc::min {*}$values]
+}
+
 proc measure::lower {first second} {
-    check_pairs [list $first] [list $second] 1
-    return [expr {min($first, $second)}]
+    return [lowest [list $first $second]]
 }
 
 # complex helpers on {re im}

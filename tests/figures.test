@@ -26,13 +26,13 @@ proc write_pulse {path tau} {
     write_file $path [join $lines \n]\n
 }
 
-# loop tables whose double-injection gain is A0 / ((1 + j f/1k)(1 + j f/10M)), A0 = 1e4
-proc write_loop {dir name} {
+# loop tables whose double-injection gain is A0 / ((1 + j f/1k)(1 + j f/second)), A0 = 1e4
+proc write_loop {dir name {second 1e7}} {
     set voltages [list "frequency v(x) v(x) v(y) v(y)"]
     set currents [list "frequency i(vi) i(vi)"]
     for {set index 0} {$index <= 900} {incr index} {
         set f [expr {10 ** ($index / 100.0)}]
-        set gain [measure::cdiv {1e4 0} [measure::cmul [list 1.0 [expr {$f / 1e3}]] [list 1.0 [expr {$f / 1e7}]]]]
+        set gain [measure::cdiv {1e4 0} [measure::cmul [list 1.0 [expr {$f / 1e3}]] [list 1.0 [expr {$f / $second}]]]]
 
         # equal return ratios 2T + 1 give back T
         lassign $gain re im
@@ -66,6 +66,24 @@ proc captured {body} {
 
 proc bench_peaking_output {dir} {
     captured [list bench_peaking $dir]
+}
+
+proc bench_bandpass_loop_output {dir} {
+    captured [list bench_bandpass_loop $dir]
+}
+
+# band-pass loop tables with one code at 51.8 deg and the rest at 84.3 deg
+proc write_codes {dir low_code} {
+    foreach code {1 2 3 4 5 6 7} {
+        write_loop $dir code$code [expr {$code == $low_code ? 1e7 : 1e8}]
+    }
+}
+
+proc printed_figure {printed name} {
+    if {![regexp "$name = (\\S+)" $printed -> value]} {
+        error "no $name printed"
+    }
+    return $value
 }
 
 proc bench_linearity_output {dir} {
@@ -140,5 +158,29 @@ test linearity-garbled {a held value that is not a number fails} -setup {
 } -body {
     bench_linearity $dir
 } -returnCodes error -match glob -result {*held_pe1*}
+
+test bandpass-lowest-first {the lowest margin at code 1 is picked} -setup {
+    write_codes $dir 1
+} -body {
+    set printed [bench_bandpass_loop_output $dir]
+    list [near [printed_figure $printed pm_min_deg] 51.83 0.3] \
+        [near [printed_figure $printed pm_code1_deg] 51.83 0.3] \
+        [near [printed_figure $printed pm_code7_deg] 84.32 0.3]
+} -result {1 1 1}
+
+test bandpass-lowest-last {the lowest margin at code 7 is picked} -setup {
+    write_codes $dir 7
+} -body {
+    set printed [bench_bandpass_loop_output $dir]
+    list [near [printed_figure $printed pm_min_deg] 51.83 0.3] \
+        [near [printed_figure $printed pm_code1_deg] 84.32 0.3]
+} -result {1 1}
+
+test bandpass-missing-code {a code with no tables fails} -setup {
+    write_codes $dir 4
+    file delete [file join $dir v_code5.txt]
+} -body {
+    bench_bandpass_loop_output $dir
+} -returnCodes error -match glob -result {no table*v_code5.txt}
 
 cleanupTests

@@ -163,6 +163,22 @@ test lower-missing {a missing margin fails} -body {
     measure::lower 52.5 {}
 } -returnCodes error -match glob -result {*not a number*}
 
+test lowest-both-orders {the lowest of several margins, first or last} -body {
+    list [measure::lowest {47.1 60.2 52.5}] [measure::lowest {60.2 52.5 47.1}]
+} -result {47.1 47.1}
+
+test lowest-negative {a negative margin is the lowest} -body {
+    measure::lowest {75.5 -12.0 80.1}
+} -result -12.0
+
+test lowest-empty {no margin at all fails} -body {
+    measure::lowest {}
+} -returnCodes error -match glob -result {need at least 1*}
+
+test lowest-garbled {a margin that is not a number fails} -body {
+    measure::lowest {75.5 nan 80.1}
+} -returnCodes error -match glob -result {*not a number*}
+
 # noise
 test noise-flat {10 nV/rtHz over 1 MHz is 10 uV rms} -body {
     near [measure::noise_rms {0 5e5 1e6} {1e-8 1e-8 1e-8}] 1e-5 1e-12

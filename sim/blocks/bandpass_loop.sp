@@ -1,100 +1,58 @@
-bandpass loop gain at codes 1 and 7
+bandpass loop gain at every code, driven by the fvf and loaded by the peak detector
 
 * include
 .include $ROOT/build/netlist/bandpass.spice
+.include $ROOT/build/netlist/fvf.spice
+.include $ROOT/build/netlist/peak_det.spice
 
 * parameters
-.param vin0=1.0 vcm0=0.25
+.param code=1 vx0=1.1 vcm0=0.25
+.param tau_bit0={code - 2*floor(code/2)}
+.param tau_bit1={floor(code/2) - 2*floor(code/4)}
+.param tau_bit2={floor(code/4)}
 
 * force
 Vdd vdd 0 {vdd}
-Vin ins 0 {vin0}
-Rin ins in 50
+Vx xs 0 {vx0}
+Rx xs x 21k
+Cx x 0 1p
 Vcm vcms 0 {vcm0}
 Rcm vcms vcm 20k
-Iib vdd ib dc 10u
-Vtau0 tau0s 0 {vdd}
+Ifvf vdd ib_fvf dc 10u
+Ibp vdd ib_bp dc 10u
+Ipd vdd ib_pd dc 10u
+Vtau0 tau0s 0 {vdd*tau_bit0}
+Vtau1 tau1s 0 {vdd*tau_bit1}
+Vtau2 tau2s 0 {vdd*tau_bit2}
 Rtau0 tau0s tau0 1k
-Vtau1 tau1s 0 0
 Rtau1 tau1s tau1 1k
-Vtau2 tau2s 0 0
 Rtau2 tau2s tau2 1k
-Cpd out 0 0.2p
+Cload out 0 2p
 
-* loop break at (vn, vsum)
-Vi vn vsum dc 0 ac 1
+* loop break at (vn, vsum), amplifier side first
+Vi vn vsum dc 0 ac 0
 Ii 0 vn dc 0 ac 0
 
-* dut
-Xdut in vsum vn out vcm tau0 tau1 tau2 ib vdd 0 bandpass
-
-* probe
-.save v(vn) v(vsum) i(vi) v(vdd)
+* dut between its own neighbours
+xfvf x fvf_out fvf_drain fvf_drain ib_fvf vdd 0 fvf
+xdut fvf_out vsum vn sh_out vcm tau0 tau1 tau2 ib_bp vdd 0 bandpass
+xpd sh_out out 0 0 ib_pd out vdd 0 peak_det
 
 * control
 .control
 set num_threads=1
-
-* code 1
-op
-echo "bandpass_loop: code 1, vsum at $&v(vsum) V"
-
-* inject voltage
-alter vi acmag = 1
-alter ii acmag = 0
-ac dec 40 10k 10g
-let vx = v(vn)
-let vy = v(vsum)
-
-* inject current
-alter vi acmag = 0
-alter ii acmag = 1
-ac dec 40 10k 10g
-let tv = -ac1.vy/ac1.vx
-let ti = i(vi)/(1 - i(vi))
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fcross when tdb=0 fall=1
-meas ac phcross find tph at=fcross
-let pm = 180 + phcross
-let fc = fcross/1e6
-let tlow = tdb[0]
-echo "pm_shaper_25_deg = $&pm"
-echo "fc_shaper_25_mhz = $&fc"
-echo "t_low_25_db = $&tlow"
-
-* code 7
-let vsup = op1.v(vdd)
-alter vtau1 dc = $&vsup
-alter vtau2 dc = $&vsup
-op
-echo "bandpass_loop: code 7, vsum at $&v(vsum) V"
-
-* inject voltage
-alter vi acmag = 1
-alter ii acmag = 0
-ac dec 40 10k 10g
-let vx = v(vn)
-let vy = v(vsum)
-
-* inject current
-alter vi acmag = 0
-alter ii acmag = 1
-ac dec 40 10k 10g
-let tv = -ac3.vy/ac3.vx
-let ti = i(vi)/(1 - i(vi))
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fcross when tdb=0 fall=1
-meas ac phcross find tph at=fcross
-let pm = 180 + phcross
-let fc = fcross/1e6
-let tlow = tdb[0]
-echo "pm_shaper_175_deg = $&pm"
-echo "fc_shaper_175_mhz = $&fc"
-echo "t_low_175_db = $&tlow"
+set wr_singlescale
+set wr_vecnames
+foreach setting 1 2 3 4 5 6 7
+  alterparam code=$setting
+  reset
+  alter vi acmag=1
+  ac dec 20 100 10g
+  wrdata v_code{$setting}.txt v(vn) v(vsum)
+  alter vi acmag=0
+  alter ii acmag=1
+  ac dec 20 100 10g
+  wrdata i_code{$setting}.txt i(vi)
+end
 .endc
-
 .end
