@@ -83,7 +83,7 @@ the substrate into the input.
 ``vref`` passes through 20 Ru (428 kOhm) and a 40 pF MIM (17 us) before it
 reaches M2. Because vref reaches ``out`` with the noise gain of about 12,
 the filter must keep its own noise small beside the input pair. At tt it
-adds 1.7% of the pair's noise power at 2.5 MHz and 7.1% at 1 MHz. The
+adds 1.7% of the pair's noise power at 2.5 MHz and 7.0% at 1 MHz. The
 filter starts from the operating point in every bench, so its settling is
 never seen. On a real power-up you must allow about 100 us for it.
 
@@ -93,8 +93,8 @@ GAIN switch
 With ``gain`` low, the range is 50 pe and no switch is in the signal path.
 With ``gain`` high, a second 30 pF (C2) is connected from ``out`` to ``fb``
 through the lvt transmission gate M17 and M18, and the step per pe halves.
-The switch sits on the ``fb`` side. Its Ron is 32 to 61 Ohm over the
-corners (highest at ss_hot), so Ron times 30 pF is 1.8 ns or less. While
+The switch sits on the ``fb`` side. Its Ron is 25 to 62 Ohm over the
+corners (highest at ss_hot), so Ron times 30 pF is 1.9 ns or less. While
 the switch is open, the weak lvt keeper M19 ties the free plate ``cg`` to
 ``out``, so C2 holds no charge and ``cg`` follows ``out`` inside the rails.
 The keeper is off when ``gain`` is high. Two inverters (M20 to M23) drive
@@ -137,7 +137,7 @@ Then run a bench at a corner, for example:
    tclsh scripts/run_deck.tcl sim/blocks/preamp_loop.sp ss_cold /tmp/run_preamp/loop
 
 Every bench feeds ``ib`` with 10 uA and ``gain`` through 1 kOhm. It drives
-``vref`` through 20 kOhm from 1.15 V at ss_cold, 0.85 V at ff_hot and 1.0 V
+``vref`` through 20 kOhm from 1.15 V at ss_cold, 0.85 V at ff_hot and ff_cold, and 1.0 V
 at tt and ss_hot. It loads ``out`` with the integrator at code 7 (one Ru
 into 49 Cu) and hangs the SiPM model (320 pF behind 50 Ohm) on ``fb``.
 
@@ -174,34 +174,34 @@ estimated wire loads in place.
 
 Operating point (``preamp_op.sp``):
 
-=========================  ======  =======  ======  ======
-Figure                     tt      ss_cold  ss_hot  ff_hot
-=========================  ======  =======  ======  ======
-gm_ms (M1)                 18.72   22.82    16.33   15.60
-idd_ma (``vdd`` pin)       2.071   2.010    2.060   2.109
-itail_ma (M11)             1.623   1.684    1.634   1.569
-itop_ma (M3)               1.020   0.990    1.014   1.038
-vout_v                     1.000   1.150    1.000   0.850
-vdsat_top_v (M3)           0.108   0.094    0.120   0.119
-vds_top_v (M3)             0.219   0.227    0.249   0.202
-sat_margin_mv              111     134      129     83
-=========================  ======  =======  ======  ======
+=========================  ======  =======  ======  ======  =======
+Figure                     tt      ss_cold  ss_hot  ff_hot  ff_cold
+=========================  ======  =======  ======  ======  =======
+gm_ms (M1)                 18.72   22.82    16.33   15.60   20.76
+idd_ma (``vdd`` pin)       2.071   2.010    2.060   2.109   2.087
+itail_ma (M11)             1.623   1.684    1.634   1.569   1.546
+itop_ma (M3)               1.020   0.990    1.014   1.038   1.027
+vout_v                     1.000   1.150    1.000   0.850   0.850
+vdsat_top_v (M3)           0.108   0.094    0.120   0.119   0.095
+vds_top_v (M3)             0.219   0.227    0.249   0.202   0.182
+sat_margin_mv              111     134      129     83      87
+=========================  ======  =======  ======  ======  =======
 
 The supply current includes the 40 uA of the local bias branches and
 excludes the 10 uA at ``ib``. The limit is 2.1 mA at tt.
 
 Loop gain (``preamp_loop.sp``):
 
-==========================  ======  =======  ======  ======
-Figure                      tt      ss_cold  ss_hot  ff_hot
-==========================  ======  =======  ======  ======
-pm_csa_deg                  127.7   135.2    122.6   121.4
-f_cross_mhz                 8.82    13.30    7.26    6.37
-t_low_db (1 kHz)            71.1    70.4     68.7    69.2
-t_above_db                  -2.4    -1.5     -3.0    -3.3
-pm_csa_gain1_deg            129.1   137.0    123.4   122.2
-f_cross_gain1_mhz           9.81    15.47    7.87    7.02
-==========================  ======  =======  ======  ======
+==========================  ======  =======  ======  ======  =======
+Figure                      tt      ss_cold  ss_hot  ff_hot  ff_cold
+==========================  ======  =======  ======  ======  =======
+pm_csa_deg                  121.0   124.7    116.3   117.0   126.6
+f_cross_mhz                 8.27    11.68    6.90    6.12    10.10
+t_low_db (1 kHz)            70.5    69.5     68.1    68.7    71.5
+t_above_db                  -2.8    -2.0     -3.3    -3.4    -2.2
+pm_csa_gain1_deg            125.0   130.5    119.8   119.6   131.3
+f_cross_gain1_mhz           9.34    13.88    7.61    6.83    11.90
+==========================  ======  =======  ======  ======  =======
 
 ``t_above_db`` is the largest loop gain above twice the crossing. Above
 about 20 MHz the 50 Ohm isolates the 320 pF, and the loop gain flattens at
@@ -213,20 +213,20 @@ gain is about -23 dB.
 
 Charge step and output range (``preamp_step.sp``, ``gain`` low):
 
-==========================  ======  =======  ======  ======
-Figure                      tt      ss_cold  ss_hot  ff_hot
-==========================  ======  =======  ======  ======
-step_1pe_mv                 4.997   4.492    4.493   5.571
-step_50pe_mv                4.998   4.495    4.495   5.571
-lin_err_pct                 0.018   0.073    0.041   0.005
-out_low_50_v                0.748   0.923    0.774   0.569
-in_step_50_mv               12.7    11.6     13.4    13.8
-sat_50_mv                   94      116      110     67
-swing_low_v                 -0.348  -0.345   -0.343  -0.348
-sat_low_mv                  89      107      101     64
-swing_high_v                0.060   0.059    0.059   0.056
-sat_high_mv                 105     97       122     79
-==========================  ======  =======  ======  ======
+==========================  ======  =======  ======  ======  =======
+Figure                      tt      ss_cold  ss_hot  ff_hot  ff_cold
+==========================  ======  =======  ======  ======  =======
+step_1pe_mv                 4.967   4.464    4.469   5.541   5.525
+step_50pe_mv                4.968   4.467    4.471   5.541   5.525
+lin_err_pct                 0.020   0.058    0.047   0.006   0.006
+out_low_50_v                0.748   0.923    0.775   0.570   0.567
+in_step_50_mv               14.4    13.9     15.6    15.0    13.0
+sat_50_mv                   91      110      107     66      73
+swing_low_v                 -0.347  -0.349   -0.347  -0.348  -0.350
+sat_low_mv                  76      71       72      63      70
+swing_high_v                0.060   0.059    0.059   0.056   0.056
+sat_high_mv                 102     95       119     78      83
+==========================  ======  =======  ======  ======  =======
 
 The ``sat`` rows give the smallest VDS - VDSAT over time of M1 to M11 during
 each event. Every OTA device stays in saturation while ``out`` swings from
@@ -235,16 +235,16 @@ margin is that of M4 at the low end.
 
 GAIN switch (``preamp_gain.sp``):
 
-==========================  ======  =======  ======  ======
-Figure                      tt      ss_cold  ss_hot  ff_hot
-==========================  ======  =======  ======  ======
-ron_ohm                     41.8    40.8     60.5    31.6
-step_mv_pe (``gain`` high)  2.578   2.307    2.306   2.895
-step_100pe_mv_pe            2.579   2.308    2.307   2.895
-lin_err_100_pct             0.010   0.038    0.027   0.004
-swing_100_v                 -0.259  -0.232   -0.231  -0.290
-gain_ratio                  0.516   0.514    0.513   0.520
-==========================  ======  =======  ======  ======
+==========================  ======  =======  ======  ======  =======
+Figure                      tt      ss_cold  ss_hot  ff_hot  ff_cold
+==========================  ======  =======  ======  ======  =======
+ron_ohm                     43.1    42.0     62.4    32.3    25.0
+step_mv_pe (``gain`` high)  2.571   2.299    2.300   2.887   2.885
+step_100pe_mv_pe            2.571   2.300    2.301   2.887   2.885
+lin_err_100_pct             0.010   0.060    0.025   0.005   0.004
+swing_100_v                 -0.258  -0.231   -0.231  -0.290  -0.291
+gain_ratio                  0.518   0.515    0.515   0.521   0.522
+==========================  ======  =======  ======  ======  =======
 
 The ratio is slightly above one half because Rf takes back less of the
 charge in 300 ns when the feedback capacitance is 60 pF.
@@ -254,14 +254,12 @@ Noise at ``out`` in nV per root Hz at 2.5 MHz (``preamp_noise.sp``):
 ============================  ======  ======
 Figure                        tt      ss_hot
 ============================  ======  ======
-pair_2m5_nv                   21.0    21.0
-sources_2m5_nv (M3, M4)       11.3    11.7
-mirror_2m5_nv (M9, M10)       12.1    11.9
-tail_2m5_nv (M11, M12, R30)   2.9     2.4
-filter_2m5_nv                 2.8     2.3
-total_2m5_nv                  32.3    31.2
-filter_pair_1m_pct            7.1     5.0
-filter_pair_2m5_pct           1.7     1.2
+pair_2m5_nv                   22.0    22.4
+sources_2m5_nv (M3, M4)       12.0    12.6
+mirror_2m5_nv (M9, M10)       12.7    12.8
+tail_2m5_nv (M11, M12, R30)   3.0     2.5
+filter_2m5_nv                 2.9     2.4
+total_2m5_nv                  33.8    33.4
 ============================  ======  ======
 
 The PMOS sources and the NMOS mirror together add about 60% to the noise
@@ -278,7 +276,7 @@ What was not run
 ----------------
 
 - The step bench was not run with the GAIN switch closed. The gain bench
-  covers 100 pe with ``gain`` high at all four corners.
+  covers 100 pe with ``gain`` high at all five corners.
 - The block's own benches were not run with mismatch. The channel's
   mismatch rows are listed in the README.
 - The vref filter's power-up settling and a GAIN change while events arrive
