@@ -9,7 +9,7 @@ CORNER ?= tt
 BENCH ?= function
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist channel lock test unit sim block review clean
+.PHONY: all netlist channel channel-extracted lock test unit sim block review clean
 
 all: channel
 	tclsh scripts/main.tcl
@@ -23,14 +23,38 @@ $(BUILD)/netlist/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# drawn blocks: Magic in batch, its log kept beside the GDS
+.PHONY: layout layout-png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/bandpass.gds
+
+$(BUILD)/layout/bandpass.gds: design/bandpass.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	@echo "magic: drawing bandpass (log in $(dir $@)bandpass.log)"
+	@cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > bandpass.log 2>&1 < /dev/null; \
+		grep -E "^(bandpass:|Error)" bandpass.log || true
+	@test -s $@ || { echo "magic wrote no layout for bandpass, see $(dir $@)bandpass.log"; exit 1; }
+
+layout-png: doc/bandpass_layout.png
+
+doc/bandpass_layout.png: $(BUILD)/layout/bandpass.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 $(CHANNEL): $(NETLISTS) scripts/channel.tcl
 	tclsh scripts/channel.tcl $(BUILD)/netlist $@
+
+# the channel with the drawn blocks as extracted, for plain runs
+channel-extracted: $(NETLISTS) scripts/channel.tcl layout
+	signoff extract signoff/bandpass.toml bandpass
+	tclsh scripts/channel.tcl $(BUILD)/netlist $(BUILD)/noonshaper_extracted.spice $(BUILD)/extracted
 
 # copy of the locked limits
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-test: channel
+test: channel layout
 	tclsh tests/all.tcl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
@@ -43,9 +67,10 @@ unit:
 sim: channel
 	signoff sim signoff/noonshaper.toml $(BENCH) --corner $(CORNER)
 
-# one plain deck at one corner: make block DECK=sim/blocks/fvf_loop.sp CORNER=ss_cold
-block: netlist
-	tclsh scripts/run_deck.tcl $(DECK) $(CORNER)
+# one plain deck at one corner: make block DECK=sim/blocks/fvf_loop.sp CORNER=ss_cold (VIEW=extracted)
+VIEW ?= schematic
+block: netlist $(if $(filter extracted,$(VIEW)),channel-extracted)
+	tclsh scripts/run_deck.tcl $(DECK) $(CORNER) "" $(VIEW)
 
 # design-review runs, printed and kept in build/review.log
 REVIEW := sim/blocks/bandpass_code0.sp:tt sim/blocks/bandpass_code0.sp:ss_cold \
@@ -54,9 +79,9 @@ REVIEW := sim/blocks/bandpass_code0.sp:tt sim/blocks/bandpass_code0.sp:ss_cold \
 	sim/blocks/preamp_step.sp:ss_cold sim/blocks/preamp_step.sp:ff_hot \
 	sim/blocks/preamp_gain.sp:ss_cold sim/review/gain.sp:ss_cold \
 	sim/blocks/peak_det_follow.sp:ss_cold sim/linearity.sp:ss_cold \
-	sim/peaking.sp:ff_cold_lowrc sim/review/plates.sp:ff_hot sim/linearity.sp:ff_hot \
+	sim/peaking.sp:ff_cold sim/review/plates.sp:ff_hot sim/linearity.sp:ff_hot \
 	sim/blocks/preamp_op.sp:tt sim/blocks/preamp_op.sp:ss_cold \
-	sim/blocks/preamp_op.sp:ss_hot sim/blocks/preamp_op.sp:ff_hot
+	sim/blocks/preamp_op.sp:ss_hot sim/blocks/preamp_op.sp:ff_hot sim/blocks/preamp_op.sp:ff_cold
 
 review: channel
 	@rm -f $(BUILD)/review.log
@@ -67,6 +92,16 @@ review: channel
 		cat $(BUILD)/review.last; cat $(BUILD)/review.last >> $(BUILD)/review.log; \
 		[ $$status -eq 0 ] || exit 1; \
 	done
+
+# device area of every block and the channel estimate
+.PHONY: area
+area: netlist
+	tclsh scripts/area.tcl
+
+# block and channel benches at the corner crossings, outside CI
+.PHONY: crossings
+crossings: channel-extracted
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -65,16 +65,22 @@ proc top {name pins blocks ports connections} {
     return [join $lines \n]
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: channel.tcl NETLIST_DIR OUTPUT"
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    puts stderr "usage: channel.tcl NETLIST_DIR OUTPUT ?EXTRACTED_DIR?"
     exit 2
 }
-lassign $argv netlist_dir output
+lassign $argv netlist_dir output extracted_dir
 
+# a drawn block comes from its extraction when one is given
 set bodies {}
 set ports {}
 foreach block $blocks {
-    lassign [read_block [file join $netlist_dir $block.spice] $block] body block_ports
+    set path [file join $netlist_dir $block.spice]
+    if {$extracted_dir ne "" && [file exists [file join $extracted_dir $block.spice]]} {
+        set path [file join $extracted_dir $block.spice]
+        puts "$block from $path"
+    }
+    lassign [read_block $path $block] body block_ports
     lappend bodies $body
     dict set ports $block $block_ports
 }

@@ -3,11 +3,18 @@
 
 source [file join [file dirname [info script]] corner.tcl]
 
-if {[llength $argv] < 2} {
-    puts stderr "usage: run_deck.tcl DECK CORNER ?RUN_DIR?"
+if {[llength $argv] < 2 || [llength $argv] > 4} {
+    puts stderr "usage: run_deck.tcl DECK CORNER ?RUN_DIR? ?schematic|extracted?"
     exit 2
 }
-lassign $argv deck corner run_dir
+lassign $argv deck corner run_dir view
+if {$view eq ""} {
+    set view schematic
+}
+if {$view ni {schematic extracted}} {
+    puts stderr "unknown view $view"
+    exit 2
+}
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {$run_dir eq ""} {
     set run_dir [file join $root build runs [file rootname [file tail $deck]] $corner]
@@ -24,7 +31,22 @@ set handle [open [file join $run_dir run.sp] w]
 puts $handle $title
 puts $handle [header $corner]
 set body [string map [list {$ROOT} $root] $body]
+
 regsub -all -line {^(\.include\s+)([^/$\s]\S*)} $body "\\1$root/\\2" body
+
+# take drawn blocks from their extraction (make channel-extracted)
+if {$view eq "extracted"} {
+    set drawn [glob -nocomplain -directory [file join $root build extracted] *.spice]
+    if {[llength $drawn] == 0} {
+        puts stderr "no extracted netlist in build/extracted"
+        exit 1
+    }
+    foreach path $drawn {
+        set block [file tail $path]
+        set body [string map [list "$root/build/netlist/$block" $path] $body]
+    }
+    set body [string map [list "$root/build/noonshaper.spice" "$root/build/noonshaper_extracted.spice"] $body]
+}
 puts $handle $body
 close $handle
 
