@@ -50,10 +50,10 @@ C {devices/lab_pin.sym} 820 260 0 0 {name=l_M2_G sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 860 290 0 1 {name=l_M2_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l_M2_B sig_type=std_logic lab=vss}
 T {small W/L raises VGS, which lifts the upper window edge above vref_csa} 880 300 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 260 0 0 {name=Cc W=7.55 L=7.55 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 260 0 0 {name=Cc W=10.7 L=10.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 230 0 1 {name=l_Cc_c0 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 1260 290 0 1 {name=l_Cc_c1 sig_type=std_logic lab=vss}
-T {one Cu sets the drain pole, 71 deg at about 430 MHz} 1300 300 0 0 0.18 0.18 {}
+T {two Cu of area set the drain pole, so the loop keeps 60 deg with the drawn band-pass input as its load} 1300 300 0 0 0.18 0.18 {}
 C {devices/capa.sym} 1680 260 0 0 {name=Cdnw value=0.14p m=1}
 C {devices/lab_pin.sym} 1680 230 0 1 {name=l_Cdnw_c0 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1680 290 0 1 {name=l_Cdnw_c1 sig_type=std_logic lab=vdd}

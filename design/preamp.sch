@@ -213,11 +213,11 @@ C {devices/capa.sym} 2000 2350 0 0 {name=Cw6 value=0.5p}
 C {devices/lab_pin.sym} 2000 2320 0 1 {name=p124 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 2000 2380 0 1 {name=p125 sig_type=std_logic lab=vss}
 T {estimated wire load} 1940 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2500 2050 0 0 {name=Rz1 W=5.73 L=9 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2500 2050 0 0 {name=Rz1 W=5.73 L=12.5 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 2500 2020 0 1 {name=p233 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 2500 2080 0 1 {name=p234 sig_type=std_logic lab=cfz}
 C {devices/lab_pin.sym} 2480 2050 0 0 {name=p235 sig_type=std_logic lab=vss}
-T {Rz 0.58 kOhm, zero Rz Cf near 17.5 ns at tt cancels part of the input pole and tracks the unit RC over corners} 2440 2130 0 0 0.2 0.2 {}
+T {Rz 0.78 kOhm, zero Cf (Rz - 1/gm) near 22 ns at tt cancels most of the input pole and tracks the unit RC over corners} 2440 2130 0 0 0.2 0.2 {}
 T {GAIN capacitor and switch} -100 2700 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2850 0 0 {name=C2 W=24.85 L=24.85 MF=24 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2820 0 1 {name=p126 sig_type=std_logic lab=cg}
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 1980 2850 0 0 {name=p139 sig_type=std_logic lab=gainp}
 C {devices/lab_pin.sym} 2020 2880 0 1 {name=p140 sig_type=std_logic lab=cg}
 C {devices/lab_pin.sym} 2020 2850 0 1 {name=p141 sig_type=std_logic lab=vdd}
 T {weak keeper, holds cg at out while GAIN = 0} 1940 2930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2500 2850 0 0 {name=Rz2 W=5.73 L=9 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2500 2850 0 0 {name=Rz2 W=5.73 L=12.5 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 2500 2820 0 1 {name=p236 sig_type=std_logic lab=cgs}
 C {devices/lab_pin.sym} 2500 2880 0 1 {name=p237 sig_type=std_logic lab=cg}
 C {devices/lab_pin.sym} 2480 2850 0 0 {name=p238 sig_type=std_logic lab=vss}
