@@ -374,3 +374,41 @@ proc measure::figure {name value} {
     }
     puts [format "%s = %.6g" $name $value]
 }
+
+# device area of a SPICE netlist in um2: {mim resistor mos}
+# MOS footprint is gate area plus one 0.58 um contacted diffusion per finger edge
+proc measure::device_area {text} {
+    set text [string map [list "\n+" " "] $text]
+    set areas [dict create mim 0.0 resistor 0.0 mos 0.0]
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x\S*\s.*?(sky130_fd_pr__\S+)} $line -> model]} {
+            continue
+        }
+        set values [dict create m 1 nf 1]
+        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $line] {
+            dict set values [string tolower $key] $value
+        }
+        foreach key {w l m nf} {
+            if {$key in {w l} && ![dict exists $values $key]} {
+                error "no $key in: $line"
+            }
+            if {![is_number [dict get $values $key]]} {
+                error "$key is not a number in: $line"
+            }
+        }
+        set w [dict get $values w]
+        set l [dict get $values l]
+        set m [dict get $values m]
+        set nf [dict get $values nf]
+        switch -glob -- $model {
+            *cap_mim* {dict set areas mim [expr {[dict get $areas mim] + $w * $l * $m}]}
+            *res_* {dict set areas resistor [expr {[dict get $areas resistor] + $w * $l * $m}]}
+            *fet_* {
+                set footprint [expr {$w * $l + $w / $nf * ($nf + 1) * 0.58}]
+                dict set areas mos [expr {[dict get $areas mos] + $footprint * $m}]
+            }
+            default {error "no area rule for $model"}
+        }
+    }
+    return $areas
+}

@@ -232,4 +232,28 @@ test figure-garbled {a figure with no number fails} -body {
     measure::figure tp_50_ns {}
 } -returnCodes error -match glob -result {*no numeric value*}
 
+# device area
+test area-known {MIM, resistor and a two-finger MOS on a continuation line} -body {
+    set areas [measure::device_area [join {
+        {XC1 a b sky130_fd_pr__cap_mim_m3_1 W=10 L=5 MF=2 m=2}
+        {XR1 a b vss sky130_fd_pr__res_high_po W=0.69 L=10 mult=1 m=1}
+        {XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad='W/nf * 0.29'}
+        {+ m=3}
+        {Cw1 a 0 1p}
+    } \n]]
+    list [dict get $areas mim] [near [dict get $areas resistor] 6.9 1e-9] [near [dict get $areas mos] 41.1 1e-9]
+} -result {100.0 1 1}
+
+test area-garbled {a width that is not a number fails} -body {
+    measure::device_area {XC1 a b sky130_fd_pr__cap_mim_m3_1 W=ten L=5 m=1}
+} -returnCodes error -match glob -result {w is not a number*}
+
+test area-missing {a device with no length fails} -body {
+    measure::device_area {XR1 a b vss sky130_fd_pr__res_high_po W=0.69 m=1}
+} -returnCodes error -match glob -result {no l in*}
+
+test area-unknown {a kit device with no area rule fails} -body {
+    measure::device_area {XD1 a b sky130_fd_pr__diode_pw2nd_05v5 W=1 L=1}
+} -returnCodes error -match glob -result {no area rule*}
+
 cleanupTests
