@@ -6,9 +6,9 @@ The band-pass stage (``design/bandpass.sch``, subcircuit ``bandpass``) is the ac
 How it works
 ------------
 
-R2 is one unit Ru (res_high_po, W = 0.69 um, L = 43.4 um, about 21.0 kOhm at tt). R3 is seven such units in series. The C2 bank holds 7, 14 and 28 units Cu (cap_mim_m3_1, 7.55 um square) and the C3 bank holds 1, 2 and 4, each bit selected by ``tau0``, ``tau1`` and ``tau2``. Every tau is therefore 17.4 ns x code at tt and the ratio C2/C3 is a ratio of unit counts.
+R2 is one unit Ru (res_high_po, W = 0.69 um, L = 43.4 um, about 21.0 kOhm at tt). R3 is seven such units in series. The C2 bank holds 7, 14 and 28 units Cu (cap_mim_m3_1, 8.2 um square) and the C3 bank holds 1, 2 and 4, each bit selected by ``tau0``, ``tau1`` and ``tau2``. Every tau is therefore 20.6 ns x code at tt and the ratio C2/C3 is a ratio of unit counts.
 
-The C2 bottom plates sit on ``in``, which is driven at low impedance. Each C2 top plate reaches the node between the bank and R2 through an nfet_01v8 switch (W = 3, 6 and 12 um), so every switch sits at the ``vsum`` DC level with a gate drive of about vdd - 0.25 V. Ron x C of each bit is about 1% of 18 ns. Wider switches were tried and made the stage slower, because their junction capacitance on that node acts against R2.
+The C2 bottom plates sit on ``in``, which is driven at low impedance. Each C2 top plate reaches the node between the bank and R2 through an nfet_01v8 switch (W = 3, 6 and 12 um), so every switch sits at the ``vsum`` DC level with a gate drive of about vdd - 0.25 V. Ron x C of each bit is about 1% of the 20.6 ns unit. Wider switches were tried and made the stage slower, because their junction capacitance on that node acts against R2.
 
 The C3 bottom plates sit on ``out``. Each C3 top plate reaches ``vsum`` through a small nfet_01v8 switch (W = 1, 2 and 4 um).
 
@@ -53,94 +53,108 @@ vdd      supply    1.62 V to 1.98 V
 vss      supply    ground
 ======== ========= ================================================================
 
-Every MIM bottom plate carries an estimated wire load of 5% of its value, and ``vsum``, ``out``, the C2 switch node and each bank plate carry an estimated wire load of 5 fF to 20 fF. These stay in the schematic until the block is drawn.
+The block is drawn (see Layout), so its schematic carries no estimated wire loads. Every channel row simulates the extracted netlist instead.
+
+Layout
+------
+
+``design/bandpass.tcl`` draws the block in Magic with the kit's device generators and explicit wires, and ``make layout`` writes ``build/layout/bandpass.gds`` from it. The block is 198.4 by 175.8 um (34,879 um2). The PMOS row (pbias devices, the tail, the input pair and the output source) and the NMOS row (bias, sinks, mirror, M6, switches and keepers) sit along routing channels of one metal2 track per net. The C2 and C3 banks sit above them, and the resistor row, Cc, Rz and the vcm filter capacitor to the right.
+
+The matching follows what sets the stage's figures:
+
+- The input pair sets the offset, so M1 and M2 are nine two-finger pieces each in ABBA order, with a dummy piece on ``vdd`` at each end.
+- The mirror M3 and M4 (single 4 um fingers) are interleaved ABABBA. The sinks Msk1 and Msk2 set how the pair current splits, so they sit side by side with the same neighbours.
+- Every tau is a ratio of unit counts, so R2, the seven R3 units and the seven units of the vcm filter form one row of equal res_high_po units, with a dummy unit at each end.
+- The 56 units of C2 and C3 form one common-centroid array of 8 by 7 inside a ring of dummy units, whose plates are tied to ``vss``. Each bank bit is point-symmetric about the centre of the array, and the seven C3 units fill the middle row, so the centroids of C2 and C3 coincide. C3b0 and one C2b0 unit share the two centre cells, the only half-pitch offset left.
+
+The array, top row first (A, B, C are C2b2, C2b1, C2b0 with the bottom plate on ``in``; a, b, c are C3b2, C3b1, C3b0 with the bottom plate on ``out``):
+
+::
+
+    A B A A C A B B
+    A B A C A A B A
+    A B A A C A B A
+    a b a c C a b a
+    A B A C A A B A
+    A B A A C A B A
+    B B A C A A B A
+
+``signoff run signoff/bandpass.toml`` finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match of 63 devices and 11 ports. Magic extracts 1,914 fF of wiring capacitance. Note two parts of it:
+
+- Magic counts the metal4 of each unit's top-plate contact over the merged metal3 bottom plates as wiring, about 5.6% of the unit in parallel with every C2 and C3 bit and 21 fF across Cc. The MIM top plate lies between those two metals, so most of this is likely not real. It raises tau by about 5% in the extracted netlist, which the peaking rows carry.
+- A metal2 supply track runs between ``out`` and ``n1``, which otherwise coupled by about 20 fF across M6 and bypassed Rz. The coupling is now 6.6 fF.
+
+The planted layout fault (``tests/faults/bank_unit_on_wrong_bit.patch``) moves one C2b2 unit onto C2b1 in the array map. LVS then finds 27 and 15 units where the schematic has 28 and 14.
 
 Running the benches
 -------------------
 
-Netlist the blocks from the repository root, then run a deck at a corner::
+Run a deck at a corner from the repository root, on the schematic or on the extracted layout::
 
-    make netlist
-    tclsh scripts/run_deck.tcl sim/blocks/bandpass_loop.sp ss_hot /tmp/run_bandpass/loop
+    make block DECK=sim/blocks/bandpass_loop.sp CORNER=ss_hot
+    make block DECK=sim/blocks/bandpass_loop.sp CORNER=ss_hot VIEW=extracted
 
-Each deck includes ``build/netlist/bandpass.spice``. Its figures are listed below.
+Each deck includes ``build/netlist/bandpass.spice``, which the extracted view replaces with ``build/extracted/bandpass.spice``. The loop deck is also the bench ``loop`` of ``signoff/bandpass.toml``, whose row pm_bandpass takes the lowest margin over the seven codes.
 
 ============================ =================================================================
 Deck                         What it runs
 ============================ =================================================================
-``bandpass_loop.sp``         loop gain by double injection at (vn, vsum), codes 1 and 7
+``bandpass_loop.sp``         loop gain by double injection at (vn, vsum), codes 1 to 7, driven by the fvf and loaded by the peak detector
 ``bandpass_code0.sp``        6 us power-up transient at code 0
 ``bandpass_step.sp``         -10 mV, -250 mV and +25 mV steps at code 2, -10 mV at codes 1 and 7
 ``bandpass_op.sp``           6 us power-up transient at code 2, supply current and offset
 ============================ =================================================================
 
-Every step has a 1 ns edge and starts at 300 ns. Every bench drives ``in`` from 1.0 V through 50 Ohm, ``vcm`` from 0.25 V through 20 kOhm and each code pin through 1 kOhm, and loads ``out`` with 0.2 pF.
+Every step has a 1 ns edge and starts at 300 ns. The step, code-0 and operating-point benches drive ``in`` from 1.0 V through 50 Ohm, ``vcm`` from 0.25 V through 20 kOhm and each code pin through 1 kOhm, and load ``out`` with 0.2 pF. The loop bench drives ``in`` from the fvf block and loads ``out`` with the peak detector and its 2 pF.
 
 Block results
 -------------
 
-All figures come from the schematic with estimated wire loads, each deck run once at each of the four corners.
+Each deck was run once at each of the five corners, on the schematic and on the extracted layout (``make block`` with both views).
 
-=========================== ======= ======= ======= ======= =====================
-Figure                      tt      ss_cold ss_hot  ff_hot  Deck
-=========================== ======= ======= ======= ======= =====================
-pm_shaper_25_deg            85.9    87.5    86.6    86.8    bandpass_loop
-fc_shaper_25_mhz            144     177     113     113     bandpass_loop
-pm_shaper_175_deg           65.8    69.0    69.5    62.6    bandpass_loop
-fc_shaper_175_mhz           293     368     230     242     bandpass_loop
-t_low_25_db                 53.2    56.5    51.2    47.9    bandpass_loop
-code0_out_pp_mv             0.0000  0.0000  0.0000  0.0000  bandpass_code0
-code0_idd_ua                0.0005  0.0004  0.0011  0.0010  bandpass_code0
-step_10mv_peak_mv           25.09   25.27   25.07   24.75   bandpass_step
-step_10mv_tpk_ns            38.7    47.1    50.9    31.1    bandpass_step
-step_250mv_peak_mv          629.1   633.1   629.2   622.2   bandpass_step
-step_250mv_tpk_ns           38.7    47.1    50.9    31.1    bandpass_step
-step_linearity_ratio        1.003   1.002   1.004   1.006   bandpass_step
-swing_out_max_v             0.879   0.884   0.879   0.870   bandpass_step
-swing_out_min_v             0.187   0.188   0.187   0.186   bandpass_step
-swing_gain_low_vv           2.50    2.52    2.50    2.46    bandpass_step
-step_code1_tpk_ns           21.1    25.1    27.5    17.5    bandpass_step
-step_code7_tpk_ns           127.9   158.1   168.7   100.3   bandpass_step
-step_code7_undershoot_mv    0.05    0.03    0.06    0.07    bandpass_step
-op_idd_ua                   384     365     378     396     bandpass_op
-op_offset_mv                -0.30   0.80    -0.38   -2.13   bandpass_op
-=========================== ======= ======= ======= ======= =====================
+=========================== ========= ======= ======= ======= ======= =======
+Figure                      View      tt      ss_cold ss_hot  ff_hot  ff_cold
+=========================== ========= ======= ======= ======= ======= =======
+pm_min_deg (codes 1 to 7)   schematic 75.5    79.0    78.9    71.9    71.2
+pm_min_deg (codes 1 to 7)   extracted 61.5    64.1    64.9    61.8    57.4
+fc_code1_mhz                schematic 183     225     141     141     254
+fc_code1_mhz                extracted 135     159     106     106     181
+fc_code7_mhz                schematic 342     453     260     268     476
+fc_code7_mhz                extracted 231     276     183     187     306
+step_code1_tpk_ns           schematic 23.7    28.5    31.1    19.5    17.5
+step_code1_tpk_ns           extracted 26.7    31.7    34.5    22.1    19.9
+step_code7_tpk_ns           schematic 146.7   181.3   193.3   115.1   107.7
+step_code7_tpk_ns           extracted 154.7   190.1   202.7   122.3   114.5
+step_gain_10mv_vv (code 2)  schematic 2.506   2.521   2.499   2.472   2.511
+step_gain_10mv_vv (code 2)  extracted 2.294   2.329   2.314   2.239   2.266
+step_linearity_ratio        schematic 1.002   1.002   1.004   1.005   1.002
+step_linearity_ratio        extracted 1.006   1.008   1.009   1.008   1.004
+swing_out_max_v             schematic 0.877   0.882   0.876   0.868   0.878
+swing_out_max_v             extracted 0.826   0.838   0.833   0.811   0.818
+swing_out_min_v             schematic 0.187   0.188   0.187   0.185   0.187
+swing_out_min_v             extracted 0.192   0.193   0.192   0.191   0.193
+step_code7_undershoot_mv    extracted 0.44    0.41    0.51    0.47    0.35
+code0_out_pp_mv             extracted 0.00002 0.00003 0.00036 0.00002 0.00001
+code0_idd_ua                extracted 0.0011  0.0013  0.0050  0.0016  0.0009
+op_idd_ua                   extracted 396     373     388     412     400
+op_offset_mv                extracted -0.68   0.62    -0.82   -3.51   -0.42
+=========================== ========= ======= ======= ======= ======= =======
 
-The supply current excludes the 10 uA that the bias block sources into ``ib``. The linearity ratio is the gain per volt of the -250 mV step over that of the -10 mV step. The -250 mV step takes ``out`` to 0.88 V and the +25 mV step takes it to 0.19 V with the same gain within 2%, so the 0.2 V to 0.75 V range holds at ss_cold. The code-0 output swing is below 0.0001 mV at every corner.
+The supply current excludes the 10 uA that the bias block sources into ``ib``. The linearity ratio is the gain per volt of the -250 mV step over that of the -10 mV step. The extracted stage still reaches 0.2 V and 0.75 V with the same gain within 1%, so the peak detector's input range holds at every corner.
 
-The offset at ff_hot is systematic. There the sinks take a smaller share of the pair current, the mirror runs at a higher density than M6, and ``n1`` sits about 18 mV below ``d1``. The pair also keeps only 0.25 V across it (VDSAT 0.18 V), so the first stage has less gain, which lowers t_low_25_db to 48 dB. The offset is a fixed shift of the sh_out baseline, which the peak detector starts from after RESET.
+The extracted stage is slower. Its loop crosses about 30% lower and peaks about 3 ns later at code 1 and 8 ns later at code 7, mostly because of the wiring on ``n1`` and ``out`` and the extra capacitance that Magic puts in parallel with the banks and Cc. Its step gain at code 2 is 8% lower, because the bank plates and the switch node carry capacitance to ground that the schematic does not have. The channel rows carry all of this, and the unit RC and the preamplifier's zero were set from the channel on the extracted stage.
+
+The offset at ff_hot is systematic. There the sinks take a smaller share of the pair current, the mirror runs at a higher density than M6, and ``n1`` sits about 18 mV below ``d1``. The offset is a fixed shift of the sh_out baseline, which the peak detector starts from after RESET.
 
 Channel results
 ---------------
 
-The channel figures were taken on ``build/noonshaper.spice`` with ``scripts/run_deck.tcl`` and ``sim/figures.tcl``, with the other blocks as they stand in the repository. The noise is integrated from 1 kHz to 1 GHz at code 2.
-
-=================== ======= ======= ======= ======================
-Figure              tt      ss_hot  ff_hot  Bench
-=================== ======= ======= ======= ======================
-noise_uv            515.8   541.1           noise
-peak_1pe_mv         7.18    6.75            noise
-enc_pe              0.072   0.080           noise
-tp_25_ns            66.0    82.3    56.6    peaking
-tp_175_ns           276.4   354.1   230.4   peaking
-pm_shaper_25_deg    89.1    88.5    90.5    stability
-pm_shaper_175_deg   71.0    73.3    68.5    stability
-=================== ======= ======= ======= ======================
-
-At ss_cold the stability bench gives 90.8 deg and 75.0 deg for the two shaper margins.
-
-A per-device breakdown at tt (``.noise`` with a summary per device) puts the stage's own share at sh_out at 458 uV rms. R2 gives 238 uV of it, and that share is set by the unit resistor and the network, not by the OTA. The largest OTA terms are M6 (about 145 uV), the pair (about 135 uV and 105 uV), the mirror (about 125 uV and 100 uV), the sinks (about 110 uV and 85 uV) and M7 (about 90 uV), most of them above 100 MHz.
-
-Added lag
----------
-
-The stage peaks later than the bare network. A reference run of the same kit resistors and capacitors around an ideal amplifier, made outside these decks, peaks 18.1 ns and 35.8 ns after the step at codes 1 and 2 (tt) and 23.7 ns and 47.2 ns at ss_hot. The stage therefore adds about 3.0 ns at tt and 3.8 ns at ss_hot. You must take this lag into account when the unit RC is set from the channel peaking bench, because it lands on tp_25 at ss_hot.
+The channel rows are given once, in the results table of the README, from the signoff run at the five corners with this stage extracted.
 
 What was not run
 ----------------
 
-* The crossing corners (ff_cold_lowrc, ff_cold_low, ss_hot_low) were not run.
-* Loop gain at codes 2 to 6 and mismatch were not run. The sinks and the mirror need a mismatch run, because the mirror current is the difference of two large currents.
-* The channel noise bench was not run at ss_cold or ff_hot.
+* Mismatch of the stage alone was not run. The channel's mismatch rows run on the extracted stage, where every unit and finger draws its own mismatch.
 * The OTA's open-loop GBW and second pole were not measured on their own. The closed-stage crossings and margins above stand for them.
-* The block is not drawn, so no extracted figure exists.
+* Antenna and density rules were not checked (signoff does not run them for this block).
+* The per-device noise breakdown of the first cut was not repeated on the extracted stage.

@@ -44,17 +44,24 @@ Shaping time
 ------------
 
 The unit resistor Ru is res_high_po, W = 0.69 um and L = 43.4 um, about
-21.0 kOhm at tt. The unit capacitor Cu is cap_mim_m3_1, 7.55 um square,
-0.119 pF at tt. The unit RC (7 Cu with one Ru) is therefore 17.4 ns at tt.
+21.0 kOhm at tt. The unit capacitor Cu is cap_mim_m3_1, 8.2 um square,
+about 0.14 pF at tt. The unit RC (7 Cu with one Ru) is therefore 20.6 ns at
+tt (``sim/blocks/integrator_rc.sp``). It spreads from 0.73 of that at ff_cold
+to 1.32 at ss_hot.
 
 The peaking time at code 1 is mostly lag. The charge reaches the
-preamplifier through 50 Ohm and 320 pF (16 ns), the closed preamplifier
-adds about Cd/gm, the band-pass stage adds 3 to 4 ns, and the off bits of the
-C1 bank add a constant 0.19 pF to x. The unit RC moves tp_25 at ss_hot by only
-0.15 ns per percent, but tp_175 at ff_hot by 1.45 ns per percent. The unit RC
-was set 2% below the first cut, which leaves tp_25 at 78.3 ns (ss_hot, limit
-80) and tp_175 at 218.4 ns (ff_hot, limit 210). Raising the preamplifier
-current from 1.6 to 2.07 mA cut tp_25 at ss_hot by 3.7 ns.
+preamplifier through 50 Ohm and 320 pF, and the closed preamplifier adds
+about Cd/gm, so the input pole Cd (Rs + 1/gm) is 30 to 36 ns. The band-pass
+stage and the off bits of the C1 bank add a few ns more. Without help, no
+unit RC keeps both tp_25 at ss_hot under 80 ns and tp_175 at ff_cold over
+210 ns (see the note on the peaking windows at both ends).
+
+The preamplifier therefore has a zero, Rz in series with Cf, which cancels
+part of the input pole. Rz is res_high_po and Cf is MIM, so the zero follows
+the unit RC over corners. It is longest at ss_hot, where the lag is worst,
+and shortest at ff_cold, where it would otherwise shorten tp_175. With the
+zero in place, the unit RC was raised by 18% over the first cut, which
+leaves at least 6% of margin on tp_25, tp_50 and tp_175 at every corner.
 
 Departures from the architecture plan
 -------------------------------------
@@ -82,14 +89,47 @@ Power, noise and area). The channel differs from it in these points:
   reached sh_out.
 - The estimated bottom-plate wire load of the C1 bank is 2% of each MIM,
   from the kit's metal3-to-substrate figures (12.4 aF/um2 and 41 aF/um). The
-  other blocks keep a 5% estimate, which matters less there.
+  other blocks keep a 5% estimate, which matters less there. The band-pass
+  stage is drawn, so its schematic has no estimated loads and every channel
+  row simulates its extracted netlist.
+- The preamplifier has a zero (Rz in series with Cf), and the unit RC is
+  20.6 ns at tt instead of 18 ns (Cu of 8.2 um square instead of 0.12 pF). Both keep
+  the peaking windows at the five corners (see Shaping time).
+- The fvf follower sits in an isolated p-well in a deep n-well, and its
+  schematic carries an estimate of that junction on fvf_out (see the fvf
+  guide).
 
 Noise
 -----
 
 The noise bench integrates the .noise output spectrum at sh_out from 1 kHz to
-1 GHz and refers it to the 1-pe peak at sh_out from a transient. It gives
-0.068 pe rms at tt and 0.076 pe rms at ss_hot in the signoff run. Before the
-preamplifier change, a per-device breakdown at tt gave 458 uV of the 516 uV at
-sh_out from the band-pass stage, 238 uV of it from R2. ngspice devices are
-silent in transient, so this is an estimate from .noise.
+1 GHz and refers it to the 1-pe peak at sh_out from a transient. The figures
+are in the README's results table. In the first cut, a per-device breakdown
+at tt gave 458 uV of the 516 uV at sh_out from the band-pass stage, 238 uV of
+it from R2. The larger Cu lowered that part, because the noise of R2 over the
+shaper's band falls as 1/sqrt(Cu). ngspice devices are silent in transient,
+so this is an estimate from .noise.
+
+Mismatch
+--------
+
+Three rows run six fixed-seed mismatch samples each: inl_mismatch (tt and
+ss_cold), tp_line_mismatch (ff_cold), function_mismatch (tt), and the
+pedestal offset at OUT against vcm_sh (tt), reported as its mean and sigma.
+Note how the kit's models draw mismatch in the schematic:
+
+- A device placed with m copies draws one mismatch for all of them, with the
+  spread of one copy. The preamplifier input pair (m = 30), its PMOS sources
+  (m = 15), cascodes (m = 3) and mirror (m = 2) therefore spread about
+  sqrt(m) wider than real devices of that total size. The offset figures
+  (pedestal, inl_mismatch) are conservative.
+- A MIM placed with MF = k draws the spread of one unit, because the symbol
+  never passes the multiplier to the model. Each bank bit of the C1 bank and
+  the preamplifier's Cf spread about sqrt(k) too wide, so tp_line_mismatch
+  and function_mismatch are conservative for those banks. The drawn band-pass
+  stage is simulated from its extracted netlist, where each of the 56 C2 and
+  C3 units is its own device with its own draw, so its banks spread as drawn.
+- Every resistor unit (R1, R2, R3, Rf) is its own instance and draws its own
+  mismatch, as drawn.
+- The band-pass OTA devices are drawn with fingers (nf), not copies, so their
+  draws follow their full size.

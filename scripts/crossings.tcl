@@ -111,7 +111,7 @@ proc command_of {job} {
         }
         return $command
     }
-    return [list tclsh scripts/run_deck.tcl $deck $corner $run_dir]
+    return [list tclsh scripts/run_deck.tcl $deck $corner $run_dir extracted]
 }
 
 proc launch {} {

@@ -41,40 +41,62 @@ Static pins are CMOS levels. The subcircuit is `noonshaper` with the pins
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas
-and estimated wire loads, no layout), from one run of
-`signoff run signoff/noonshaper.toml` as `make test` runs it, at the corners
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot
-(1.98 V, 85 C). The worst value over the corners that a row names is given.
+Every figure below comes from one run of `signoff run signoff/noonshaper.toml`
+as `make test` runs it, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot
+(1.98 V, 85 C, res and cap low) and ff_cold (1.98 V, -40 C, res and cap low).
+The band-pass stage is simulated from its extracted layout (Magic, wiring
+capacitance only) and every other block from its schematic (transistors with
+junction areas and estimated wire loads). The worst value over the corners
+that a row names is given.
 
 | Figure | Worst (corner) | Limit | Bench |
 |---|---|---|---|
-| Peaking time, 25 ns setting | 78.3 ns (ss_hot) | at most 80 | peaking |
-| Peaking time, 50 ns setting | 87.2 to 127.6 ns | 60 to 140 | peaking |
-| Peaking time, 175 ns setting | 218.4 to 339.3 ns | 210 to 490 | peaking |
-| Peaking times 50 to 175 ns from their line | 2.23% (ff_hot) | at most 6% | peaking |
-| Peaking-time walk, 1 to 50 pe | 0.20% (ff_hot) | at most 3% | walk |
-| Held-peak INL, 1 to 50 pe | 0.112% FS (ff_hot) | at most 1% | linearity |
-| Held-peak INL over mismatch, 6 seeds | 0.057% FS (tt) | at most 1% | linearity |
-| Input-referred noise, 50 ns setting (.noise estimate) | 0.076 pe rms (ss_hot), 0.068 (tt) | at most 0.1 (stretch 0.07) | noise |
+| Peaking time, 25 ns setting | 72.1 ns (ss_hot) | at most 80 | peaking |
+| Peaking time, 50 ns setting | 85.2 (ff_cold) to 130.8 ns (ss_hot) | 60 to 140 | peaking |
+| Peaking time, 175 ns setting | 231.0 (ff_cold) to 387.5 ns (ss_hot) | 210 to 490 | peaking |
+| Peaking times 50 to 175 ns from their line | 1.97% (ff_hot) | at most 6% | peaking |
+| Peaking-time walk, 1 to 50 pe | 0.32% (ff_cold) | at most 3% | walk |
+| Held-peak INL, 1 to 50 pe | 0.118% FS (ff_hot) | at most 1% | linearity |
+| Held-peak INL over mismatch, 6 seeds | 0.064% FS (tt) | at most 1% | linearity |
+| Input-referred noise, 50 ns setting (.noise estimate) | 0.066 pe rms (ss_hot), 0.058 (tt) | at most 0.1 (stretch 0.07) | noise |
 | Droop of a 50-pe value after 2 us | 0.12% (ff_hot) | at most 1% | droop |
 | Idle power | 4.87 mW (tt) | at most 5.4 (stretch 3.6) | power |
-| Held gain, 10 pe, 50 ns setting | 7.36 mV/pe (tt), 6.81 (ss_hot) | 6 to 15 at tt, 5 to 18 | function |
-| Phase margin, preamplifier with the SiPM | 121.1 deg (ff_hot) | at least 45 | stability |
-| Phase margin, fvf | 54.4 deg (ff_hot) | at least 45 | stability |
-| Phase margin, band-pass stage at 25 / 175 ns | 87.1 / 70.6 deg | at least 45 | stability |
-| Phase margin, peak detector at 0.5 and 25 uA | 59.9 deg (ff_hot) | at least 45 | stability |
-| A 1-pe event after 100 us of waiting, against one after 200 ns | 0.14 mV (ff_hot) | at most 4 mV | late |
+| Held gain, 10 pe, 50 ns setting | 7.87 mV/pe (tt), 7.30 (ss_hot) | 6 to 15 at tt, 5 to 18 | function |
+| Phase margin, preamplifier with the SiPM | 113.2 deg (ss_hot) | at least 45 | stability |
+| Phase margin, fvf | 60.1 deg (ff_cold) | at least 45 | stability |
+| Phase margin, band-pass stage at 25 / 175 ns | 74.5 / 57.8 deg (ff_cold) | at least 45 | stability |
+| Phase margin, peak detector at 0.5 and 25 uA | 57.3 deg (ff_cold) | at least 45 | stability |
+| A 1-pe event after 100 us of waiting, against one after 200 ns | 0.19 mV (ff_hot) | at most 4 mV | late |
+| Peaking times 50 to 175 ns from their line, 6 mismatch seeds | 1.88% (ff_cold) | at most 6% | peaking |
+| Held gain over 6 mismatch seeds | 7.79 to 7.97 mV/pe (tt) | 6 to 15 | function |
+| Pedestal at OUT against vcm_sh, 6 mismatch seeds | mean 2.0 mV, sigma 2.0 mV (tt) | mean within 20 mV, sigma at most 10 mV | function |
 
-The model row (held amplitude of the behavioural model against the
-transistors) is open, and so are the stretch goals. See the pending list
-below. The baseline at OUT (the pedestal) is about 5 mV above vcm_sh and is
-not trimmed.
+The peaking windows keep 9.8% of margin on tp_25 (ss_hot), 6.6% on the upper
+end of tp_50 (ss_hot) and 10.0% on tp_175 (ff_cold). The model row (held
+amplitude of the behavioural model against the transistors) is open, and so is
+the stretch power. See the pending list below. The pedestal is not trimmed.
+
+The band-pass stage alone is signed off by `signoff run
+signoff/bandpass.toml`: zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match, and the lowest phase margin of its loop
+over codes 1 to 7 on the extracted layout, 57.4 deg at ff_cold (limit 45). Its
+drawn area is 34,879 um2 (198.4 by 175.8 um), with 1,914 fF of extracted
+wiring capacitance. The whole channel is not drawn. Its devices and MIM
+capacitors add up to 88,000 um2 (72,200 um2 of MIM), and with the MIM at the
+drawn array pitch (2.2 times its area) and the other devices at four times
+theirs, the channel is estimated at 0.22 mm2 (`make area`, from the
+schematics). The drawn band-pass stage takes five times its device area, so
+an uncompacted channel would come nearer 0.44 mm2.
+
+![band-pass layout](doc/bandpass_layout.png)
 
 ## Set-up
 
-You need GNU make, Tcl 8.6 with tcllib, ngspice 45, xschem, the SKY130 kit
-under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command.
+You need GNU make, Tcl 8.6 with tcllib, ngspice 45, xschem, Magic, KLayout
+(with its Python module under `$PYTHON_EXE`, for the layout picture only), the
+SKY130 kit under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off
+command, which runs Magic, KLayout and netgen on the drawn block.
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF
 OPEN` means that everything that fails stands in the pending list.
 
@@ -82,15 +104,23 @@ Two commands do all the work:
 
 ```
 make          # netlists the blocks, writes the channel and simulates it at tt, 50 ns setting, 1, 10 and 50 pe
-make test     # measurement tests, then signoff run on every configuration in signoff/, then the pending list
+make test     # measurement tests, the band-pass layout, then signoff run on every configuration in signoff/, then the pending list
 ```
 
 `.ci/run` installs what it uses and calls `make test`.
 
 While you design, `make sim BENCH=peaking CORNER=ss_hot` runs one bench at
 one corner through signoff, and `make block DECK=sim/blocks/fvf_loop.sp
-CORNER=ss_cold` runs one plain deck. `make review` runs the design-review
-checks outside CI and keeps their output in `build/review.log`.
+CORNER=ss_cold` runs one plain deck, with the same ngspice init lines as
+signoff. Add `VIEW=extracted` to take the band-pass stage from its extracted
+layout (`make channel-extracted` writes that channel netlist). `make layout`
+draws the band-pass stage into `build/layout/bandpass.gds`, and `make
+layout-png` redraws `doc/bandpass_layout.png` from it.
+
+Outside CI, `make review` runs the design-review checks and keeps their output
+in `build/review.log`, `make crossings` runs the block and channel benches at
+the corner crossings (`doc/crossings.rst`), and `make area` prints the device
+area of every block and the channel estimate.
 
 ## Pending list
 
@@ -102,11 +132,13 @@ prints it after the sign-off.
 
 | Path | Contents |
 |---|---|
-| design/ | one xschem schematic per block, a reason beside each device size |
+| design/ | one xschem schematic per block, a reason beside each device size, and the band-pass layout script (bandpass.tcl) |
 | scripts/channel.tcl | writes the channel netlist from the block netlists and joins the loop-break ports |
+| scripts/run_deck.tcl, scripts/corner.tcl | plain ngspice runs at one corner with signoff's init lines |
+| scripts/crossings.tcl, scripts/area.tcl, scripts/layout_png.py | the corner crossings, the area estimate, the layout picture |
 | sim/*.sp | channel testbenches, one per bench of the signoff configuration |
-| sim/measure.tcl, sim/figures.tcl | bench measurements (peaking time, line fits, INL, loop gain, noise) |
-| sim/blocks/ | block testbenches |
+| sim/measure.tcl, sim/figures.tcl | bench measurements (peaking time, line fits, INL, loop gain, lowest margin, noise, device area) |
+| sim/blocks/ | block testbenches, and sim/blocks/crossings.toml, the configuration that the crossings run through |
 | sim/review/ | design-review runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements, and the planted faults |
