@@ -142,7 +142,7 @@ op_offset_mv                extracted -0.68   0.62    -0.82   -3.51   -0.42
 
 The supply current excludes the 10 uA that the bias block sources into ``ib``. The linearity ratio is the gain per volt of the -250 mV step over that of the -10 mV step. The extracted stage still reaches 0.2 V and 0.75 V with the same gain within 1%, so the peak detector's input range holds at every corner.
 
-The extracted stage is slower. Its loop crosses about 30% lower and peaks about 3 ns later at code 1 and 8 ns later at code 7, mostly because of the wiring on ``n1`` and ``out`` and the extra capacitance that Magic puts in parallel with the banks and Cc. Its step gain at code 2 is 8% lower, because the bank plates and the switch node carry capacitance to ground that the schematic does not have. The channel rows carry all of this, and the unit RC and the preamplifier's zero were set from the channel on the extracted stage.
+The extracted stage is slower. Its loop crosses about 30% lower and peaks about 3 ns later at code 1 and 8 ns later at code 7, mostly because of the wiring on ``n1`` and ``out`` and the extra capacitance that Magic puts in parallel with the banks and Cc. Its step gain at code 2 is 8% lower. A run of the step bench at tt with every extracted capacitor removed gives back the schematic's gain, while one without the capacitance on the bank plates and the switch node does not, and one without that on ``vsum`` and ``vn`` recovers about a fifth of the loss. The rest comes from the wiring elsewhere in the stage. The channel rows carry all of this, and the unit RC and the preamplifier's zero were set from the channel on the extracted stage.
 
 The offset at ff_hot is systematic. There the sinks take a smaller share of the pair current, the mirror runs at a higher density than M6, and ``n1`` sits about 18 mV below ``d1``. The offset is a fixed shift of the sh_out baseline, which the peak detector starts from after RESET.
 

@@ -26,7 +26,8 @@ Six crossings are run:
 ``--at`` cannot set the resistor and capacitor corners, so the last four are
 plain runs of ``scripts/run_deck.tcl`` at the corners of the same names in
 ``scripts/corner.tcl``. Plain runs read the kit with the same ngspice init
-lines as signoff.
+lines as signoff, and take the band-pass stage from its extracted layout
+(``build/noonshaper_extracted.spice``), as the signoff runs do.
 
 Running the crossings
 ---------------------
@@ -37,10 +38,11 @@ Run the whole set from the repository root:
 
    make crossings
 
-The target builds the block netlists and the channel if they are out of
-date, then runs 48 simulations (eight benches at six crossings), at most
-three at once with one ngspice thread each. It takes about two minutes. It
-prints each start and finish, then one table with the block, bench,
+The target draws and extracts the band-pass stage and builds the channel
+netlists if they are out of date, then runs 48 simulations (eight benches at
+six crossings), at most three at once with one ngspice thread each. It takes
+about 15 minutes, most of them in the band-pass step bench on the extracted
+layout. It prints each start and finish, then one table with the block, bench,
 crossing, figure, value and outcome. It exits non-zero if a run fails,
 prints no figure or misses its criterion, and lists those cases.
 
@@ -79,8 +81,9 @@ point alone does not show that the stage passes a pulse. It runs in about
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on the schematic
-of the current netlists. The peaking times are listed for codes 1 to 7. The
+Every figure below comes from one run of ``make crossings``, with the
+band-pass stage from its extracted layout and every other block from its
+schematic. The peaking times are listed for codes 1 to 7. The
 band-pass ratio is the gain of the large step over that of the small one.
 
 Every block works and every row is met at all six crossings.
@@ -217,32 +220,32 @@ Every block works and every row is met at all six crossings.
    * - bandpass
      - bandpass_step
      - ss_cold
-     - ratio 1.002, out 0.188 to 0.882 V
+     - ratio 1.008, out 0.193 to 0.838 V
      - working
    * - bandpass
      - bandpass_step
      - ff_hot at 1.62 V
-     - ratio 1.008, out 0.186 to 0.863 V
+     - ratio 1.014, out 0.191 to 0.810 V
      - working
    * - bandpass
      - bandpass_step
      - ss_cold_lowrc
-     - ratio 1.002, out 0.188 to 0.877 V
+     - ratio 1.012, out 0.194 to 0.825 V
      - working
    * - bandpass
      - bandpass_step
      - ss_hot_lowrc
-     - ratio 1.004, out 0.188 to 0.871 V
+     - ratio 1.011, out 0.193 to 0.820 V
      - working
    * - bandpass
      - bandpass_step
      - ff_cold_highrc
-     - ratio 1.002, out 0.187 to 0.882 V
+     - ratio 1.003, out 0.192 to 0.833 V
      - working
    * - bandpass
      - bandpass_step
      - ff_hot_highrc
-     - ratio 1.005, out 0.185 to 0.873 V
+     - ratio 1.007, out 0.189 to 0.825 V
      - working
    * - peak_det
      - peak_det_follow
@@ -277,76 +280,76 @@ Every block works and every row is met at all six crossings.
    * - channel
      - peaking
      - ss_cold
-     - 65.0 / 117.5 / 166.3 / 213.7 / 260.3 / 306.4 / 352.2 ns, 1.17% from the line
+     - 65.0 / 119.0 / 168.3 / 217.1 / 266.9 / 313.6 / 359.8 ns, 0.87% from the line
      - met
    * - channel
      - peaking
      - ff_hot at 1.62 V
-     - 53.7 / 92.3 / 125.9 / 157.4 / 187.5 / 217.0 / 245.8 ns, 2.34% from the line
+     - 55.6 / 96.2 / 130.2 / 162.5 / 195.0 / 224.8 / 253.8 ns, 2.04% from the line
      - met
    * - channel
      - peaking
      - ss_cold_lowrc
-     - 46.4 / 80.7 / 111.0 / 139.3 / 166.5 / 193.2 / 219.3 ns, 2.28% from the line
+     - 47.9 / 84.1 / 114.6 / 143.7 / 173.1 / 199.9 / 226.3 ns, 1.95% from the line
      - met
    * - channel
      - peaking
      - ss_hot_lowrc
-     - 51.6 / 89.2 / 122.0 / 152.5 / 181.8 / 210.3 / 238.3 ns, 2.43% from the line
+     - 53.3 / 92.9 / 126.0 / 157.4 / 189.0 / 217.7 / 245.9 ns, 2.15% from the line
      - met
    * - channel
      - peaking
      - ff_cold_highrc
-     - 65.9 / 119.5 / 169.6 / 218.4 / 266.4 / 314.0 / 361.2 ns, 1.08% from the line
+     - 65.9 / 121.1 / 171.5 / 222.2 / 273.5 / 321.9 / 369.2 ns, 0.78% from the line
      - met
    * - channel
      - peaking
      - ff_hot_highrc
-     - 73.4 / 131.6 / 185.3 / 237.4 / 288.5 / 339.2 / 389.4 ns, 1.21% from the line
+     - 73.4 / 133.5 / 187.6 / 241.6 / 296.1 / 347.6 / 398.1 ns, 0.92% from the line
      - met
    * - channel
      - function
      - ss_cold
-     - 7.57 mV/pe
+     - 7.56 mV/pe
      - met
    * - channel
      - function
      - ff_hot at 1.62 V
-     - 7.63 mV/pe
+     - 7.66 mV/pe
      - met
    * - channel
      - function
      - ss_cold_lowrc
-     - 8.17 mV/pe
+     - 8.20 mV/pe
      - met
    * - channel
      - function
      - ss_hot_lowrc
-     - 7.75 mV/pe
+     - 7.81 mV/pe
      - met
    * - channel
      - function
      - ff_cold_highrc
-     - 7.72 mV/pe
+     - 7.68 mV/pe
      - met
    * - channel
      - function
      - ff_hot_highrc
-     - 7.43 mV/pe
+     - 7.40 mV/pe
      - met
 
 The smallest margins are these:
 
-- tp_25 is 73.4 ns and tp_50 is 131.6 ns at ff_hot_highrc, against at most
+- tp_25 is 73.4 ns and tp_50 is 133.5 ns at ff_hot_highrc, against at most
   80 ns and 140 ns.
-- tp_175 is 219.3 ns at ss_cold_lowrc, against at least 210 ns.
-- The fvf window starts 32 mV below vref_csa - 0.33 V at ff_cold_highrc
+- tp_175 is 226.3 ns at ss_cold_lowrc, against at least 210 ns.
+- The fvf window starts 31 mV below vref_csa - 0.33 V at ff_cold_highrc
   (33 mV at ss_cold and ss_cold_lowrc), and ends 65 mV above vref_csa + 0.2 V
   at ff_hot at 1.62 V.
 - vcm_sh is 0.196 V at ss_cold_lowrc, just below the 0.2 V that the Ports
   section of the peak detector guide gives as the low end of its input range.
   It is not judged here. The follower bench starts from a 0.192 V baseline
-  and works at that crossing, and the channel holds 8.17 mV/pe there.
+  and works at that crossing, and the channel holds 8.20 mV/pe there.
 
 What was not run
 ----------------
@@ -361,4 +364,5 @@ What was not run
   resistors and capacitors at opposite corners.
 - ``preamp_op`` drives ``vref`` from its own source (1.0 V at ff_hot at
   1.62 V), not from the bias block.
-- No layout was extracted, so every figure is from the schematic.
+- Only the band-pass stage is drawn, so every other block is simulated from
+  its schematic.
