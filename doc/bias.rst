@@ -51,16 +51,18 @@ Results
 -------
 
 From ``sim/blocks/bias_op.sp`` on the schematic, with the block outputs held
-at 0.7 V and the values read after 20 us of transient.
+at 0.7 V and the values read after 20 us of transient, one plain run per
+corner with signoff's init lines. The crossings guide gives the same bench
+at the corner crossings.
 
-=============== ======= ======= ======= ======= ==============
-Figure          tt      ss_cold ss_hot  ff_hot  ff_cold_lowrc
-=============== ======= ======= ======= ======= ==============
-vref_csa (V)    1.117   1.108   1.176   1.115   1.058
-vcm_sh (V)      0.249   0.261   0.285   0.228   0.212
-ib_pre (uA)     9.83    9.45    9.71    10.04   9.90
-supply (uA)     78.8    76.2    77.9    80.3    79.3
-=============== ======= ======= ======= ======= ==============
+=============== ======= ======= ======= ======= =======
+Figure          tt      ss_cold ss_hot  ff_hot  ff_cold
+=============== ======= ======= ======= ======= =======
+vref_csa (V)    1.117   1.110   1.176   1.113   1.056
+vcm_sh (V)      0.250   0.262   0.285   0.228   0.212
+ib_pre (uA)     9.83    9.45    9.71    10.04   9.91
+supply (uA)     78.8    76.2    77.9    80.3    79.4
+=============== ======= ======= ======= ======= =======
 
 The supply figure includes the 10 uA of the pin and the 40 uA delivered to
 the blocks. Mismatch was not run on this block alone.

@@ -76,8 +76,8 @@ Power, noise and area). The channel differs from it in these points:
   biases from its 10 uA, so that no bias voltage crosses between blocks.
 - The C1 bank is switched to vdd by PMOS switches instead of to vss. An off
   plate then idles at vdd with no keeper (see the integrator guide).
-- The preamplifier draws 2.07 mA instead of 1.6 mA, with an input gm of
-  18.7 mS at tt, because its closed-loop rise was the largest lag at code 1.
+- The preamplifier draws 2.08 mA instead of 1.6 mA, with an input gm of
+  18.4 mS at tt, because its closed-loop rise was the largest lag at code 1.
   Total power is 4.87 mW at tt against the 4.5 mW of the plan and the 5.4 mW
   limit.
 - In the band-pass stage the C2 bank is on the fvf side of R2 and its

@@ -48,7 +48,8 @@ Findings
        code 0 clamps sh_out to vss.
      - ``sim/blocks/bandpass_code0.sp`` at the four corners (review).
      - Holds: sh_out moves by less than 20 nV peak to peak, and the stage
-       draws at most 1.1 nA.
+       draws at most 2.6 nA (schematic, review). On the extracted stage the
+       figures are 0.4 uV and 5.0 nA (band-pass guide).
    * - DR3
      - With a 1.0 V baseline the fvf had no room at ss_cold: a 50-pe drop
        took fvf_out to 0 V.
@@ -58,10 +59,10 @@ Findings
        Cf = 30 pF.
      - fvf window sweep and preamplifier output range at ss_cold and ff_hot,
        then linearity at ss_cold (review).
-     - Holds: window 0.747 to 1.540 V at ss_cold and 0.682 to 1.378 V at
-       ff_hot around vref_csa of 1.108 and 1.115 V. The preamplifier keeps
-       every device saturated from vref - 0.345 V to vref + 0.056 V with
-       107 mV (ss_cold) and 64 mV (ff_hot) to spare. INL at ss_cold 0.036%.
+     - Holds: window 0.747 to 1.538 V at ss_cold and 0.683 to 1.379 V at
+       ff_hot around vref_csa of 1.110 and 1.113 V. The preamplifier keeps
+       every device saturated from vref - 0.347 V to vref + 0.056 V with
+       64 mV (ss_cold) and 63 mV (ff_hot) to spare. INL at ss_cold 0.031%.
    * - DR4
      - The GAIN switch sat in series with half of Cf at vref_csa, inside the
        transmission-gate dead band (Ron Cf = 0.37 us at ss_cold).
@@ -70,8 +71,8 @@ Findings
        lvt transmission gate on the IN side.
      - ``sim/blocks/preamp_gain.sp`` and ``sim/review/gain.sp`` at ss_cold
        (review).
-     - Holds: Ron 40.8 Ohm. Held gain 7.11 mV/pe (GAIN = 0) and 3.62 mV/pe
-       (GAIN = 1), a ratio of 1.97.
+     - Holds: Ron 42.0 Ohm. Held gain 7.81 mV/pe (GAIN = 0) and 3.94 mV/pe
+       (GAIN = 1), a ratio of 1.98.
    * - DR5
      - No regular input pair covers the peak detector's range at 1.62 V and
        -40 C, so both tails starve for peaks of 40 to 50 pe.
@@ -80,8 +81,8 @@ Findings
        vcm_sh about 0.25 V.
      - ``sim/blocks/peak_det_follow.sp`` from 0.2 to 0.75 V at ss_cold, then
        linearity at ss_cold (review).
-     - Holds: held gain 0.990, nonlinearity 0.037% of the range, channel INL
-       at ss_cold 0.036%.
+     - Holds: held gain 0.991, nonlinearity 0.036% of the range, channel INL
+       at ss_cold 0.031% (review) and 0.052% (signoff).
    * - DR6
      - The peaking windows are narrow. The unit RC spreads +34% at ss_hot and
        -24% at ff_hot, so tp_25 at ss_hot and tp_175 at ff_hot bound the unit
@@ -115,7 +116,7 @@ Findings
        vdd through the leakage of its own switch and only moves down.
      - ``sim/review/plates.sp`` and linearity at ff_hot (review).
      - Holds: the off plates stay between 1.70 and 1.98 V through a 50-pe
-       event. INL at ff_hot 0.116%.
+       event. INL at ff_hot 0.109% (review) and 0.118% (signoff).
    * - DR10
      - A minimum-length pfet_01v8 leaks 13 nA per um at ff_hot.
      - minor
@@ -128,7 +129,7 @@ Findings
      - Margins taken from measured gm.
      - ``sim/blocks/preamp_op.sp`` at the five corners (review), peaking
        rows.
-     - 18.7, 22.8, 16.3, 15.6 and 20.8 mS at tt, ss_cold, ss_hot, ff_hot and
+     - 18.4, 22.1, 16.2, 15.5 and 20.8 mS at tt, ss_cold, ss_hot, ff_hot and
        ff_cold with 0.81 mA per device. The pair was widened to 3,000 um and its current
        raised, because the closed-loop rise (about Cd/gm) was the largest lag
        at code 1.

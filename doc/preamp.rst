@@ -11,7 +11,7 @@ Circuit
 -------
 
 The input pair M1 and M2 (3,000 um each at L = 0.35 um) runs at 0.81 mA per
-side from the tail M11, which gives 18.7 mS at tt and 16.3 mS at ss_hot. The
+side from the tail M11, which gives 18.4 mS at tt and 16.2 mS at ss_hot. The
 pair sits close to weak inversion, so its gm per unit current is near the
 limit of the device. Its gate area is about that of a 2,000 um pair at L =
 0.5 um, so its offset and 1/f noise are not worse. M1 takes ``inm`` and M2
@@ -170,21 +170,22 @@ Results
 -------
 
 Every figure below comes from the schematic, netlisted as above, with the
-estimated wire loads in place.
+estimated wire loads in place, each bench run once per corner with
+``scripts/run_deck.tcl`` and signoff's init lines.
 
 Operating point (``preamp_op.sp``):
 
 =========================  ======  =======  ======  ======  =======
 Figure                     tt      ss_cold  ss_hot  ff_hot  ff_cold
 =========================  ======  =======  ======  ======  =======
-gm_ms (M1)                 18.72   22.82    16.33   15.60   20.76
-idd_ma (``vdd`` pin)       2.071   2.010    2.060   2.109   2.087
-itail_ma (M11)             1.623   1.684    1.634   1.569   1.546
-itop_ma (M3)               1.020   0.990    1.014   1.038   1.027
+gm_ms (M1)                 18.42   22.14    16.15   15.46   20.76
+idd_ma (``vdd`` pin)       2.080   2.020    2.070   2.120   2.087
+itail_ma (M11)             1.607   1.658    1.621   1.559   1.546
+itop_ma (M3)               1.024   0.995    1.019   1.044   1.027
 vout_v                     1.000   1.150    1.000   0.850   0.850
-vdsat_top_v (M3)           0.108   0.094    0.120   0.119   0.095
-vds_top_v (M3)             0.219   0.227    0.249   0.202   0.182
-sat_margin_mv              111     134      129     83      87
+vdsat_top_v (M3)           0.109   0.095    0.121   0.120   0.095
+vds_top_v (M3)             0.218   0.224    0.248   0.203   0.182
+sat_margin_mv              109     129      127     82      87
 =========================  ======  =======  ======  ======  =======
 
 The supply current includes the 40 uA of the local bias branches and
