@@ -97,7 +97,7 @@ Results
 Every figure below comes from the netlist of ``design/peak_det.sch``, run with
 ``scripts/run_deck.tcl`` at each corner. Every bench ran at tt, ss_cold,
 ss_hot and ff_hot, before plain runs took signoff's ngspice init lines, which
-moved other blocks' figures by up to about 2%. The block was not rerun at
+moved other blocks' figures by up to about 3%. The block was not rerun at
 ff_cold. Its channel rows (pm_pd, droop, late_event) run at the corners that
 the README gives, and its follower bench runs at the crossings.
 Negative droop and loss mean OUT moved down. A positive leakage means current
