@@ -54,6 +54,10 @@ that a row names is given.
 |---|---|---|---|
 | Peaking time, 25 ns setting | 72.1 ns (ss_hot) | at most 80 | peaking |
 | Peaking time, 50 ns setting | 85.2 (ff_cold) to 130.8 ns (ss_hot) | 60 to 140 | peaking |
+| Peaking time, 75 ns setting | 116.2 (ff_cold) to 183.7 ns (ss_hot) | 90 to 210 | peaking |
+| Peaking time, 100 ns setting | 146.2 (ff_cold) to 235.7 ns (ss_hot) | 120 to 280 | peaking |
+| Peaking time, 125 ns setting | 176.3 (ff_cold) to 288.7 ns (ss_hot) | 150 to 350 | peaking |
+| Peaking time, 150 ns setting | 204.1 (ff_cold) to 338.4 ns (ss_hot) | 180 to 420 | peaking |
 | Peaking time, 175 ns setting | 231.0 (ff_cold) to 387.5 ns (ss_hot) | 210 to 490 | peaking |
 | Peaking times 50 to 175 ns from their line | 1.97% (ff_hot) | at most 6% | peaking |
 | Peaking-time walk, 1 to 50 pe | 0.32% (ff_cold) | at most 3% | walk |
