@@ -206,14 +206,11 @@ proc add_integrator {figures} {
         lappend codes $code
         lappend taus $tau
     }
-    set step_least {}
+    set steps {}
     foreach lower [lrange $taus 0 end-1] upper [lrange $taus 1 end] {
-        set step [expr {$upper - $lower}]
-        if {$step_least eq "" || $step < $step_least} {
-            set step_least $step
-        }
+        lappend steps [expr {$upper - $lower}]
     }
-    dict set figures tau_min_step_ns $step_least
+    dict set figures tau_min_step_ns [measure::lowest $steps]
     dict set figures tau_line_dev_pct [measure::line_deviation_pct $codes $taus]
     return $figures
 }

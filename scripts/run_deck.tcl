@@ -31,7 +31,6 @@ set handle [open [file join $run_dir run.sp] w]
 puts $handle $title
 puts $handle [header $corner]
 set body [string map [list {$ROOT} $root] $body]
-
 regsub -all -line {^(\.include\s+)([^/$\s]\S*)} $body "\\1$root/\\2" body
 
 # take drawn blocks from their extraction (make channel-extracted)
