@@ -63,6 +63,16 @@ test: channel layout
 unit:
 	tclsh tests/all.tcl
 
+# behavioural model of the channel in Icarus and Verilator, and its tests alone
+.PHONY: model model-test
+model:
+	tclsh scripts/model.tcl $(BUILD)/model
+
+model-test:
+	@mkdir -p $(BUILD)/model
+	@tclsh tests/model.test 2>&1 | tee $(BUILD)/model/test.log
+	@grep -Eq 'Total.*Failed[[:space:]]+0$$' $(BUILD)/model/test.log
+
 # one bench at one corner while designing: make sim BENCH=peaking CORNER=ss_hot
 sim: channel
 	signoff sim signoff/noonshaper.toml $(BENCH) --corner $(CORNER)
@@ -102,6 +112,41 @@ area: netlist
 .PHONY: crossings
 crossings: channel-extracted
 	tclsh scripts/crossings.tcl
+
+# limits of use outside CI, on the extracted band-pass stage, three runs at once
+.PHONY: undershoot dc-current
+UNDERSHOOT_CORNERS := tt ss_cold ss_hot ff_hot ff_cold
+
+undershoot: channel-extracted
+	@rm -rf $(UNDERSHOOT_CORNERS:%=$(BUILD)/runs/undershoot/%) $(UNDERSHOOT_CORNERS:%=$(BUILD)/runs/undershoot/%.log)
+	@mkdir -p $(BUILD)/runs/undershoot
+	@printf '%s\n' $(UNDERSHOOT_CORNERS) | xargs -P 3 -I CORNER sh -c \
+		'tclsh scripts/run_deck.tcl sim/undershoot.sp CORNER $(BUILD)/runs/undershoot/CORNER extracted \
+		> $(BUILD)/runs/undershoot/CORNER.log 2>&1 || { echo "undershoot at CORNER failed"; exit 1; }'; \
+		status=$$?; \
+		for corner in $(UNDERSHOOT_CORNERS); do cat $(BUILD)/runs/undershoot/$$corner.log; done \
+			> $(BUILD)/runs/undershoot/undershoot.log; \
+		cat $(BUILD)/runs/undershoot/undershoot.log; \
+		exit $$status
+
+dc-current: channel-extracted
+	tclsh scripts/dc_current.tcl
+
+# long sweeps on the behavioural model, results in doc/results
+.PHONY: sweep-linearity sweep-pileup plots
+sweep-linearity: channel-extracted
+	tclsh scripts/sweeps.tcl linearity
+	tclsh scripts/results_tables.tcl
+
+sweep-pileup: channel-extracted
+	tclsh scripts/sweeps.tcl pileup
+	tclsh scripts/results_tables.tcl
+
+# datasheet plots from the last signoff run and the sweeps; gnuplot comes from apt
+plots:
+	@command -v gnuplot > /dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
+	tclsh scripts/plots.tcl
+	tclsh scripts/datasheet_table.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -154,7 +154,8 @@ Review of the first cut
 
 The first cut was read block by block, and a reviewer who had no part in the
 work read the specification, the plan and the locked limits. Its findings
-L1 to L4 belong to this stage of the work.
+L1 to L6 belong to this stage of the work. L5 and L6 lie outside the rows of
+the specification, and their figures are given in the guide Limits of use.
 
 .. list-table::
    :header-rows: 1
@@ -219,6 +220,35 @@ L1 to L4 belong to this stage of the work.
      - Met: the load cost about 10 deg at ff_cold, and with the larger
        compensation pm_fvf is 60.1 deg at ff_cold (limit 45) with the
        extracted band-pass input as its load.
+   * - L5
+     - No pole-zero cancellation, so the preamplifier's reset decay (Rf Cf =
+       4.5 us at tt) leaves an undershoot at sh_out after every pulse,
+       estimated at 38 mV (8% of the peak) after a 50-pe event at code 7 at
+       tt, 12 mV at code 2, recovering in about 10 us.
+     - serious for rate, outside the rows
+     - None in the circuit (no pole-zero cancellation). Measured and given
+       in the datasheet with the pile-up results. The behavioural model
+       carries the reset decay, so its pile-up sweep shows the effect.
+     - ``sim/undershoot.sp``, a 50-pe event at codes 1, 2 and 7 at five
+       corners (``make undershoot``). The model's pile-up sweep.
+     - Measured on the extracted stage: 44.6 mV (9.7%) at code 7 and
+       16.4 mV (4.1%) at code 2 at tt, back within 1 mV after 19.1 and
+       13.1 us. The largest undershoot is 50.1 mV at ff_cold (code 7), the
+       longest recovery 24.2 us at ss_hot (code 7). The pile-up sweep waits
+       for the model (pending list).
+   * - L6
+     - The SiPM is DC-coupled through Rf = 150 kOhm, so a DC input current
+       moves the chain. At tt 1 uA takes csa_out from 1.117 to 0.968 V and
+       fvf_out to 0.383 V, and 3 uA takes fvf_out to 0.095 V.
+     - serious for use, outside the rows
+     - A limit of use, given in the datasheet.
+     - ``sim/dc_current.sp`` with the DC current stepped to 0.05 uA at
+       ss_cold and ff_hot (``make dc-current``), judged against the
+       function and linearity rows.
+     - Held gain and INL are met up to 1.25 uA at ss_cold and 1.75 uA at
+       ff_hot. The INL is lost first (1.12% at 1.30 uA at ss_cold), because
+       fvf_out runs out of room at the bottom of a 50-pe event. The gain
+       moves by 0.3% at most.
 
 Review of the fixed zero
 ------------------------

@@ -65,6 +65,24 @@ proc top {name pins blocks ports connections} {
     return [join $lines \n]
 }
 
+# top subcircuits for a netlist that already holds the blocks
+proc channel_tops {netlist_text} {
+    global blocks joined opened pins loop_pins
+    set text [string map [list "\n+" " "] $netlist_text]
+    set ports {}
+    foreach block $blocks {
+        if {![regexp -line -nocase "^\\.subckt\\s+$block\\s+(.*)\$" $text -> block_ports]} {
+            error "the netlist has no .subckt $block"
+        }
+        dict set ports $block [string trim $block_ports]
+    }
+    return "[top noonshaper $pins $blocks $ports $joined]\n\n[top noonshaper_loops [concat $pins $loop_pins] $blocks $ports $opened]"
+}
+
+if {[info script] ne $argv0} {
+    return
+}
+
 if {[llength $argv] < 2 || [llength $argv] > 3} {
     puts stderr "usage: channel.tcl NETLIST_DIR OUTPUT ?EXTRACTED_DIR?"
     exit 2

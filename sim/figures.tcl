@@ -82,9 +82,12 @@ proc bench_walk {dir} {
     measure::figure tp_shift_pct [expr {abs($large - $small) / $small * 100}]
 }
 
-proc bench_linearity {dir} {
+# held values above the pedestal at each charge, from the deck's held_pe lines
+proc held_heights {dir charges} {
     set pedestal [logged $dir held_pe0]
-    set charges {1 2 5 10 20 30 40 50}
+    if {$pedestal < 0} {
+        error "the pedestal was not measured"
+    }
     set heights {}
     foreach charge $charges {
         set held [logged $dir held_pe$charge]
@@ -93,9 +96,56 @@ proc bench_linearity {dir} {
         }
         lappend heights [expr {$held - $pedestal}]
     }
+    return $heights
+}
+
+proc bench_linearity {dir} {
+    set charges {1 2 5 10 20 30 40 50}
+    set heights [held_heights $dir $charges]
     lassign [measure::line_fit $charges $heights] slope
     measure::figure gain_mv_pe [expr {$slope * 1000}]
     measure::figure inl_pct [measure::inl_pct $charges $heights]
+}
+
+# undershoot and recovery after a 50-pe event. Recovery is judged within 1 mV
+# of the baseline before the event, and sh_out must stay there for at least its
+# last 5 us. The run with no event must hold its baseline within half that band.
+proc bench_undershoot {dir} {
+    global event_time
+    set band 1e-3
+    set hold 5e-6
+    lassign [pulse_table $dir sh_quiet.txt] times values baseline
+    set drift [measure::excursion $times $values $event_time $baseline]
+    measure::figure quiet_drift_mv [expr {$drift * 1e3}]
+    if {$drift > 0.5 * $band} {
+        error "with no event the baseline moves by [expr {$drift * 1e3}] mV, too much for a recovery within [expr {$band * 1e3}] mV"
+    }
+    foreach code {1 2 7} {
+        lassign [pulse_table $dir sh_code$code.txt] times values baseline
+        lassign [measure::pulse_peak $times $values $event_time $baseline] t_peak peak
+        lassign [measure::undershoot $times $values $event_time $baseline] t_low depth
+        set recovered [measure::recovery_time $times $values $event_time $baseline $band $hold]
+        measure::figure peak_code${code}_mv [expr {$peak * 1e3}]
+        measure::figure undershoot_code${code}_mv [expr {$depth * 1e3}]
+        measure::figure undershoot_code${code}_pct [expr {$depth / $peak * 100}]
+        measure::figure undershoot_time_code${code}_us [expr {($t_low - $event_time) * 1e6}]
+        measure::figure recovery_code${code}_us [expr {($recovered - $event_time) * 1e6}]
+    }
+}
+
+# the function row's gain (a 10-pe event) and the linearity row's INL, with a DC input current
+proc bench_dc_current {dir} {
+    set charges {1 2 5 10 20 30 40 50}
+    set heights [held_heights $dir $charges]
+    measure::figure gain_mv_pe [expr {[lindex $heights [lsearch -exact $charges 10]] / 10 * 1000}]
+    measure::figure inl_pct [measure::inl_pct $charges $heights]
+
+    # check the operating point that the deck read
+    foreach name {csa_out_v fvf_out_v sh_out_v} {
+        if {[logged $dir $name] == -1} {
+            error "$name was not measured"
+        }
+    }
 }
 
 proc bench_noise {dir} {

@@ -171,6 +171,89 @@ proc measure::pulse_peak {times values from baseline} {
     return [list $t $height]
 }
 
+# lowest point after the peak of a pulse: {time depth}, depth below the baseline
+proc measure::undershoot {times values from baseline} {
+    lassign [pulse_peak $times $values $from $baseline] t_peak
+    set lowest {}
+    foreach t $times v $values {
+        if {$t > $t_peak && ($lowest eq {} || $v < $lowest)} {
+            set lowest $v
+            set t_low $t
+        }
+    }
+    if {$lowest eq {}} {
+        error "no sample after the peak at $t_peak"
+    }
+    set depth [expr {$baseline - $lowest}]
+    if {$depth <= 0} {
+        error "the pulse does not fall below its baseline after its peak"
+    }
+    return [list $t_low $depth]
+}
+
+# time after which the waveform stays within band of its baseline to its end,
+# which must come at least hold later
+proc measure::recovery_time {times values from baseline band hold} {
+    check_pairs $times $values 2
+    foreach value [list $from $baseline $band $hold] {
+        if {![is_number $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {$band <= 0} {
+        error "the band $band is not positive"
+    }
+    set last_out -1
+    set first -1
+    set count [llength $times]
+    for {set index 0} {$index < $count} {incr index} {
+        if {[lindex $times $index] < $from} {
+            continue
+        }
+        if {$first < 0} {
+            set first $index
+        }
+        if {abs([lindex $values $index] - $baseline) > $band} {
+            set last_out $index
+        }
+    }
+    if {$first < 0} {
+        error "no sample after $from"
+    }
+    if {$last_out == $count - 1} {
+        error "the waveform is still more than $band from its baseline at its end"
+    }
+    if {$last_out < 0} {
+        set recovered $from
+    } else {
+        set t0 [lindex $times $last_out]
+        set v0 [lindex $values $last_out]
+        set t1 [lindex $times [expr {$last_out + 1}]]
+        set v1 [lindex $values [expr {$last_out + 1}]]
+        set level [expr {$v0 < $baseline ? $baseline - $band : $baseline + $band}]
+        set recovered [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+    }
+    if {[lindex $times end] - $recovered < $hold} {
+        error "the waveform stays within $band of its baseline for only [expr {[lindex $times end] - $recovered}] before its end, not $hold"
+    }
+    return $recovered
+}
+
+# largest distance from the baseline after from
+proc measure::excursion {times values from baseline} {
+    check_pairs $times $values 1
+    set largest {}
+    foreach t $times v $values {
+        if {$t >= $from && ($largest eq {} || abs($v - $baseline) > $largest)} {
+            set largest [expr {abs($v - $baseline)}]
+        }
+    }
+    if {$largest eq {}} {
+        error "no sample after $from"
+    }
+    return $largest
+}
+
 # from the first crossing of share x height to the peak
 proc measure::peaking_time {times values from baseline {share 0.01}} {
     lassign [pulse_peak $times $values $from $baseline] t_peak height
@@ -251,6 +334,38 @@ proc measure::inl_pct {xs ys} {
         }
     }
     return [expr {$worst / $full_scale * 100.0}]
+}
+
+# largest step met with every step below it met, and the first step missed:
+# {largest next}; a verdict is pass, MISSED or FAILED
+proc measure::last_met {steps verdicts} {
+    check_pairs $steps $steps 1
+    if {[llength $steps] != [llength $verdicts]} {
+        error "[llength $steps] steps against [llength $verdicts] verdicts"
+    }
+    set pairs {}
+    foreach step $steps verdict $verdicts {
+        if {$verdict ni {pass MISSED FAILED}} {
+            error "'$verdict' is not a verdict"
+        }
+        lappend pairs [list $step $verdict]
+    }
+    set largest {}
+    foreach pair [lsort -real -index 0 $pairs] {
+        lassign $pair step verdict
+        if {$verdict eq "pass"} {
+            set largest $step
+            continue
+        }
+        if {$largest eq {}} {
+            error "no step meets its limits, not even the lowest"
+        }
+        if {$verdict eq "FAILED"} {
+            error "the run at $step failed, so the largest step met is not known"
+        }
+        return [list $largest $step]
+    }
+    error "every step up to $largest meets its limits, so the steps do not reach the largest"
 }
 
 # lowest of a list of margins, every one required
@@ -411,4 +526,279 @@ proc measure::device_area {text} {
         }
     }
     return $areas
+}
+
+# value of the rational function N(s)/D(s) at f in Hz, s in 1/ns:
+# numerator {power coefficient ...}, denominator {power coefficient ...} with 1 at power 0 implied
+proc measure::rational_value {numerator denominator f} {
+    set omega [expr {2.0 * acos(-1) * $f * 1e-9}]
+    set n [power_sum $numerator $omega]
+    set d [power_sum [concat 0 1 $denominator] $omega]
+    return [cdiv $n $d]
+}
+
+# sum of c (j omega)^k over {k c ...} as {re im}
+proc measure::power_sum {terms omega} {
+    set re 0.0
+    set im 0.0
+    foreach {power coefficient} $terms {
+        lassign [j_power $power $omega] pr pi
+        set re [expr {$re + $coefficient * $pr}]
+        set im [expr {$im + $coefficient * $pi}]
+    }
+    return [list $re $im]
+}
+
+proc measure::j_power {power omega} {
+    set magnitude [expr {pow($omega, $power)}]
+    switch [expr {$power % 4}] {
+        0 {return [list $magnitude 0.0]}
+        1 {return [list 0.0 $magnitude]}
+        2 {return [list [expr {-$magnitude}] 0.0]}
+        3 {return [list 0.0 [expr {-$magnitude}]]}
+    }
+}
+
+# rational fit of a measured response, Sanathanan-Koerner iterations on the relative error.
+# freqs in Hz, response as {re im} pairs, numerator powers as a list (for example {0 1}),
+# denominator order na (powers 1..na, 1 at power 0). Returns {numerator denominator worst_pct}
+# in the form rational_value takes, coefficients in ns^k; worst_pct is the largest error of
+# the fitted response against the measured one, as a share of the measured magnitude.
+proc measure::rational_fit {freqs response powers order {iterations 10}} {
+    package require math::linearalgebra
+    check_pairs $freqs $freqs 2
+    if {[llength $freqs] != [llength $response]} {
+        error "[llength $freqs] frequencies against [llength $response] responses"
+    }
+    foreach value $response {
+        if {[llength $value] != 2 || ![is_number [lindex $value 0]] || ![is_number [lindex $value 1]]} {
+            error "'$value' is not a complex pair"
+        }
+    }
+    set unknowns [expr {[llength $powers] + $order}]
+    if {2 * [llength $freqs] < $unknowns} {
+        error "[llength $freqs] frequencies cannot fix $unknowns coefficients"
+    }
+    set pi [expr {acos(-1)}]
+
+    # weights start flat, then follow 1/|D| of the previous pass
+    set weights [lrepeat [llength $freqs] 1.0]
+    for {set pass 0} {$pass < $iterations} {incr pass} {
+        set rows {}
+        set rhs {}
+        foreach f $freqs h $response w $weights {
+            set omega [expr {2.0 * $pi * $f * 1e-9}]
+            lassign $h hr hi
+            set scale [expr {$w / hypot($hr, $hi)}]
+            set real_row {}
+            set imag_row {}
+            foreach power $powers {
+                lassign [j_power $power $omega] pr pim
+                lappend real_row [expr {$pr * $scale}]
+                lappend imag_row [expr {$pim * $scale}]
+            }
+            for {set power 1} {$power <= $order} {incr power} {
+                lassign [cmul $h [j_power $power $omega]] pr pim
+                lappend real_row [expr {-$pr * $scale}]
+                lappend imag_row [expr {-$pim * $scale}]
+            }
+            lappend rows $real_row $imag_row
+            lappend rhs [expr {$hr * $scale}] [expr {$hi * $scale}]
+        }
+
+        # scale the columns to unit norm before the solve
+        set norms {}
+        for {set column 0} {$column < $unknowns} {incr column} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $column] ** 2}]
+            }
+            if {$sum == 0} {
+                error "coefficient $column has no effect on the response"
+            }
+            lappend norms [expr {sqrt($sum)}]
+        }
+        set scaled {}
+        foreach row $rows {
+            set scaled_row {}
+            foreach value $row norm $norms {
+                lappend scaled_row [expr {$value / $norm}]
+            }
+            lappend scaled $scaled_row
+        }
+        set solution [math::linearalgebra::leastSquaresSVD $scaled $rhs]
+        set coefficients {}
+        foreach value $solution norm $norms {
+            lappend coefficients [expr {$value / $norm}]
+        }
+
+        set numerator {}
+        foreach power $powers value [lrange $coefficients 0 [llength $powers]-1] {
+            lappend numerator $power $value
+        }
+        set denominator {}
+        set power 1
+        foreach value [lrange $coefficients [llength $powers] end] {
+            lappend denominator $power $value
+            incr power
+        }
+        set weights {}
+        foreach f $freqs {
+            set omega [expr {2.0 * $pi * $f * 1e-9}]
+            lassign [power_sum [concat 0 1 $denominator] $omega] dr di
+            lappend weights [expr {1.0 / hypot($dr, $di)}]
+        }
+    }
+
+    # worst relative error of the fit
+    set worst 0.0
+    foreach f $freqs h $response {
+        lassign [rational_value $numerator $denominator $f] fr fi
+        lassign $h hr hi
+        set error [expr {hypot($fr - $hr, $fi - $hi) / hypot($hr, $hi) * 100.0}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return [list $numerator $denominator $worst]
+}
+
+# first time after from at which the waveform crosses level, either way
+proc measure::crossing_time {times values level from} {
+    check_pairs $times $values
+    set previous_t {}
+    foreach t $times v $values {
+        if {$t < $from} {
+            continue
+        }
+        if {$previous_t ne {} && ($previous_v - $level) * ($v - $level) <= 0 && $v != $previous_v} {
+            return [expr {$previous_t + ($t - $previous_t) * ($level - $previous_v) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    error "the waveform never crosses $level after $from"
+}
+
+# excursions from the value at x = 0 to where the slope falls to half its value there,
+# towards negative and positive x: {below above}
+proc measure::clip_points {xs ys} {
+    check_pairs $xs $ys 5
+    set count [llength $xs]
+    set centre -1
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index > 0 && [lindex $xs $index] <= [lindex $xs $index-1]} {
+            error "x values must rise"
+        }
+        if {$centre < 0 || abs([lindex $xs $index]) < abs([lindex $xs $centre])} {
+            set centre $index
+        }
+    }
+    if {$centre == 0 || $centre == $count - 1} {
+        error "x = 0 is not inside the sweep"
+    }
+    set slope0 [expr {([lindex $ys $centre+1] - [lindex $ys $centre-1]) / ([lindex $xs $centre+1] - [lindex $xs $centre-1])}]
+    if {$slope0 == 0} {
+        error "the sweep is flat at x = 0"
+    }
+    set y0 [lindex $ys $centre]
+    set excursions {}
+    foreach direction {-1 1} {
+        set found {}
+        for {set index $centre} {$index + $direction >= 0 && $index + $direction < $count} {incr index $direction} {
+            set next [expr {$index + $direction}]
+            set slope [expr {([lindex $ys $next] - [lindex $ys $index]) / ([lindex $xs $next] - [lindex $xs $index])}]
+            if {$slope / $slope0 < 0.5} {
+                set found [expr {[lindex $ys $index] - $y0}]
+                break
+            }
+        }
+        if {$found eq {}} {
+            error "the slope never halves towards [expr {$direction < 0 ? "negative" : "positive"}] x"
+        }
+        lappend excursions $found
+    }
+    return $excursions
+}
+
+# the value of largest magnitude, every one required
+proc measure::largest_magnitude {values} {
+    check_pairs $values $values 1
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return [expr {abs($worst)}]
+}
+
+# Routh test of 1 + d1 s + ... + dn s^n, denominator as {power coefficient ...}:
+# true when every root lies in the left half plane
+proc measure::stable {denominator} {
+    set coefficients {1.0}
+    foreach {power value} $denominator {
+        if {![is_number $value] || $power != [llength $coefficients]} {
+            error "denominator terms must be numbers in rising powers from 1"
+        }
+        lappend coefficients $value
+    }
+    while {[llength $coefficients] > 1 && [lindex $coefficients end] == 0} {
+        set coefficients [lrange $coefficients 0 end-1]
+    }
+
+    # rows of the Routh array from the highest power down
+    set highest [lreverse $coefficients]
+    set first {}
+    set second {}
+    foreach {a b} $highest {
+        lappend first $a
+        lappend second [expr {$b eq {} ? 0.0 : $b}]
+    }
+    set rows [list $first $second]
+    for {set row 2} {$row < [llength $coefficients]} {incr row} {
+        set upper [lindex $rows end-1]
+        set lower [lindex $rows end]
+        set pivot [lindex $lower 0]
+        if {$pivot == 0} {
+            return 0
+        }
+        set next {}
+        for {set column 0} {$column < [llength $upper] - 1} {incr column} {
+            set b [expr {[lindex $lower $column+1] eq {} ? 0.0 : [lindex $lower $column+1]}]
+            lappend next [expr {([lindex $lower 0] * [lindex $upper $column+1] - [lindex $upper 0] * $b) / $pivot}]
+        }
+        if {[llength $next] == 0} {
+            set next {0.0}
+        }
+        lappend rows $next
+    }
+    set sign [expr {[lindex $coefficients end] > 0 ? 1 : -1}]
+    foreach row [lrange $rows 0 [llength $coefficients]-1] {
+        if {[lindex $row 0] * $sign <= 0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# largest value of a first-order follower with time constant tau that only rises,
+# driven by the waveform from its first value
+proc measure::tracked_peak {times values tau} {
+    check_pairs $times $values 2
+    if {!($tau > 0)} {
+        error "the time constant must be positive, not $tau"
+    }
+    set output [lindex $values 0]
+    set previous [lindex $times 0]
+    foreach t $times value $values {
+        if {$t < $previous} {
+            error "times must not fall"
+        }
+        if {$value > $output} {
+            set output [expr {$output + ($value - $output) * (1.0 - exp(-($t - $previous) / $tau))}]
+        }
+        set previous $t
+    }
+    return $output
 }

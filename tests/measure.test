@@ -102,6 +102,128 @@ test value-outside {a time outside the waveform fails} -body {
     measure::value_at {0 1 2} {0 1 2} 3
 } -returnCodes error -match glob -result {*outside*}
 
+# undershoot and recovery
+proc pulse_and_dip {t} {
+    # a pulse of 0.4 V at 1 us and a dip of 30 mV at 3 us on a 0.25 V baseline
+    expr {0.25 + 0.4 * exp(-((($t - 1e-6) / 0.1e-6) ** 2)) - 0.03 * exp(-((($t - 3e-6) / 1e-6) ** 2))}
+}
+
+test undershoot-known {a 30 mV dip at 3 us after a pulse} -body {
+    lassign [sampled 0 10e-6 10e-9 {pulse_and_dip $t}] times values
+    lassign [measure::undershoot $times $values 0.5e-6 0.25] t depth
+    list [near $t 3e-6 20e-9] [near $depth 0.03 2e-4]
+} -result {1 1}
+
+test undershoot-none {a pulse that never falls below its baseline fails} -body {
+    lassign [sampled 0 5e-6 10e-9 {expr {0.25 + 0.4 * exp(-((($t - 1e-6) / 0.1e-6) ** 2))}}] times values
+    measure::undershoot $times $values 0.5e-6 0.25
+} -returnCodes error -match glob -result {*does not fall below*}
+
+test undershoot-garbled {a word among the samples fails} -body {
+    measure::undershoot {0 1 2 3} {0 1 dip 0} 0 0
+} -returnCodes error -match glob -result {*'dip' is not a number*}
+
+# a tail of -38 mV decaying with 4.5 us from 1 us on a 0.25 V baseline
+# enters 1 mV of the baseline at 1 us + 4.5 us ln 38 = 17.369 us
+proc decaying_tail {sign} {
+    sampled 0 40e-6 20e-9 [list expr "0.25 + ($sign) * (\$t < 1e-6 ? 0.0 : 0.038 * exp(-(\$t - 1e-6) / 4.5e-6))"]
+}
+
+test recovery-known {a falling tail enters the 1 mV band at 17.37 us} -body {
+    lassign [decaying_tail -1] times values
+    near [measure::recovery_time $times $values 0 0.25 1e-3 5e-6] [expr {1e-6 + 4.5e-6 * log(38)}] 2e-9
+} -result 1
+
+test recovery-sign {a rising tail of the same size enters at the same time} -body {
+    lassign [decaying_tail +1] times values
+    near [measure::recovery_time $times $values 0 0.25 1e-3 5e-6] [expr {1e-6 + 4.5e-6 * log(38)}] 2e-9
+} -result 1
+
+test recovery-late-excursion {a later excursion moves the recovery past it} -body {
+    lassign [sampled 0 20e-6 10e-9 {expr {0.25 + ($t > 8e-6 && $t < 9e-6 ? 0.002 : 0.0)}}] times values
+    set recovered [measure::recovery_time $times $values 0 0.25 1e-3 5e-6]
+    expr {$recovered > 8.99e-6 && $recovered < 9.0e-6}
+} -result 1
+
+test recovery-never {a tail still outside the band at the end fails} -body {
+    lassign [decaying_tail -1] times values
+    measure::recovery_time [lrange $times 0 500] [lrange $values 0 500] 0 0.25 1e-3 5e-6
+} -returnCodes error -match glob -result {*still more than*}
+
+test recovery-short-hold {a tail that recovers just before the end fails} -body {
+    lassign [decaying_tail -1] times values
+    measure::recovery_time [lrange $times 0 1000] [lrange $values 0 1000] 0 0.25 1e-3 5e-6
+} -returnCodes error -match glob -result {*for only*}
+
+test recovery-no-band {a band of zero fails} -body {
+    lassign [decaying_tail -1] times values
+    measure::recovery_time $times $values 0 0.25 0 5e-6
+} -returnCodes error -match glob -result {*not positive*}
+
+test recovery-garbled {a missing baseline fails} -body {
+    lassign [decaying_tail -1] times values
+    measure::recovery_time $times $values 0 {} 1e-3 5e-6
+} -returnCodes error -match glob -result {*'' is not a number*}
+
+test undershoot-order {the deeper of two dips, first or last} -body {
+    set dips {
+        {expr {0.25 + 0.4 * exp(-((($t - 1e-6) / 0.1e-6) ** 2)) - 0.03 * exp(-((($t - 3e-6) / 0.3e-6) ** 2)) - 0.02 * exp(-((($t - 6e-6) / 0.3e-6) ** 2))}}
+        {expr {0.25 + 0.4 * exp(-((($t - 1e-6) / 0.1e-6) ** 2)) - 0.02 * exp(-((($t - 3e-6) / 0.3e-6) ** 2)) - 0.03 * exp(-((($t - 6e-6) / 0.3e-6) ** 2))}}
+    }
+    lmap dip $dips {
+        lassign [sampled 0 10e-6 10e-9 $dip] times values
+        lassign [measure::undershoot $times $values 0.5e-6 0.25] t depth
+        list [format %.2e $t] [near $depth 0.03 1e-6]
+    }
+} -result {{3.00e-06 1} {6.00e-06 1}}
+
+test excursion-known {the largest distance from the baseline, either side} -body {
+    list [near [measure::excursion {0 1 2 3} {0.25 0.2502 0.2495 0.2509} 1 0.25] 0.0009 1e-12] \
+        [near [measure::excursion {0 1 2 3} {0.2 0.2498 0.2505 0.25} 1 0.25] 0.0005 1e-12]
+} -result {1 1}
+
+test excursion-order {the larger of two excursions, first or last} -body {
+    list [near [measure::excursion {0 1 2} {0.253 0.251 0.25} 0 0.25] 0.003 1e-12] \
+        [near [measure::excursion {0 1 2} {0.25 0.251 0.253} 0 0.25] 0.003 1e-12]
+} -result {1 1}
+
+# largest step met below the first miss
+test last-met-known {met to 1.25, missed from 1.5} -body {
+    measure::last_met {0 0.25 0.5 0.75 1.0 1.25 1.5 1.75} {pass pass pass pass pass pass MISSED MISSED}
+} -result {1.25 1.5}
+
+test last-met-order {steps given in any order} -body {
+    measure::last_met {1.5 0.5 1.25 0 1.0} {MISSED pass pass pass pass}
+} -result {1.25 1.5}
+
+test last-met-first-miss {a pass above the first miss does not count} -body {
+    measure::last_met {0 0.25 0.5 0.75} {pass MISSED pass pass}
+} -result {0 0.25}
+
+test last-met-none {a miss at the lowest step fails} -body {
+    measure::last_met {0 0.25} {MISSED MISSED}
+} -returnCodes error -match glob -result {no step meets*}
+
+test last-met-all {steps that never miss fail} -body {
+    measure::last_met {0 0.25 0.5} {pass pass pass}
+} -returnCodes error -match glob -result {every step up to 0.5*}
+
+test last-met-failed {a failed run above the last pass fails} -body {
+    measure::last_met {0 0.25 0.5} {pass pass FAILED}
+} -returnCodes error -match glob -result {the run at 0.5 failed*}
+
+test last-met-garbled {a verdict that is not one fails} -body {
+    measure::last_met {0 0.25} {pass maybe}
+} -returnCodes error -match glob -result {'maybe' is not a verdict}
+
+test last-met-missing {a step with no verdict fails} -body {
+    measure::last_met {0 0.25 0.5} {pass pass}
+} -returnCodes error -match glob -result {3 steps against 2 verdicts}
+
+test excursion-none {no sample after the start fails} -body {
+    measure::excursion {0 1 2} {0.25 0.25 0.25} 3 0.25
+} -returnCodes error -match glob -result {no sample after*}
+
 # loop gain from double injection
 test loop-gain-known {return ratios of a circuit solved by hand} -body {
     # transconductor 1 mS into 10 kOhm, 10 kOhm back to a 10 kOhm input: T = 10/3
@@ -255,5 +377,120 @@ test area-missing {a device with no length fails} -body {
 test area-unknown {a kit device with no area rule fails} -body {
     measure::device_area {XD1 a b sky130_fd_pr__diode_pw2nd_05v5 W=1 L=1}
 } -returnCodes error -match glob -result {no area rule*}
+
+# bench figures of the undershoot and DC current runs
+source [file join [file dirname [info script]] .. sim figures.tcl]
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# printed name = value lines of a bench as a dict
+proc printed {bench dir} {
+    set lines {}
+    rename ::puts ::original_puts
+    proc ::puts {args} {
+        lappend ::printed_lines [lindex $args end]
+    }
+    set ::printed_lines {}
+    set failed [catch {$bench $dir} message]
+    rename ::puts {}
+    rename ::original_puts ::puts
+    if {$failed} {
+        error $message
+    }
+    set figures [dict create]
+    foreach line $::printed_lines {
+        regexp {^(\w+) = (\S+)$} $line -> name value
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# shaper tables: a 0.4 V pulse 200 ns after the 400 ns event, then from
+# 1.4 us a tail of -38 mV decaying with 4.5 us, all on 0.25 V
+proc write_shaper {path {pulse 0.4} {tail 0.038}} {
+    set lines [list "time sh"]
+    for {set index 0} {$index <= 4040} {incr index} {
+        set t [expr {$index * 10e-9}]
+        set v [expr {0.25 + $pulse * exp(-((($t - 600e-9) / 50e-9) ** 2))}]
+        if {$t >= 1.4e-6} {
+            set v [expr {$v - $tail * exp(-($t - 1.4e-6) / 4.5e-6)}]
+        }
+        lappend lines [format "%.10e %.10e" $t $v]
+    }
+    write_file $path [join $lines \n]\n
+}
+
+set bench_dir [makeDirectory benches]
+
+test bench-undershoot-known {peak, undershoot, its time and the recovery of a known tail} -setup {
+    write_shaper [file join $bench_dir sh_quiet.txt] 0 0
+    foreach code {1 2 7} {
+        write_shaper [file join $bench_dir sh_code$code.txt]
+    }
+} -body {
+    set figures [printed bench_undershoot $bench_dir]
+    list [near [dict get $figures peak_code7_mv] 400 0.1] \
+        [near [dict get $figures undershoot_code7_mv] 38 0.01] \
+        [near [dict get $figures undershoot_code7_pct] 9.5 0.01] \
+        [near [dict get $figures undershoot_time_code7_us] 1.0 1e-6] \
+        [near [dict get $figures recovery_code7_us] [expr {1.0 + 4.5 * log(38)}] 0.002] \
+        [near [dict get $figures quiet_drift_mv] 0 1e-9]
+} -result {1 1 1 1 1 1}
+
+test bench-undershoot-missing {a code with no table fails} -setup {
+    file delete [file join $bench_dir sh_code2.txt]
+} -body {
+    printed bench_undershoot $bench_dir
+} -returnCodes error -match glob -result {no table*sh_code2.txt}
+
+test bench-undershoot-drift {a baseline that moves by 1 mV with no event fails} -setup {
+    write_shaper [file join $bench_dir sh_quiet.txt] 0 -0.001
+} -body {
+    printed bench_undershoot $bench_dir
+} -returnCodes error -match glob -result {*baseline moves*}
+
+test bench-dc-current-known {gain of the 10-pe event and INL, one point 2 mV off} -setup {
+    set lines {}
+    foreach charge {0 1 2 5 10 20 30 40 50} {
+        lappend lines "held_pe$charge = [expr {0.25 + 0.008 * $charge + ($charge == 40 ? 0.002 : 0.0)}]"
+    }
+    lappend lines "csa_out_v = 0.97" "fvf_out_v = 0.38" "sh_out_v = 0.25"
+    write_file [file join $bench_dir run.log] [join $lines \n]\n
+} -body {
+    set figures [printed bench_dc_current $bench_dir]
+    list [near [dict get $figures gain_mv_pe] 8.0 1e-6] \
+        [expr {[dict get $figures inl_pct] > 0.3 && [dict get $figures inl_pct] < 0.5}]
+} -result {1 1}
+
+test bench-dc-current-missing {a log with no 10-pe value fails} -setup {
+    write_file [file join $bench_dir run.log] "held_pe0 = 0.25\nheld_pe1 = 0.258\nheld_pe2 = 0.266\nheld_pe5 = 0.29\n"
+} -body {
+    printed bench_dc_current $bench_dir
+} -returnCodes error -match glob -result {run.log has no held_pe10}
+
+test bench-dc-current-operating-point {an operating point left at its sentinel fails} -setup {
+    set lines {}
+    foreach charge {0 1 2 5 10 20 30 40 50} {
+        lappend lines "held_pe$charge = [expr {0.25 + 0.008 * $charge}]"
+    }
+    lappend lines "csa_out_v = 0.97" "fvf_out_v = -1" "sh_out_v = 0.25"
+    write_file [file join $bench_dir run.log] [join $lines \n]\n
+} -body {
+    printed bench_dc_current $bench_dir
+} -returnCodes error -match glob -result {fvf_out_v was not measured}
+
+test bench-dc-current-pedestal {a pedestal left at its sentinel fails} -setup {
+    set lines {}
+    foreach charge {0 1 2 5 10 20 30 40 50} {
+        lappend lines "held_pe$charge = [expr {$charge == 0 ? -1 : 0.25 + 0.008 * $charge}]"
+    }
+    write_file [file join $bench_dir run.log] [join $lines \n]\n
+} -body {
+    printed bench_dc_current $bench_dir
+} -returnCodes error -match glob -result {*pedestal was not measured*}
 
 cleanupTests

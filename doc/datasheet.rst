@@ -1,0 +1,332 @@
+noonshaper datasheet
+====================
+
+noonshaper is one readout channel for a silicon photomultiplier (SiPM) in a PET
+detector, in SKY130 at 1.8 V. It integrates the charge of each SiPM pulse,
+shapes it into a unipolar CR-RC2 pulse with one of seven shaping times from
+25 to 175 ns, and holds the pulse height on OUT for an ADC. A 50-photoelectron
+(pe) event of 160 fC per pe gives about 400 mV at OUT. Every block is a
+transistor-level circuit, and the band-pass stage is drawn.
+
+All three time constants of the shaper use one res_high_po unit resistor with
+binary-weighted MIM banks on the same 3-bit code, so the seven settings track
+each other over process, supply and temperature.
+
+Block diagram
+-------------
+
+::
+
+              IBIAS --> bias --> (10 uA to every block, vref_csa, vcm_sh)
+
+     SiPM     +---------+ csa_out +------------+  x  +-----+ fvf_out +----------+ sh_out +----------+
+     320 pF --| preamp  |-------->| integrator |---->| fvf |-------->| bandpass |------->| peak_det |--> OUT
+     50 Ohm   | Cf, Rf  |         | R1, C1 bank|     +-----+         | R2+C2 in |        | HOLD,    |    2 pF
+       IN --> +---------+         +------------+                   | R3||C3 fb|        | RESET    |
+                 GAIN                 TAU[2:0]                     +----------+        +----------+
+                                                                     TAU[2:0]
+
+A charge Q into IN moves csa_out down by Q/Cf (Cf = 30 pF), and Rf (150 kOhm)
+brings it back with Rf Cf = 4.5 us. The passive integrator R1 C1 and the
+band-pass stage (R2 and C2 in series at its input, R3 parallel to C3 in its
+feedback) form H(s) = -(C2/C3) s tau / (1 + s tau)^3 with C2/C3 = 7, so the
+pulse at sh_out is positive and peaks near 2 tau. The flipped-voltage follower
+(fvf) keeps the band-pass stage from loading the integrator. The peak
+detector follows sh_out upward and keeps its largest value on OUT.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IBIAS
+     - input
+     - 10 uA bias current, sourced into the pin
+   * - IN
+     - input
+     - SiPM anode, DC-coupled, held at vref_csa (about 1.1 V)
+   * - TAU[2:0]
+     - input
+     - shaping code 1 to 7 for tau = 25 to 175 ns in 25 ns steps; code 0 turns the band-pass stage off
+   * - GAIN
+     - input
+     - 0 selects the 50-pe range (Cf = 30 pF), 1 the 100-pe range (60 pF)
+   * - HOLD
+     - input
+     - 1 keeps OUT and ignores the input
+   * - RESET
+     - input
+     - 1 clears OUT to the shaper baseline
+   * - OUT
+     - output
+     - held peak, for a 2 pF load
+
+TAU, GAIN, HOLD and RESET are static CMOS levels. The subcircuit is
+``noonshaper`` in ``build/noonshaper.spice`` (``make channel``), with the
+pins ``in out tau0 tau1 tau2 gain hold reset ibias vdd vss``.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - IBIAS
+     - 10 uA
+   * - SiPM
+     - 320 pF behind 50 Ohm
+   * - Load on OUT
+     - 2 pF
+   * - Charge, GAIN = 0
+     - 1 to 50 pe of 160 fC
+   * - Charge, GAIN = 1
+     - 2 to 100 pe
+   * - DC input current into IN
+     - at most 1.25 uA (see DC input current)
+
+Operation
+---------
+
+Assert RESET for at least 200 ns before an event and release it. OUT then
+tracks the shaper baseline a few millivolts above it (the pedestal). Assert
+HOLD after the pulse has peaked, which is 2 tau plus the lag of the chain (see
+the peaking times below, at most 388 ns at the 175 ns setting), and read OUT
+80 ns later. The characterisation benches release RESET 200 ns before the
+event and assert HOLD 300 ns after it at the 50 ns setting. Subtract the
+pedestal, which you can read with no event in the same sequence, because the
+channel has no trim.
+
+Electrical characteristics
+--------------------------
+
+Every figure in this table comes from ``signoff run signoff/noonshaper.toml``
+at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap
+high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and
+cap low) and ff_cold (1.98 V, -40 C, res and cap low), with the band-pass stage
+simulated from its extracted layout and every other block from its schematic.
+Typical is tt, and min and max are taken over the corners or samples that the
+last column names. Rows with samples are mismatch runs with fixed seeds. Unless
+a row says otherwise, GAIN is 0 and the event is 10 pe at the 50 ns setting.
+The model row compares the behavioural model with the transistors.
+
+.. include:: datasheet_table.rst
+
+Power by block
+--------------
+
+Idle power at tt, 1.8 V, from ``make block DECK=sim/power_blocks.sp
+CORNER=tt VIEW=extracted`` (transistors, band-pass stage extracted), which
+puts every block on its own supply meter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+   * - preamp
+     - 3.683
+   * - bandpass
+     - 0.697
+   * - fvf
+     - 0.200
+   * - peak_det
+     - 0.144
+   * - bias
+     - 0.124
+   * - integrator
+     - 0.000
+   * - IBIAS pin (10 uA)
+     - 0.018
+   * - Total
+     - 4.865
+
+The preamplifier takes three quarters of the power. Its input pair needs the
+transconductance that keeps the peaking time at the 25 ns setting below 80 ns
+at ss_hot, so the stretch power of 3.6 mW is not met.
+
+Area
+----
+
+The band-pass stage is drawn (``design/bandpass.tcl``, ``make layout``). It
+takes 34,879 um2 (198.4 by 175.8 um) and adds 1,914 fF of extracted wiring
+capacitance. It is clean in DRC and LVS (``signoff run
+signoff/bandpass.toml``).
+
+The other blocks are not drawn. Their devices and MIM capacitors add up to
+88,000 um2 (72,200 um2 of MIM) in the schematics. With the MIM at the pitch of
+the drawn array (2.2 times its area) and the other devices at four times
+theirs, the channel is estimated at 0.22 mm2 (``make area``, an estimate from
+the schematics). The drawn band-pass stage takes five times its device area,
+so an uncompacted channel would come nearer 0.44 mm2.
+
+.. image:: bandpass_layout.png
+   :width: 60%
+
+Pedestal
+--------
+
+The pedestal is OUT with no event, less vcm_sh. It is not trimmed. Over six
+mismatch samples at tt its mean is 2.0 mV and its sigma 2.0 mV (the function
+bench of the signoff run, transistors, band-pass stage extracted). A 50-pe
+event therefore stays inside the peak detector's range at every corner.
+
+Undershoot and pile-up
+----------------------
+
+The shaper has no pole-zero cancellation, so the reset decay of the
+preamplifier (Rf Cf, 4.5 us at tt) leaves a negative tail after every pulse.
+After a 50-pe event the tail reaches about 3% of the peak at the 25 ns
+setting, 4% at 50 ns and 10% at 175 ns, and it returns within 1 mV of the
+baseline after 8 to 12 us, 10 to 16 us and 15 to 24 us (``make undershoot``,
+transistors, band-pass stage extracted, five corners). An event that arrives
+in the tail is held low by the depth of the tail at its peak. The full tables
+are in Limits of use.
+
+The behavioural model carries the same decay, and ``make sweep-pileup`` runs
+it with 10-pe events at random times (a fixed seed) from 10 kHz to 4 MHz at
+tt. Each event that finds the channel idle starts one read cycle (HOLD after
+the peak, a sample, then 200 ns of RESET), and the events inside that dead time
+add their charge only.
+
+.. include:: results/pileup.rst
+
+.. image:: plots/pileup.png
+   :width: 80%
+
+DC input current
+----------------
+
+The SiPM is DC-coupled, so its dark current flows through Rf and lowers
+csa_out, x and fvf_out by about Rf times the current. The band-pass stage
+passes no DC, so sh_out and the pedestal do not move, but the follower runs
+out of room at the bottom of the largest events. The largest DC current at
+which the held gain and the INL still meet their limits is 1.25 uA at ss_cold
+and 1.75 uA at ff_hot (``make dc-current``, transistors, band-pass stage
+extracted, only those two corners run). Keep the DC input current at or below
+1.25 uA.
+
+GAIN = 1
+--------
+
+GAIN = 1 switches a second 30 pF into the feedback, so the range becomes
+100 pe and the held gain falls to about half. In the preamplifier bench the
+ratio of the two gains is 0.515 to 0.522 over the five corners, and a 100-pe
+step stays within 0.06% of a straight line (``preamp_gain.sp``, schematic).
+The model's sweep of 2 to 100 pe at the 50 ns setting gives:
+
+.. include:: results/gain1.rst
+
+Behavioural model
+-----------------
+
+The model (``model/noonshaper.sv``, see Behavioural model) runs in Icarus
+Verilog and Verilator with parameters measured on the transistor blocks at
+each corner. Its held amplitude of a 25-pe event at the 50 ns setting agrees
+with the transistors within the model row of the table above. In the bench
+that compares them at tt, the transistor channel took 10.1 s of wall time for
+the event and its pedestal, Icarus took 0.49 s and Verilator 0.042 s, about
+240 times faster than the transistors (one run, ``model`` bench of the signoff
+run, build time excluded).
+
+Fine linearity
+--------------
+
+``make sweep-linearity`` runs the model from 1 to 50 pe in 0.5 pe steps at
+every setting and corner. The model is linear between its clip levels, so it
+shows where the range ends and how the held gain moves with the setting and
+the corner, and the transistor rows above give the INL itself.
+
+.. include:: results/linearity.rst
+
+.. image:: plots/linearity.png
+   :width: 80%
+
+Stretch rows
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stretch row
+     - Figure
+     - Stretch limit
+     - Status
+   * - Input-referred noise, 50 ns setting
+     - 0.0655 pe rms at ss_hot, 0.0584 at tt
+     - at most 0.07
+     - met
+   * - Idle power at tt
+     - 4.87 mW
+     - at most 3.6
+     - not met
+
+Both come from the signoff run (transistors, band-pass stage extracted). The
+noise is an estimate from .noise.
+
+Porting note
+------------
+
+The architecture follows the slow-shaper chain of the EASIROC front-end:
+a capacitive-feedback preamplifier, a passive RC integrator buffered into an
+active band-pass filter with R2 C2 in series and R3 parallel to C3, and a peak
+detector (PSpice High-Level Model and Simulations of the EASIROC Analog
+Front-End, sections 4, 5 and 7). The original runs from 3.3 V (An ASIC
+front-end for fluorescence and Cherenkov light detection with SiPM for space
+and ground applications, section 3). Three things changed in the port to
+1.8 V.
+
+Headroom. At 1.62 V the preamplifier output has about 0.35 V of room below its
+baseline, so Cf is 30 pF to keep 50 pe (8 pC) within it, and a second 30 pF
+behind the GAIN switch gives the 100-pe range. The input is DC-coupled with a
+res_high_po reset (Rf Cf = 4.5 us, at least twenty times the longest tau),
+which is why a DC input current is a limit of use here. The buffer between the
+integrator and the band-pass stage is a flipped-voltage follower, which needs
+less headroom than a source follower with its own current source.
+
+Real amplifiers. The reference model analyses the shaper with ideal
+amplifiers, where H(s) = -(C2/C3) s tau / (1 + s tau)^3 peaks at exactly
+2 tau (section 5, equations 2 to 4). Here every amplifier has finite gain and
+bandwidth, and the preamplifier with 320 pF at its input adds a lag of 30 to
+36 ns. A zero (Rz in series with Cf) cancels most of it, and the peaking times
+still lie 20 to 70% above 2 tau at the shortest setting. The specification's
+windows allow 40% from 50 ns up and 80 ns at 25 ns.
+
+Capacitor banks in place of separate resistors. The reference chain sets its
+three time constants with a different resistor in each stage (20, 50 and
+200 kOhm) and switched capacitor branches (section 5, equation 8). Here all
+three stages use one res_high_po unit (about 21 kOhm) and MIM banks of one
+8.2 um unit capacitor, so R1 C1, R2 C2 and R3 C3 are built from the same two
+devices and move together over process and temperature. The unit RC spreads
+from 0.73 to 1.32 of its typical value over the corners, while the seven
+peaking times stay within 2% of a straight line.
+
+Plots
+-----
+
+Every plot is drawn by ``make plots`` (``scripts/plots.tcl``) from the last
+signoff run and the model sweeps.
+
+.. image:: plots/pulses.png
+   :width: 80%
+
+.. image:: plots/peaking.png
+   :width: 80%
+
+.. image:: plots/inl.png
+   :width: 80%
+
+.. image:: plots/noise.png
+   :width: 80%

@@ -1,0 +1,338 @@
+#!/usr/bin/env tclsh
+# Model parameters from the blocks, and the model against the transistors
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts corner.tcl]
+source [file join $root scripts channel.tcl]
+source [file join $root scripts model.tcl]
+source [file join $root sim measure.tcl]
+
+set codes {1 2 3 4 5 6 7}
+set pe_charge_pc 0.16
+
+# Under signoff the corner comes from its header and the blocks from its netlist. A plain run
+# (CORNER DIR) takes the corner from scripts/corner.tcl and the channel with its drawn blocks
+# extracted, so sweeps can run at several corners at once.
+if {[info exists env(SIGNOFF_DIR)]} {
+    set run_dir $env(SIGNOFF_DIR)
+    set corner $env(SIGNOFF_CORNER)
+    set header_path $env(SIGNOFF_HEADER)
+    set netlist_path $env(SIGNOFF_NETLIST)
+    set handle [open $netlist_path]
+    set tops [channel_tops [read $handle]]
+    close $handle
+} elseif {[llength $argv] == 2 || ([llength $argv] == 3 && [lindex $argv 2] eq "params")} {
+    lassign $argv corner run_dir only
+    set run_dir [file normalize $run_dir]
+    file mkdir $run_dir
+    set header_path [file join $run_dir header.spice]
+    set handle [open $header_path w]
+    puts $handle [header $corner]
+    close $handle
+    set netlist_path [file join $root build noonshaper_extracted.spice]
+    if {![file exists $netlist_path]} {
+        puts stderr "no $netlist_path (make channel-extracted)"
+        exit 1
+    }
+    set tops ""
+} else {
+    puts stderr "usage: model_bench.tcl CORNER RUN_DIR ?params? (or under signoff)"
+    exit 2
+}
+set top_path [file join $run_dir channel_top.spice]
+set handle [open $top_path w]
+puts $handle "* channel top for the model benches\n$tops"
+close $handle
+
+# read the kit as signoff does
+set handle [open [file join $run_dir .spiceinit] w]
+puts $handle [join $spice_init \n]
+close $handle
+set env(SPICE_USERINIT_DIR) $run_dir
+cd $run_dir
+
+# run one deck of sim/model in the run folder: {log seconds}
+proc run_deck {name {overrides {}}} {
+    global root run_dir header_path netlist_path top_path
+    set handle [open [file join $root sim model $name.sp]]
+    set text [read $handle]
+    close $handle
+    set text [string map [list {$SIGNOFF_HEADER} $header_path {$SIGNOFF_NETLIST} $netlist_path \
+                              {$CHANNEL_TOP} $top_path {$ROOT} $root] $text]
+    foreach {parameter value} $overrides {
+        if {![regsub -line "(^\\.param\\s.*\\m$parameter=)\\S+" $text "\\1$value" text]} {
+            error "$name.sp has no parameter $parameter"
+        }
+    }
+    set handle [open [file join $run_dir $name.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+
+    puts "model: running $name.sp"
+    set start [clock milliseconds]
+    set failed [catch {exec ngspice -b $name.sp > $name.log 2> $name.err}]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set handle [open $name.log]
+    set log [read $handle]
+    close $handle
+    set handle [open $name.err]
+    set errors [read $handle]
+    close $handle
+    if {$failed || [regexp -nocase -line {^\s*(error|fatal)} "$log\n$errors"]} {
+        error "$name.sp failed, see $run_dir/$name.log"
+    }
+    return [list $log $seconds]
+}
+
+proc logged {log name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $log -> value] || ![measure::is_number $value]} {
+        error "no figure $name in the log"
+    }
+    return $value
+}
+
+# rows of a complex table between two frequencies: {freqs {re im}...}
+proc band {table name from to} {
+    set freqs {}
+    set values {}
+    foreach f [dict get $table frequency] value [dict get $table $name] {
+        if {$f >= $from && $f <= $to} {
+            lappend freqs $f
+            lappend values $value
+        }
+    }
+    return [list $freqs $values]
+}
+
+# samples between two times: {times values}
+proc window {times values from to} {
+    set kept_times {}
+    set kept_values {}
+    foreach t $times value $values {
+        if {$t >= $from && $t <= $to} {
+            lappend kept_times $t
+            lappend kept_values $value
+        }
+    }
+    return [list $kept_times $kept_values]
+}
+
+# coefficients of a fitted section as parameters prefix_n0..n5, prefix_d1..d5
+proc section_parameters {prefix numerator denominator} {
+    set parameters {}
+    for {set power 0} {$power <= 5} {incr power} {
+        dict set parameters ${prefix}_n$power 0.0
+        if {$power > 0} {
+            dict set parameters ${prefix}_d$power 0.0
+        }
+    }
+    foreach {power value} $numerator {
+        dict set parameters ${prefix}_n$power $value
+    }
+    foreach {power value} $denominator {
+        dict set parameters ${prefix}_d$power $value
+    }
+    return $parameters
+}
+
+# Fit a block's response with the first of its candidates {powers order top_hz} that
+# is stable and within the fit limit. A high order or a wide band can place a spurious
+# pole beyond the band in the right half plane, which the model would follow.
+set fit_limit_pct 3.0
+set fit_worst 0.0
+proc checked_fit {what table name from candidates {transform {}}} {
+    global fit_limit_pct fit_worst
+    set misses {}
+    foreach candidate $candidates {
+        lassign $candidate powers order top
+        lassign [band $table $name $from $top] freqs values
+        if {$transform ne {}} {
+            set values [{*}$transform $freqs $values]
+        }
+        lassign [measure::rational_fit $freqs $values $powers $order] numerator denominator worst
+        if {![measure::stable $denominator]} {
+            lappend misses "order $order to [expr {$top / 1e6}] MHz unstable"
+            continue
+        }
+        if {$worst > $fit_limit_pct} {
+            lappend misses [format "order %d to %g MHz misses by %.3g%%" $order [expr {$top / 1e6}] $worst]
+            continue
+        }
+        puts [format "model: %s fitted within %.3g%% (order %d to %g MHz)" $what $worst $order [expr {$top / 1e6}]]
+        set fit_worst [expr {max($fit_worst, $worst)}]
+        return [list $numerator $denominator]
+    }
+    error "no fit of $what: [join $misses {, }]"
+}
+
+set lag_candidates {{{0 1 2} 3 100e6} {{0 1 2} 3 50e6} {{0 1} 2 100e6}}
+set integrator_candidates {{{0 1} 3 100e6} {{0 1} 3 50e6} {{0 1} 2 100e6}}
+set bandpass_candidates {{{1 2 3} 5 100e6} {{1 2 3} 5 50e6} {{1 2 3} 5 30e6}
+                         {{1 2} 4 100e6} {{1 2} 4 50e6} {{1 2} 4 30e6}}
+
+# response over -Rf / (1 + s decay), the lag of the preamplifier
+proc divide_decay {rf decay freqs values} {
+    set lag {}
+    foreach f $freqs value $values {
+        set decay_term [list 1.0 [expr {2.0 * acos(-1) * $f * 1e-9 * $decay}]]
+        lappend lag [measure::cdiv [measure::cmul $value $decay_term] [list [expr {-$rf}] 0.0]]
+    }
+    return $lag
+}
+
+# preamplifier: Rf and its decay from the low band, then the lag that remains
+proc preamp_parameters {table gain} {
+    global lag_candidates
+    lassign [checked_fit "preamp decay, GAIN = $gain" $table preamp 1e3 {{{0} 1 50e3}}] numerator denominator
+    set rf [expr {-[lindex $numerator 1]}]
+    set decay [lindex $denominator 1]
+    if {$rf <= 0 || $decay <= 0} {
+        error "preamp at GAIN = $gain: Rf $rf and decay $decay must be positive"
+    }
+    lassign [checked_fit "preamp lag, GAIN = $gain" $table preamp 20e3 $lag_candidates \
+                 [list divide_decay $rf $decay]] numerator denominator
+    set parameters [section_parameters preamp_g${gain}_lag $numerator $denominator]
+    dict set parameters preamp_g${gain}_rf_ohm $rf
+    dict set parameters preamp_g${gain}_decay_ns $decay
+    return $parameters
+}
+
+# every block at every code, in place
+lassign [run_deck ac] ac_log
+# the shaper's own baseline, a few mV off vcm_sh by the band-pass stage's offset
+set parameters [dict create vcm_v [logged $ac_log shaper_baseline_v]]
+foreach code $codes {
+    set table [measure::read_complex_table [file join $run_dir ac_code$code.txt]]
+    if {$code == 2} {
+        set parameters [dict merge $parameters [preamp_parameters $table 0]]
+    }
+    lassign [checked_fit "integrator, code $code" $table integrator 10e3 $integrator_candidates] numerator denominator
+    set parameters [dict merge $parameters [section_parameters integrator_c$code $numerator $denominator]]
+    lassign [checked_fit "band-pass, code $code" $table bandpass 10e3 $bandpass_candidates] numerator denominator
+    set parameters [dict merge $parameters [section_parameters bandpass_c$code $numerator $denominator]]
+}
+set table [measure::read_complex_table [file join $run_dir ac_gain1.txt]]
+set parameters [dict merge $parameters [preamp_parameters $table 1]]
+
+# follower headroom from the ramp of input current
+set ramp [measure::read_table [file join $run_dir ramp_fvf.txt]]
+lassign [measure::clip_points [measure::column $ramp current] [measure::column $ramp fvf]] above below
+dict set parameters fvf_low_v $below
+dict set parameters fvf_high_v $above
+
+# band-pass swing, from the follower's baseline
+lassign [run_deck swing [list base [logged $ac_log fvf_baseline_v]]] swing_log
+dict set parameters shaper_high_v [logged $swing_log shaper_high_v]
+dict set parameters shaper_low_v [logged $swing_log shaper_low_v]
+
+# peak detector: one period of 3 us an event, pulses from 0.5 us, HOLD from 0.8 us
+lassign [run_deck peak_det] pd_log
+set table [measure::read_table [file join $run_dir peak_det.txt]]
+set times [measure::column $table time]
+set input [measure::column $table input]
+set output [measure::column $table output]
+set baseline [measure::column $table baseline]
+set period 3e-6
+
+# tracking: 10 to 90% of the 0.1 V step, then the sink once the step is gone
+set start [expr {7 * $period + 0.5e-6}]
+set from [measure::value_at $times $output [expr {$start - 2e-9}]]
+set to [measure::value_at $times $output [expr {$start + 0.29e-6}]]
+set rise_10 [measure::crossing_time $times $output [expr {$from + 0.1 * ($to - $from)}] $start]
+set rise_90 [measure::crossing_time $times $output [expr {$from + 0.9 * ($to - $from)}] $start]
+set track_ns [expr {($rise_90 - $rise_10) / log(9) * 1e9}]
+dict set parameters pd_track_ns $track_ns
+set early [measure::value_at $times $output [expr {$start + 0.5e-6}]]
+set late [measure::value_at $times $output [expr {$start + 2.4e-6}]]
+dict set parameters pd_sink_v_per_us [expr {max(0.0, ($early - $late) / 1.9)}]
+
+# Held heights against what the model's own follower reaches on each input pulse, so
+# that the tracking lag, which the heights already hold, is not counted twice
+set offsets {}
+set tracked {}
+set heights {}
+foreach index {0 1 2 3 4 5} {
+    set start [expr {$index * $period}]
+    set base [measure::value_at $times $baseline [expr {$start + 0.48e-6}]]
+    set before [measure::value_at $times $output [expr {$start + 0.48e-6}]]
+    lappend offsets [expr {$before - $base}]
+    if {$index > 0} {
+        lassign [window $times $input [expr {$start + 0.48e-6}] [expr {$start + 0.8e-6}]] pulse_times pulse
+        set excursion {}
+        foreach value $pulse {
+            lappend excursion [expr {$value - $base}]
+        }
+        lappend tracked [measure::tracked_peak $pulse_times $excursion [expr {$track_ns * 1e-9}]]
+        lappend heights [expr {[measure::value_at $times $output [expr {$start + 0.88e-6}]] - $before}]
+    }
+}
+
+# the line's intercept is the step from the level that OUT follows up to the pedestal
+lassign [measure::line_fit $tracked $heights] pd_gain intercept
+set pd_offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
+dict set parameters pd_gain $pd_gain
+dict set parameters pd_offset_v $pd_offset
+dict set parameters pd_track_offset_v [expr {$pd_offset + $intercept}]
+
+# droop of the 0.4 V event over 2 us of HOLD
+set start [expr {5 * $period}]
+set early [measure::value_at $times $output [expr {$start + 0.9e-6}]]
+set late [measure::value_at $times $output [expr {$start + 2.9e-6}]]
+dict set parameters pd_droop_v_per_us [expr {($late - $early) / 2.0}]
+
+# reset of that event, 1/e of the way to the baseline
+set start [expr {6 * $period}]
+set from [measure::value_at $times $output [expr {$start - 2e-9}]]
+set to [measure::value_at $times $output [expr {$start + 0.29e-6}]]
+set crossing [measure::crossing_time $times $output [expr {$to + ($from - $to) / exp(1)}] $start]
+dict set parameters pd_reset_ns [expr {($crossing - $start) * 1e9}]
+
+# clip: the 1.5 V pulse
+dict set parameters pd_high_v [measure::value_at $times $output [expr {$start + 0.88e-6}]]
+
+set params_path [file join $run_dir params.txt]
+model::write_params $params_path $parameters
+puts "model: parameters of $corner in $params_path"
+if {[info exists only] && $only eq "params"} {
+    exit 0
+}
+
+# the same 25-pe event on the transistors, and its pedestal
+lassign [run_deck channel] channel_log transistor_seconds
+set held [logged $channel_log held]
+set pedestal [logged $channel_log pedestal]
+set transistor_amplitude [expr {$held - $pedestal}]
+
+# and in the model, in both simulators
+proc stimulus {path charge} {
+    set handle [open $path w]
+    puts $handle "# one event at the 50 ns setting, as the function bench"
+    puts $handle "code 0 2\ngain 0 0\nreset 0 1\nreset 300 0"
+    if {$charge > 0} {
+        puts $handle "event 500 $charge"
+    }
+    puts $handle "hold 800 1\nsample 880 held\nend 900"
+    close $handle
+}
+stimulus [file join $run_dir event.stim] 25
+stimulus [file join $run_dir pedestal.stim] 0
+set errors {}
+foreach simulator {icarus verilator} {
+    set executable [model::build $simulator [file join $run_dir $simulator]]
+    set start [clock milliseconds]
+    set event [model::run $simulator $executable $params_path [file join $run_dir event.stim]]
+    set quiet [model::run $simulator $executable $params_path [file join $run_dir pedestal.stim]]
+    set seconds($simulator) [expr {([clock milliseconds] - $start) / 1000.0}]
+    set amplitude [expr {[dict get $event held] - [dict get $quiet held]}]
+    set error [expr {($amplitude - $transistor_amplitude) / $transistor_amplitude * 100.0}]
+    measure::figure held_model_${simulator}_mv [expr {$amplitude * 1000}]
+    measure::figure held_error_${simulator}_pct $error
+    lappend errors $error
+}
+measure::figure held_transistor_mv [expr {$transistor_amplitude * 1000}]
+measure::figure held_error_pct [measure::largest_magnitude $errors]
+measure::figure fit_worst_pct $fit_worst
+measure::figure transistor_seconds $transistor_seconds
+foreach simulator {icarus verilator} {
+    measure::figure model_seconds_$simulator $seconds($simulator)
+}

@@ -1,0 +1,205 @@
+#!/usr/bin/env tclsh
+# Datasheet plots from the signoff run and the model sweeps
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root sim measure.tcl]
+
+set runs [file join $root build signoff noonshaper spec]
+set results [file join $root doc results]
+set plots [file join $root doc plots]
+set work [file join $root build plots]
+set corners {tt ss_cold ss_hot ff_hot ff_cold}
+set settings {25 50 75 100 125 150 175}
+
+proc require {path} {
+    if {![file exists $path]} {
+        error "no $path (run signoff run signoff/noonshaper.toml and the sweeps first)"
+    }
+    return $path
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# rows of a comma-separated file with a header, comment lines dropped
+proc read_csv {path} {
+    set handle [open [require $path]]
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines [split $line ,]
+        }
+    }
+    close $handle
+    set names [lindex $lines 0]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            error "$path: '[join $line ,]' does not have [llength $names] fields"
+        }
+        set row {}
+        foreach name $names field $line {
+            dict set row $name $field
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# one gnuplot script for one PNG, 640 x 400 to keep the files small
+proc plot {name commands} {
+    global plots work
+    set script [file join $work $name.gp]
+    write_file $script "set terminal pngcairo size 640,400 font 'sans,10'\nset output '[file join $plots $name.png]'\nset grid\n$commands\n"
+    puts "plots: $name.png"
+    exec gnuplot $script
+}
+
+file mkdir $plots $work
+if {[auto_execok gnuplot] eq ""} {
+    puts stderr "plots: gnuplot is not installed (make plots installs it)"
+    exit 1
+}
+
+# shaper pulse at every setting, tt, transistors
+set columns {}
+foreach code {1 2 3 4 5 6 7} setting $settings {
+    set table [measure::read_table [require [file join $runs peaking tt sh_code$code.txt]]]
+    set lines {}
+    set baseline [lindex [measure::column $table sh] 0]
+    foreach t [measure::column $table time] v [measure::column $table sh] {
+        if {$t >= 150e-9} {
+            lappend lines [format "%.4g %.6g" [expr {($t - 200e-9) * 1e9}] [expr {($v - $baseline) * 1000}]]
+        }
+    }
+    write_file [file join $work pulse_$code.dat] [join $lines \n]\n
+    lappend columns "'[file join $work pulse_$code.dat]' using 1:2 with lines title '$setting ns'"
+}
+plot pulses "set title 'Shaper output, 10-pe event, every setting (tt, transistors, signoff peaking bench)'
+set xlabel 'time after the event (ns)'
+set ylabel 'sh\\_out - baseline (mV)'
+set xrange \[-50:1200\]
+plot [join $columns {, }]"
+
+# peaking time against setting at every corner
+set values [read_csv [file join $runs values.csv]]
+set columns {}
+foreach corner $corners {
+    set lines {}
+    foreach setting $settings {
+        foreach row $values {
+            if {[dict get $row row] eq "tp_$setting" && [dict get $row where] eq $corner} {
+                lappend lines "$setting [dict get $row value]"
+            }
+        }
+    }
+    if {[llength $lines] != [llength $settings]} {
+        error "values.csv lacks peaking times at $corner"
+    }
+    write_file [file join $work peaking_$corner.dat] [join $lines \n]\n
+    lappend columns "'[file join $work peaking_$corner.dat]' using 1:2 with linespoints title '$corner'"
+}
+plot peaking "set title 'Peaking time against setting (transistors, extracted band-pass, signoff run)'
+set xlabel 'setting tau (ns)'
+set ylabel 'peaking time (ns)'
+set key left top
+plot [join $columns {, }], 2*x with lines dashtype 2 title '2 tau'"
+
+# held amplitude and INL against charge, model at every corner, transistors at tt
+set rows [read_csv [file join $results linearity.csv]]
+set columns {}
+set inl_columns {}
+foreach corner $corners {
+    set charges {}
+    set heights {}
+    foreach row $rows {
+        if {[dict get $row corner] eq $corner && [dict get $row code] == 2} {
+            lappend charges [dict get $row charge_pe]
+            lappend heights [dict get $row held_v]
+        }
+    }
+    lassign [measure::line_fit $charges $heights] slope intercept
+    set full_scale [lindex $heights end]
+    set lines {}
+    foreach charge $charges height $heights {
+        set residual [expr {($height - ($slope * $charge + $intercept)) / $full_scale * 100}]
+        lappend lines [format "%g %.6g %.5g" $charge [expr {$height * 1000}] $residual]
+    }
+    write_file [file join $work linearity_$corner.dat] [join $lines \n]\n
+    lappend columns "'[file join $work linearity_$corner.dat]' using 1:2 with lines title '$corner, model'"
+    lappend inl_columns "'[file join $work linearity_$corner.dat]' using 1:3 with lines title '$corner, model'"
+}
+set handle [open [require [file join $runs linearity tt run.log]]]
+set log [read $handle]
+close $handle
+set lines {}
+set pedestal {}
+foreach {-> charge held} [regexp -all -inline -line {^held_pe(\d+) = (\S+)$} $log] {
+    if {$charge == 0} {
+        set pedestal $held
+    } else {
+        lappend lines "$charge $held"
+    }
+}
+if {$pedestal eq "" || [llength $lines] < 5} {
+    error "the linearity run at tt has no pedestal or too few events"
+}
+set points {}
+foreach line $lines {
+    lassign $line charge held
+    lappend points [format "%g %.6g" $charge [expr {($held - $pedestal) * 1000}]]
+}
+write_file [file join $work linearity_transistors.dat] [join $points \n]\n
+plot linearity "set title 'Held amplitude at the 50 ns setting'
+set xlabel 'charge (pe)'
+set ylabel 'OUT - pedestal (mV)'
+set key left top
+plot [join $columns {, }], '[file join $work linearity_transistors.dat]' using 1:2 with points pt 7 title 'tt, transistors'"
+plot inl "set title 'Held-peak INL at the 50 ns setting, model, 0.5 pe steps'
+set xlabel 'charge (pe)'
+set ylabel 'deviation from the line (% of the 50-pe value)'
+set yrange \[-1:1\]
+plot [join $inl_columns {, }]"
+
+# output noise density at the 50 ns setting
+set columns {}
+foreach corner {tt ss_hot} {
+    set table [measure::read_table [require [file join $runs noise $corner noise_sh.txt]]]
+    set lines {}
+    foreach f [measure::column $table frequency] density [measure::column $table onoise_spectrum] {
+        lappend lines [format "%.6g %.6g" $f [expr {$density * 1e9}]]
+    }
+    write_file [file join $work noise_$corner.dat] [join $lines \n]\n
+    lappend columns "'[file join $work noise_$corner.dat]' using 1:2 with lines title '$corner'"
+}
+plot noise "set title 'Output noise density at sh\\_out, 50 ns setting (transistors, .noise)'
+set xlabel 'frequency (Hz)'
+set ylabel 'noise (nV/sqrt(Hz))'
+set logscale xy
+set format x '10^{%L}'
+plot [join $columns {, }]"
+
+# pile-up against rate
+set rows [read_csv [file join $results pileup.csv]]
+set columns {}
+foreach code {2 7} setting {50 175} {
+    set lines {}
+    foreach row $rows {
+        if {[dict get $row code] == $code} {
+            lappend lines "[dict get $row rate_hz] [dict get $row mean_error_pct] [dict get $row rms_error_pct]"
+        }
+    }
+    write_file [file join $work pileup_$code.dat] [join $lines \n]\n
+    lappend columns "'[file join $work pileup_$code.dat]' using 1:2 with linespoints title 'mean, $setting ns'"
+    lappend columns "'[file join $work pileup_$code.dat]' using 1:3 with linespoints dashtype 2 title 'rms, $setting ns'"
+}
+plot pileup "set title 'Held-peak error against event rate, 10-pe events (tt, model)'
+set xlabel 'event rate (Hz)'
+set ylabel 'error against an isolated event (%)'
+set logscale x
+set format x '10^{%L}'
+set key left bottom
+plot [join $columns {, }]"

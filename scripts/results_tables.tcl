@@ -1,0 +1,116 @@
+#!/usr/bin/env tclsh
+# Tables of the model sweeps for the datasheet
+
+package require csv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set results [file join $root doc results]
+set corners {tt ss_cold ss_hot ff_hot ff_cold}
+
+# rows of a comma-separated file with a header, comment lines dropped
+proc read_csv {path} {
+    if {![file exists $path]} {
+        error "no $path (run the sweep first)"
+    }
+    set handle [open $path]
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines [csv::split $line]
+        }
+    }
+    close $handle
+    set names [lindex $lines 0]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            error "$path: '[join $line ,]' does not have [llength $names] fields"
+        }
+        set row {}
+        foreach name $names field $line {
+            dict set row $name $field
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# a list-table from a caption, headings and rows of cells
+proc list_table {caption headings rows} {
+    set lines [list ".. list-table:: $caption" "   :header-rows: 1" ""]
+    foreach row [concat [list $headings] $rows] {
+        set first 1
+        foreach cell $row {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    return [join $lines \n]
+}
+
+proc write_table {name text} {
+    global results
+    set handle [open [file join $results $name] w]
+    puts $handle ".. Written by scripts/results_tables.tcl from the sweep results in doc/results; do not edit.\n"
+    puts $handle $text
+    close $handle
+    puts "results: wrote doc/results/$name"
+}
+
+proc pick {rows args} {
+    foreach row $rows {
+        set match 1
+        foreach {key value} $args {
+            if {[dict get $row $key] ne $value} {
+                set match 0
+                break
+            }
+        }
+        if {$match} {
+            return $row
+        }
+    }
+    error "no row with $args"
+}
+
+# held gain and INL at every setting and corner
+if {[file exists [file join $results linearity_summary.csv]]} {
+    set summary [read_csv [file join $results linearity_summary.csv]]
+    set rows {}
+    foreach corner $corners {
+        set cells [list $corner]
+        foreach code {1 2 3 4 5 6 7} {
+            set row [pick $summary corner $corner code $code]
+            lappend cells [format "%.2f / %.3f" [dict get $row gain_mv_pe] [dict get $row inl_pct_fs]]
+        }
+        lappend rows $cells
+    }
+    write_table linearity.rst [list_table \
+        "Held gain (mV/pe) and INL (% FS) from 1 to 50 pe in 0.5 pe steps (make sweep-linearity, model)" \
+        {Corner {25 ns} {50 ns} {75 ns} {100 ns} {125 ns} {150 ns} {175 ns}} $rows]
+
+    set rows {}
+    foreach corner $corners {
+        set row [pick $summary corner $corner code gain1]
+        lappend rows [list $corner [format %.3f [dict get $row gain_mv_pe]] [format %.3f [dict get $row inl_pct_fs]]]
+    }
+    write_table gain1.rst [list_table \
+        "GAIN = 1, 50 ns setting, 2 to 100 pe in 1 pe steps (make sweep-linearity, model)" \
+        {Corner {Held gain (mV/pe)} {INL (% FS)}} $rows]
+}
+
+# pile-up against rate
+if {[file exists [file join $results pileup.csv]]} {
+    set rows {}
+    foreach row [read_csv [file join $results pileup.csv]] {
+        lappend rows [list [expr {[dict get $row code] == 2 ? 50 : 175}] \
+            [format %g [expr {[dict get $row rate_hz] / 1e3}]] [dict get $row caught] \
+            [format %.2f [dict get $row mean_error_pct]] [format %.2f [dict get $row rms_error_pct]] \
+            [format %.2f [dict get $row worst_error_pct]] [dict get $row within_1pct] \
+            [format %.2f [dict get $row shaper_baseline_mv]] [format %.1f [dict get $row csa_shift_mv]]]
+    }
+    write_table pileup.rst [list_table \
+        "Held-peak error of 10-pe events against an isolated one (make sweep-pileup, model, tt, 300 events a rate, seed 7)" \
+        {{Setting (ns)} {Rate (kHz)} {Read} {Mean error (%)} {RMS error (%)} {Worst error (%)} {Within 1%} {sh_out before the event (mV)} {csa_out shift (mV)}} \
+        $rows]
+}

@@ -1,0 +1,243 @@
+#!/usr/bin/env tclsh
+# Long sweeps on the behavioural model
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts model.tcl]
+source [file join $root sim measure.tcl]
+
+set corners {tt ss_cold ss_hot ff_hot ff_cold}
+set codes {1 2 3 4 5 6 7}
+set work [file join $root build sweeps]
+set results [file join $root doc results]
+
+# parameters of every corner from its block benches, the corners side by side
+proc corner_parameters {} {
+    global corners work root
+    set jobs {}
+    foreach corner $corners {
+        set dir [file join $work params $corner]
+        file delete -force $dir
+        file mkdir $dir
+        puts "sweeps: parameters of $corner in $dir"
+        lappend jobs $corner [open "| tclsh [file join $root scripts model_bench.tcl] $corner $dir params 2>@1"]
+    }
+    set failed {}
+    foreach {corner channel} $jobs {
+        set log [read $channel]
+        if {[catch {close $channel}]} {
+            lappend failed $corner
+            puts $log
+        }
+    }
+    if {[llength $failed]} {
+        error "the parameter benches failed at $failed"
+    }
+    set paths {}
+    foreach corner $corners {
+        dict set paths $corner [file join $work params $corner params.txt]
+    }
+    return $paths
+}
+
+# the HOLD delay after an event, late enough for the slowest peak of each code
+proc hold_delay {code} {
+    return [expr {300 + 100 * $code}]
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# fine linearity: 1 to 50 pe in 0.5 pe steps, one event every 50 us so the
+# reset decay of the last one has died away
+proc linearity {paths executable} {
+    global codes work results
+    set charges {}
+    for {set step 2} {$step <= 100} {incr step} {
+        lappend charges [expr {$step / 2.0}]
+    }
+    set spacing 50000
+    set rows [list "# written by scripts/sweeps.tcl linearity, behavioural model (verilator), parameters from the block benches of each corner"]
+    lappend rows "corner,code,charge_pe,held_v"
+    set summary [list "# written by scripts/sweeps.tcl linearity, behavioural model (verilator)"]
+    lappend summary "corner,code,gain_mv_pe,inl_pct_fs,inl_spec_points_pct_fs"
+    dict for {corner path} $paths {
+        foreach code $codes {
+            set lines [list "code 0 $code" "gain 0 0" "reset 0 1"]
+            set start 0
+            foreach charge $charges {
+                set event [expr {$start + 500}]
+                set hold [expr {$event + [hold_delay $code]}]
+                lappend lines "reset [expr {$start + 300}] 0" "sample [expr {$start + 480}] before_$charge" \
+                    "event $event $charge" "hold $hold 1" "sample [expr {$hold + 80}] held_$charge" \
+                    "hold [expr {$hold + 100}] 0" "reset [expr {$hold + 100}] 1"
+                set start [expr {$start + $spacing}]
+            }
+            lappend lines "end $start"
+            set stimulus [file join $work linearity_${corner}_$code.stim]
+            write_file $stimulus [join $lines \n]\n
+            set figures [model::run verilator $executable $path $stimulus]
+            set heights {}
+            set spec_charges {}
+            set spec_heights {}
+            foreach charge $charges {
+                set height [expr {[dict get $figures held_$charge] - [dict get $figures before_$charge]}]
+                lappend heights $height
+                lappend rows "$corner,$code,$charge,[format %.9g $height]"
+                if {$charge in {1.0 2.0 5.0 10.0 20.0 30.0 40.0 50.0}} {
+                    lappend spec_charges $charge
+                    lappend spec_heights $height
+                }
+            }
+            lassign [measure::line_fit $charges $heights] slope
+            set inl [measure::inl_pct $charges $heights]
+            set spec_inl [measure::inl_pct $spec_charges $spec_heights]
+            puts [format "sweeps: linearity %-8s code %d  gain %.3f mV/pe  INL %.3f%% FS (%.3f%% at the row's points)" \
+                      $corner $code [expr {$slope * 1000}] $inl $spec_inl]
+            lappend summary [format "%s,%d,%.4f,%.4f,%.4f" $corner $code [expr {$slope * 1000}] $inl $spec_inl]
+        }
+    }
+
+    # the 100-pe range, GAIN = 1, 50 ns setting, 2 to 100 pe in 1 pe steps
+    set charges {}
+    for {set charge 2} {$charge <= 100} {incr charge} {
+        lappend charges $charge
+    }
+    dict for {corner path} $paths {
+        set lines [list "code 0 2" "gain 0 1" "reset 0 1"]
+        set start 0
+        foreach charge $charges {
+            set event [expr {$start + 500}]
+            set hold [expr {$event + [hold_delay 2]}]
+            lappend lines "reset [expr {$start + 300}] 0" "sample [expr {$start + 480}] before_$charge" \
+                "event $event $charge" "hold $hold 1" "sample [expr {$hold + 80}] held_$charge" \
+                "hold [expr {$hold + 100}] 0" "reset [expr {$hold + 100}] 1"
+            set start [expr {$start + 100000}]
+        }
+        lappend lines "end $start"
+        set stimulus [file join $work linearity_${corner}_gain1.stim]
+        write_file $stimulus [join $lines \n]\n
+        set figures [model::run verilator $executable $path $stimulus]
+        set heights {}
+        foreach charge $charges {
+            set height [expr {[dict get $figures held_$charge] - [dict get $figures before_$charge]}]
+            lappend heights $height
+            lappend rows "$corner,gain1,$charge,[format %.9g $height]"
+        }
+        lassign [measure::line_fit $charges $heights] slope
+        set inl [measure::inl_pct $charges $heights]
+        puts [format "sweeps: linearity %-8s GAIN 1, code 2  gain %.3f mV/pe  INL %.3f%% FS over 2 to 100 pe" \
+                  $corner [expr {$slope * 1000}] $inl]
+        lappend summary [format "%s,gain1,%.4f,%.4f," $corner [expr {$slope * 1000}] $inl]
+    }
+
+    write_file [file join $results linearity.csv] [join $rows \n]\n
+    write_file [file join $results linearity_summary.csv] [join $summary \n]\n
+}
+
+# pile-up: events of one size at random times, each caught by a trigger that holds
+# the detector, samples it and resets it; events in that dead time add charge only
+proc pileup {paths executable} {
+    global work results
+    set rates {10e3 30e3 100e3 300e3 1e6 2e6 4e6}
+    set charge 10
+    set count 300
+    set seed 7
+    set rows [list "# written by scripts/sweeps.tcl pileup, behavioural model (verilator), tt, $charge pe events, $count events a rate, seed $seed"]
+    lappend rows "code,rate_hz,caught,mean_error_pct,rms_error_pct,worst_error_pct,within_1pct,shaper_baseline_mv,csa_shift_mv"
+    set path [dict get $paths tt]
+    foreach code {2 7} {
+        set dead [expr {[hold_delay $code] + 100 + 200}]
+
+        # the isolated event sets the reference height
+        set lines [list "code 0 $code" "gain 0 0" "reset 0 1" "reset 300 0" "sample 480 before" "event 500 $charge" \
+                       "hold [expr {500 + [hold_delay $code]}] 1" "sample [expr {580 + [hold_delay $code]}] held" "end 3000"]
+        set stimulus [file join $work pileup_reference_$code.stim]
+        write_file $stimulus [join $lines \n]\n
+        set figures [model::run verilator $executable $path $stimulus]
+        set pedestal [dict get $figures before]
+        set reference [expr {[dict get $figures held] - $pedestal}]
+
+        foreach rate $rates {
+            expr {srand($seed)}
+            set lines [list "code 0 $code" "gain 0 0" "reset 0 1" "reset 300 0"]
+            set time 1000.0
+            set busy_until 0.0
+            set caught {}
+            set events {}
+            for {set index 0} {$index < $count} {incr index} {
+                set time [expr {$time - log(1.0 - rand()) / $rate * 1e9}]
+                lappend events $time
+            }
+            set pending {}
+            foreach time $events {
+                # the trigger ignores events within the dead time
+                if {$time >= $busy_until} {
+                    set hold [expr {$time + [hold_delay $code]}]
+                    lappend pending [list $time probe p[llength $caught]]
+                    lappend pending [list $time event $charge]
+                    lappend pending [list $hold hold 1]
+                    lappend pending [list [expr {$hold + 80}] sample held[llength $caught]]
+                    lappend pending [list [expr {$hold + 100}] reset 1]
+                    lappend pending [list [expr {$hold + 100}] hold 0]
+                    lappend pending [list [expr {$hold + 300}] reset 0]
+                    lappend caught $time
+                    set busy_until [expr {$hold + 300}]
+                } else {
+                    lappend pending [list $time event $charge]
+                }
+            }
+            foreach item [lsort -real -index 0 $pending] {
+                lassign $item at kind value
+                lappend lines [format "%s %.3f %s" $kind $at $value]
+            }
+            lappend lines [format "end %.3f" [expr {$busy_until + 1000}]]
+            set stimulus [file join $work pileup_${code}_$rate.stim]
+            write_file $stimulus [join $lines \n]\n
+            set figures [model::run verilator $executable $path $stimulus]
+
+            # error of each caught event against the isolated one, from the static pedestal
+            set errors {}
+            set baselines {}
+            set shifts {}
+            for {set index 0} {$index < [llength $caught]} {incr index} {
+                set held [dict get $figures held$index]
+                lappend errors [expr {($held - $pedestal - $reference) / $reference * 100.0}]
+                lappend baselines [dict get $figures p${index}_sh]
+                lappend shifts [dict get $figures p${index}_csa]
+            }
+            set mean [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
+            set square 0.0
+            set within 0
+            foreach error $errors {
+                set square [expr {$square + $error * $error}]
+                if {abs($error) <= 1.0} {
+                    incr within
+                }
+            }
+            set rms [expr {sqrt($square / [llength $errors])}]
+            set worst [measure::largest_magnitude $errors]
+            set baseline [expr {[tcl::mathop::+ {*}$baselines] / [llength $baselines] * 1000}]
+            set shift [expr {[tcl::mathop::+ {*}$shifts] / [llength $shifts] * 1000}]
+            puts [format "sweeps: pile-up code %d %8.0f Hz  %d caught  mean %.3f%%  rms %.3f%%  worst %.2f%%  within 1%%: %d  shaper baseline %.2f mV  csa %.1f mV" \
+                      $code $rate [llength $caught] $mean $rms $worst $within $baseline $shift]
+            lappend rows [format "%d,%.0f,%d,%.4f,%.4f,%.4f,%d,%.3f,%.2f" $code $rate [llength $caught] $mean $rms $worst $within $baseline $shift]
+        }
+    }
+    write_file [file join $results pileup.csv] [join $rows \n]\n
+}
+
+if {[llength $argv] != 1 || [lindex $argv 0] ni {linearity pileup}} {
+    puts stderr "usage: sweeps.tcl linearity|pileup"
+    exit 2
+}
+file mkdir $work $results
+set executable [model::build verilator [file join $work verilator]]
+if {[lindex $argv 0] eq "linearity"} {
+    linearity [corner_parameters] $executable
+} else {
+    set corners tt
+    pileup [corner_parameters] $executable
+}

@@ -1,0 +1,173 @@
+# Model parameter measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. sim measure.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# response of a known rational function on a log grid
+proc response {numerator denominator {from 1e4} {decades 4}} {
+    set freqs {}
+    set values {}
+    for {set index 0} {$index <= 20 * $decades} {incr index} {
+        set f [expr {$from * 10 ** ($index / 20.0)}]
+        lappend freqs $f
+        lappend values [measure::rational_value $numerator $denominator $f]
+    }
+    return [list $freqs $values]
+}
+
+proc coefficient {terms power} {
+    foreach {key value} $terms {
+        if {$key == $power} {
+            return $value
+        }
+    }
+    error "no power $power"
+}
+
+# rational value
+test rational-value-pole {a 50 ns pole is 3 dB down and -45 deg at its corner} -body {
+    set f [expr {1.0 / (2 * acos(-1) * 50e-9)}]
+    lassign [measure::rational_value {0 1.0} {1 50.0} $f] re im
+    list [near [expr {hypot($re, $im)}] [expr {sqrt(0.5)}] 1e-9] [near [expr {atan2($im, $re)}] [expr {-acos(-1) / 4}] 1e-9]
+} -result {1 1}
+
+# rational fit
+test rational-fit-lowpass {two real poles and a zero come back} -body {
+    lassign [response {0 0.98 1 0.8} {1 45.0 2 15.0 3 3.7}] freqs values
+    lassign [measure::rational_fit $freqs $values {0 1} 3] numerator denominator worst
+    list [near [coefficient $numerator 0] 0.98 1e-6] [near [coefficient $numerator 1] 0.8 1e-5] \
+        [near [coefficient $denominator 1] 45.0 1e-5] [near [coefficient $denominator 3] 3.7 1e-5] [expr {$worst < 1e-6}]
+} -result {1 1 1 1 1}
+
+test rational-fit-bandpass {an inverting band-pass keeps its sign and complex poles} -body {
+    lassign [response {1 -350.0} {1 100.2 2 2505.0 3 4.0 4 0.5}] freqs values
+    lassign [measure::rational_fit $freqs $values {1 2} 4] numerator denominator worst
+    list [near [coefficient $numerator 1] -350.0 1e-4] [near [coefficient $numerator 2] 0.0 1e-4] \
+        [near [coefficient $denominator 2] 2505.0 1e-3] [near [coefficient $denominator 4] 0.5 1e-5] [expr {$worst < 1e-6}]
+} -result {1 1 1 1 1}
+
+test rational-fit-too-simple {a one-pole fit of a two-pole response reports its miss} -body {
+    lassign [response {0 1.0} {1 60.0 2 500.0}] freqs values
+    lassign [measure::rational_fit $freqs $values {0} 1] numerator denominator worst
+    expr {$worst > 5}
+} -result 1
+
+test rational-fit-garbled {a response that is not a complex pair fails} -body {
+    measure::rational_fit {1e4 1e5 1e6} {{1 0} {1 x} {0.5 0.5}} {0} 1
+} -returnCodes error -match glob -result {*not a complex pair*}
+
+test rational-fit-short {too few frequencies for the coefficients fail} -body {
+    measure::rational_fit {1e5} {{1 0}} {0 1} 3
+} -returnCodes error -match glob -result {*at least 2*}
+
+test rational-fit-count {responses must match the frequencies} -body {
+    measure::rational_fit {1e4 1e5 1e6} {{1 0} {1 0}} {0} 1
+} -returnCodes error -match glob -result {*3 frequencies against 2 responses*}
+
+# stability of a fitted denominator
+test stable-known {left-half-plane polynomials pass} -body {
+    list [measure::stable {1 2.0}] [measure::stable {1 3.0 2 2.0}] [measure::stable {1 100.2 2 2505.0 3 4.0 4 0.5}]
+} -result {1 1 1}
+
+test stable-right-half {a pole in the right half plane fails, real or complex} -body {
+    # 1 + s + s^2 + s^3 + s^4 has roots at 0.31 +- 0.95j
+    list [measure::stable {1 -2.0}] [measure::stable {1 -1.0 2 2.0}] [measure::stable {1 1.0 2 1.0 3 1.0 4 1.0}]
+} -result {0 0 0}
+
+test stable-fifth {a fitted fifth order with poles at 0.05 +- 1.25j fails} -body {
+    measure::stable {1 127.8 2 4290.0 3 7707.5 4 2212.8 5 5102.0}
+} -result 0
+
+test stable-garbled {terms out of order fail} -body {
+    measure::stable {2 1.0 1 3.0}
+} -returnCodes error -match glob -result {*rising powers*}
+
+# crossing time
+test crossing-rising {a ramp crosses 0.5 at 0.5} -body {
+    near [measure::crossing_time {0 1 2} {0 1 2} 0.5 0] 0.5 1e-12
+} -result 1
+
+test crossing-falling {a falling ramp is found after its start} -body {
+    near [measure::crossing_time {0 1 2 3} {0 2 1 0} 0.5 1] 2.5 1e-12
+} -result 1
+
+test crossing-none {a level never reached fails} -body {
+    measure::crossing_time {0 1 2} {0 1 2} 5 0
+} -returnCodes error -match glob -result {*never crosses*}
+
+# clip points
+test clip-points-known {a falling transfer that clips at +0.3 and -0.5} -body {
+    set xs {}
+    set ys {}
+    for {set index -20} {$index <= 20} {incr index} {
+        set x [expr {$index * 0.1}]
+        lappend xs $x
+        lappend ys [expr {0.5 + max(-0.5, min(0.3, -0.5 * $x))}]
+    }
+    lassign [measure::clip_points $xs $ys] below above
+    list [near $below 0.3 1e-9] [near $above -0.5 1e-9]
+} -result {1 1}
+
+test clip-points-rising {a rising transfer keeps its signs} -body {
+    set xs {}
+    set ys {}
+    for {set index -20} {$index <= 20} {incr index} {
+        set x [expr {$index * 0.1}]
+        lappend xs $x
+        lappend ys [expr {max(-0.2, min(0.6, 0.5 * $x))}]
+    }
+    lassign [measure::clip_points $xs $ys] below above
+    list [near $below -0.2 1e-9] [near $above 0.6 1e-9]
+} -result {1 1}
+
+test clip-points-no-clip {a straight line never halves its slope} -body {
+    measure::clip_points {-2 -1 0 1 2} {-2 -1 0 1 2}
+} -returnCodes error -match glob -result {*never halves*}
+
+test clip-points-unsorted {x values must rise} -body {
+    measure::clip_points {-2 -1 0 2 1} {0 0 0 0 0}
+} -returnCodes error -match glob -result {*must rise*}
+
+# follower that only rises
+test tracked-peak-step {a step held for two time constants reaches 1 - 1/e^2} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        lappend times [expr {$index * 0.01}]
+        lappend values [expr {$index == 0 ? 0.0 : 1.0}]
+    }
+    near [measure::tracked_peak $times $values 10.0] [expr {1 - exp(-2)}] 2e-3
+} -result 1
+
+test tracked-peak-hold {a falling input leaves the follower at its top} -body {
+    measure::tracked_peak {0 1 2 3} {0 1 0.5 0} 1e-9
+} -result 1.0
+
+test tracked-peak-tau {a zero time constant fails} -body {
+    measure::tracked_peak {0 1 2} {0 1 0} 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test tracked-peak-garbled {a word among the samples fails} -body {
+    measure::tracked_peak {0 1 2} {0 x 0} 1.0
+} -returnCodes error -match glob -result {*not a number*}
+
+# worse of two simulators
+test largest-magnitude-order {the larger error wins in either order} -body {
+    list [measure::largest_magnitude {0.5 -1.5}] [measure::largest_magnitude {-1.5 0.5}] \
+        [measure::largest_magnitude {1.2 0.4}] [measure::largest_magnitude {0.4 1.2}]
+} -result {1.5 1.5 1.2 1.2}
+
+test largest-magnitude-garbled {a missing figure fails} -body {
+    measure::largest_magnitude {0.5 nan}
+} -returnCodes error -match glob -result {*not a number*}
+
+test largest-magnitude-empty {no figure at all fails} -body {
+    measure::largest_magnitude {}
+} -returnCodes error -match glob -result {*at least 1*}
+
+cleanupTests

@@ -6,7 +6,10 @@ seven shaping times from 25 to 175 ns forms a unipolar pulse, and a peak
 detector holds its height for an ADC. All three shaper time constants use one
 res_high_po unit resistor and binary-weighted MIM banks on one 3-bit code, so
 the settings track over process and temperature. Every block is drawn at
-transistor level as an xschem schematic. The channel has no logic.
+transistor level as an xschem schematic, the band-pass stage is drawn in
+Magic, and a real-number SystemVerilog model of the channel runs in Icarus
+Verilog and Verilator. The channel has no logic. The datasheet is
+`doc/datasheet.rst`.
 
 ```
           IBIAS --> bias --> (10 uA to every block, vref_csa, vcm_sh)
@@ -75,11 +78,12 @@ that a row names is given.
 | Peaking times 50 to 175 ns from their line, 6 mismatch seeds | 1.88% (ff_cold) | at most 6% | peaking |
 | Held gain over 6 mismatch seeds | 7.79 to 7.97 mV/pe (tt) | 6 to 15 | function |
 | Pedestal at OUT against vcm_sh, 6 mismatch seeds | mean 2.0 mV, sigma 2.0 mV (tt) | mean within 20 mV, sigma at most 10 mV | function |
+| Held amplitude of a 25-pe event, model against transistors | MODEL_WORST | at most 2% | model |
 
 The peaking windows keep 9.8% of margin on tp_25 (ss_hot), 6.6% on the upper
-end of tp_50 (ss_hot) and 10.0% on tp_175 (ff_cold). The model row (held
-amplitude of the behavioural model against the transistors) is open, and so is
-the stretch power. See the pending list below. The pedestal is not trimmed.
+end of tp_50 (ss_hot) and 10.0% on tp_175 (ff_cold). The model row is judged
+on the behavioural model against the transistors, and only the stretch power
+stays open (see the pending list below). The pedestal is not trimmed.
 
 The band-pass stage alone is signed off by `signoff run
 signoff/bandpass.toml`: zero DRC errors in the kit's KLayout deck and in
@@ -98,9 +102,12 @@ an uncompacted channel would come nearer 0.44 mm2.
 ## Set-up
 
 You need GNU make, Tcl 8.6 with tcllib, ngspice 45, xschem, Magic, KLayout
-(with its Python module under `$PYTHON_EXE`, for the layout picture only), the
-SKY130 kit under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off
-command, which runs Magic, KLayout and netgen on the drawn block.
+(with its Python module under `$PYTHON_EXE`, for the layout picture only),
+Icarus Verilog and Verilator (for the model), the SKY130 kit under
+`$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command, which
+runs Magic, KLayout and netgen on the drawn block. The datasheet plots need
+gnuplot, which `make plots` installs from Debian's packages (gnuplot-nox)
+when it is missing.
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF
 OPEN` means that everything that fails stands in the pending list.
 
@@ -124,7 +131,23 @@ layout-png` redraws `doc/bandpass_layout.png` from it.
 Outside CI, `make review` runs the design-review checks and keeps their output
 in `build/review.log`, `make crossings` runs the block and channel benches at
 the corner crossings (`doc/crossings.rst`), and `make area` prints the device
-area of every block and the channel estimate.
+area of every block and the channel estimate. `make undershoot` and `make
+dc-current` measure the tail after a pulse and the largest DC input current
+on the transistors (`doc/limits_of_use.rst`).
+
+The behavioural model (`doc/model.rst`) has its own commands:
+
+```
+make model              # builds the model in Icarus Verilog and Verilator (build/model)
+make model-test         # the model's tests with known answers, in both simulators
+make sweep-linearity    # 1 to 50 pe in 0.5 pe steps, every setting and corner (doc/results)
+make sweep-pileup       # 10-pe events at random times, 10 kHz to 4 MHz, tt (doc/results)
+make plots              # the datasheet plots and table from the last signoff run and the sweeps
+```
+
+`tclsh scripts/model_bench.tcl CORNER DIR` measures the model's parameters at
+one corner and compares the model with the transistors, as the `model` bench
+of the signoff run does.
 
 ## Pending list
 
@@ -145,5 +168,10 @@ prints it after the sign-off.
 | sim/blocks/ | block testbenches, and sim/blocks/crossings.toml, the configuration that the crossings run through |
 | sim/review/ | design-review runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements, and the planted faults |
-| doc/ | block guides, the design review and the notes on design failures |
+| model/ | the real-number SystemVerilog model and its testbench |
+| scripts/model.tcl, scripts/model_bench.tcl, sim/model/ | building and running the model, and its parameter decks |
+| scripts/sweeps.tcl, scripts/results_tables.tcl | the long sweeps on the model and their tables |
+| scripts/plots.tcl, scripts/datasheet_table.tcl | the datasheet plots and its table of characteristics |
+| tests/ | tests of the measurements and of the model (inputs in tests/cases), and the planted faults |
+| doc/ | the datasheet, block guides, the model guide, the limits of use, the design review and the notes on design failures |
+| doc/results/, doc/plots/ | sweep results and plots, written by the scripts above |
