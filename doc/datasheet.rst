@@ -203,6 +203,16 @@ add their charge only.
 
 .. include:: results/pileup.rst
 
+At the 50 ns setting and 10 kHz, 282 of 297 events read within 1% of an
+isolated event, and the mean error stays within 0.5% up to 300 kHz. A single
+event that falls on the pulse or the tail of an earlier one still reads up to
+30% high or a few percent low, which the RMS error shows. The events also
+carry a mean current of 1.6 pC times the rate into IN, which moves csa_out by
+Rf times that current (the last column). Near 1 MHz that current reaches the
+DC input limit below, and at 4 MHz the follower runs out of room and the held
+values collapse. At the 175 ns setting every rate is worse, because the pulse
+is longer and its tail deeper.
+
 .. image:: plots/pileup.png
    :width: 80%
 
@@ -235,11 +245,12 @@ Behavioural model
 The model (``model/noonshaper.sv``, see Behavioural model) runs in Icarus
 Verilog and Verilator with parameters measured on the transistor blocks at
 each corner. Its held amplitude of a 25-pe event at the 50 ns setting agrees
-with the transistors within the model row of the table above. In the bench
-that compares them at tt, the transistor channel took 10.1 s of wall time for
-the event and its pedestal, Icarus took 0.49 s and Verilator 0.042 s, about
-240 times faster than the transistors (one run, ``model`` bench of the signoff
-run, build time excluded).
+with the transistors within 1.12% (ff_hot) and 0.43% at tt, the model row of
+the table above. In the bench that compares them at tt, the transistor
+channel took 13.8 s of wall time for the event and its pedestal, Icarus took
+1.39 s and Verilator 0.018 s, about 760 times faster than the transistors
+(one run, ``model`` bench of the signoff run, build time excluded, on a loaded
+machine).
 
 Fine linearity
 --------------
@@ -250,6 +261,10 @@ shows where the range ends and how the held gain moves with the setting and
 the corner, and the transistor rows above give the INL itself.
 
 .. include:: results/linearity.rst
+
+The held gain rises with the setting because the preamplifier's lag takes
+less of a longer pulse. The INL of the transistors at the same setting is in
+the table of characteristics and in the INL plot below.
 
 .. image:: plots/linearity.png
    :width: 80%
@@ -293,16 +308,19 @@ baseline, so Cf is 30 pF to keep 50 pe (8 pC) within it, and a second 30 pF
 behind the GAIN switch gives the 100-pe range. The input is DC-coupled with a
 res_high_po reset (Rf Cf = 4.5 us, at least twenty times the longest tau),
 which is why a DC input current is a limit of use here. The buffer between the
-integrator and the band-pass stage is a flipped-voltage follower, which needs
-less headroom than a source follower with its own current source.
+integrator and the band-pass stage is a flipped-voltage follower. Its
+follower transistor sits in an isolated p-well with its body on its source, so
+the body effect costs neither gain nor linearity at the low levels that
+1.8 V leaves (fvf_out rests near 0.5 V).
 
 Real amplifiers. The reference model analyses the shaper with ideal
 amplifiers, where H(s) = -(C2/C3) s tau / (1 + s tau)^3 peaks at exactly
 2 tau (section 5, equations 2 to 4). Here every amplifier has finite gain and
 bandwidth, and the preamplifier with 320 pF at its input adds a lag of 30 to
-36 ns. A zero (Rz in series with Cf) cancels most of it, and the peaking times
-still lie 20 to 70% above 2 tau at the shortest setting. The specification's
-windows allow 40% from 50 ns up and 80 ns at 25 ns.
+36 ns. A zero (Rz in series with Cf) cancels most of it. At the 25 ns setting
+the peaking time is 48 to 72 ns over the corners against 2 tau = 50 ns, and at
+the 50 ns setting 85 to 131 ns against 100 ns, inside the specification's
+windows (80 ns at 25 ns, 40% of 2 tau from 50 ns up).
 
 Capacitor banks in place of separate resistors. The reference chain sets its
 three time constants with a different resistor in each stage (20, 50 and

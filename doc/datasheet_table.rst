@@ -172,9 +172,9 @@
      - deg
      - 5 corners
    * - Held amplitude, model against transistors, 25 pe
-     - 0.441
-     - 0.4917
-     - 1.949
+     - 0.3855
+     - 0.4291
+     - 1.118
      - at most 2
      - %
      - 5 corners, model

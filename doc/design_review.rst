@@ -107,7 +107,8 @@ Findings
      - minor
      - C2/C3 = 7, Cf = 30 pF. Noise referred to the real 1-pe peak.
      - Rows function and function_tt (signoff). Row model_agreement.
-     - Met: 7.87 mV/pe at tt, 7.30 mV/pe at ss_hot. The model row is pending.
+     - Met: 7.87 mV/pe at tt, 7.30 mV/pe at ss_hot. The model row is met,
+       1.12% at ff_hot.
    * - DR9
      - Off C1 plates idled at vss and followed x below ground, so the off
        switches conducted.
@@ -234,8 +235,8 @@ the specification, and their figures are given in the guide Limits of use.
      - Measured on the extracted stage: 44.6 mV (9.7%) at code 7 and
        16.4 mV (4.1%) at code 2 at tt, back within 1 mV after 19.1 and
        13.1 us. The largest undershoot is 50.1 mV at ff_cold (code 7), the
-       longest recovery 24.2 us at ss_hot (code 7). The pile-up sweep waits
-       for the model (pending list).
+       longest recovery 24.2 us at ss_hot (code 7). The model's pile-up
+       sweep is in the datasheet (section Undershoot and pile-up).
    * - L6
      - The SiPM is DC-coupled through Rf = 150 kOhm, so a DC input current
        moves the chain. At tt 1 uA takes csa_out from 1.117 to 0.968 V and
@@ -298,9 +299,12 @@ ngspice runs of the kit's devices.
        the held peak by 6 to 12% at code 2, against the 2% of the model row.
      - serious for the model row
      - The behavioural model carries the input pole and the zero, both taken
-       per corner from the preamplifier bench.
-     - Row model_agreement.
-     - Open: the model is not built yet (pending list).
+       per corner from the preamplifier's response in the channel.
+     - Row model_agreement (signoff).
+     - Met: the model's preamplifier carries Rf Cf and a lag section fitted
+       per corner to the in-place response, which holds the input pole and
+       the zero. The held amplitude agrees within 1.12% (ff_hot) and 0.43%
+       at tt.
 
 Checked by the reviewer of the zero and found sound: the preamplifier's
 output range at 50 pe (the zero stays below the input pole at every corner,

@@ -98,6 +98,41 @@ corner (row model_agreement).
 The two simulators agree to the last printed digit. The model's tests use a
 tolerance of 1e-9 between them (``model::disagreement``).
 
+.. list-table:: Held amplitude of a 25-pe event at the 50 ns setting (model bench of the signoff run, band-pass stage extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (mV)
+     - Model (mV)
+     - Difference (%)
+   * - tt
+     - 198.59
+     - 199.44
+     - 0.43
+   * - ss_cold
+     - 190.60
+     - 191.69
+     - 0.57
+   * - ss_hot
+     - 184.54
+     - 185.59
+     - 0.57
+   * - ff_hot
+     - 201.87
+     - 199.62
+     - -1.12
+   * - ff_cold
+     - 212.33
+     - 211.51
+     - -0.39
+
+The transistor chain's gain grows by about 0.85% from 2.5 pe to 25 pe at
+ff_hot, which a linear model cannot follow, so that corner keeps the largest
+difference. At tt the transistor channel took 13.8 s of wall time for the
+event and its pedestal, Icarus 1.39 s and Verilator 0.018 s, on a loaded
+machine. Verilator was about 760 times faster than the transistors and Icarus
+about 10 times (one run, build time excluded).
+
 Running it
 ----------
 
@@ -146,6 +181,6 @@ copy of the project:
 The second one moves the model. With the patch applied to a copy and
 ``tclsh scripts/model_bench.tcl tt DIR`` run there (band-pass stage
 extracted), the measured Rf Cf rose from 4548 to 6793 ns while Rf stayed at
-149.7 kOhm, and the model's held amplitude of a 25-pe event fell from 197.6 to
-142.3 mV. The transistors gave 141.6 mV, so the model still agreed within
-0.5%.
+149.7 kOhm, and the model's held amplitude of a 25-pe event fell from 199.4 mV
+(the signoff run's model bench at tt) to 142.3 mV. The transistors gave
+141.6 mV, so the model still agreed within 0.5%.

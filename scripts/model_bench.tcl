@@ -8,7 +8,6 @@ source [file join $root scripts model.tcl]
 source [file join $root sim measure.tcl]
 
 set codes {1 2 3 4 5 6 7}
-set pe_charge_pc 0.16
 
 # Under signoff the corner comes from its header and the blocks from its netlist. A plain run
 # (CORNER DIR) takes the corner from scripts/corner.tcl and the channel with its drawn blocks

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Datasheet plots from the signoff run and the model sweeps
 
+package require csv
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root sim measure.tcl]
 
@@ -30,7 +32,7 @@ proc read_csv {path} {
     set lines {}
     foreach line [split [read $handle] \n] {
         if {$line ne "" && [string index $line 0] ne "#"} {
-            lappend lines [split $line ,]
+            lappend lines [csv::split $line]
         }
     }
     close $handle
@@ -53,7 +55,7 @@ proc read_csv {path} {
 proc plot {name commands} {
     global plots work
     set script [file join $work $name.gp]
-    write_file $script "set terminal pngcairo size 640,400 font 'sans,10'\nset output '[file join $plots $name.png]'\nset grid\n$commands\n"
+    write_file $script "set terminal pngcairo size 640,400 font 'sans,10' noenhanced\nset output '[file join $plots $name.png]'\nset grid\n$commands\n"
     puts "plots: $name.png"
     exec gnuplot $script
 }
@@ -69,10 +71,10 @@ set columns {}
 foreach code {1 2 3 4 5 6 7} setting $settings {
     set table [measure::read_table [require [file join $runs peaking tt sh_code$code.txt]]]
     set lines {}
-    set baseline [lindex [measure::column $table sh] 0]
+    set baseline [measure::mean_between [measure::column $table time] [measure::column $table sh] 300e-9 400e-9]
     foreach t [measure::column $table time] v [measure::column $table sh] {
-        if {$t >= 150e-9} {
-            lappend lines [format "%.4g %.6g" [expr {($t - 200e-9) * 1e9}] [expr {($v - $baseline) * 1000}]]
+        if {$t >= 350e-9} {
+            lappend lines [format "%.4g %.6g" [expr {($t - 400e-9) * 1e9}] [expr {($v - $baseline) * 1000}]]
         }
     }
     write_file [file join $work pulse_$code.dat] [join $lines \n]\n
@@ -80,8 +82,8 @@ foreach code {1 2 3 4 5 6 7} setting $settings {
 }
 plot pulses "set title 'Shaper output, 10-pe event, every setting (tt, transistors, signoff peaking bench)'
 set xlabel 'time after the event (ns)'
-set ylabel 'sh\\_out - baseline (mV)'
-set xrange \[-50:1200\]
+set ylabel 'sh_out - baseline (mV)'
+set xrange \[-50:1000\]
 plot [join $columns {, }]"
 
 # peaking time against setting at every corner
@@ -108,61 +110,81 @@ set ylabel 'peaking time (ns)'
 set key left top
 plot [join $columns {, }], 2*x with lines dashtype 2 title '2 tau'"
 
-# held amplitude and INL against charge, model at every corner, transistors at tt
-set rows [read_csv [file join $results linearity.csv]]
-set columns {}
-set inl_columns {}
-foreach corner $corners {
+# transistor heights above the pedestal from a linearity run: {charges heights}
+proc transistor_heights {corner} {
+    global runs
+    set handle [open [require [file join $runs linearity $corner run.log]]]
+    set log [read $handle]
+    close $handle
+    set pedestal {}
     set charges {}
     set heights {}
-    foreach row $rows {
-        if {[dict get $row corner] eq $corner && [dict get $row code] == 2} {
-            lappend charges [dict get $row charge_pe]
-            lappend heights [dict get $row held_v]
+    foreach {-> charge held} [regexp -all -inline -line {^held_pe(\d+) = (\S+)$} $log] {
+        if {$charge == 0} {
+            set pedestal $held
+        } else {
+            lappend charges $charge
+            lappend heights $held
         }
     }
+    if {$pedestal eq "" || [llength $charges] < 5} {
+        error "the linearity run at $corner has no pedestal or too few events"
+    }
+    set above {}
+    foreach held $heights {
+        lappend above [expr {$held - $pedestal}]
+    }
+    return [list $charges $above]
+}
+
+# residuals from the least-squares line as a share of the largest charge's value
+proc residual_lines {charges heights scale} {
     lassign [measure::line_fit $charges $heights] slope intercept
     set full_scale [lindex $heights end]
     set lines {}
     foreach charge $charges height $heights {
         set residual [expr {($height - ($slope * $charge + $intercept)) / $full_scale * 100}]
-        lappend lines [format "%g %.6g %.5g" $charge [expr {$height * 1000}] $residual]
+        lappend lines [format "%g %.6g %.5g" $charge [expr {$height * $scale}] $residual]
     }
-    write_file [file join $work linearity_$corner.dat] [join $lines \n]\n
+    return $lines
+}
+
+# held amplitude against charge, model at every corner, transistors at tt
+set rows [read_csv [file join $results linearity.csv]]
+set columns {}
+foreach corner $corners {
+    set charges {}
+    set heights {}
+    foreach row $rows {
+        if {[dict get $row corner] eq $corner && [dict get $row code] eq "2"} {
+            lappend charges [dict get $row charge_pe]
+            lappend heights [dict get $row held_v]
+        }
+    }
+    write_file [file join $work linearity_$corner.dat] [join [residual_lines $charges $heights 1000] \n]\n
     lappend columns "'[file join $work linearity_$corner.dat]' using 1:2 with lines title '$corner, model'"
-    lappend inl_columns "'[file join $work linearity_$corner.dat]' using 1:3 with lines title '$corner, model'"
 }
-set handle [open [require [file join $runs linearity tt run.log]]]
-set log [read $handle]
-close $handle
-set lines {}
-set pedestal {}
-foreach {-> charge held} [regexp -all -inline -line {^held_pe(\d+) = (\S+)$} $log] {
-    if {$charge == 0} {
-        set pedestal $held
-    } else {
-        lappend lines "$charge $held"
-    }
-}
-if {$pedestal eq "" || [llength $lines] < 5} {
-    error "the linearity run at tt has no pedestal or too few events"
-}
-set points {}
-foreach line $lines {
-    lassign $line charge held
-    lappend points [format "%g %.6g" $charge [expr {($held - $pedestal) * 1000}]]
-}
-write_file [file join $work linearity_transistors.dat] [join $points \n]\n
+lassign [transistor_heights tt] charges heights
+write_file [file join $work linearity_transistors.dat] [join [residual_lines $charges $heights 1000] \n]\n
 plot linearity "set title 'Held amplitude at the 50 ns setting'
 set xlabel 'charge (pe)'
 set ylabel 'OUT - pedestal (mV)'
 set key left top
 plot [join $columns {, }], '[file join $work linearity_transistors.dat]' using 1:2 with points pt 7 title 'tt, transistors'"
-plot inl "set title 'Held-peak INL at the 50 ns setting, model, 0.5 pe steps'
+
+# INL of the transistors at every corner; the model is linear below its clip levels
+set columns {}
+foreach corner $corners {
+    lassign [transistor_heights $corner] charges heights
+    write_file [file join $work inl_$corner.dat] [join [residual_lines $charges $heights 1000] \n]\n
+    lappend columns "'[file join $work inl_$corner.dat]' using 1:3 with linespoints title '$corner'"
+}
+plot inl "set title 'Held-peak INL at the 50 ns setting (transistors, signoff linearity bench)'
 set xlabel 'charge (pe)'
 set ylabel 'deviation from the line (% of the 50-pe value)'
-set yrange \[-1:1\]
-plot [join $inl_columns {, }]"
+set yrange \[-0.2:0.2\]
+set key left bottom
+plot [join $columns {, }]"
 
 # output noise density at the 50 ns setting
 set columns {}
@@ -175,11 +197,11 @@ foreach corner {tt ss_hot} {
     write_file [file join $work noise_$corner.dat] [join $lines \n]\n
     lappend columns "'[file join $work noise_$corner.dat]' using 1:2 with lines title '$corner'"
 }
-plot noise "set title 'Output noise density at sh\\_out, 50 ns setting (transistors, .noise)'
+plot noise "set title 'Output noise density at sh_out, 50 ns setting (transistors, .noise)'
 set xlabel 'frequency (Hz)'
 set ylabel 'noise (nV/sqrt(Hz))'
 set logscale xy
-set format x '10^{%L}'
+set format x '%.0e'
 plot [join $columns {, }]"
 
 # pile-up against rate
@@ -200,6 +222,6 @@ plot pileup "set title 'Held-peak error against event rate, 10-pe events (tt, mo
 set xlabel 'event rate (Hz)'
 set ylabel 'error against an isolated event (%)'
 set logscale x
-set format x '10^{%L}'
+set format x '%.0e'
 set key left bottom
 plot [join $columns {, }]"

@@ -78,7 +78,7 @@ that a row names is given.
 | Peaking times 50 to 175 ns from their line, 6 mismatch seeds | 1.88% (ff_cold) | at most 6% | peaking |
 | Held gain over 6 mismatch seeds | 7.79 to 7.97 mV/pe (tt) | 6 to 15 | function |
 | Pedestal at OUT against vcm_sh, 6 mismatch seeds | mean 2.0 mV, sigma 2.0 mV (tt) | mean within 20 mV, sigma at most 10 mV | function |
-| Held amplitude of a 25-pe event, model against transistors | MODEL_WORST | at most 2% | model |
+| Held amplitude of a 25-pe event, model against transistors | 1.12% (ff_hot), 0.43% (tt) | at most 2% | model |
 
 The peaking windows keep 9.8% of margin on tp_25 (ss_hot), 6.6% on the upper
 end of tp_50 (ss_hot) and 10.0% on tp_175 (ff_cold). The model row is judged
