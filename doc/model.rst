@@ -154,6 +154,43 @@ Running it
    * - ``make sweep-pileup``
      - 10-pe events at random times from 10 kHz to 4 MHz, tt, codes 2 and 7
 
+The sweeps write their results to ``doc/results`` (``linearity.csv``,
+``linearity_summary.csv`` and ``pileup.csv``, with tables for the datasheet
+made by ``scripts/results_tables.tcl``). The datasheet gives them in its
+sections Undershoot and pile-up, GAIN = 1 and Fine linearity.
+
+To place the model in a testbench of your own, use ``noonshaper_pins``. It
+advances one step of 0.25 ns at every rising edge of ``clk``, so your clock
+must have a period of 0.25 ns of your own time base, and it reads its
+parameter file from ``+params=PATH`` like the stimulus testbench.
+``tests/cases/model_pins_tb.sv`` is an example, and ``model::build`` builds
+it when you give it a testbench and its top module.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - clk
+     - input logic
+     - one model step at every rising edge
+   * - tau
+     - input logic [2:0]
+     - TAU code 1 to 7 (0 stops the run)
+   * - gain, hold, reset
+     - input logic
+     - the GAIN, HOLD and RESET pins
+   * - charge_pc
+     - input real
+     - charge into IN during this step, in pC (0.16 pC per pe)
+   * - sh
+     - output real
+     - shaper output, excursion from its baseline (V)
+   * - out
+     - output real
+     - OUT (V)
+
 A stimulus file holds one command a line (``code``, ``gain``, ``reset``,
 ``hold``, ``event``, ``sample``, ``probe``, ``end``, each with its time in ns),
 and the testbench prints ``NAME = value`` for every sample. See

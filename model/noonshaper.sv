@@ -463,3 +463,37 @@ module noonshaper ();
   endtask
 
 endmodule
+
+// Channel with pins, one step of STEP_NS at every rising edge of clk
+// A testbench that drives it needs delays, so build it with Verilator's --timing.
+module noonshaper_pins (
+  input  logic       clk,
+  input  logic [2:0] tau,
+  input  logic       gain,
+  input  logic       hold,
+  input  logic       reset,
+  input  real        charge_pc,
+  output real        sh,
+  output real        out
+);
+
+  noonshaper core ();
+
+  initial
+    core.start();
+
+  // take the pins, the charge of this step, and advance
+  always @(posedge clk) begin
+    if (tau == 3'd0)
+      $fatal(1, "ERROR: TAU = 0 turns the band-pass stage off, which the model does not cover");
+    core.code = int'(tau);
+    core.gain = int'(gain);
+    core.hold = hold;
+    core.reset = reset;
+    core.charge_pc += charge_pc;
+    core.advance();
+    sh = core.sh;
+    out = core.out;
+  end
+
+endmodule

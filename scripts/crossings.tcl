@@ -180,16 +180,6 @@ proc collect {pipe job} {
 launch
 vwait all_done
 
-# read the name = value lines of a run
-proc figures_of {text} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
 
 # derive the smallest step and the line deviation of the integrator
 proc add_integrator {figures} {
@@ -217,7 +207,7 @@ proc add_integrator {figures} {
 
 foreach {block bench deck} $benches {
     foreach {crossing how corner at} $crossings {
-        set figures [figures_of $output($bench,$crossing)]
+        set figures [measure::figures_of $output($bench,$crossing)]
         if {$bench eq "integrator_rc"} {
             set figures [add_integrator $figures]
         }

@@ -103,16 +103,6 @@ proc launch {} {
     }
 }
 
-# read the name = value lines of a run
-proc figures_of {text} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
 
 # pass, MISSED, or FAILED when the run or one of its figures is missing
 proc judge {corner idc} {
@@ -144,7 +134,7 @@ proc collect {pipe corner idc} {
     set handle [open [file join [step_dir $corner $idc] console.log] w]
     puts -nonewline $handle $output($corner,$idc)
     close $handle
-    set found($corner,$idc) [figures_of $output($corner,$idc)]
+    set found($corner,$idc) [measure::figures_of $output($corner,$idc)]
     set outcome($corner,$idc) [judge $corner $idc]
     incr running -1
     puts "$outcome($corner,$idc) $corner at [format %.2f $idc] uA"

@@ -21,9 +21,18 @@ proc model::build_step {command log} {
 }
 
 # compile the model into dir and return the command that runs it
-proc model::build {simulator dir} {
+# A testbench of your own (with its top module's name) that clocks noonshaper_pins
+# needs delays, so Verilator builds it with --timing. The model itself has no delays
+# and no timescale, which such a testbench's own timescale does not need.
+proc model::build {simulator dir {testbench ""} {top testbench}} {
     variable root
-    set sources [list [file join $root model noonshaper.sv] [file join $root model testbench.sv]]
+    set timing {}
+    if {$testbench eq ""} {
+        set testbench [file join $root model testbench.sv]
+    } else {
+        set timing {--timing -Wno-TIMESCALEMOD}
+    }
+    set sources [list [file join $root model noonshaper.sv] $testbench]
     if {$simulator ni {icarus verilator}} {
         error "model: unknown simulator '$simulator', expected icarus or verilator"
     }
@@ -36,7 +45,7 @@ proc model::build {simulator dir} {
             require vvp
             set executable [file join $dir noonshaper.vvp]
             file delete $executable
-            build_step [list iverilog -g2012 -s testbench -o $executable {*}$sources] \
+            build_step [list iverilog -g2012 -s $top -o $executable {*}$sources] \
                 [file join $dir build.log]
             set command [list vvp -n $executable]
         }
@@ -46,7 +55,7 @@ proc model::build {simulator dir} {
             file delete $executable
 
             # two C++ jobs, so parallel builds leave room on the shared machine
-            build_step [list verilator --binary -j 2 --top-module testbench -Mdir $dir \
+            build_step [list verilator --binary {*}$timing -j 2 --top-module $top -Mdir $dir \
                             -o noonshaper {*}$sources] [file join $dir build.log]
             set command [list $executable +verilator+quiet]
         }

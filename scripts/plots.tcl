@@ -1,8 +1,6 @@
 #!/usr/bin/env tclsh
 # Datasheet plots from the signoff run and the model sweeps
 
-package require csv
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root sim measure.tcl]
 
@@ -26,30 +24,6 @@ proc write_file {path text} {
     close $handle
 }
 
-# rows of a comma-separated file with a header, comment lines dropped
-proc read_csv {path} {
-    set handle [open [require $path]]
-    set lines {}
-    foreach line [split [read $handle] \n] {
-        if {$line ne "" && [string index $line 0] ne "#"} {
-            lappend lines [csv::split $line]
-        }
-    }
-    close $handle
-    set names [lindex $lines 0]
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != [llength $names]} {
-            error "$path: '[join $line ,]' does not have [llength $names] fields"
-        }
-        set row {}
-        foreach name $names field $line {
-            dict set row $name $field
-        }
-        lappend rows $row
-    }
-    return $rows
-}
 
 # one gnuplot script for one PNG, 640 x 400 to keep the files small
 proc plot {name commands} {
@@ -87,7 +61,7 @@ set xrange \[-50:1000\]
 plot [join $columns {, }]"
 
 # peaking time against setting at every corner
-set values [read_csv [file join $runs values.csv]]
+set values [measure::read_csv [file join $runs values.csv]]
 set columns {}
 foreach corner $corners {
     set lines {}
@@ -150,7 +124,7 @@ proc residual_lines {charges heights scale} {
 }
 
 # held amplitude against charge, model at every corner, transistors at tt
-set rows [read_csv [file join $results linearity.csv]]
+set rows [measure::read_csv [file join $results linearity.csv]]
 set columns {}
 foreach corner $corners {
     set charges {}
@@ -205,7 +179,7 @@ set format x '%.0e'
 plot [join $columns {, }]"
 
 # pile-up against rate
-set rows [read_csv [file join $results pileup.csv]]
+set rows [measure::read_csv [file join $results pileup.csv]]
 set columns {}
 foreach code {2 7} setting {50 175} {
     set lines {}

@@ -1,39 +1,11 @@
 #!/usr/bin/env tclsh
 # Tables of the model sweeps for the datasheet
 
-package require csv
-
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root sim measure.tcl]
 set results [file join $root doc results]
 set corners {tt ss_cold ss_hot ff_hot ff_cold}
 
-# rows of a comma-separated file with a header, comment lines dropped
-proc read_csv {path} {
-    if {![file exists $path]} {
-        error "no $path (run the sweep first)"
-    }
-    set handle [open $path]
-    set lines {}
-    foreach line [split [read $handle] \n] {
-        if {$line ne "" && [string index $line 0] ne "#"} {
-            lappend lines [csv::split $line]
-        }
-    }
-    close $handle
-    set names [lindex $lines 0]
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != [llength $names]} {
-            error "$path: '[join $line ,]' does not have [llength $names] fields"
-        }
-        set row {}
-        foreach name $names field $line {
-            dict set row $name $field
-        }
-        lappend rows $row
-    }
-    return $rows
-}
 
 # a list-table from a caption, headings and rows of cells
 proc list_table {caption headings rows} {
@@ -75,7 +47,7 @@ proc pick {rows args} {
 
 # held gain and INL at every setting and corner
 if {[file exists [file join $results linearity_summary.csv]]} {
-    set summary [read_csv [file join $results linearity_summary.csv]]
+    set summary [measure::read_csv [file join $results linearity_summary.csv]]
     set rows {}
     foreach corner $corners {
         set cells [list $corner]
@@ -102,7 +74,7 @@ if {[file exists [file join $results linearity_summary.csv]]} {
 # pile-up against rate
 if {[file exists [file join $results pileup.csv]]} {
     set rows {}
-    foreach row [read_csv [file join $results pileup.csv]] {
+    foreach row [measure::read_csv [file join $results pileup.csv]] {
         lappend rows [list [expr {[dict get $row code] == 2 ? 50 : 175}] \
             [format %g [expr {[dict get $row rate_hz] / 1e3}]] [dict get $row caught] \
             [format %.2f [dict get $row mean_error_pct]] [format %.2f [dict get $row rms_error_pct]] \

@@ -50,6 +50,29 @@ proc write_file {path text} {
     close $handle
 }
 
+# Held heights above the pedestal for events of the given charges, one every
+# spacing ns, each with its own RESET, HOLD and sample
+proc held_heights {executable path code gain charges spacing stimulus} {
+    set lines [list "code 0 $code" "gain 0 $gain" "reset 0 1"]
+    set start 0
+    foreach charge $charges {
+        set event [expr {$start + 500}]
+        set hold [expr {$event + [hold_delay $code]}]
+        lappend lines "reset [expr {$start + 300}] 0" "sample [expr {$start + 480}] before_$charge" \
+            "event $event $charge" "hold $hold 1" "sample [expr {$hold + 80}] held_$charge" \
+            "hold [expr {$hold + 100}] 0" "reset [expr {$hold + 100}] 1"
+        set start [expr {$start + $spacing}]
+    }
+    lappend lines "end $start"
+    write_file $stimulus [join $lines \n]\n
+    set figures [model::run verilator $executable $path $stimulus]
+    set heights {}
+    foreach charge $charges {
+        lappend heights [expr {[dict get $figures held_$charge] - [dict get $figures before_$charge]}]
+    }
+    return $heights
+}
+
 # fine linearity: 1 to 50 pe in 0.5 pe steps, one event every 50 us so the
 # reset decay of the last one has died away
 proc linearity {paths executable} {
@@ -58,33 +81,17 @@ proc linearity {paths executable} {
     for {set step 2} {$step <= 100} {incr step} {
         lappend charges [expr {$step / 2.0}]
     }
-    set spacing 50000
     set rows [list "# written by scripts/sweeps.tcl linearity, behavioural model (verilator), parameters from the block benches of each corner"]
     lappend rows "corner,code,charge_pe,held_v"
     set summary [list "# written by scripts/sweeps.tcl linearity, behavioural model (verilator)"]
     lappend summary "corner,code,gain_mv_pe,inl_pct_fs,inl_spec_points_pct_fs"
     dict for {corner path} $paths {
         foreach code $codes {
-            set lines [list "code 0 $code" "gain 0 0" "reset 0 1"]
-            set start 0
-            foreach charge $charges {
-                set event [expr {$start + 500}]
-                set hold [expr {$event + [hold_delay $code]}]
-                lappend lines "reset [expr {$start + 300}] 0" "sample [expr {$start + 480}] before_$charge" \
-                    "event $event $charge" "hold $hold 1" "sample [expr {$hold + 80}] held_$charge" \
-                    "hold [expr {$hold + 100}] 0" "reset [expr {$hold + 100}] 1"
-                set start [expr {$start + $spacing}]
-            }
-            lappend lines "end $start"
-            set stimulus [file join $work linearity_${corner}_$code.stim]
-            write_file $stimulus [join $lines \n]\n
-            set figures [model::run verilator $executable $path $stimulus]
-            set heights {}
+            set heights [held_heights $executable $path $code 0 $charges 50000 \
+                             [file join $work linearity_${corner}_$code.stim]]
             set spec_charges {}
             set spec_heights {}
-            foreach charge $charges {
-                set height [expr {[dict get $figures held_$charge] - [dict get $figures before_$charge]}]
-                lappend heights $height
+            foreach charge $charges height $heights {
                 lappend rows "$corner,$code,$charge,[format %.9g $height]"
                 if {$charge in {1.0 2.0 5.0 10.0 20.0 30.0 40.0 50.0}} {
                     lappend spec_charges $charge
@@ -106,24 +113,9 @@ proc linearity {paths executable} {
         lappend charges $charge
     }
     dict for {corner path} $paths {
-        set lines [list "code 0 2" "gain 0 1" "reset 0 1"]
-        set start 0
-        foreach charge $charges {
-            set event [expr {$start + 500}]
-            set hold [expr {$event + [hold_delay 2]}]
-            lappend lines "reset [expr {$start + 300}] 0" "sample [expr {$start + 480}] before_$charge" \
-                "event $event $charge" "hold $hold 1" "sample [expr {$hold + 80}] held_$charge" \
-                "hold [expr {$hold + 100}] 0" "reset [expr {$hold + 100}] 1"
-            set start [expr {$start + 100000}]
-        }
-        lappend lines "end $start"
-        set stimulus [file join $work linearity_${corner}_gain1.stim]
-        write_file $stimulus [join $lines \n]\n
-        set figures [model::run verilator $executable $path $stimulus]
-        set heights {}
-        foreach charge $charges {
-            set height [expr {[dict get $figures held_$charge] - [dict get $figures before_$charge]}]
-            lappend heights $height
+        set heights [held_heights $executable $path 2 1 $charges 100000 \
+                         [file join $work linearity_${corner}_gain1.stim]]
+        foreach charge $charges height $heights {
             lappend rows "$corner,gain1,$charge,[format %.9g $height]"
         }
         lassign [measure::line_fit $charges $heights] slope

@@ -802,3 +802,46 @@ proc measure::tracked_peak {times values tau} {
     }
     return $output
 }
+
+# the name = value lines of a run log as a dict
+proc measure::figures_of {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# rows of a comma-separated file with a header, as dicts; comment lines are dropped
+proc measure::read_csv {path} {
+    package require csv
+    if {![file exists $path]} {
+        error "no $path"
+    }
+    set handle [open $path]
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines [csv::split $line]
+        }
+    }
+    close $handle
+    if {[llength $lines] < 2} {
+        error "$path has no rows"
+    }
+    set names [lindex $lines 0]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            error "$path: '[join $line ,]' does not have [llength $names] fields"
+        }
+        set row {}
+        foreach name $names field $line {
+            dict set row $name $field
+        }
+        lappend rows $row
+    }
+    return $rows
+}

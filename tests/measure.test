@@ -493,4 +493,27 @@ test bench-dc-current-pedestal {a pedestal left at its sentinel fails} -setup {
     printed bench_dc_current $bench_dir
 } -returnCodes error -match glob -result {*pedestal was not measured*}
 
+# figures printed in a log
+test figures-of-known {name = value lines, other lines skipped} -body {
+    measure::figures_of "running\nheld = 0.25\n  gain_mv_pe = 7.87 \nnote: x = y z\n"
+} -result {held 0.25 gain_mv_pe 7.87}
+
+# comma-separated results
+test read-csv-known {quoted fields with commas stay whole} -setup {
+    set path [makeFile "# comment\nrow,where,value\npedestal_mean,\"tt, mean of 6 samples\",1.97\n" known.csv]
+} -body {
+    set rows [measure::read_csv $path]
+    list [llength $rows] [dict get [lindex $rows 0] where] [dict get [lindex $rows 0] value]
+} -result {1 {tt, mean of 6 samples} 1.97}
+
+test read-csv-garbled {a row with a field too few fails} -setup {
+    set path [makeFile "a,b,c\n1,2,3\n4,5\n" garbled.csv]
+} -body {
+    measure::read_csv $path
+} -returnCodes error -match glob -result {*does not have 3 fields*}
+
+test read-csv-missing {a missing file fails} -body {
+    measure::read_csv [file join [temporaryDirectory] none.csv]
+} -returnCodes error -match glob -result {no *none.csv}
+
 cleanupTests

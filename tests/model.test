@@ -278,6 +278,15 @@ foreach simulator $simulators {
         expr {$worst < 1e-4}
     } -result 1
 
+    # the pin-level wrapper holds the same event as the stimulus testbench
+    test model-pins-$simulator "noonshaper_pins holds the event of model_event.stim in $simulator" -body {
+        set pins_executable [model::build $simulator [file join $build_dir pins_$simulator] \
+                            [file join $cases model_pins_tb.sv] pins_testbench]
+        set pins [model::run $simulator $pins_executable $ideal [file join $cases model_event.stim]]
+        set stimulus [run_model $simulator $ideal [file join $cases model_event.stim]]
+        list [dict get $pins steps] [near_relative [dict get $pins held] [dict get $stimulus held] 1e-9]
+    } -result {2400 1}
+
     # parameter files that must fail
     test model-params-missing-$simulator "a missing parameter file fails in $simulator" -body {
         run_model $simulator [file join $cases model_none.params] [file join $cases model_event.stim]
