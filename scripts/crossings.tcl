@@ -180,7 +180,6 @@ proc collect {pipe job} {
 launch
 vwait all_done
 
-
 # derive the smallest step and the line deviation of the integrator
 proc add_integrator {figures} {
     set codes {}

@@ -103,7 +103,6 @@ proc launch {} {
     }
 }
 
-
 # pass, MISSED, or FAILED when the run or one of its figures is missing
 proc judge {corner idc} {
     global status found gain_min gain_max inl_max

@@ -24,7 +24,6 @@ proc write_file {path text} {
     close $handle
 }
 
-
 # one gnuplot script for one PNG, 640 x 400 to keep the files small
 proc plot {name commands} {
     global plots work

@@ -6,7 +6,6 @@ source [file join $root sim measure.tcl]
 set results [file join $root doc results]
 set corners {tt ss_cold ss_hot ff_hot ff_cold}
 
-
 # a list-table from a caption, headings and rows of cells
 proc list_table {caption headings rows} {
     set lines [list ".. list-table:: $caption" "   :header-rows: 1" ""]
