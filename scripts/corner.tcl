@@ -22,6 +22,15 @@ set spice_init {
     {set ngbehavior=hsa}
 }
 
+# make ngspice runs from this process read the kit as signoff does
+proc use_spice_init {run_dir} {
+    global spice_init env
+    set handle [open [file join $run_dir .spiceinit] w]
+    puts $handle [join $spice_init \n]
+    close $handle
+    set env(SPICE_USERINIT_DIR) $run_dir
+}
+
 proc header {name} {
     global corners env
     if {![dict exists $corners $name]} {

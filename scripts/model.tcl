@@ -3,6 +3,7 @@
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
+source [file join $model::root sim measure.tcl]
 
 proc model::require {tool} {
     if {[auto_execok $tool] eq ""} {
@@ -97,7 +98,7 @@ proc model::run {simulator executable params stimulus {trace ""} {trace_every ""
         if {![regexp {^([\w.-]+) = (\S+)$} [string trim $line] -> name value]} {
             continue
         }
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        if {![measure::is_number $value]} {
             error "model: $simulator printed $name = $value, which is not a number"
         }
         if {[dict exists $figures $name]} {

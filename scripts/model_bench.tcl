@@ -44,10 +44,7 @@ puts $handle "* channel top for the model benches\n$tops"
 close $handle
 
 # read the kit as signoff does
-set handle [open [file join $run_dir .spiceinit] w]
-puts $handle [join $spice_init \n]
-close $handle
-set env(SPICE_USERINIT_DIR) $run_dir
+use_spice_init $run_dir
 cd $run_dir
 
 # run one deck of sim/model in the run folder: {log seconds}
@@ -90,19 +87,6 @@ proc logged {log name} {
     return $value
 }
 
-# rows of a complex table between two frequencies: {freqs {re im}...}
-proc band {table name from to} {
-    set freqs {}
-    set values {}
-    foreach f [dict get $table frequency] value [dict get $table $name] {
-        if {$f >= $from && $f <= $to} {
-            lappend freqs $f
-            lappend values $value
-        }
-    }
-    return [list $freqs $values]
-}
-
 # samples between two times: {times values}
 proc window {times values from to} {
     set kept_times {}
@@ -114,6 +98,11 @@ proc window {times values from to} {
         }
     }
     return [list $kept_times $kept_values]
+}
+
+# rows of a complex table between two frequencies: {freqs {re im}...}
+proc band {table name from to} {
+    return [window [dict get $table frequency] [dict get $table $name] $from $to]
 }
 
 # coefficients of a fitted section as parameters prefix_n0..n5, prefix_d1..d5

@@ -50,10 +50,7 @@ puts $handle $body
 close $handle
 
 # read the kit as signoff does
-set handle [open [file join $run_dir .spiceinit] w]
-puts $handle [join $spice_init \n]
-close $handle
-set env(SPICE_USERINIT_DIR) $run_dir
+use_spice_init $run_dir
 
 puts "running [file tail $deck] at $corner in $run_dir"
 cd $run_dir
