@@ -66,7 +66,7 @@ unit:
 # behavioural model of the channel in Icarus and Verilator, and its tests alone
 .PHONY: model model-test
 model:
-	tclsh scripts/model.tcl $(BUILD)/model
+	tclsh model/runner.tcl $(BUILD)/model
 
 model-test:
 	@mkdir -p $(BUILD)/model
@@ -74,7 +74,7 @@ model-test:
 	@grep -Eq 'Total.*Failed[[:space:]]+0$$' $(BUILD)/model/test.log
 
 # one bench at one corner while designing: make sim BENCH=peaking CORNER=ss_hot
-sim: channel
+sim: channel layout
 	signoff sim signoff/noonshaper.toml $(BENCH) --corner $(CORNER)
 
 # one plain deck at one corner: make block DECK=sim/blocks/fvf_loop.sp CORNER=ss_cold (VIEW=extracted)
@@ -110,7 +110,7 @@ area: netlist
 
 # block and channel benches at the corner crossings, outside CI
 .PHONY: crossings
-crossings: channel-extracted
+crossings: channel channel-extracted
 	tclsh scripts/crossings.tcl
 
 # limits of use outside CI, on the extracted band-pass stage, three runs at once

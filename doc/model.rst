@@ -54,7 +54,7 @@ is a transient of its own rather than the circuit's.
 Parameters
 ----------
 
-``scripts/model_bench.tcl`` measures every parameter on the transistors at one
+``model/bench.tcl`` measures every parameter on the transistors at one
 corner, in ngspice, and writes them to ``params.txt`` in its run folder:
 
 .. list-table::
@@ -62,15 +62,15 @@ corner, in ngspice, and writes them to ``params.txt`` in its run folder:
 
    * - Deck
      - What it measures
-   * - ``sim/model/ac.sp``
+   * - ``model/decks/ac.sp``
      - The channel in place, with the SiPM model and the 2 pF load. AC ratios
        csa_out/I, fvf_out/csa_out and sh_out/fvf_out at every code, the preamplifier
        at GAIN = 1, and a 0.1 uA/us ramp of DC input current for the follower's
        headroom (where its slope halves).
-   * - ``sim/model/swing.sp``
+   * - ``model/decks/swing.sp``
      - The band-pass stage driven 0.45 V each way from the follower's baseline, for
        its output swing.
-   * - ``sim/model/peak_det.sp``
+   * - ``model/decks/peak_det.sp``
      - The peak detector with its bias block, driven by CR-RC2 pulses of 0.02 to 0.4 V
        on the shaper baseline: gain and track offset from a line through the held
        heights, pedestal, droop over 2 us of HOLD, reset and tracking time constants,
@@ -145,7 +145,7 @@ Running it
      - builds both simulators into ``build/model``
    * - ``make model-test``
      - the model's tests with known answers, in both simulators
-   * - ``tclsh scripts/model_bench.tcl CORNER DIR``
+   * - ``tclsh model/bench.tcl CORNER DIR``
      - the parameters and the comparison at one corner, outside signoff, with the
        band-pass stage extracted (``make channel-extracted`` first); add ``params``
        to stop after the parameters
@@ -216,7 +216,7 @@ copy of the project:
      - function_tt, 5.60 mV/pe against at least 6 (signoff run, tt)
 
 The second one moves the model. With the patch applied to a copy and
-``tclsh scripts/model_bench.tcl tt DIR`` run there (band-pass stage
+``tclsh model/bench.tcl tt DIR`` run there (band-pass stage
 extracted), the measured Rf Cf rose from 4548 to 6793 ns while Rf stayed at
 149.7 kOhm, and the model's held amplitude of a 25-pe event fell from 199.4 mV
 (the signoff run's model bench at tt) to 142.3 mV. The transistors gave

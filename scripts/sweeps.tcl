@@ -2,7 +2,7 @@
 # Long sweeps on the behavioural model
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts model.tcl]
+source [file join $root model runner.tcl]
 source [file join $root sim measure.tcl]
 
 set corners {tt ss_cold ss_hot ff_hot ff_cold}
@@ -19,7 +19,7 @@ proc corner_parameters {} {
         file delete -force $dir
         file mkdir $dir
         puts "sweeps: parameters of $corner in $dir"
-        lappend jobs $corner [open "| tclsh [file join $root scripts model_bench.tcl] $corner $dir params 2>@1"]
+        lappend jobs $corner [open "| tclsh [file join $root model bench.tcl] $corner $dir params 2>@1"]
     }
     set failed {}
     foreach {corner channel} $jobs {

@@ -7,7 +7,7 @@ set build_dir [file join [file dirname $here] build tests model]
 set run_dir [file join $build_dir runs]
 file mkdir $run_dir
 configure -tmpdir $build_dir
-source [file join $here .. scripts model.tcl]
+source [file join $here .. model runner.tcl]
 
 set cases [file join $here cases]
 set ideal [file join $cases model_ideal.params]

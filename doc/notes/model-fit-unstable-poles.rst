@@ -20,7 +20,7 @@ without bound.
 Fix
 ---
 
-``scripts/model_bench.tcl`` now tries a short list of orders and bands for
+``model/bench.tcl`` now tries a short list of orders and bands for
 each block and takes the first fit that is stable by a Routh test
 (``measure::stable``) and within 3% of the response. It stops with an error
 when none is. At ss_hot the band-pass stage takes the fifth order to 50 MHz

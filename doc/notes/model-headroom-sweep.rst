@@ -18,7 +18,7 @@ Fix
 ---
 
 The headroom now comes from a transient ramp of 0.1 uA/us from -6 to 6 uA
-(``sim/model/ac.sp``), slow against the 4.5 us reset decay, so csa_out lags
+(``model/decks/ac.sp``), slow against the 4.5 us reset decay, so csa_out lags
 the current by only 0.45 uA. The clip points are where the slope of fvf_out
 against the current halves (``measure::clip_points``). The whole model bench,
 the model's builds included, then took 102 s at tt (one ``signoff sim`` run).

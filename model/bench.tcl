@@ -4,7 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts corner.tcl]
 source [file join $root scripts channel.tcl]
-source [file join $root scripts model.tcl]
+source [file join $root model runner.tcl]
 source [file join $root sim measure.tcl]
 
 set codes {1 2 3 4 5 6 7}
@@ -35,7 +35,7 @@ if {[info exists env(SIGNOFF_DIR)]} {
     }
     set tops ""
 } else {
-    puts stderr "usage: model_bench.tcl CORNER RUN_DIR ?params? (or under signoff)"
+    puts stderr "usage: bench.tcl CORNER RUN_DIR ?params? (or under signoff)"
     exit 2
 }
 set top_path [file join $run_dir channel_top.spice]
@@ -47,10 +47,10 @@ close $handle
 use_spice_init $run_dir
 cd $run_dir
 
-# run one deck of sim/model in the run folder: {log seconds}
+# run one deck of model/decks in the run folder: {log seconds}
 proc run_deck {name {overrides {}}} {
     global root run_dir header_path netlist_path top_path
-    set handle [open [file join $root sim model $name.sp]]
+    set handle [open [file join $root model decks $name.sp]]
     set text [read $handle]
     close $handle
     set text [string map [list {$SIGNOFF_HEADER} $header_path {$SIGNOFF_NETLIST} $netlist_path \

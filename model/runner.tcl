@@ -152,10 +152,10 @@ proc model::write_params {path parameters {title "Channel model parameters"}} {
     close $handle
 }
 
-# build both simulators when run as a script (tclsh scripts/model.tcl DIR)
+# build both simulators when run as a script (tclsh model/runner.tcl DIR)
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
-        puts stderr "usage: model.tcl DIR"
+        puts stderr "usage: runner.tcl DIR"
         exit 2
     }
     foreach simulator {icarus verilator} {

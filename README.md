@@ -145,7 +145,7 @@ make sweep-pileup       # 10-pe events at random times, 10 kHz to 4 MHz, tt (doc
 make plots              # the datasheet plots and table from the last signoff run and the sweeps
 ```
 
-`tclsh scripts/model_bench.tcl CORNER DIR` measures the model's parameters at
+`tclsh model/bench.tcl CORNER DIR` measures the model's parameters at
 one corner and compares the model with the transistors, as the `model` bench
 of the signoff run does.
 
@@ -168,8 +168,7 @@ prints it after the sign-off.
 | sim/blocks/ | block testbenches, and sim/blocks/crossings.toml, the configuration that the crossings run through |
 | sim/review/ | design-review runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| model/ | the real-number SystemVerilog model and its testbench |
-| scripts/model.tcl, scripts/model_bench.tcl, sim/model/ | building and running the model, and its parameter decks |
+| model/ | the real-number SystemVerilog model and its testbench, its runner (runner.tcl), its parameter bench (bench.tcl) and the parameter decks (decks/) |
 | scripts/sweeps.tcl, scripts/results_tables.tcl | the long sweeps on the model and their tables |
 | scripts/plots.tcl, scripts/datasheet_table.tcl | the datasheet plots and its table of characteristics |
 | tests/ | tests of the measurements and of the model (inputs in tests/cases), and the planted faults |
