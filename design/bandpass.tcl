@@ -302,15 +302,32 @@ set m3x [expr {($unit + 1.86) / 2.0}]
 set m3y [expr {$unit / 2.0 + 0.2}]
 set left [expr {$x0 - $m3x}]
 set right [expr {$x0 + 7 * $px + $m3x}]
-rect metal3 $left [expr {$y0 - $m3y}] $right [expr {$y0 + 2 * $py + $m3y}]
-rect metal3 $left [expr {$y0 + 4 * $py - $m3y}] $right [expr {$y0 + 6 * $py + $m3y}]
+proc gapx {c} { list [expr {$::x0 + $c * $::px + $::m3x}] [expr {$::x0 + ($c + 1) * $::px - $::m3x}] }
+
+# Draw one band per row and join the rows in the column gaps only. The metal5
+# top-plate tracks cross the row gaps, where metal3 under them added about
+# 0.5 fF to every unit.
+foreach r {0 1 2 4 5 6} {
+    rect metal3 $left [expr {$y0 + $r * $py - $m3y}] $right [expr {$y0 + $r * $py + $m3y}]
+}
+for {set c 0} {$c < 7} {incr c} {
+    lassign [gapx $c] gl gr
+    rect metal3 $gl [expr {$y0 - $m3y}] $gr [expr {$y0 + 2 * $py + $m3y}]
+    rect metal3 $gl [expr {$y0 + 4 * $py - $m3y}] $gr [expr {$y0 + 6 * $py + $m3y}]
+}
 rect metal3 [expr {$x0 + 4 * $px - $m3x}] [expr {$y0 + 3 * $py}] \
     [expr {$x0 + 4 * $px + $m3x}] [expr {$y0 + 4 * $py}]
+
+# Join the out plates of row 3 down to the strap in the same way
 set strap [expr {$y0 + 2 * $py + 6.0}]
-rect metal3 $left [expr {$strap - 0.4}] [expr {$x0 + 3 * $px + $m3x}] [expr {$y0 + 3 * $py + $m3y}]
-rect metal3 [expr {$x0 + 5 * $px - $m3x}] [expr {$strap - 0.4}] $right [expr {$y0 + 3 * $py + $m3y}]
+rect metal3 $left [expr {$y0 + 3 * $py - $m3y}] [expr {$x0 + 3 * $px + $m3x}] [expr {$y0 + 3 * $py + $m3y}]
+rect metal3 [expr {$x0 + 5 * $px - $m3x}] [expr {$y0 + 3 * $py - $m3y}] $right [expr {$y0 + 3 * $py + $m3y}]
+foreach c {0 1 2 5 6} {
+    lassign [gapx $c] gl gr
+    rect metal3 $gl [expr {$strap - 0.4}] $gr [expr {$y0 + 3 * $py}]
+}
 set xout [expr {$x0 + 106.4}]
-hwire metal3 [expr {$x0 + 3 * $px}] [expr {$xout + 0.25}] $strap 0.8
+hwire metal3 [lindex [gapx 0] 0] [expr {$xout + 0.25}] $strap 0.8
 
 # Join the in plates through the contact strips right of column 4
 lassign [mimstrip $unit [expr {$x0 + 4 * $px}] $y0] sl sb sr
