@@ -65,7 +65,7 @@ The matching follows what sets the stage's figures:
 - The input pair sets the offset, so M1 and M2 are nine two-finger pieces each in ABBA order, with a dummy piece on ``vdd`` at each end.
 - The mirror M3 and M4 (single 4 um fingers) are interleaved ABABBA. The sinks Msk1 and Msk2 set how the pair current splits, so they sit side by side with the same neighbours.
 - Every tau is a ratio of unit counts, so R2, the seven R3 units and the seven units of the vcm filter form one row of equal res_high_po units, with a dummy unit at each end.
-- The 56 units of C2 and C3 form one common-centroid array of 8 by 7 inside a ring of dummy units, whose plates are tied to ``vss``. Each bank bit is point-symmetric about the centre of the array, and the seven C3 units fill the middle row, so the centroids of C2 and C3 coincide. C3b0 and one C2b0 unit share the two centre cells, the only half-pitch offset left.
+- The 56 units of C2 and C3 form one common-centroid array of 8 by 7 inside a ring of dummy units, whose plates are tied to ``vss``. Each bank bit is point-symmetric about the centre of the array, and the seven C3 units fill the middle row, so the centroids of C2 and C3 coincide. C3b0 and one C2b0 unit share the two centre cells, the only half-pitch offset left. The bottom plates of each row are one metal3 band, and the rows are joined only in the column gaps, so the metal5 top-plate tracks cross no bottom plate between rows.
 
 The array, top row first (A, B, C are C2b2, C2b1, C2b0 with the bottom plate on ``in``; a, b, c are C3b2, C3b1, C3b0 with the bottom plate on ``out``):
 
@@ -79,9 +79,9 @@ The array, top row first (A, B, C are C2b2, C2b1, C2b0 with the bottom plate on 
     A B A A C A B A
     B B A C A A B A
 
-``signoff run signoff/bandpass.toml`` finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match of 63 devices and 11 ports. Magic extracts 1,914 fF of wiring capacitance. Note two parts of it:
+``signoff run signoff/bandpass.toml`` finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match of 63 devices and 11 ports. Magic extracts 1,900 fF of wiring capacitance. Note two parts of it:
 
-- Magic counts the metal4 of each unit's top-plate contact over the merged metal3 bottom plates as wiring, about 5.6% of the unit in parallel with every C2 and C3 bit and 21 fF across Cc. The MIM top plate lies between those two metals, so most of this is likely not real. It raises tau by about 5% in the extracted netlist, which the peaking rows carry.
+- Magic puts 7.3 to 8.6 fF in parallel with every C2 and C3 unit (5.2% to 6.2% of the unit at tt) and 21 fF across Cc. About 5.6 fF of each unit's share is counted twice. The kit's extraction rules let the metal4 on each top plate couple to the metal3 bottom plate through the MIM, whose capacitance the device model already contains. No layout change removes this, so the extracted tau is 5% to 7% longer than the schematic's over the corners and the peaking rows carry it. An extraction that shields the overlap gives peaking times about 2% shorter at ss_hot and ff_cold. The figures are in the note *Extra capacitance on the band-pass MIM units*.
 - A metal2 supply track runs between ``out`` and ``n1``, which otherwise coupled by about 20 fF across M6 and bypassed Rz. The coupling is now 6.6 fF.
 
 The planted layout fault (``tests/faults/bank_unit_on_wrong_bit.patch``) moves one C2b2 unit onto C2b1 in the array map. LVS then finds 27 and 15 units where the schematic has 28 and 14.
@@ -120,29 +120,29 @@ pm_min_deg (codes 1 to 7)   extracted 61.5    64.1    64.9    61.8    57.4
 fc_code1_mhz                schematic 183     225     141     141     254
 fc_code1_mhz                extracted 135     159     106     106     181
 fc_code7_mhz                schematic 342     453     260     268     476
-fc_code7_mhz                extracted 231     276     183     187     306
+fc_code7_mhz                extracted 232     276     183     188     307
 step_code1_tpk_ns           schematic 23.7    28.5    31.1    19.5    17.5
 step_code1_tpk_ns           extracted 26.7    31.7    34.5    22.1    19.9
 step_code7_tpk_ns           schematic 146.7   181.3   193.3   115.1   107.7
-step_code7_tpk_ns           extracted 154.7   190.1   202.7   122.3   114.5
+step_code7_tpk_ns           extracted 154.5   189.7   202.3   122.1   114.3
 step_gain_10mv_vv (code 2)  schematic 2.506   2.521   2.499   2.472   2.511
-step_gain_10mv_vv (code 2)  extracted 2.294   2.329   2.314   2.239   2.266
+step_gain_10mv_vv (code 2)  extracted 2.289   2.325   2.310   2.234   2.261
 step_linearity_ratio        schematic 1.002   1.002   1.004   1.005   1.002
 step_linearity_ratio        extracted 1.006   1.008   1.009   1.008   1.004
 swing_out_max_v             schematic 0.877   0.882   0.876   0.868   0.878
-swing_out_max_v             extracted 0.826   0.838   0.833   0.811   0.818
+swing_out_max_v             extracted 0.825   0.837   0.832   0.809   0.817
 swing_out_min_v             schematic 0.187   0.188   0.187   0.185   0.187
 swing_out_min_v             extracted 0.192   0.193   0.192   0.191   0.193
-step_code7_undershoot_mv    extracted 0.44    0.41    0.51    0.47    0.35
-code0_out_pp_mv             extracted 0.00002 0.00003 0.00036 0.00002 0.00001
+step_code7_undershoot_mv    extracted 0.43    0.40    0.49    0.45    0.34
+code0_out_pp_mv             extracted 0.00002 0.00002 0.00035 0.00002 0.00001
 code0_idd_ua                extracted 0.0011  0.0013  0.0050  0.0016  0.0009
-op_idd_ua                   extracted 396     373     388     412     400
+op_idd_ua                   extracted 396     373     388     411     400
 op_offset_mv                extracted -0.68   0.62    -0.82   -3.51   -0.42
 =========================== ========= ======= ======= ======= ======= =======
 
 The supply current excludes the 10 uA that the bias block sources into ``ib``. The linearity ratio is the gain per volt of the -250 mV step over that of the -10 mV step. The extracted stage still reaches 0.2 V and 0.75 V with the same gain within 1%, so the peak detector's input range holds at every corner.
 
-The extracted stage is slower. Its loop crosses about 30% lower and peaks about 3 ns later at code 1 and 8 ns later at code 7, mostly because of the wiring on ``n1`` and ``out`` and the extra capacitance that Magic puts in parallel with the banks and Cc. Its step gain at code 2 is 8% lower. A run of the step bench at tt with every extracted capacitor removed gives back the schematic's gain, while one without the capacitance on the bank plates and the switch node does not, and one without that on ``vsum`` and ``vn`` recovers about a fifth of the loss. The rest comes from the wiring elsewhere in the stage. The channel rows carry all of this, and the unit RC and the preamplifier's zero were set from the channel on the extracted stage.
+The extracted stage is slower. Its loop crosses about 30% lower and peaks about 3 ns later at code 1 and 8 ns later at code 7, mostly because of the wiring on ``n1`` and ``out`` and the extra capacitance that Magic puts in parallel with the banks and Cc, most of which it counts twice. Its step gain at code 2 is 8% lower. A run of the step bench at tt with every extracted capacitor removed gives back the schematic's gain, while one without the capacitance on the bank plates and the switch node does not, and one without that on ``vsum`` and ``vn`` recovers about a fifth of the loss. The rest comes from the wiring elsewhere in the stage. The channel rows carry all of this, and the unit RC and the preamplifier's zero were set from the channel on the extracted stage.
 
 The offset at ff_hot is systematic. There the sinks take a smaller share of the pair current, the mirror runs at a higher density than M6, and ``n1`` sits about 18 mV below ``d1``. The offset is a fixed shift of the sh_out baseline, which the peak detector starts from after RESET.
 
@@ -157,4 +157,5 @@ What was not run
 * Mismatch of the stage alone was not run. The channel's mismatch rows run on the extracted stage, where every unit and finger draws its own mismatch.
 * The OTA's open-loop GBW and second pole were not measured on their own. The closed-stage crossings and margins above stand for them.
 * Antenna and density rules were not checked (signoff does not run them for this block).
+* The channel rows were not run again after the bottom plates were split into row bands. Two peaking runs at ss_hot and ff_cold moved by about 0.1% (see the note *Extra capacitance on the band-pass MIM units*).
 * The per-device noise breakdown of the first cut was not repeated on the extracted stage.
