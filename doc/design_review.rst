@@ -37,8 +37,8 @@ Findings
      - Rows pm_shaper_25 and pm_shaper_175 (signoff). A small step at code 7
        (``sim/blocks/bandpass_step.sp``).
      - Met: 74.5 deg and 57.8 deg at ff_cold on the extracted stage. The
-       block loop bench crosses at 135 MHz (code 1) and 231 MHz (code 7) at
-       tt, and the code-7 step of the block bench undershoots by 0.51 mV at
+       block loop bench crosses at 135 MHz (code 1) and 232 MHz (code 7) at
+       tt, and the code-7 step of the block bench undershoots by 0.49 mV at
        most (both extracted).
    * - DR2
      - Code 0 removes C2 and C3, leaving R3 against the parasitic at vsum, and
