@@ -86,6 +86,13 @@ C {devices/opin.sym} -300 120 0 0 {name=p4 lab=ib_bp}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=ib_pd}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=vref_csa}
 C {devices/opin.sym} -300 240 0 0 {name=p7 lab=vcm_sh}
-C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vss}
+C {devices/opin.sym} -300 280 0 0 {name=p10 lab=ib_srv}
+C {devices/iopin.sym} -300 320 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -300 360 0 0 {name=p9 lab=vss}
 T {Every output sources 10 uA. Blocks make their own cascode biases from it.} -300 420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 780 0 0 {name=MP7 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 750 0 1 {name=l_MP7_S sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 780 0 0 {name=l_MP7_G sig_type=std_logic lab=pmirf}
+C {devices/lab_pin.sym} 480 810 0 1 {name=l_MP7_D sig_type=std_logic lab=ib_srv}
+C {devices/lab_pin.sym} 480 780 0 1 {name=l_MP7_B sig_type=std_logic lab=vdd}
+T {10 uA to the baseline servo} 500 820 0 0 0.18 0.18 {}

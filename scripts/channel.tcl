@@ -1,13 +1,15 @@
 #!/usr/bin/env tclsh
 # Channel netlist from the block netlists
 
-set blocks {bias preamp integrator fvf bandpass peak_det}
+set blocks {bias preamp servo integrator fvf bandpass peak_det}
 
 # block port -> channel net, loop pairs joined
 set joined {
-    bias       {ibias ibias ib_pre ib_pre ib_fvf ib_fvf ib_bp ib_bp ib_pd ib_pd
+    bias       {ibias ibias ib_pre ib_pre ib_fvf ib_fvf ib_bp ib_bp ib_pd ib_pd ib_srv ib_srv
                 vref_csa vref_csa vcm_sh vcm_sh vdd vdd vss vss}
-    preamp     {fb in inm in out csa_out vref vref_csa gain gain ib ib_pre vdd vdd vss vss}
+    preamp     {fb in inm in out csa_out gain gain ib ib_pre vdd vdd vss vss}
+    servo      {sense csa_out ref vref_csa sink in hold servo_gate gate servo_gate ib ib_srv
+                vdd vdd vss vss}
     integrator {in csa_out out x tau0 tau0 tau1 tau1 tau2 tau2 vdd vdd vss vss}
     fvf        {in x out fvf_out drain fvf_drain gate fvf_drain ib ib_fvf vdd vdd vss vss}
     bandpass   {in fvf_out vsum vsum vn vsum out sh_out vcm vcm_sh tau0 tau0 tau1 tau1 tau2 tau2
@@ -17,14 +19,16 @@ set joined {
 
 # the same with every loop open at its own pair of ports
 set opened [dict replace $joined \
-    preamp   {fb in inm inm out csa_out vref vref_csa gain gain ib ib_pre vdd vdd vss vss} \
+    preamp   {fb in inm inm out csa_out gain gain ib ib_pre vdd vdd vss vss} \
+    servo    {sense csa_out ref vref_csa sink in hold servo_hold gate servo_gate ib ib_srv
+              vdd vdd vss vss} \
     fvf      {in x out fvf_out drain fvf_drain gate fvf_gate ib ib_fvf vdd vdd vss vss} \
     bandpass {in fvf_out vsum vsum vn vn out sh_out vcm vcm_sh tau0 tau0 tau1 tau1 tau2 tau2
               ib ib_bp vdd vdd vss vss} \
     peak_det {in sh_out fbn fbn out out hold hold reset reset ib ib_pd vdd vdd vss vss}]
 
 set pins {in out tau0 tau1 tau2 gain hold reset ibias vdd vss}
-set loop_pins {inm fvf_gate fvf_drain vn vsum fbn}
+set loop_pins {inm fvf_gate fvf_drain vn vsum fbn servo_gate servo_hold}
 
 proc read_block {path name} {
     set handle [open $path]

@@ -4,7 +4,7 @@ dc_current: held peak from 1 to 50 pe at the 50 ns setting with a DC input curre
 .include sim/force.spice
 
 * parameters (idc is the DC input current)
-.param code=2 gain_level=0 npe=0 idc=0
+.param code=2 gain_level=0 npe=0 idc=2u
 .param t_release=300n tq=500n t_hold=800n
 
 * add the DC current beside the SiPM, in the signal's direction

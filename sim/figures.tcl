@@ -133,12 +133,11 @@ proc bench_undershoot {dir} {
     }
 }
 
-# the function row's gain (a 10-pe event) and the linearity row's INL, with a DC input current
-proc bench_dc_current {dir} {
+# the function row's gain (a 10-pe event) and the linearity row's INL, with a DC input current:
+# {gain_mv_pe inl_pct}
+proc dc_current_figures {dir} {
     set charges {1 2 5 10 20 30 40 50}
     set heights [held_heights $dir $charges]
-    measure::figure gain_mv_pe [expr {[lindex $heights [lsearch -exact $charges 10]] / 10 * 1000}]
-    measure::figure inl_pct [measure::inl_pct $charges $heights]
 
     # check the operating point that the deck read
     foreach name {csa_out_v fvf_out_v sh_out_v} {
@@ -146,6 +145,34 @@ proc bench_dc_current {dir} {
             error "$name was not measured"
         }
     }
+    return [list [expr {[lindex $heights [lsearch -exact $charges 10]] / 10 * 1000}] \
+                [measure::inl_pct $charges $heights]]
+}
+
+proc bench_dc_current {dir} {
+    lassign [dc_current_figures $dir] gain inl
+    measure::figure gain_mv_pe $gain
+    measure::figure inl_pct $inl
+}
+
+proc bench_dc_input {dir} {
+    lassign [dc_current_figures $dir] gain inl
+    measure::figure gain_dc_mv_pe $gain
+    measure::figure inl_dc_pct $inl
+}
+
+# the servo's loop at 2 uA and with no DC input current, in both ranges
+proc bench_servo {dir} {
+    set margins {}
+    foreach current {2u 0} label {2ua 0ua} {
+        foreach range {0 1} {
+            lassign [loop_margin $dir servo_${current}_gain$range] margin crossing
+            measure::figure pm_servo_${label}_gain${range}_deg $margin
+            measure::figure fc_servo_${label}_gain${range}_hz $crossing
+            lappend margins $margin
+        }
+    }
+    measure::figure pm_servo_deg [measure::lowest $margins]
 }
 
 proc bench_noise {dir} {

@@ -8,7 +8,14 @@ stability: loop gain of every feedback loop at its own port pair
 .param t_release=0 tq=1 t_hold=1
 
 * dut
-xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 inm fvf_gate fvf_drain vn vsum fbn noonshaper_loops
+xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 inm fvf_gate fvf_drain vn vsum fbn servo_gate servo_hold
++ noonshaper_loops
+
+* baseline servo: closed at DC, its gate held for AC, so that the preamplifier's
+* break does not also cross the servo's path from csa_out to IN. The servo
+* bench measures that loop.
+Lservo servo_gate servo_hold 1g
+Cservo servo_gate 0 1
 
 * probes: voltage and current injection at each break, x side first
 Vcsa inm in dc 0 ac 0
