@@ -845,3 +845,61 @@ proc measure::read_csv {path} {
     }
     return $rows
 }
+
+# least-squares polynomial with the given powers of x (for example {1 2 3}, no constant):
+# {coefficients worst}, coefficients in the order of the powers, worst the residual of
+# largest magnitude
+proc measure::polynomial_fit {xs ys powers} {
+    package require math::linearalgebra
+    check_pairs $xs $ys [expr {[llength $powers] + 1}]
+    if {[llength $powers] == 0} {
+        error "no powers to fit"
+    }
+    foreach power $powers {
+        if {![string is integer -strict $power] || $power < 0} {
+            error "power '$power' is not a whole number of at least 0"
+        }
+    }
+    if {[llength [lsort -unique -integer $powers]] != [llength $powers]} {
+        error "powers $powers repeat"
+    }
+
+    # scale the columns to unit norm before the solve
+    set norms {}
+    foreach power $powers {
+        set sum 0.0
+        foreach x $xs {
+            set sum [expr {$sum + (double($x) ** $power) ** 2}]
+        }
+        if {$sum == 0} {
+            error "x to the power $power is zero at every point"
+        }
+        lappend norms [expr {sqrt($sum)}]
+    }
+    set rows {}
+    foreach x $xs {
+        set row {}
+        foreach power $powers norm $norms {
+            lappend row [expr {double($x) ** $power / $norm}]
+        }
+        lappend rows $row
+    }
+    set solution [math::linearalgebra::leastSquaresSVD $rows $ys]
+    set coefficients {}
+    foreach value $solution norm $norms {
+        lappend coefficients [expr {$value / $norm}]
+    }
+
+    # residual of largest magnitude
+    set worst 0.0
+    foreach x $xs y $ys {
+        set fitted 0.0
+        foreach power $powers coefficient $coefficients {
+            set fitted [expr {$fitted + $coefficient * double($x) ** $power}]
+        }
+        if {abs($y - $fitted) > abs($worst)} {
+            set worst [expr {$y - $fitted}]
+        }
+    }
+    return [list $coefficients $worst]
+}

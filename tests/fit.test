@@ -156,6 +156,51 @@ test tracked-peak-garbled {a word among the samples fails} -body {
     measure::tracked_peak {0 1 2} {0 x 0} 1.0
 } -returnCodes error -match glob -result {*not a number*}
 
+# polynomial fit
+test polynomial-fit-cubic {a cubic through zero comes back from the row's charges} -body {
+    set xs {1 2 5 10 20 30 40 50}
+    set ys {}
+    foreach x $xs {
+        lappend ys [expr {8e-3 * $x + 4e-6 * $x ** 2 - 3e-8 * $x ** 3}]
+    }
+    lassign [measure::polynomial_fit $xs $ys {1 2 3}] terms worst
+    lassign $terms linear square cube
+    list [near $linear 8e-3 1e-15] [near $square 4e-6 1e-16] [near $cube -3e-8 1e-18] [expr {abs($worst) < 1e-15}]
+} -result {1 1 1 1}
+
+test polynomial-fit-constant {a constant term and a square come back} -body {
+    lassign [measure::polynomial_fit {0.05 0.1 0.2 0.3 0.4} {0.049125 0.0995 0.201 0.3035 0.407} {0 1 2}] terms
+    lassign $terms constant linear square
+    # -0.001 + u + 0.05 u^2 at every point
+    list [near $constant -0.001 1e-9] [near $linear 1.0 1e-8] [near $square 0.05 1e-7]
+} -result {1 1 1}
+
+# y = 2x + 1 with the middle point 0.5 high: the line rises by 0.1 everywhere, so the
+# middle point is 0.4 off and every other one 0.1 off
+test polynomial-fit-worst {the worst residual keeps its sign, in either order} -body {
+    set up [measure::polynomial_fit {0 1 2 3 4} {1 3 5.5 7 9} {0 1}]
+    set reversed [measure::polynomial_fit {4 3 2 1 0} {9 7 5.5 3 1} {0 1}]
+    set down [measure::polynomial_fit {0 1 2 3 4} {1 3 4.5 7 9} {0 1}]
+    list [near [lindex $up 1] 0.4 1e-12] [near [lindex $reversed 1] 0.4 1e-12] [near [lindex $down 1] -0.4 1e-12]
+} -result {1 1 1}
+
+test polynomial-fit-garbled {a word among the values fails} -body {
+    measure::polynomial_fit {1 2 3 4} {1 2 x 4} {0 1}
+} -returnCodes error -match glob -result {*'x' is not a number*}
+
+test polynomial-fit-missing {no values at all fail} -body {
+    measure::polynomial_fit {} {} {1 2}
+} -returnCodes error -match glob -result {*at least 3*}
+
+test polynomial-fit-short {as many points as terms leave nothing to check the fit} -body {
+    measure::polynomial_fit {1 2 3} {1 4 9} {1 2 3}
+} -returnCodes error -match glob -result {*at least 4*}
+
+test polynomial-fit-powers {a repeated or negative power fails} -body {
+    list [catch {measure::polynomial_fit {1 2 3 4} {1 2 3 4} {1 1}} first] $first \
+        [catch {measure::polynomial_fit {1 2 3 4} {1 2 3 4} {-1 1}} second] $second
+} -match glob -result {1 *repeat* 1 *not a whole number*}
+
 # worse of two simulators
 test largest-magnitude-order {the larger error wins in either order} -body {
     list [measure::largest_magnitude {0.5 -1.5}] [measure::largest_magnitude {-1.5 0.5}] \
