@@ -255,10 +255,13 @@ foreach index {0 1 2 3 4 5} {
     }
 }
 
-# the line's intercept is the step from the level that OUT follows up to the pedestal
-lassign [measure::line_fit $tracked $heights] pd_gain intercept
+# The curve's constant term is the step from the level that OUT follows up to the
+# pedestal, and its square term is the detector's own static nonlinearity.
+lassign [measure::polynomial_fit $tracked $heights {0 1 2}] terms
+lassign $terms intercept pd_gain square
 set pd_offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
 dict set parameters pd_gain $pd_gain
+dict set parameters pd_k2_per_v [expr {$square / $pd_gain}]
 dict set parameters pd_offset_v $pd_offset
 dict set parameters pd_track_offset_v [expr {$pd_offset + $intercept}]
 
@@ -277,6 +280,59 @@ dict set parameters pd_reset_ns [expr {($crossing - $start) * 1e9}]
 
 # clip: the 1.5 V pulse
 dict set parameters pd_high_v [measure::value_at $times $output [expr {$start + 0.88e-6}]]
+
+# static transfer of the chain in place: events of 1 to 50 pe at code 2, each against
+# the run with no event on the same time grid
+run_deck transfer
+set charges {1 2 5 10 20 30 40 50}
+set quiet [measure::read_table [file join $run_dir transfer_pe0.txt]]
+set times [measure::column $quiet time]
+set nodes {csa x fvf sh output}
+foreach node $nodes {
+    set excursions($node) {}
+}
+foreach charge $charges {
+    set table [measure::read_table [file join $run_dir transfer_pe$charge.txt]]
+    if {[measure::column $table time] ne $times} {
+        error "the event of $charge pe is not on the time grid of the run with none"
+    }
+    foreach node $nodes {
+        set sign [expr {$node in {csa x fvf} ? -1.0 : 1.0}]
+        set difference {}
+        foreach value [measure::column $table $node] base [measure::column $quiet $node] {
+            lappend difference [expr {$sign * ($value - $base)}]
+        }
+        if {$node eq "output"} {
+            lappend excursions($node) [measure::value_at $times $difference 880e-9]
+        } else {
+            lappend excursions($node) [lindex [measure::pulse_peak $times $difference 500e-9 0.0] 1]
+        }
+    }
+}
+
+# sh_out = v (1 + k2 v + k3 v^2), with v the linear excursion c1 Q
+lassign [measure::polynomial_fit $charges $excursions(sh) {1 2 3}] terms worst
+lassign $terms linear square cube
+dict set parameters shaper_k2_per_v [expr {$square / $linear ** 2}]
+dict set parameters shaper_k3_per_v2 [expr {$cube / $linear ** 3}]
+puts [format "model: shaper transfer fitted within %.3f mV" [expr {abs($worst) * 1000}]]
+
+# report where the nonlinearity sits: each stage's gain at 50 pe against 5 pe, and
+# the INL at each node
+set small [lsearch -exact $charges 5]
+set growth {}
+set previous 1.0
+foreach node {csa x fvf sh} label {preamplifier integrator follower band-pass} {
+    set ratio [expr {[lindex $excursions($node) end] / 50.0 / ([lindex $excursions($node) $small] / 5.0)}]
+    lappend growth [format "%s %+.3f%%" $label [expr {($ratio / $previous - 1.0) * 100.0}]]
+    set previous $ratio
+}
+puts "model: gain at 50 pe over 5 pe, code 2: [join $growth {, }]"
+set report {}
+foreach node $nodes label {csa_out x fvf_out sh_out OUT} {
+    lappend report [format "%s %.3f%%" $label [measure::inl_pct $charges $excursions($node)]]
+}
+puts "model: INL at code 2, 1 to 50 pe: [join $report {, }]"
 
 set params_path [file join $run_dir params.txt]
 model::write_params $params_path $parameters

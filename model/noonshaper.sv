@@ -175,7 +175,7 @@ module noonshaper ();
   localparam real STEP_NS = 0.25;
   localparam real PE_PC = 0.16;
   localparam int CODES = 7;
-  localparam int PARAMETERS = 1 + 2 * 13 + CODES * 22 + 4 + 8;
+  localparam int PARAMETERS = 1 + 2 * 13 + CODES * 22 + 4 + 2 + 9;
 
   // pins
   int code;
@@ -203,7 +203,10 @@ module noonshaper ();
   real fvf_high_v;
   real shaper_low_v;
   real shaper_high_v;
+  real shaper_k2;
+  real shaper_k3;
   real pd_gain;
+  real pd_k2;
   real pd_offset_v;
   real pd_track_offset_v;
   real pd_high_v;
@@ -241,7 +244,10 @@ module noonshaper ();
     names[index++] = "fvf_high_v";
     names[index++] = "shaper_low_v";
     names[index++] = "shaper_high_v";
+    names[index++] = "shaper_k2_per_v";
+    names[index++] = "shaper_k3_per_v2";
     names[index++] = "pd_gain";
+    names[index++] = "pd_k2_per_v";
     names[index++] = "pd_offset_v";
     names[index++] = "pd_track_offset_v";
     names[index++] = "pd_track_ns";
@@ -381,6 +387,17 @@ module noonshaper ();
     if (!(shaper_low_v < shaper_high_v))
       $fatal(1, "ERROR: shaper_low_v %g must lie below shaper_high_v %g", shaper_low_v, shaper_high_v);
     pd_gain = parameter_value("pd_gain");
+
+    // take the static transfers, which must rise over the whole swing
+    shaper_k2 = parameter_value("shaper_k2_per_v");
+    shaper_k3 = parameter_value("shaper_k3_per_v2");
+    pd_k2 = parameter_value("pd_k2_per_v");
+    if (!rises(shaper_k2, shaper_k3, shaper_low_v, shaper_high_v))
+      $fatal(1, "ERROR: the shaper transfer (shaper_k2_per_v %g, shaper_k3_per_v2 %g) does not rise over %g to %g V",
+             shaper_k2, shaper_k3, shaper_low_v, shaper_high_v);
+    if (!rises(pd_k2, 0.0, shaper_low_v, shaper_high_v))
+      $fatal(1, "ERROR: the peak detector transfer (pd_k2_per_v %g) does not rise over %g to %g V",
+             pd_k2, shaper_low_v, shaper_high_v);
     pd_offset_v = parameter_value("pd_offset_v");
     pd_track_offset_v = parameter_value("pd_track_offset_v");
     pd_high_v = parameter_value("pd_high_v");
@@ -409,6 +426,28 @@ module noonshaper ();
 
   function real pedestal();
     return vcm_v + pd_offset_v;
+  endfunction
+
+  // check that v (1 + k2 v + k3 v^2) rises everywhere from low to high
+  function automatic bit rises(real k2, real k3, real low, real high);
+    real vertex;
+    if (slope(k2, k3, low) <= 0.0 || slope(k2, k3, high) <= 0.0)
+      return 0;
+    if (k3 != 0.0) begin
+      vertex = -k2 / (3.0 * k3);
+      if (vertex > low && vertex < high && slope(k2, k3, vertex) <= 0.0)
+        return 0;
+    end
+    return 1;
+  endfunction
+
+  function automatic real slope(real k2, real k3, real level);
+    return 1.0 + 2.0 * k2 * level + 3.0 * k3 * level * level;
+  endfunction
+
+  // apply a static transfer to a linear excursion
+  function real transfer(real linear, real k2, real k3);
+    return linear * (1.0 + k2 * linear + k3 * linear * linear);
   endfunction
 
   function real clip(real value, real low, real high);
@@ -440,9 +479,9 @@ module noonshaper ();
     integrator.advance(code - 1, csa, integrated);
     fvf = clip(integrated, fvf_low_v, fvf_high_v);
 
-    // band-pass stage
+    // band-pass stage, with the static transfer of the chain up to sh_out
     bandpass.advance(code - 1, fvf, shaped);
-    sh = clip(shaped, shaper_low_v, shaper_high_v);
+    sh = clip(transfer(shaped, shaper_k2, shaper_k3), shaper_low_v, shaper_high_v);
 
     // peak detector
     if (reset) begin
@@ -452,7 +491,7 @@ module noonshaper ();
     end else begin
       // The pedestal sits a little above the level that OUT follows on a rising input,
       // so the smallest events are lost in that step.
-      target = vcm_v + pd_track_offset_v + pd_gain * sh;
+      target = vcm_v + pd_track_offset_v + pd_gain * transfer(sh, pd_k2, 0.0);
       if (target > out)
         out += (target - out) * track_fraction;
       else

@@ -120,6 +120,22 @@ proc peak_index {values} {
     return $best
 }
 
+# Held heights above the pedestal of single events at code 2, each in its own run, as
+# a dict by charge, with the shaper output at its peak as sh_CHARGE
+proc held_events {simulator params charges} {
+    set heights [dict create]
+    foreach charge $charges {
+        set stimulus [makeFile [join [list "# one $charge-pe event at code 2" \
+            "reset 0 0" "code 0 2" "event 100 $charge" "probe 200 peak" "sample 400 held" "end 400"] \
+            \n] event_$charge.stim]
+        set figures [run_model $simulator $params $stimulus]
+        set pedestal [expr {[dict get [ideal_parameters] vcm_v] + [dict get [ideal_parameters] pd_offset_v]}]
+        dict set heights $charge [expr {[dict get $figures held] - $pedestal}]
+        dict set heights sh_$charge [dict get $figures peak_sh]
+    }
+    return $heights
+}
+
 foreach simulator $simulators {
 
     # CR-RC2 peak of G (Q/Cf) 2/e^2 at 2 tau after the event, held on OUT
@@ -286,6 +302,74 @@ foreach simulator $simulators {
         set stimulus [run_model $simulator $ideal [file join $cases model_event.stim]]
         list [dict get $pins steps] [near_relative [dict get $pins held] [dict get $stimulus held] 1e-9]
     } -result {2400 1}
+
+    # static transfers, with the shaper's clip levels at 1 V so that every curve rises
+    # over the swing. The ideal chain peaks at G = 7 (Q/Cf) 2/e^2 = 10.1 mV/pe, so a
+    # 2.5-pe event reaches 25.3 mV and a 25-pe event 252.6 mV at sh.
+    test model-transfer-gain-$simulator "k2 = 0.1/V raises the gain by 2.27% from 2.5 to 25 pe in $simulator" -body {
+        set params [changed_params square.params {shaper_k2_per_v 0.1 shaper_low_v -1 shaper_high_v 1}]
+        set figures [held_events $simulator $params {2.5 25}]
+        set growth [expr {([dict get $figures 25] / 25) / ([dict get $figures 2.5] / 2.5) - 1}]
+
+        # (1 + 0.1 x 0.2526) / (1 + 0.1 x 0.02526) - 1
+        near $growth 0.02267 2e-5
+    } -result 1
+
+    test model-transfer-cube-$simulator "k3 = -0.2/V2 lowers the gain by 5.06% from 5 to 50 pe in $simulator" -body {
+        set params [changed_params cube.params {shaper_k3_per_v2 -0.2 shaper_low_v -1 shaper_high_v 1}]
+        set figures [held_events $simulator $params {5 50}]
+        set growth [expr {([dict get $figures 50] / 50) / ([dict get $figures 5] / 5) - 1}]
+
+        # (1 - 0.2 x 0.5053^2) / (1 - 0.2 x 0.05053^2) - 1
+        near $growth -0.05057 2e-5
+    } -result 1
+
+    # Q^2 against its least-squares line over the row's charges is 353.48 pe^2 off at
+    # 50 pe, which is its largest residual, so the INL is k2 G^2 353.48 over the 50-pe height
+    test model-transfer-inl-$simulator "k2 = 0.1/V gives the INL worked out by hand in $simulator" -body {
+        set params [changed_params inl.params {shaper_k2_per_v 0.1 shaper_low_v -1 shaper_high_v 1}]
+        set charges {1 2 5 10 20 30 40 50}
+        set figures [held_events $simulator $params $charges]
+        set heights {}
+        foreach charge $charges {
+            lappend heights [dict get $figures $charge]
+        }
+        set gain [expr {7 * [step_height [ideal_parameters] 0 1] * 2 / exp(2)}]
+        set full_scale [expr {$gain * 50 * (1 + 0.1 * $gain * 50)}]
+        set expected [expr {0.1 * $gain ** 2 * 353.48 / $full_scale * 100}]
+        puts [format "model: INL %.4f%% FS against %.4f%% by hand in %s" [measure::inl_pct $charges $heights] $expected $simulator]
+        near_relative [measure::inl_pct $charges $heights] $expected 2e-3
+    } -result 1
+
+    # the peak detector's own curve bends OUT and leaves sh straight
+    test model-transfer-detector-$simulator "pd_k2 = 0.1/V bends OUT by 2.27% and not sh in $simulator" -body {
+        set params [changed_params detector.params {pd_k2_per_v 0.1 shaper_low_v -1 shaper_high_v 1}]
+        set figures [held_events $simulator $params {2.5 25}]
+        set growth [expr {([dict get $figures 25] / 25) / ([dict get $figures 2.5] / 2.5) - 1}]
+        set shaper [expr {([dict get $figures sh_25] / 25) / ([dict get $figures sh_2.5] / 2.5) - 1}]
+        list [near $growth 0.02267 2e-5] [near $shaper 0 1e-9]
+    } -result {1 1}
+
+    test model-transfer-missing-$simulator "a parameter file without the shaper transfer fails in $simulator" -body {
+        set params [edited_params no_transfer.params {^shaper_k2_per_v .*$} {}]
+        run_model $simulator $params [file join $cases model_event.stim]
+    } -returnCodes error -match glob -result {*lacks shaper_k2_per_v*}
+
+    test model-transfer-garbled-$simulator "a garbled transfer term fails in $simulator" -body {
+        set params [edited_params garbled_transfer.params {^shaper_k3_per_v2 .*$} {shaper_k3_per_v2 -0.0x7}]
+        run_model $simulator $params [file join $cases model_event.stim]
+    } -returnCodes error -match glob -result {*'-0.0x7' of shaper_k3_per_v2 is not a number*}
+
+    # 1 - 3 x 2 x 0.6^2 is below zero, so the curve turns over inside the swing
+    test model-transfer-turning-$simulator "a shaper transfer that turns over within the swing fails in $simulator" -body {
+        set params [changed_params turning.params {shaper_k3_per_v2 -2 shaper_low_v -0.6 shaper_high_v 0.6}]
+        run_model $simulator $params [file join $cases model_event.stim]
+    } -returnCodes error -match glob -result {*shaper transfer*does not rise*}
+
+    test model-transfer-detector-turning-$simulator "a peak detector transfer that turns over fails in $simulator" -body {
+        set params [changed_params detector_turning.params {pd_k2_per_v -1 shaper_low_v -0.6 shaper_high_v 0.6}]
+        run_model $simulator $params [file join $cases model_event.stim]
+    } -returnCodes error -match glob -result {*peak detector transfer*does not rise*}
 
     # parameter files that must fail
     test model-params-missing-$simulator "a missing parameter file fails in $simulator" -body {
