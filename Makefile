@@ -133,13 +133,16 @@ dc-current: channel-extracted
 	tclsh scripts/dc_current.tcl
 
 # long sweeps on the behavioural model, results in doc/results
+# SWEEP_JOBS sets how many parameter benches and transistor runs go at once
 .PHONY: sweep-linearity sweep-pileup plots
+SWEEP_JOBS ?= 5
+
 sweep-linearity: channel-extracted
-	tclsh scripts/sweeps.tcl linearity
+	tclsh scripts/sweeps.tcl linearity $(SWEEP_JOBS)
 	tclsh scripts/results_tables.tcl
 
 sweep-pileup: channel-extracted
-	tclsh scripts/sweeps.tcl pileup
+	tclsh scripts/sweeps.tcl pileup $(SWEEP_JOBS)
 	tclsh scripts/results_tables.tcl
 
 # datasheet plots from the last signoff run and the sweeps; gnuplot comes from apt

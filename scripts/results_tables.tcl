@@ -56,9 +56,24 @@ if {[file exists [file join $results linearity_summary.csv]]} {
         }
         lappend rows $cells
     }
-    write_table linearity.rst [list_table \
+    set text [list_table \
         "Held gain (mV/pe) and INL (% FS) from 1 to 50 pe in 0.5 pe steps (make sweep-linearity, model)" \
         {Corner {25 ns} {50 ns} {75 ns} {100 ns} {125 ns} {150 ns} {175 ns}} $rows]
+
+    # model beside the transistors at the linearity row's charges
+    set measured [measure::read_csv [file join $results linearity_transistors.csv]]
+    set rows {}
+    foreach corner $corners {
+        set model [pick $summary corner $corner code 2]
+        set transistors [pick $measured corner $corner]
+        lappend rows [list $corner \
+            [format %.3f [dict get $model inl_spec_points_pct_fs]] [format %.3f [dict get $transistors inl_pct_fs]] \
+            [format %.2f [dict get $model gain_spec_points_mv_pe]] [format %.2f [dict get $transistors gain_mv_pe]]]
+    }
+    append text \n\n [list_table \
+        "INL (% FS) and held gain (mV/pe) at 1, 2, 5, 10, 20, 30, 40 and 50 pe, 50 ns setting (make sweep-linearity: model in Verilator, transistors from sim/linearity.sp with the band-pass stage extracted)" \
+        {Corner {Model INL} {Transistors INL} {Model gain} {Transistors gain}} $rows]
+    write_table linearity.rst $text
 
     set rows {}
     foreach corner $corners {

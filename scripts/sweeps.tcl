@@ -10,33 +10,80 @@ set codes {1 2 3 4 5 6 7}
 set work [file join $root build sweeps]
 set results [file join $root doc results]
 
-# parameters of every corner from its block benches, the corners side by side
-proc corner_parameters {} {
+# run {name command ...} with at most jobs_at_once of them at a time: {name log ...}
+proc run_jobs {commands} {
+    global jobs_at_once jobs
+    set jobs(running) 0
+    set jobs(failed) {}
+    set logs [dict create]
+    set queue $commands
+    while {[llength $queue] || $jobs(running)} {
+        while {[llength $queue] && $jobs(running) < $jobs_at_once} {
+            set queue [lassign $queue name command]
+            puts "sweeps: starting $name"
+            set channel [open |[concat $command {2>@1}]]
+            fconfigure $channel -blocking 0
+            set jobs(log,$name) ""
+            fileevent $channel readable [list job_output $channel $name]
+            incr jobs(running)
+        }
+        vwait jobs(running)
+    }
+    foreach {name command} $commands {
+        dict set logs $name $jobs(log,$name)
+        if {$name in $jobs(failed)} {
+            puts $jobs(log,$name)
+        }
+    }
+    if {[llength $jobs(failed)]} {
+        error "failed: [join $jobs(failed) {, }]"
+    }
+    return $logs
+}
+
+proc job_output {channel name} {
+    global jobs
+    append jobs(log,$name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel}]} {
+        lappend jobs(failed) $name
+    }
+    puts "sweeps: $name done"
+    incr jobs(running) -1
+}
+
+# parameters of every corner from its block benches, and for the linearity sweep the
+# transistors' linearity deck at every corner: {parameter_paths transistor_logs}
+proc corner_runs {with_transistors} {
     global corners work root
-    set jobs {}
+    set commands {}
     foreach corner $corners {
         set dir [file join $work params $corner]
         file delete -force $dir
         file mkdir $dir
-        puts "sweeps: parameters of $corner in $dir"
-        lappend jobs $corner [open "| tclsh [file join $root model bench.tcl] $corner $dir params 2>@1"]
+        lappend commands "parameters of $corner" [list tclsh [file join $root model bench.tcl] $corner $dir params]
     }
-    set failed {}
-    foreach {corner channel} $jobs {
-        set log [read $channel]
-        if {[catch {close $channel}]} {
-            lappend failed $corner
-            puts $log
+    if {$with_transistors} {
+        foreach corner $corners {
+            set dir [file join $work transistors $corner]
+            file delete -force $dir
+            lappend commands "transistor linearity at $corner" \
+                [list tclsh [file join $root scripts run_deck.tcl] [file join $root sim linearity.sp] $corner $dir extracted]
         }
     }
-    if {[llength $failed]} {
-        error "the parameter benches failed at $failed"
-    }
+    set logs [run_jobs $commands]
     set paths {}
+    set transistors {}
     foreach corner $corners {
         dict set paths $corner [file join $work params $corner params.txt]
+        if {$with_transistors} {
+            dict set transistors $corner [dict get $logs "transistor linearity at $corner"]
+        }
     }
-    return $paths
+    return [list $paths $transistors]
 }
 
 # the HOLD delay after an event, late enough for the slowest peak of each code
@@ -75,7 +122,7 @@ proc held_heights {executable path code gain charges spacing stimulus} {
 
 # fine linearity: 1 to 50 pe in 0.5 pe steps, one event every 50 us so the
 # reset decay of the last one has died away
-proc linearity {paths executable} {
+proc linearity {paths executable transistors} {
     global codes work results
     set charges {}
     for {set step 2} {$step <= 100} {incr step} {
@@ -84,7 +131,7 @@ proc linearity {paths executable} {
     set rows [list "# written by scripts/sweeps.tcl linearity, behavioural model (verilator), parameters from the block benches of each corner"]
     lappend rows "corner,code,charge_pe,held_v"
     set summary [list "# written by scripts/sweeps.tcl linearity, behavioural model (verilator)"]
-    lappend summary "corner,code,gain_mv_pe,inl_pct_fs,inl_spec_points_pct_fs"
+    lappend summary "corner,code,gain_mv_pe,inl_pct_fs,inl_spec_points_pct_fs,gain_spec_points_mv_pe"
     dict for {corner path} $paths {
         foreach code $codes {
             set heights [held_heights $executable $path $code 0 $charges 50000 \
@@ -99,11 +146,13 @@ proc linearity {paths executable} {
                 }
             }
             lassign [measure::line_fit $charges $heights] slope
+            lassign [measure::line_fit $spec_charges $spec_heights] spec_slope
             set inl [measure::inl_pct $charges $heights]
             set spec_inl [measure::inl_pct $spec_charges $spec_heights]
             puts [format "sweeps: linearity %-8s code %d  gain %.3f mV/pe  INL %.3f%% FS (%.3f%% at the row's points)" \
                       $corner $code [expr {$slope * 1000}] $inl $spec_inl]
-            lappend summary [format "%s,%d,%.4f,%.4f,%.4f" $corner $code [expr {$slope * 1000}] $inl $spec_inl]
+            lappend summary [format "%s,%d,%.4f,%.4f,%.4f,%.4f" $corner $code [expr {$slope * 1000}] $inl $spec_inl \
+                                 [expr {$spec_slope * 1000}]]
         }
     }
 
@@ -122,11 +171,27 @@ proc linearity {paths executable} {
         set inl [measure::inl_pct $charges $heights]
         puts [format "sweeps: linearity %-8s GAIN 1, code 2  gain %.3f mV/pe  INL %.3f%% FS over 2 to 100 pe" \
                   $corner [expr {$slope * 1000}] $inl]
-        lappend summary [format "%s,gain1,%.4f,%.4f," $corner [expr {$slope * 1000}] $inl]
+        lappend summary [format "%s,gain1,%.4f,%.4f,," $corner [expr {$slope * 1000}] $inl]
+    }
+
+    # the transistors at the row's charges, 50 ns setting
+    set measured [list "# written by scripts/sweeps.tcl linearity, transistors (sim/linearity.sp by scripts/run_deck.tcl, band-pass stage extracted)"]
+    lappend measured "corner,gain_mv_pe,inl_pct_fs"
+    dict for {corner log} $transistors {
+        set figures [measure::figures_of $log]
+        foreach name {gain_mv_pe inl_pct} {
+            if {![dict exists $figures $name] || ![measure::is_number [dict get $figures $name]]} {
+                error "the transistor linearity run at $corner printed no $name"
+            }
+        }
+        puts [format "sweeps: linearity %-8s code 2  gain %.3f mV/pe  INL %.3f%% FS (transistors)" \
+                  $corner [dict get $figures gain_mv_pe] [dict get $figures inl_pct]]
+        lappend measured [format "%s,%.4f,%.4f" $corner [dict get $figures gain_mv_pe] [dict get $figures inl_pct]]
     }
 
     write_file [file join $results linearity.csv] [join $rows \n]\n
     write_file [file join $results linearity_summary.csv] [join $summary \n]\n
+    write_file [file join $results linearity_transistors.csv] [join $measured \n]\n
 }
 
 # pile-up: events of one size at random times, each caught by a trigger that holds
@@ -221,15 +286,23 @@ proc pileup {paths executable} {
     write_file [file join $results pileup.csv] [join $rows \n]\n
 }
 
-if {[llength $argv] != 1 || [lindex $argv 0] ni {linearity pileup}} {
-    puts stderr "usage: sweeps.tcl linearity|pileup"
+# The parameter benches and transistor runs each hold one ngspice, and by default
+# every corner's run starts at once. A second argument sets fewer on a shared machine.
+lassign $argv sweep jobs_at_once
+if {[llength $argv] < 1 || [llength $argv] > 2 || $sweep ni {linearity pileup}
+    || ($jobs_at_once ne "" && !([string is integer -strict $jobs_at_once] && $jobs_at_once >= 1))} {
+    puts stderr "usage: sweeps.tcl linearity|pileup ?JOBS?"
     exit 2
+}
+if {$jobs_at_once eq ""} {
+    set jobs_at_once [llength $corners]
 }
 file mkdir $work $results
 set executable [model::build verilator [file join $work verilator]]
-if {[lindex $argv 0] eq "linearity"} {
-    linearity [corner_parameters] $executable
+if {$sweep eq "linearity"} {
+    lassign [corner_runs 1] paths transistors
+    linearity $paths $executable $transistors
 } else {
     set corners tt
-    pileup [corner_parameters] $executable
+    pileup [lindex [corner_runs 0] 0] $executable
 }
