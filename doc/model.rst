@@ -28,10 +28,12 @@ node's baseline, except OUT, which is absolute.
    * - Integrator and follower
      - fvf = integrator_c(s) x csa, clipped to [fvf_low_v, fvf_high_v]
    * - Band-pass stage
-     - sh = bandpass_c(s) x fvf, clipped to [shaper_low_v, shaper_high_v]
+     - sh = T(v) with v = bandpass_c(s) x fvf, clipped to [shaper_low_v, shaper_high_v]
+   * - Static transfer up to sh_out
+     - T(v) = v (1 + shaper_k2_per_v v + shaper_k3_per_v2 v^2)
    * - Peak detector, tracking
-     - OUT rises towards vcm_v + pd_track_offset_v + pd_gain x sh with pd_track_ns,
-       and falls at pd_sink_v_per_us when the input is lower
+     - OUT rises towards vcm_v + pd_track_offset_v + pd_gain (sh + pd_k2_per_v sh^2)
+       with pd_track_ns, and falls at pd_sink_v_per_us when the input is lower
    * - Peak detector, HOLD
      - OUT moves at pd_droop_v_per_us
    * - Peak detector, RESET
@@ -44,12 +46,131 @@ with Rf Cf (about 4.5 us at tt) is what leaves the undershoot after every pulse
 SiPM capacitance and the fixed zero of Rz, which set the shortest peaking time.
 The pedestal sits a few millivolts above the level that OUT follows on a rising
 input (pd_track_offset_v is lower than pd_offset_v), so a held value is about
-0.9 mV below pd_gain times the shaper peak.
+1 mV below pd_gain times the shaper peak.
 
-The model holds no noise and no nonlinearity of the amplifiers. Between its
-clip levels it is linear, so its INL shows only where the range ends. When the
-code changes during a run, the filter states carry over to the new bank, which
-is a transient of its own rather than the circuit's.
+The filters carry the small-signal gain of every block, and two static curves
+carry the way the gain changes with the level. T(v) bends the band-pass
+output and stands for the whole chain from the preamplifier to sh_out, because
+the model's filters in between are linear and most of the curvature sits in
+the band-pass stage. The square term pd_k2_per_v bends the level that OUT
+follows, which is the peak detector's own share. Both are measured at the
+50 ns setting and used at every code, and the model checks that each curve
+rises over the whole swing from shaper_low_v to shaper_high_v. The model holds
+no noise. When the code changes during a run, the filter states carry over to
+the new bank, which is a transient of its own rather than the circuit's.
+
+Static transfer
+---------------
+
+The held peak of the transistor channel bends upwards with the charge. Its
+INL at the 50 ns setting is 0.03 to 0.12% FS over the corners (linearity row),
+and a curve that rises with the level gives that shape. The parameter bench
+follows events of 1 to 50 pe through the channel in place
+(``model/decks/transfer.sp``) and prints how much each stage's gain at 50 pe
+exceeds its gain at 5 pe, with the INL at each node. A stage's gain is the
+peak excursion at its output over that at its input (csa_out per pe for the
+preamplifier).
+
+.. list-table:: Gain at 50 pe over 5 pe by stage, INL by node, and the fitted curves, code 2 (tclsh model/bench.tcl CORNER DIR, plain runs, transistors with the band-pass stage extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - Preamplifier (%)
+     - +0.02
+     - +0.03
+     - +0.25
+     - +0.04
+     - +0.01
+   * - Integrator, x over csa_out (%)
+     - 0.00
+     - +0.01
+     - +0.02
+     - +0.24
+     - 0.00
+   * - Follower, fvf_out over x (%)
+     - +0.03
+     - +0.01
+     - +0.09
+     - +0.04
+     - -0.11
+   * - Band-pass stage, sh_out over fvf_out (%)
+     - +0.25
+     - +0.21
+     - +0.27
+     - +0.61
+     - +0.26
+   * - INL at sh_out (% of its 50-pe excursion)
+     - 0.029
+     - 0.035
+     - 0.066
+     - 0.070
+     - 0.025
+   * - INL at OUT (% FS)
+     - 0.062
+     - 0.052
+     - 0.098
+     - 0.118
+     - 0.032
+   * - shaper_k2_per_v (1/V)
+     - 0.017
+     - 0.009
+     - 0.028
+     - 0.054
+     - 0.019
+   * - shaper_k3_per_v2 (1/V2)
+     - -0.019
+     - -0.003
+     - -0.025
+     - -0.067
+     - -0.032
+   * - pd_k2_per_v (1/V)
+     - 0.0033
+     - 0.0004
+     - 0.0035
+     - 0.0062
+     - 0.0013
+
+The band-pass stage is the largest share at every corner. Its gain grows by
+0.2 to 0.6% over the range, as in its own step bench, where the extracted
+stage gains more with the level than its schematic does (band-pass stage
+guide, Block results). The peak detector then adds about as much again, so
+the INL at OUT is 1.3 to 2.1 times that at sh_out. Three smaller shares depend
+on the corner:
+
+- At ff_hot the integrator's gain grows by 0.24%. It grows as much at code 1
+  and not at all at code 7, where every bit of the C1 bank is on (plain runs
+  at ff_hot with events of 5 to 50 pe), which points to the off plates of the
+  bank.
+- At ss_hot the preamplifier's step per pe grows by 0.25%.
+- The follower's gain falls again near 50 pe, where x comes near the lower
+  edge of its window. At ff_cold it falls by 0.11% and takes the INL at
+  fvf_out to 0.063%, which the band-pass stage partly makes up.
+
+The curvature is the circuit's and not the integration's. The same events at
+ff_hot with the time step held at 0.1 ns gave an INL at OUT of 0.120% against
+0.118% (plain runs).
+
+The bench fits T through zero to the peak of sh_out against the charge, and
+divides the square and cube terms by the linear one, so that T keeps the slope
+of the AC fits at zero. The fit is within 0.03 mV at every corner. The peak
+detector's gain, its square term and the step from the level that OUT follows
+up to the pedestal come from the held values of the same events from 5 pe up,
+against the peak that the model's follower reaches on each transistor sh_out
+pulse. That fit is within 0.03 mV as well.
+
+The model stops short of the transistors in two places. Below 5 pe the step
+up to the pedestal softens in the transistors, so against the line through
+the larger events they hold a 1-pe event about 0.2 mV higher than the model
+does. That sets the largest residual of their INL at tt and the slow corners,
+where the model's INL is lower. And the curvature depends on the code. Plain runs
+at ff_hot with events of 5, 10, 25 and 50 pe gave shaper_k2_per_v of 0.076
+at code 1 and 0.035 at code 7, against 0.054 at code 2, so the model's INL at
+the other settings is an estimate.
 
 Parameters
 ----------
@@ -72,9 +193,13 @@ corner, in ngspice, and writes them to ``params.txt`` in its run folder:
        its output swing.
    * - ``model/decks/peak_det.sp``
      - The peak detector with its bias block, driven by CR-RC2 pulses of 0.02 to 0.4 V
-       on the shaper baseline: gain and track offset from a line through the held
-       heights, pedestal, droop over 2 us of HOLD, reset and tracking time constants,
-       and the clip level with a 1.5 V pulse.
+       on the shaper baseline: pedestal, droop over 2 us of HOLD, reset and tracking
+       time constants, and the clip level with a 1.5 V pulse.
+   * - ``model/decks/transfer.sp``
+     - The channel in place at the 50 ns setting, with events of 1, 2, 5, 10, 20, 30,
+       40 and 50 pe and a run with none, every node on one time grid: the curve T,
+       and the peak detector's gain, square term and track offset (see Static
+       transfer).
 
 Each AC ratio is fitted by Sanathanan-Koerner iterations on the relative error
 (``measure::rational_fit``). The script takes the first of a short list of
@@ -98,7 +223,7 @@ corner (row model_agreement).
 The two simulators agree to the last printed digit. The model's tests use a
 tolerance of 1e-9 between them (``model::disagreement``).
 
-.. list-table:: Held amplitude of a 25-pe event at the 50 ns setting (model bench of the signoff run, band-pass stage extracted)
+.. list-table:: Held amplitude of a 25-pe event at the 50 ns setting (tclsh model/bench.tcl CORNER DIR, plain runs, band-pass stage extracted)
    :header-rows: 1
 
    * - Corner
@@ -107,31 +232,42 @@ tolerance of 1e-9 between them (``model::disagreement``).
      - Difference (%)
    * - tt
      - 198.59
-     - 199.44
-     - 0.43
+     - 199.62
+     - 0.52
    * - ss_cold
      - 190.60
-     - 191.69
-     - 0.57
+     - 191.61
+     - 0.53
    * - ss_hot
      - 184.54
-     - 185.59
-     - 0.57
+     - 185.64
+     - 0.60
    * - ff_hot
      - 201.87
-     - 199.62
-     - -1.12
+     - 200.92
+     - -0.47
    * - ff_cold
      - 212.33
-     - 211.51
-     - -0.39
+     - 212.32
+     - 0.00
 
-The transistor chain's gain grows by about 0.85% from 2.5 pe to 25 pe at
-ff_hot, which a linear model cannot follow, so that corner keeps the largest
-difference. At tt the transistor channel took 13.8 s of wall time for the
-event and its pedestal, Icarus 1.39 s and Verilator 0.018 s, on a loaded
+With the static transfer, the model's held value from 20 to 50 pe differs
+from the transistors' by the same share as its sh_out peak. That share is the
+error of the small-signal gain that the AC fits leave, +0.43% at tt and
+ss_cold, +0.54% at ss_hot, -0.54% at ff_hot and -0.15% at ff_cold (plain runs
+of the transfer events against the model). A further 0.1 to 0.2 mV comes from
+the pedestal, because with no event the model's OUT sinks towards the level it
+follows, while the transistors' OUT creeps up by about 0.3 mV before HOLD. The
+last signoff run was made before the model had its static transfer, and its
+model bench gave -1.12% at ff_hot and 0.43% at tt (the datasheet's model
+row).
+
+In that signoff run at tt, the transistor channel took 13.8 s of wall time for
+the event and its pedestal, Icarus 1.39 s and Verilator 0.018 s, on a loaded
 machine. Verilator was about 760 times faster than the transistors and Icarus
-about 10 times (one run, build time excluded).
+about 10 times (one run, build time excluded). The transfer deck adds about
+45 s to the parameter bench, which then took 102 s at tt and 112 s at ff_hot
+in all (plain runs, two at once).
 
 Running it
 ----------
@@ -150,14 +286,19 @@ Running it
        band-pass stage extracted (``make channel-extracted`` first); add ``params``
        to stop after the parameters
    * - ``make sweep-linearity``
-     - held peak from 1 to 50 pe in 0.5 pe steps, every code and corner
+     - held peak from 1 to 50 pe in 0.5 pe steps, every code and corner, and the
+       transistors' linearity deck (``sim/linearity.sp``) at every corner
    * - ``make sweep-pileup``
      - 10-pe events at random times from 10 kHz to 4 MHz, tt, codes 2 and 7
 
 The sweeps write their results to ``doc/results`` (``linearity.csv``,
-``linearity_summary.csv`` and ``pileup.csv``, with tables for the datasheet
-made by ``scripts/results_tables.tcl``). The datasheet gives them in its
-sections Undershoot and pile-up, GAIN = 1 and Fine linearity.
+``linearity_summary.csv``, ``linearity_transistors.csv`` and ``pileup.csv``,
+with tables for the datasheet made by ``scripts/results_tables.tcl``). The
+datasheet gives them in its sections Undershoot and pile-up, GAIN = 1 and Fine
+linearity. Each sweep starts the parameter bench of every corner at once, and
+the linearity sweep also the transistors' run of every corner. Each holds one
+ngspice, so on a shared machine you can run fewer at a time with
+``make sweep-linearity SWEEP_JOBS=2``.
 
 To place the model in a testbench of your own, use ``noonshaper_pins``. It
 advances one step of 0.25 ns at every rising edge of ``clk``, so your clock
