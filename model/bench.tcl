@@ -234,36 +234,16 @@ set early [measure::value_at $times $output [expr {$start + 0.5e-6}]]
 set late [measure::value_at $times $output [expr {$start + 2.4e-6}]]
 dict set parameters pd_sink_v_per_us [expr {max(0.0, ($early - $late) / 1.9)}]
 
-# Held heights against what the model's own follower reaches on each input pulse, so
-# that the tracking lag, which the heights already hold, is not counted twice
+# pedestal as OUT above the baseline before each event
 set offsets {}
-set tracked {}
-set heights {}
 foreach index {0 1 2 3 4 5} {
     set start [expr {$index * $period}]
     set base [measure::value_at $times $baseline [expr {$start + 0.48e-6}]]
     set before [measure::value_at $times $output [expr {$start + 0.48e-6}]]
     lappend offsets [expr {$before - $base}]
-    if {$index > 0} {
-        lassign [window $times $input [expr {$start + 0.48e-6}] [expr {$start + 0.8e-6}]] pulse_times pulse
-        set excursion {}
-        foreach value $pulse {
-            lappend excursion [expr {$value - $base}]
-        }
-        lappend tracked [measure::tracked_peak $pulse_times $excursion [expr {$track_ns * 1e-9}]]
-        lappend heights [expr {[measure::value_at $times $output [expr {$start + 0.88e-6}]] - $before}]
-    }
 }
-
-# The curve's constant term is the step from the level that OUT follows up to the
-# pedestal, and its square term is the detector's own static nonlinearity.
-lassign [measure::polynomial_fit $tracked $heights {0 1 2}] terms
-lassign $terms intercept pd_gain square
 set pd_offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
-dict set parameters pd_gain $pd_gain
-dict set parameters pd_k2_per_v [expr {$square / $pd_gain}]
 dict set parameters pd_offset_v $pd_offset
-dict set parameters pd_track_offset_v [expr {$pd_offset + $intercept}]
 
 # droop of the 0.4 V event over 2 us of HOLD
 set start [expr {5 * $period}]
@@ -281,8 +261,8 @@ dict set parameters pd_reset_ns [expr {($crossing - $start) * 1e9}]
 # clip: the 1.5 V pulse
 dict set parameters pd_high_v [measure::value_at $times $output [expr {$start + 0.88e-6}]]
 
-# static transfer of the chain in place: events of 1 to 50 pe at code 2, each against
-# the run with no event on the same time grid
+# run events of 1 to 50 pe at code 2 in place, each against the run with no event
+# on the same time grid
 run_deck transfer
 set charges {1 2 5 10 20 30 40 50}
 set quiet [measure::read_table [file join $run_dir transfer_pe0.txt]]
@@ -291,6 +271,7 @@ set nodes {csa x fvf sh output}
 foreach node $nodes {
     set excursions($node) {}
 }
+set tracked {}
 foreach charge $charges {
     set table [measure::read_table [file join $run_dir transfer_pe$charge.txt]]
     if {[measure::column $table time] ne $times} {
@@ -298,32 +279,46 @@ foreach charge $charges {
     }
     foreach node $nodes {
         set sign [expr {$node in {csa x fvf} ? -1.0 : 1.0}]
-        set difference {}
+        set difference($node) {}
         foreach value [measure::column $table $node] base [measure::column $quiet $node] {
-            lappend difference [expr {$sign * ($value - $base)}]
+            lappend difference($node) [expr {$sign * ($value - $base)}]
         }
         if {$node eq "output"} {
-            lappend excursions($node) [measure::value_at $times $difference 880e-9]
+            lappend excursions($node) [measure::value_at $times $difference($node) 880e-9]
         } else {
-            lappend excursions($node) [lindex [measure::pulse_peak $times $difference 500e-9 0.0] 1]
+            lappend excursions($node) [lindex [measure::pulse_peak $times $difference($node) 500e-9 0.0] 1]
         }
     }
+    lassign [window $times $difference(sh) 480e-9 800e-9] pulse_times pulse
+    lappend tracked [measure::tracked_peak $pulse_times $pulse [expr {$track_ns * 1e-9}]]
 }
 
-# sh_out = v (1 + k2 v + k3 v^2), with v the linear excursion c1 Q
+# fit sh_out = v (1 + k2 v + k3 v^2) through zero, with v the linear excursion c1 Q
 lassign [measure::polynomial_fit $charges $excursions(sh) {1 2 3}] terms worst
 lassign $terms linear square cube
 dict set parameters shaper_k2_per_v [expr {$square / $linear ** 2}]
 dict set parameters shaper_k3_per_v2 [expr {$cube / $linear ** 3}]
 puts [format "model: shaper transfer fitted within %.3f mV" [expr {abs($worst) * 1000}]]
 
+# Held heights from 5 pe up against what the model's own follower reaches on the same
+# sh_out pulses, so that the tracking lag, which the heights already hold, is not
+# counted twice. The constant term is the step from the level that OUT follows up to
+# the pedestal. Below 5 pe that step softens, which the model leaves out.
+set large [lsearch -exact $charges 5]
+lassign [measure::polynomial_fit [lrange $tracked $large end] [lrange $excursions(output) $large end] {0 1 2}] \
+    terms worst
+lassign $terms intercept pd_gain square
+dict set parameters pd_gain $pd_gain
+dict set parameters pd_k2_per_v [expr {$square / $pd_gain}]
+dict set parameters pd_track_offset_v [expr {$pd_offset + $intercept}]
+puts [format "model: peak detector transfer fitted within %.3f mV" [expr {abs($worst) * 1000}]]
+
 # report where the nonlinearity sits: each stage's gain at 50 pe against 5 pe, and
 # the INL at each node
-set small [lsearch -exact $charges 5]
 set growth {}
 set previous 1.0
 foreach node {csa x fvf sh} label {preamplifier integrator follower band-pass} {
-    set ratio [expr {[lindex $excursions($node) end] / 50.0 / ([lindex $excursions($node) $small] / 5.0)}]
+    set ratio [expr {[lindex $excursions($node) end] / 50.0 / ([lindex $excursions($node) $large] / 5.0)}]
     lappend growth [format "%s %+.3f%%" $label [expr {($ratio / $previous - 1.0) * 100.0}]]
     set previous $ratio
 }
