@@ -140,14 +140,16 @@ The behavioural model (`doc/model.rst`) has its own commands:
 ```
 make model              # builds the model in Icarus Verilog and Verilator (build/model)
 make model-test         # the model's tests with known answers, in both simulators
-make sweep-linearity    # 1 to 50 pe in 0.5 pe steps, every setting and corner (doc/results)
+make sweep-linearity    # 1 to 50 pe in 0.5 pe steps, every setting and corner, beside the transistors' INL (doc/results)
 make sweep-pileup       # 10-pe events at random times, 10 kHz to 4 MHz, tt (doc/results)
 make plots              # the datasheet plots and table from the last signoff run and the sweeps
 ```
 
 `tclsh model/bench.tcl CORNER DIR` measures the model's parameters at
 one corner and compares the model with the transistors, as the `model` bench
-of the signoff run does.
+of the signoff run does. The sweeps start the bench of every corner at once,
+each with its own ngspice, and `make sweep-linearity SWEEP_JOBS=2` runs two
+at a time instead.
 
 ## Pending list
 
