@@ -62,9 +62,9 @@ the new bank, which is a transient of its own rather than the circuit's.
 Static transfer
 ---------------
 
-The held peak of the transistor channel bends upwards with the charge. Its
-INL at the 50 ns setting is 0.03 to 0.12% FS over the corners (linearity row),
-and a curve that rises with the level gives that shape. The parameter bench
+The held peak of the transistor channel bends upwards with the charge,
+because the gain of the chain rises with the level. Its INL at the 50 ns
+setting is 0.03 to 0.12% FS over the corners (linearity row). The parameter bench
 follows events of 1 to 50 pe through the channel in place
 (``model/decks/transfer.sp``) and prints how much each stage's gain at 50 pe
 exceeds its gain at 5 pe, with the INL at each node. A stage's gain is the
@@ -156,8 +156,8 @@ ff_hot with the time step held at 0.1 ns gave an INL at OUT of 0.120% against
 0.118% (plain runs).
 
 The bench fits T through zero to the peak of sh_out against the charge, and
-divides the square and cube terms by the linear one, so that T keeps the slope
-of the AC fits at zero. The fit is within 0.03 mV at every corner. The peak
+divides the square and cube terms by the square and cube of the linear one, so
+that T keeps the slope of the AC fits at zero. The fit is within 0.03 mV at every corner. The peak
 detector's gain, its square term and the step from the level that OUT follows
 up to the pedestal come from the held values of the same events from 5 pe up,
 against the peak that the model's follower reaches on each transistor sh_out
@@ -166,8 +166,9 @@ pulse. That fit is within 0.03 mV as well.
 The model stops short of the transistors in two places. Below 5 pe the step
 up to the pedestal softens in the transistors, so against the line through
 the larger events they hold a 1-pe event about 0.2 mV higher than the model
-does. That sets the largest residual of their INL at tt and the slow corners,
-where the model's INL is lower. And the curvature depends on the code. Plain runs
+does. That is the largest residual of their INL, and the model's INL at the
+50 ns setting is 0.007 to 0.016% FS below theirs at every corner (Fine
+linearity in the datasheet). And the curvature depends on the code. Plain runs
 at ff_hot with events of 5, 10, 25 and 50 pe gave shaper_k2_per_v of 0.076
 at code 1 and 0.035 at code 7, against 0.054 at code 2, so the model's INL at
 the other settings is an estimate.

@@ -7,17 +7,17 @@
      - Held gain (mV/pe)
      - INL (% FS)
    * - tt
-     - 4.059
-     - 0.000
+     - 4.073
+     - 0.066
    * - ss_cold
-     - 3.886
-     - 0.000
+     - 3.894
+     - 0.045
    * - ss_hot
-     - 3.772
-     - 0.000
+     - 3.794
+     - 0.119
    * - ff_hot
-     - 4.088
-     - 0.000
+     - 4.139
+     - 0.165
    * - ff_cold
-     - 4.315
-     - 0.000
+     - 4.332
+     - 0.029

@@ -12,42 +12,76 @@
      - 150 ns
      - 175 ns
    * - tt
-     - 6.97 / 0.000
-     - 8.01 / 0.000
-     - 8.66 / 0.000
-     - 8.89 / 0.000
-     - 9.03 / 0.000
-     - 9.12 / 0.000
-     - 9.25 / 0.000
+     - 6.99 / 0.064
+     - 8.03 / 0.066
+     - 8.69 / 0.066
+     - 8.92 / 0.066
+     - 9.06 / 0.065
+     - 9.15 / 0.065
+     - 9.29 / 0.065
    * - ss_cold
-     - 7.09 / 0.000
-     - 7.69 / 0.000
-     - 8.09 / 0.000
-     - 8.19 / 0.000
-     - 8.24 / 0.000
-     - 8.28 / 0.000
-     - 8.35 / 0.000
+     - 7.10 / 0.042
+     - 7.70 / 0.045
+     - 8.11 / 0.046
+     - 8.21 / 0.047
+     - 8.26 / 0.047
+     - 8.30 / 0.047
+     - 8.37 / 0.048
    * - ss_hot
-     - 6.72 / 0.000
-     - 7.45 / 0.000
-     - 7.91 / 0.000
-     - 8.04 / 0.000
-     - 8.11 / 0.000
-     - 8.15 / 0.000
-     - 8.23 / 0.000
+     - 6.75 / 0.113
+     - 7.49 / 0.118
+     - 7.96 / 0.121
+     - 8.09 / 0.122
+     - 8.16 / 0.122
+     - 8.20 / 0.122
+     - 8.29 / 0.123
    * - ff_hot
-     - 6.54 / 0.000
-     - 8.02 / 0.000
-     - 8.98 / 0.000
-     - 9.40 / 0.000
-     - 9.68 / 0.000
-     - 9.87 / 0.000
-     - 10.09 / 0.000
+     - 6.62 / 0.167
+     - 8.12 / 0.166
+     - 9.10 / 0.158
+     - 9.52 / 0.152
+     - 9.80 / 0.148
+     - 10.00 / 0.144
+     - 10.22 / 0.140
    * - ff_cold
-     - 7.08 / 0.000
-     - 8.49 / 0.000
-     - 9.40 / 0.000
-     - 9.76 / 0.000
-     - 10.01 / 0.000
-     - 10.17 / 0.000
-     - 10.38 / 0.000
+     - 7.11 / 0.037
+     - 8.52 / 0.026
+     - 9.44 / 0.048
+     - 9.80 / 0.058
+     - 10.04 / 0.065
+     - 10.21 / 0.070
+     - 10.41 / 0.076
+
+.. list-table:: INL (% FS) and held gain (mV/pe) at 1, 2, 5, 10, 20, 30, 40 and 50 pe, 50 ns setting (make sweep-linearity: model in Verilator, transistors from sim/linearity.sp with the band-pass stage extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Model INL
+     - Transistors INL
+     - Model gain
+     - Transistors gain
+   * - tt
+     - 0.046
+     - 0.062
+     - 8.03
+     - 8.00
+   * - ss_cold
+     - 0.037
+     - 0.052
+     - 7.70
+     - 7.67
+   * - ss_hot
+     - 0.085
+     - 0.098
+     - 7.49
+     - 7.44
+   * - ff_hot
+     - 0.111
+     - 0.118
+     - 8.11
+     - 8.15
+   * - ff_cold
+     - 0.018
+     - 0.032
+     - 8.52
+     - 8.53
