@@ -235,7 +235,9 @@ GAIN = 1 switches a second 30 pF into the feedback, so the range becomes
 100 pe and the held gain falls to about half. In the preamplifier bench the
 ratio of the two gains is 0.515 to 0.522 over the five corners, and a 100-pe
 step stays within 0.06% of a straight line (``preamp_gain.sp``, schematic).
-The model's sweep of 2 to 100 pe at the 50 ns setting gives:
+The model's sweep of 2 to 100 pe at the 50 ns setting gives the table below,
+with the static transfer measured at GAIN = 0 and taken by the level at
+sh_out:
 
 .. include:: results/gain1.rst
 
@@ -256,15 +258,20 @@ Fine linearity
 --------------
 
 ``make sweep-linearity`` runs the model from 1 to 50 pe in 0.5 pe steps at
-every setting and corner. The model is linear between its clip levels, so it
-shows where the range ends and how the held gain moves with the setting and
-the corner, and the transistor rows above give the INL itself.
+every setting and corner, and the transistors' linearity bench at the 50 ns
+setting at every corner beside it. The model carries the channel's static
+transfer, measured at each corner at the 50 ns setting (see Behavioural
+model), so its INL follows the transistors' there and is an estimate at the
+other settings.
 
 .. include:: results/linearity.rst
 
 The held gain rises with the setting because the preamplifier's lag takes
-less of a longer pulse. The INL of the transistors at the same setting is in
-the table of characteristics and in the INL plot below.
+less of a longer pulse. At the 50 ns setting the model's INL is 0.007 to
+0.016% FS below the transistors' at every corner, because the transistors hold
+the smallest events a little higher than the model does. The INL of the
+transistors is also in the table of characteristics and in the INL plot
+below.
 
 .. image:: plots/linearity.png
    :width: 80%
