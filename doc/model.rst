@@ -166,12 +166,12 @@ pulse. That fit is within 0.03 mV as well.
 The model stops short of the transistors in two places. Below 5 pe the step
 up to the pedestal softens in the transistors, so against the line through
 the larger events they hold a 1-pe event about 0.2 mV higher than the model
-does. That is the largest residual of their INL, and the model's INL at the
-50 ns setting is 0.007 to 0.016% FS below theirs at every corner (Fine
-linearity in the datasheet). And the curvature depends on the code. Plain runs
-at ff_hot with events of 5, 10, 25 and 50 pe gave shaper_k2_per_v of 0.076
-at code 1 and 0.035 at code 7, against 0.054 at code 2, so the model's INL at
-the other settings is an estimate.
+does. That is the largest residual of their INL, or nearly so at ff_cold,
+and the model's INL at the 50 ns setting is 0.007 to 0.016% FS below theirs
+at every corner (Fine linearity in the datasheet). And the curvature depends
+on the code. Plain runs at ff_hot with events of 5, 10, 25 and 50 pe gave
+shaper_k2_per_v of 0.076 at code 1 and 0.035 at code 7, against 0.054 at code
+2, so the model's INL at the other settings is an estimate.
 
 Parameters
 ----------
