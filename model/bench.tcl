@@ -208,6 +208,23 @@ lassign [measure::clip_points [measure::column $ramp current] [measure::column $
 dict set parameters fvf_low_v $below
 dict set parameters fvf_high_v $above
 
+# baseline servo at the levels of the channel's operating point: the current into its
+# hold node against csa_out, the sink's gain and the hold capacitance
+lassign [run_deck servo [list hold_level [logged $ac_log servo_hold_v] in_level [logged $ac_log in_v]]] servo_log
+set curve [measure::read_table [file join $run_dir servo_curve.txt]]
+lassign [measure::logistic_fit [measure::column $curve offset] [measure::column $curve into_hold]] \
+    low high centre width
+set sink [measure::read_table [file join $run_dir servo_sink.txt]]
+lassign [measure::line_fit [measure::column $sink gate] [measure::column $sink sink]] sink_slope
+dict set parameters servo_pull_a [expr {$high - $low}]
+dict set parameters servo_leak_a [expr {-$low}]
+dict set parameters servo_width_v $width
+dict set parameters servo_hold_f [logged $servo_log hold_f]
+dict set parameters servo_gm_s [expr {-$sink_slope}]
+puts [format "model: servo pull-back %.3g nA, leak %.3g nA, width %.3g mV, centre %.3g mV from vref_csa, sink gain %.3g uS, hold %.3g pF" \
+          [expr {($high - $low) * 1e9}] [expr {-$low * 1e9}] [expr {$width * 1e3}] [expr {$centre * 1e3}] \
+          [expr {-$sink_slope * 1e6}] [expr {[logged $servo_log hold_f] * 1e12}]]
+
 # band-pass swing, from the follower's baseline
 lassign [run_deck swing [list base [logged $ac_log fvf_baseline_v]]] swing_log
 dict set parameters shaper_high_v [logged $swing_log shaper_high_v]

@@ -175,7 +175,7 @@ module noonshaper ();
   localparam real STEP_NS = 0.25;
   localparam real PE_PC = 0.16;
   localparam int CODES = 7;
-  localparam int PARAMETERS = 1 + 2 * 13 + CODES * 22 + 4 + 2 + 9;
+  localparam int PARAMETERS = 1 + 2 * 13 + 5 + CODES * 22 + 4 + 2 + 9;
 
   // pins
   int code;
@@ -189,8 +189,13 @@ module noonshaper ();
   real sh;
   real out;
 
-  // charge that arrives in the next step
+  // charge that arrives in the next step, and a DC input current beside it
   real charge_pc;
+  real dc_a;
+
+  // baseline servo: hold node excursion and the sink current it adds at IN
+  real servo_hold_v;
+  real servo_a;
 
   // parameter file
   string names[PARAMETERS];
@@ -214,6 +219,12 @@ module noonshaper ();
   real reset_fraction;
   real sink_step_v;
   real droop_step_v;
+  real servo_pull_a;
+  real servo_leak_a;
+  real servo_width_v;
+  real servo_centre_v;
+  real servo_step_per_a;
+  real servo_gm_s;
 
   rational_section #(.BANKS(2), .STEP_NS(STEP_NS)) preamp_decay ();
   rational_section #(.BANKS(2), .STEP_NS(STEP_NS)) preamp_lag ();
@@ -236,6 +247,11 @@ module noonshaper ();
       names[index++] = $sformatf("preamp_g%0d_decay_ns", g);
       name_section($sformatf("preamp_g%0d_lag", g), index);
     end
+    names[index++] = "servo_pull_a";
+    names[index++] = "servo_leak_a";
+    names[index++] = "servo_width_v";
+    names[index++] = "servo_hold_f";
+    names[index++] = "servo_gm_s";
     for (int c = 1; c <= CODES; c++) begin
       name_section($sformatf("integrator_c%0d", c), index);
       name_section($sformatf("bandpass_c%0d", c), index);
@@ -408,6 +424,18 @@ module noonshaper ();
       $fatal(1, "ERROR: pd_sink_v_per_us must not be negative");
     droop_step_v = parameter_value("pd_droop_v_per_us") * STEP_NS / 1000.0;
 
+    // take the servo, whose pull-back on the hold node equals its leak at csa = 0
+    servo_pull_a = positive("servo_pull_a");
+    servo_leak_a = positive("servo_leak_a");
+    if (!(servo_leak_a < servo_pull_a))
+      $fatal(1, "ERROR: servo_leak_a %g must lie below servo_pull_a %g", servo_leak_a, servo_pull_a);
+    servo_width_v = positive("servo_width_v");
+    servo_centre_v = servo_width_v * $ln(servo_pull_a / servo_leak_a - 1.0);
+    servo_step_per_a = STEP_NS * 1e-9 / positive("servo_hold_f");
+    servo_gm_s = parameter_value("servo_gm_s");
+    if (servo_gm_s < 0.0)
+      $fatal(1, "ERROR: servo_gm_s must not be negative");
+
     // start at rest with code 1, GAIN 0, RESET asserted and OUT at the pedestal
     preamp_decay.clear();
     preamp_lag.clear();
@@ -418,6 +446,9 @@ module noonshaper ();
     reset = 1;
     hold = 0;
     charge_pc = 0.0;
+    dc_a = 0.0;
+    servo_hold_v = 0.0;
+    servo_a = 0.0;
     csa = 0.0;
     fvf = 0.0;
     sh = 0.0;
@@ -471,9 +502,15 @@ module noonshaper ();
     current_a = charge_pc * 1e-12 / (STEP_NS * 1e-9);
     charge_pc = 0.0;
 
-    // preamplifier
-    preamp_decay.advance(gain, current_a, decayed);
+    // preamplifier, less the servo's added sink at IN
+    preamp_decay.advance(gain, current_a + dc_a - servo_a, decayed);
     preamp_lag.advance(gain, decayed, csa);
+
+    // Servo: the pull-back raises the hold node while csa is above its centre, the
+    // leak lowers it always, and a lower hold node sinks more at IN.
+    servo_hold_v += (servo_pull_a / (1.0 + $exp(-(csa - servo_centre_v) / servo_width_v)) - servo_leak_a)
+                    * servo_step_per_a;
+    servo_a = -servo_gm_s * servo_hold_v;
 
     // integrator and follower
     integrator.advance(code - 1, csa, integrated);

@@ -77,6 +77,9 @@ module testbench ();
       end else if (command == "event") begin
         if (!is_number(argument))
           fail($sformatf("charge '%s' is not a number", argument));
+      end else if (command == "current") begin
+        if (!is_number(argument))
+          fail($sformatf("current '%s' is not a number", argument));
       end else if (command == "sample" || command == "probe") begin
         if (!is_name(argument))
           fail($sformatf("'%s' is not a name", argument));
@@ -102,6 +105,8 @@ module testbench ();
       channel.hold = level(argument) == 1;
     end else if (command == "event") begin
       channel.inject(argument.atoreal());
+    end else if (command == "current") begin
+      channel.dc_a = argument.atoreal() * 1e-6;
     end else begin
       printed_names.push_back(argument);
       printed_probes.push_back(command == "probe");
@@ -129,6 +134,7 @@ module testbench ();
         $display("%s_fvf = %.15g", printed_names[0], channel.fvf);
         $display("%s_sh = %.15g", printed_names[0], channel.sh);
         $display("%s_out = %.15g", printed_names[0], channel.out);
+        $display("%s_servo = %.15g", printed_names[0], channel.servo_a);
       end else begin
         $display("%s = %.15g", printed_names[0], channel.out);
       end

@@ -903,3 +903,47 @@ proc measure::polynomial_fit {xs ys powers} {
     }
     return [list $coefficients $worst]
 }
+
+# Logistic step low + (high - low) / (1 + exp(-(x - centre) / width)) through a rising
+# curve that reaches both its ends: {low high centre width}. The ends are the curve's
+# own extremes, and the centre and width come from a line through the logit of the
+# points between 5% and 95% of the way.
+proc measure::logistic_fit {xs ys} {
+    check_pairs $xs $ys 5
+    set order [lsort -real -indices $xs]
+    set xs [lmap index $order {lindex $xs $index}]
+    set ys [lmap index $order {lindex $ys $index}]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    set span [expr {$high - $low}]
+    if {!($span > 0) || [lindex $ys end] <= [lindex $ys 0]} {
+        error "the curve does not rise"
+    }
+
+    # both ends must be flat, within 2% of the step over the outer three points
+    foreach end {{0 2} {end-2 end}} level [list $low $high] {
+        foreach value [lrange $ys {*}$end] {
+            if {abs($value - $level) > 0.02 * $span} {
+                error "the curve does not reach its [expr {$level == $low ? "low" : "high"}] end"
+            }
+        }
+    }
+
+    set kept_xs {}
+    set logits {}
+    foreach x $xs y $ys {
+        set fraction [expr {($y - $low) / $span}]
+        if {$fraction >= 0.05 && $fraction <= 0.95} {
+            lappend kept_xs $x
+            lappend logits [expr {log($fraction / (1.0 - $fraction))}]
+        }
+    }
+    if {[llength $kept_xs] < 3} {
+        error "only [llength $kept_xs] points lie within the step"
+    }
+    lassign [line_fit $kept_xs $logits] slope intercept
+    if {$slope <= 0} {
+        error "the step does not rise"
+    }
+    return [list $low $high [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
+}

@@ -215,4 +215,47 @@ test largest-magnitude-empty {no figure at all fails} -body {
     measure::largest_magnitude {}
 } -returnCodes error -match glob -result {*at least 1*}
 
+# logistic step of the servo's hold current against csa_out
+proc logistic_curve {low high centre width} {
+    set xs {}
+    set ys {}
+    for {set index -40} {$index <= 40} {incr index} {
+        set x [expr {$index * 1e-3}]
+        lappend xs $x
+        lappend ys [expr {$low + ($high - $low) / (1.0 + exp(-($x - $centre) / $width))}]
+    }
+    return [list $xs $ys]
+}
+
+test logistic-known {a known step gives its ends, centre and width} -body {
+    lassign [logistic_curve -1e-9 29e-9 0.01 0.0035] xs ys
+    lassign [measure::logistic_fit $xs $ys] low high centre width
+    list [near $low -1e-9 1e-12] [near $high 29e-9 3e-11] [near $centre 0.01 1e-4] [near $width 0.0035 3.5e-5]
+} -result {1 1 1 1}
+
+test logistic-order {points in any order give the same fit} -body {
+    lassign [logistic_curve -1e-9 29e-9 0.01 0.0035] xs ys
+    set forward [measure::logistic_fit $xs $ys]
+    set backward [measure::logistic_fit [lreverse $xs] [lreverse $ys]]
+    expr {$forward eq $backward}
+} -result 1
+
+test logistic-falling {a falling curve fails} -body {
+    lassign [logistic_curve -1e-9 29e-9 0.01 0.0035] xs ys
+    measure::logistic_fit $xs [lmap y $ys {expr {-$y}}]
+} -returnCodes error -result {the curve does not rise}
+
+test logistic-unfinished {a curve cut off before its top fails} -body {
+    lassign [logistic_curve -1e-9 29e-9 0.03 0.0035] xs ys
+    measure::logistic_fit $xs $ys
+} -returnCodes error -result {the curve does not reach its high end}
+
+test logistic-garbled {a value that is not a number fails} -body {
+    measure::logistic_fit {0 1 2 3 4} {0 0 1x 2 2}
+} -returnCodes error -result {'1x' is not a number}
+
+test logistic-short {four points are not enough} -body {
+    measure::logistic_fit {0 1 2 3} {0 0 1 1}
+} -returnCodes error -result {need at least 5 points, got 4}
+
 cleanupTests

@@ -199,6 +199,54 @@ foreach simulator $simulators {
             [near_relative [expr {$decayed / $start}] [expr {exp(-1)}] 0.01]
     } -result {1 1}
 
+    # Servo with so little sink gain that csa does not feel it: while a 10-pe event
+    # holds csa far below the servo's centre, only the leak acts, and the sink grows
+    # by gm leak t / C
+    test model-servo-leak-$simulator "the leak alone acts below the servo's centre in $simulator" -body {
+        set params [changed_params servo_leak.params {servo_gm_s 1e-9 servo_leak_a 1e-9 servo_pull_a 30e-9 servo_hold_f 1e-12}]
+        set stimulus [makeFile [join [list "# one event, the servo probed twice" \
+            "reset 0 0" "code 0 2" "event 100 10" "probe 200 early" "probe 1200 late" "end 1200"] \n] servo_leak.stim]
+        set figures [run_model $simulator $params $stimulus]
+        set rise [expr {[dict get $figures late_servo] - [dict get $figures early_servo]}]
+        near_relative $rise [expr {1e-9 * 1e-9 * 1e-6 / 1e-12}] 1e-3
+    } -result 1
+
+    # and while a DC current out of IN holds csa far above it, the pull-back less the
+    # leak lowers the sink by gm (pull - leak) t / C
+    test model-servo-pull-$simulator "the pull-back acts above the servo's centre in $simulator" -body {
+        set params [changed_params servo_pull.params {servo_gm_s 1e-9 servo_leak_a 1e-9 servo_pull_a 30e-9 servo_hold_f 1e-12}]
+        set stimulus [makeFile [join [list "# 0.5 uA out of IN, the servo probed twice" \
+            "reset 0 0" "code 0 2" "current 0 -0.5" "probe 3000 early" "probe 4000 late" "end 4000"] \n] servo_pull.stim]
+        set figures [run_model $simulator $params $stimulus]
+        set fall [expr {[dict get $figures late_servo] - [dict get $figures early_servo]}]
+        list [expr {[dict get $figures early_csa] > 0.04}] \
+            [near_relative $fall [expr {-1e-9 * 29e-9 * 1e-6 / 1e-12}] 1e-3]
+    } -result {1 1}
+
+    # with a fast preamplifier and real sink gain, the servo takes over a DC input
+    # current of 0.2 uA and returns csa to its rest level
+    test model-servo-dc-$simulator "the servo sinks a DC input current in $simulator" -body {
+        set changes {preamp_g0_rf_ohm 150e3 preamp_g0_decay_ns 100 servo_gm_s 20e-6
+                     servo_leak_a 1e-9 servo_pull_a 30e-9 servo_hold_f 1e-12}
+        set params [changed_params servo_dc.params $changes]
+        set stimulus [makeFile [join [list "# 0.2 uA into IN from the start" \
+            "reset 0 0" "code 0 2" "current 0 0.2" "probe 1000 early" "probe 20000 late" "end 20000"] \n] servo_dc.stim]
+        set figures [run_model $simulator $params $stimulus]
+        set early_servo [dict get $figures early_servo]
+        list [near_relative $early_servo [expr {20e-6 * 1e-9 * 1e-6 / 1e-12}] 0.05] \
+            [near [dict get $figures early_csa] [expr {-(0.2e-6 - $early_servo) * 150e3}] 1e-3] \
+            [near [dict get $figures late_csa] 0.0 1e-5] \
+            [near_relative [dict get $figures late_servo] 0.2e-6 1e-3]
+    } -result {1 1 1 1}
+
+    test model-servo-width-$simulator "a servo without a transition width fails in $simulator" -body {
+        run_model $simulator [changed_params servo_width.params {servo_width_v 0}] [file join $cases model_event.stim]
+    } -returnCodes error -match glob -result {*servo_width_v must be positive*}
+
+    test model-servo-order-$simulator "a leak above the pull-back fails in $simulator" -body {
+        run_model $simulator [changed_params servo_order.params {servo_leak_a 40e-9}] [file join $cases model_event.stim]
+    } -returnCodes error -match glob -result {*servo_leak_a*must lie below servo_pull_a*}
+
     # clip levels hit exactly, and OUT capped below the shaper's own clip
     test model-clip-$simulator "fvf, shaper and OUT clip at their levels in $simulator" -body {
         set changes {fvf_low_v -0.3 fvf_high_v 0.3 shaper_low_v -0.6 shaper_high_v 0.6 pd_high_v 1.3}
@@ -442,7 +490,7 @@ test model-agreement {Icarus and Verilator print the same figures for one event}
     set icarus [run_model icarus $ideal [file join $cases model_event.stim]]
     set verilator [run_model verilator $ideal [file join $cases model_event.stim]]
     list [dict size $icarus] [model::disagreement $icarus $verilator]
-} -result {14 {}}
+} -result {17 {}}
 
 test model-steps {the run ends at its end line} -body {
     dict get [run_model verilator $ideal [file join $cases model_event.stim]] steps
@@ -452,7 +500,7 @@ test model-sample-names {sample names may carry a charge with a point} -body {
     set stimulus [makeFile "reset 0 0\nsample 10 before_1.5\nprobe 20 early_2.0\nend 20" names.stim]
     set figures [run_model icarus $ideal $stimulus]
     lsort [dict keys $figures]
-} -result {before_1.5 early_2.0_csa early_2.0_fvf early_2.0_out early_2.0_sh steps}
+} -result {before_1.5 early_2.0_csa early_2.0_fvf early_2.0_out early_2.0_servo early_2.0_sh steps}
 
 # runner
 test model-write-garbled {a parameter that is not a number is not written} -body {

@@ -13,15 +13,25 @@ model_ac: block responses of the channel in place, every code
 Itest cath sense dc 0 ac 1 PWL(0 0 10u -6u 20u -6u 140u 6u)
 Vsense sense sipm 0
 
-* dut
-xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 noonshaper
+* dut, every loop closed
+xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 inm fvf_gate fvf_drain vn vsum fbn servo_gate servo_hold
++ noonshaper_loops
+Vcsa inm in 0
+Vfvf fvf_gate fvf_drain 0
+Vbp vn vsum 0
+Vpd fbn out 0
+
+* The servo is closed at DC and its gate held for AC and for the slow ramp, so that
+* these runs see the preamplifier alone. The servo's own deck gives its figures.
+Lservo servo_gate servo_hold 1g
+Cservo servo_gate 0 1
 
 * control
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.csa_out) v(xdut.fvf_out) v(xdut.sh_out) v(xdut.vcm_sh) i(vsense)
+save v(xdut.csa_out) v(xdut.fvf_out) v(xdut.sh_out) v(xdut.vcm_sh) i(vsense) v(servo_hold) v(in)
 
 * baselines
 op
@@ -29,10 +39,14 @@ let vcm_v = v(xdut.vcm_sh)
 let shaper_v = v(xdut.sh_out)
 let csa_v = v(xdut.csa_out)
 let fvf_v = v(xdut.fvf_out)
+let hold_v = v(servo_hold)
+let in_v = v(in)
 echo "vcm_v = $&vcm_v"
 echo "shaper_baseline_v = $&shaper_v"
 echo "csa_baseline_v = $&csa_v"
 echo "fvf_baseline_v = $&fvf_v"
+echo "servo_hold_v = $&hold_v"
+echo "in_v = $&in_v"
 
 * block ratios at every code
 foreach setting 1 2 3 4 5 6 7
