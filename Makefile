@@ -134,7 +134,7 @@ dc-current: channel-extracted
 
 # long sweeps on the behavioural model, results in doc/results
 # SWEEP_JOBS sets how many parameter benches and transistor runs go at once
-.PHONY: sweep-linearity sweep-pileup plots
+.PHONY: sweep-linearity sweep-pileup sweep-darkcount plots
 SWEEP_JOBS ?= 5
 
 sweep-linearity: channel-extracted
@@ -143,6 +143,10 @@ sweep-linearity: channel-extracted
 
 sweep-pileup: channel-extracted
 	tclsh scripts/sweeps.tcl pileup $(SWEEP_JOBS)
+	tclsh scripts/results_tables.tcl
+
+sweep-darkcount: channel-extracted
+	tclsh scripts/sweeps.tcl darkcount $(SWEEP_JOBS)
 	tclsh scripts/results_tables.tcl
 
 # datasheet plots from the last signoff run and the sweeps; gnuplot comes from apt

@@ -152,6 +152,24 @@ proc model::write_params {path parameters {title "Channel model parameters"}} {
     close $handle
 }
 
+# read a parameter file into a dict of name and value; comments and blank lines are skipped
+proc model::read_params {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set parameters [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {[llength $line] != 2 || ![measure::is_number [lindex $line 1]]} {
+            error "model: $path has a line '$line' that is not a name and a number"
+        }
+        dict set parameters {*}$line
+    }
+    return $parameters
+}
+
 # build both simulators when run as a script (tclsh model/runner.tcl DIR)
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {

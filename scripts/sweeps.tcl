@@ -286,12 +286,130 @@ proc pileup {paths executable} {
     write_file [file join $results pileup.csv] [join $rows \n]\n
 }
 
+# Dark current as the single-pe pulses it is: 2 uA of 160 fC pulses at random times,
+# against the same current as DC. The servo first settles on 2 uA of DC, then the DC
+# gives way to the pulses, and csa_out is read over the last ms. A run with 50-pe
+# events on top reads their held heights against an isolated event.
+proc darkcount {paths executable} {
+    global work results
+    set current_ua 2.0
+    set seed 5
+    set settle 3e6
+    set switch_to_pulses 3e6
+    set read_from 5e6
+    set stop 6e6
+    set charge 50
+    set code 2
+    set rows [list "# written by scripts/sweeps.tcl darkcount, behavioural model (verilator), code $code, $current_ua uA, seed $seed"]
+    lappend rows "corner,crosstalk,csa_mean_mv,csa_rms_mv,csa_top_mv,csa_lowest_mv,fvf_room_mv,held_error_mean_pct,held_error_rms_pct,held_clipped"
+    dict for {corner path} $paths {
+        set parameters [model::read_params $path]
+        set fvf_low [dict get $parameters fvf_low_v]
+
+        # the isolated event at this corner
+        set lines [list "code 0 $code" "gain 0 0" "reset 0 1" "reset 300 0" "sample 480 before" "event 500 $charge" \
+                       "hold [expr {500 + [hold_delay $code]}] 1" "sample [expr {580 + [hold_delay $code]}] held" "end 3000"]
+        set stimulus [file join $work darkcount_reference_$corner.stim]
+        write_file $stimulus [join $lines \n]\n
+        set figures [model::run verilator $executable $path $stimulus]
+        set reference [expr {[dict get $figures held] - [dict get $figures before]}]
+
+        # single pe, and one pe in five with a crosstalk partner, at the same mean current
+        foreach crosstalk {0 0.2} {
+            expr {srand($seed)}
+            set rate [expr {$current_ua * 1e-6 / (0.16e-12 * (1.0 + $crosstalk))}]
+            set pending [list [list $switch_to_pulses current 0]]
+            set time $switch_to_pulses
+            while {1} {
+                set time [expr {$time - log(1.0 - rand()) / $rate * 1e9}]
+                if {$time >= $stop} {
+                    break
+                }
+                lappend pending [list $time event [expr {rand() < $crosstalk ? 2 : 1}]]
+            }
+
+            # 50-pe events, each held, sampled and reset, from the read window on
+            set index 0
+            for {set time [expr {$read_from + 10e3}]} {$time < $stop - 10e3} {set time [expr {$time + 50e3}]} {
+                set hold [expr {$time + [hold_delay $code]}]
+                lappend pending [list [expr {$time - 20}] sample before$index]
+                lappend pending [list $time event $charge]
+                lappend pending [list $hold hold 1]
+                lappend pending [list [expr {$hold + 80}] sample held$index]
+                lappend pending [list [expr {$hold + 100}] reset 1]
+                lappend pending [list [expr {$hold + 100}] hold 0]
+                lappend pending [list [expr {$hold + 300}] reset 0]
+                incr index
+            }
+            set lines [list "code 0 $code" "gain 0 0" "current 0 $current_ua" "reset 0 1" "reset 300 0"]
+            foreach item [lsort -real -index 0 $pending] {
+                lassign $item at kind value
+                lappend lines [format "%s %.3f %s" $kind $at $value]
+            }
+            lappend lines [format "end %.3f" $stop]
+            set label [expr {$crosstalk > 0 ? "crosstalk" : "single"}]
+            set stimulus [file join $work darkcount_${corner}_$label.stim]
+            write_file $stimulus [join $lines \n]\n
+            set trace [file join $work darkcount_${corner}_$label.trace]
+            set figures [model::run verilator $executable $path $stimulus $trace 40]
+
+            # csa_out and fvf_out over the read window, before the first 50-pe event
+            set values {}
+            set fvf_lowest 1e9
+            set handle [open $trace]
+            gets $handle
+            while {[gets $handle line] >= 0} {
+                lassign $line time_ns csa fvf
+                if {$time_ns >= $read_from - 1e6 && $time_ns < $read_from} {
+                    lappend values $csa
+                }
+            }
+            close $handle
+            set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+            set square 0.0
+            foreach value $values {
+                set square [expr {$square + ($value - $mean) ** 2}]
+            }
+            set rms [expr {sqrt($square / [llength $values])}]
+            set top [tcl::mathfunc::max {*}$values]
+            set lowest [tcl::mathfunc::min {*}$values]
+
+            # held heights against the isolated one; a height short by more than 5% has clipped
+            set errors {}
+            set clipped 0
+            for {set event 0} {$event < $index} {incr event} {
+                set height [expr {[dict get $figures held$event] - [dict get $figures before$event]}]
+                set error [expr {($height - $reference) / $reference * 100.0}]
+                lappend errors $error
+                if {$error < -5.0} {
+                    incr clipped
+                }
+            }
+            set error_mean [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
+            set square 0.0
+            foreach error $errors {
+                set square [expr {$square + ($error - $error_mean) ** 2}]
+            }
+            set error_rms [expr {sqrt($square / [llength $errors])}]
+
+            # room left below the lowest csa_out for the follower, as an excursion of csa_out
+            set room [expr {($lowest - $fvf_low) * 1000}]
+            puts [format "sweeps: dark counts %-8s %-9s csa mean %+.1f mV rms %.1f mV top %+.1f mV lowest %+.1f mV, 50-pe error %+.2f%% rms %.2f%%, %d of %d clipped" \
+                      $corner $label [expr {$mean * 1e3}] [expr {$rms * 1e3}] [expr {$top * 1e3}] [expr {$lowest * 1e3}] \
+                      $error_mean $error_rms $clipped $index]
+            lappend rows [format "%s,%s,%.2f,%.2f,%.2f,%.2f,%.1f,%.3f,%.3f,%d of %d" $corner $crosstalk [expr {$mean * 1e3}] \
+                              [expr {$rms * 1e3}] [expr {$top * 1e3}] [expr {$lowest * 1e3}] $room $error_mean $error_rms $clipped $index]
+        }
+    }
+    write_file [file join $results darkcount.csv] [join $rows \n]\n
+}
+
 # The parameter benches and transistor runs each hold one ngspice, and by default
 # every corner's run starts at once. A second argument sets fewer on a shared machine.
 lassign $argv sweep jobs_at_once
-if {[llength $argv] < 1 || [llength $argv] > 2 || $sweep ni {linearity pileup}
+if {[llength $argv] < 1 || [llength $argv] > 2 || $sweep ni {linearity pileup darkcount}
     || ($jobs_at_once ne "" && !([string is integer -strict $jobs_at_once] && $jobs_at_once >= 1))} {
-    puts stderr "usage: sweeps.tcl linearity|pileup ?JOBS?"
+    puts stderr "usage: sweeps.tcl linearity|pileup|darkcount ?JOBS?"
     exit 2
 }
 if {$jobs_at_once eq ""} {
@@ -302,6 +420,8 @@ set executable [model::build verilator [file join $work verilator]]
 if {$sweep eq "linearity"} {
     lassign [corner_runs 1] paths transistors
     linearity $paths $executable $transistors
+} elseif {$sweep eq "darkcount"} {
+    darkcount [lindex [corner_runs 0] 0] $executable
 } else {
     set corners tt
     pileup [lindex [corner_runs 0] 0] $executable

@@ -42,17 +42,7 @@ proc run_model {simulator params stimulus args} {
 # ideal parameters as a dict
 proc ideal_parameters {} {
     global ideal
-    set handle [open $ideal]
-    set parameters [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^\s*(#|$)} $line]} {
-            continue
-        }
-        lassign $line name value
-        dict set parameters $name $value
-    }
-    close $handle
-    return $parameters
+    model::read_params $ideal
 }
 
 # ideal parameters with some changed, written to the build folder
@@ -503,6 +493,10 @@ test model-sample-names {sample names may carry a charge with a point} -body {
 } -result {before_1.5 early_2.0_csa early_2.0_fvf early_2.0_out early_2.0_servo early_2.0_sh steps}
 
 # runner
+test model-read-garbled {a parameter file line that is not a name and a number fails} -body {
+    model::read_params [makeFile "vcm_v 0.9\npd_gain one\n" garbled_read.params]
+} -returnCodes error -match glob -result {*line 'pd_gain one' that is not a name and a number*}
+
 test model-write-garbled {a parameter that is not a number is not written} -body {
     model::write_params [file join $run_dir garbled_write.params] {vcm_v 0.9x}
 } -returnCodes error -match glob -result {*vcm_v = '0.9x' is not a number*}
