@@ -1,7 +1,9 @@
 preamp GAIN switch and 100 pe range
 
 * include
+.include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/preamp.spice
+.include $ROOT/build/netlist/servo.spice
 
 * options
 .option reltol=1e-5 abstol=1e-13 vntol=1e-8
@@ -11,18 +13,19 @@ preamp GAIN switch and 100 pe range
 
 * force
 Vdd vdd 0 {vdd}
-Iib vdd ib dc 10u
+Iib_preamp vdd ib_pre dc 10u
+Iib_servo vdd ib_srv dc 10u
 Vgain gain_src 0 {gain_state * vdd}
 Rgain gain_src gain 1k
 
-* vref level of the corner, behind the bias block's 20 kOhm
-* Rset carries 1 mA, so vset reads 1.15 V at 1.62 V and -40 C, 0.85 V at
-* 1.98 V and 1.0 V otherwise. It is a resistor because only instance
-* expressions can see temper.
-Iset 0 vset dc 1m
-Rset vset 0 R={1000*(vdd < 1.7 ? (temper < 0 ? 1.15 : 1.0) : (vdd > 1.9 ? 0.85 : 1.0))}
-Eref vref_src 0 vset 0 1
-Rref vref_src vref 20k
+* vref_csa from the bias block, its current outputs held at 0.7 V
+Ibias vdd ibias dc 10u
+Vbias_pre bias_pre 0 0.7
+Vbias_fvf bias_fvf 0 0.7
+Vbias_bp bias_bp 0 0.7
+Vbias_pd bias_pd 0 0.7
+Vbias_srv bias_srv 0 0.7
+xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vcm_sh bias_srv vdd 0 bias
 
 * sipm, npe photoelectrons of 160 fC
 Irise cath sipm EXP(0 {npe*160u} {tq} 1n 1 1)
@@ -36,25 +39,26 @@ XR1 out x 0 sky130_fd_pr__res_high_po W=0.69 L=44.3
 XC1 x 0 sky130_fd_pr__cap_mim_m3_1 W=7.55 L=7.55 MF=49 m=49
 
 * dut
-Xdut in in out vref gain ib vdd 0 preamp
+xpreamp in in out gain ib_pre vdd 0 preamp
+xservo out vref_csa in servo_gate servo_gate ib_srv vdd 0 servo
 
 * probe
-.save v(out) v(in) v(xdut.cg)
-.save @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[gds]
+.save v(out) v(in) v(xpreamp.cg)
+.save @m.xpreamp.xm17.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xpreamp.xm18.msky130_fd_pr__nfet_01v8_lvt[gds]
 
 .control
 set num_threads=1
 * Keep the step at 0.05 ns, as in preamp_step.sp, so that 1 and 100 pe are
 * integrated alike.
 
-* switch resistance at the fb level, from the idle part of the run
+* switch resistance at the IN level, from the idle part of the run
 echo "preamp_gain: GAIN = 1, 1 pe"
 alterparam gain_state = 1
 alterparam npe = 1
 reset
 tran 0.05n 500n 0 0.05n
-meas tran gds_p avg @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[gds] from=50n to=90n
-meas tran gds_n avg @m.xdut.xm18.msky130_fd_pr__nfet_01v8_lvt[gds] from=50n to=90n
+meas tran gds_p avg @m.xpreamp.xm17.msky130_fd_pr__pfet_01v8_lvt[gds] from=50n to=90n
+meas tran gds_n avg @m.xpreamp.xm18.msky130_fd_pr__nfet_01v8_lvt[gds] from=50n to=90n
 meas tran v_fb avg v(in) from=50n to=90n
 meas tran base avg v(out) from=50n to=90n
 meas tran level find v(out) at=400n
@@ -85,7 +89,7 @@ reset
 tran 0.05n 500n 0 0.05n
 meas tran base avg v(out) from=50n to=90n
 meas tran level find v(out) at=400n
-meas tran cg_base avg v(xdut.cg) from=50n to=90n
+meas tran cg_base avg v(xpreamp.cg) from=50n to=90n
 let step = base - level
 let cg_offset = cg_base - base
 set step_0 = "$&step"

@@ -1,25 +1,28 @@
 preamp loop gain at the inm, fb break
 
 * include
+.include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/preamp.spice
+.include $ROOT/build/netlist/servo.spice
 
 * parameters
 .param gain_state=0
 
 * force
 Vdd vdd 0 {vdd}
-Iib vdd ib dc 10u
+Iib_preamp vdd ib_pre dc 10u
+Iib_servo vdd ib_srv dc 10u
 Vgain gain_src 0 {gain_state * vdd}
 Rgain gain_src gain 1k
 
-* vref level of the corner, behind the bias block's 20 kOhm
-* Rset carries 1 mA, so vset reads 1.15 V at 1.62 V and -40 C, 0.85 V at
-* 1.98 V and 1.0 V otherwise. It is a resistor because only instance
-* expressions can see temper.
-Iset 0 vset dc 1m
-Rset vset 0 R={1000*(vdd < 1.7 ? (temper < 0 ? 1.15 : 1.0) : (vdd > 1.9 ? 0.85 : 1.0))}
-Eref vref_src 0 vset 0 1
-Rref vref_src vref 20k
+* vref_csa from the bias block, its current outputs held at 0.7 V
+Ibias vdd ibias dc 10u
+Vbias_pre bias_pre 0 0.7
+Vbias_fvf bias_fvf 0 0.7
+Vbias_bp bias_bp 0 0.7
+Vbias_pd bias_pd 0 0.7
+Vbias_srv bias_srv 0 0.7
+xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vcm_sh bias_srv vdd 0 bias
 
 * sipm, no pulse
 Cd sipm 0 320p
@@ -34,7 +37,13 @@ Vi inm fb dc 0 ac 1
 Ii 0 inm dc 0 ac 0
 
 * dut
-Xdut fb inm out vref gain ib vdd 0 preamp
+xpreamp fb inm out gain ib_pre vdd 0 preamp
+xservo out vref_csa fb servo_gate servo_hold ib_srv vdd 0 servo
+
+* servo closed at DC and its gate held for AC, so that the break at inm
+* does not also cross the servo's path from out to fb
+Lservo servo_gate servo_hold 1g
+Cservo servo_gate 0 1
 
 * probe
 .save v(inm) v(fb) i(vi)
@@ -71,6 +80,8 @@ set above_0 = "$&t_above_db"
 echo "preamp_loop: GAIN = 1, voltage injection"
 alterparam gain_state = 1
 reset
+alter vi acmag = 1
+alter ii acmag = 0
 ac dec 50 1k 3g
 let tv = -v(fb) / v(inm)
 
@@ -84,14 +95,17 @@ let t_db = db(t)
 let t_deg = cph(t) * 180 / pi
 meas ac f_cross when t_db = 0 fall = 1
 meas ac phase_cross find t_deg at = f_cross
+let f_above = 2 * f_cross
+meas ac t_above_db max t_db from = $&f_above to = 3g
 
 let pm_csa_gain1_deg = 180 + phase_cross
 let f_cross_gain1_mhz = f_cross / 1e6
+let t_above_gain1_db = t_above_db
 let pm_csa_deg = $pm_0
 let f_cross_mhz = $f_0
 let t_low_db = $low_0
 let t_above_db = $above_0
-print pm_csa_deg f_cross_mhz t_low_db t_above_db pm_csa_gain1_deg f_cross_gain1_mhz
+print pm_csa_deg f_cross_mhz t_low_db t_above_db pm_csa_gain1_deg f_cross_gain1_mhz t_above_gain1_db
 .endc
 
 .end

@@ -1,7 +1,9 @@
 preamp output noise by source
 
 * include
+.include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/preamp.spice
+.include $ROOT/build/netlist/servo.spice
 
 * options
 * Leave the default sparse solver, KLU breaks .noise.
@@ -11,70 +13,97 @@ preamp output noise by source
 
 * force
 Vdd vdd 0 {vdd}
-Iib vdd ib dc 10u
+Iib_preamp vdd ib_pre dc 10u
+Iib_servo vdd ib_srv dc 10u
 Vgain gain_src 0 {gain_state * vdd}
 Rgain gain_src gain 1k
 
-* vref level of the corner, behind the bias block's 20 kOhm
-* Rset carries 1 mA, so vset reads 1.15 V at 1.62 V and -40 C, 0.85 V at
-* 1.98 V and 1.0 V otherwise. It is a resistor because only instance
-* expressions can see temper.
-Iset 0 vset dc 1m ac 1
-Rset vset 0 R={1000*(vdd < 1.7 ? (temper < 0 ? 1.15 : 1.0) : (vdd > 1.9 ? 0.85 : 1.0))}
-Eref vref_src 0 vset 0 1
-Rref vref_src vref 20k
+* vref_csa from the bias block, its current outputs held at 0.7 V
+Ibias vdd ibias dc 10u
+Vbias_pre bias_pre 0 0.7
+Vbias_fvf bias_fvf 0 0.7
+Vbias_bp bias_bp 0 0.7
+Vbias_pd bias_pd 0 0.7
+Vbias_srv bias_srv 0 0.7
+xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vcm_sh bias_srv vdd 0 bias
 
-* sipm, no pulse
+* sipm, no pulse, with a unit current into it as the noise input
 Cd sipm 0 320p
-Rs sipm fb 50
+Rs sipm in 50
+Iin 0 sipm dc 0 ac 1
 
 * integrator load at code 7
 XR1 out x 0 sky130_fd_pr__res_high_po W=0.69 L=44.3
 XC1 x 0 sky130_fd_pr__cap_mim_m3_1 W=7.55 L=7.55 MF=49 m=49
 
 * dut
-Xdut fb fb out vref gain ib vdd 0 preamp
+xpreamp in in out gain ib_pre vdd 0 preamp
+xservo out vref_csa in servo_gate servo_gate ib_srv vdd 0 servo
 
 .control
 set num_threads=1
 echo "preamp_noise: output noise density"
-noise v(out) Iset dec 20 100k 20meg 1
+noise v(out) Iin dec 20 100k 20meg 1
 setplot noise1
 
-* group the sources
-let pair = v(onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8)^2 + v(onoise.m.xdut.xm2.msky130_fd_pr__nfet_01v8)^2
-let sources = v(onoise.m.xdut.xm3.msky130_fd_pr__pfet_01v8)^2 + v(onoise.m.xdut.xm4.msky130_fd_pr__pfet_01v8)^2
-let mirror = v(onoise.m.xdut.xm9.msky130_fd_pr__nfet_01v8)^2 + v(onoise.m.xdut.xm10.msky130_fd_pr__nfet_01v8)^2
-let tail = v(onoise.m.xdut.xm11.msky130_fd_pr__nfet_01v8)^2 + v(onoise.m.xdut.xm12.msky130_fd_pr__nfet_01v8)^2 + v(onoise_r.xdut.xr30.rhead)^2 + v(onoise_r.xdut.xr30.rbody)^2
-let filter_10 = v(onoise_r.xdut.xr10.rhead)^2 + v(onoise_r.xdut.xr10.rbody)^2 + v(onoise_r.xdut.xr11.rhead)^2 + v(onoise_r.xdut.xr11.rbody)^2 + v(onoise_r.xdut.xr12.rhead)^2 + v(onoise_r.xdut.xr12.rbody)^2 + v(onoise_r.xdut.xr13.rhead)^2 + v(onoise_r.xdut.xr13.rbody)^2
-let filter_14 = v(onoise_r.xdut.xr14.rhead)^2 + v(onoise_r.xdut.xr14.rbody)^2 + v(onoise_r.xdut.xr15.rhead)^2 + v(onoise_r.xdut.xr15.rbody)^2 + v(onoise_r.xdut.xr16.rhead)^2 + v(onoise_r.xdut.xr16.rbody)^2 + v(onoise_r.xdut.xr17.rhead)^2 + v(onoise_r.xdut.xr17.rbody)^2
-let filter_18 = v(onoise_r.xdut.xr18.rhead)^2 + v(onoise_r.xdut.xr18.rbody)^2 + v(onoise_r.xdut.xr19.rhead)^2 + v(onoise_r.xdut.xr19.rbody)^2 + v(onoise_r.xdut.xr20.rhead)^2 + v(onoise_r.xdut.xr20.rbody)^2 + v(onoise_r.xdut.xr21.rhead)^2 + v(onoise_r.xdut.xr21.rbody)^2
-let filter_22 = v(onoise_r.xdut.xr22.rhead)^2 + v(onoise_r.xdut.xr22.rbody)^2 + v(onoise_r.xdut.xr23.rhead)^2 + v(onoise_r.xdut.xr23.rbody)^2 + v(onoise_r.xdut.xr24.rhead)^2 + v(onoise_r.xdut.xr24.rbody)^2 + v(onoise_r.xdut.xr25.rhead)^2 + v(onoise_r.xdut.xr25.rbody)^2
-let filter_26 = v(onoise_r.xdut.xr26.rhead)^2 + v(onoise_r.xdut.xr26.rbody)^2 + v(onoise_r.xdut.xr27.rhead)^2 + v(onoise_r.xdut.xr27.rbody)^2 + v(onoise_r.xdut.xr28.rhead)^2 + v(onoise_r.xdut.xr28.rbody)^2 + v(onoise_r.xdut.xr29.rhead)^2 + v(onoise_r.xdut.xr29.rbody)^2
-let filter = filter_10 + filter_14 + filter_18 + filter_22 + filter_26
+* input device, source and cascodes
+let input = v(onoise.m.xpreamp.xm1.msky130_fd_pr__nfet_01v8)^2
+let source = v(onoise.m.xpreamp.xm3.msky130_fd_pr__pfet_01v8)^2
+let cascodes = v(onoise.m.xpreamp.xm2.msky130_fd_pr__nfet_01v8)^2 + v(onoise.m.xpreamp.xm4.msky130_fd_pr__pfet_01v8)^2
+
+* local bias and its filters
+let bias = 0 * onoise_spectrum
+foreach device xm12.msky130_fd_pr__nfet_01v8 xm13.msky130_fd_pr__nfet_01v8 xm14.msky130_fd_pr__pfet_01v8 xm24.msky130_fd_pr__pfet_01v8 xm25.msky130_fd_pr__nfet_01v8 xm26.msky130_fd_pr__pfet_01v8 xm15.msky130_fd_pr__pfet_01v8 xm16.msky130_fd_pr__nfet_01v8
+  let bias = bias + v(onoise.m.xpreamp.{$device})^2
+end
+foreach resistor xr1 xr2 xrcp1 xrcp2 xrcn1 xrcn2 xrb1 xrb2 xrb3 xrb4 xrb5 xrb6 xrb7 xrb8 xrb9 xrb10 xrb11 xrb12 xrb13 xrb14 xrb15 xrb16 xrb17 xrb18 xrb19 xrb20
+  let bias = bias + v(onoise_r.xpreamp.{$resistor}.rhead)^2 + v(onoise_r.xpreamp.{$resistor}.rbody)^2
+end
+
+* feedback resistors
+let feedback = 0 * onoise_spectrum
+foreach resistor xr3 xr4 xr5 xr6 xr7 xr8 xr9 xrz1 xrz2
+  let feedback = feedback + v(onoise_r.xpreamp.{$resistor}.rhead)^2 + v(onoise_r.xpreamp.{$resistor}.rbody)^2
+end
+
+* servo, with the bias block behind vref_csa
+let servo = 0 * onoise_spectrum
+foreach device xmb0.msky130_fd_pr__nfet_01v8 xmb1.msky130_fd_pr__nfet_01v8 xmb2.msky130_fd_pr__nfet_01v8 xmb3.msky130_fd_pr__nfet_01v8 xmb4.msky130_fd_pr__nfet_01v8 xmb5.msky130_fd_pr__nfet_01v8 xmb6.msky130_fd_pr__nfet_01v8 xmb7.msky130_fd_pr__nfet_01v8 xma.msky130_fd_pr__nfet_01v8 xmr.msky130_fd_pr__nfet_01v8 xmfa.msky130_fd_pr__nfet_01v8 xmfb.msky130_fd_pr__nfet_01v8 xmc.msky130_fd_pr__nfet_01v8 xmd.msky130_fd_pr__nfet_01v8 xmn1.msky130_fd_pr__nfet_01v8 xmn2.msky130_fd_pr__nfet_01v8 xmp0.msky130_fd_pr__pfet_01v8 xmp1.msky130_fd_pr__pfet_01v8 xmp2.msky130_fd_pr__pfet_01v8_lvt xmp3.msky130_fd_pr__pfet_01v8_lvt xmq.msky130_fd_pr__pfet_01v8_lvt
+  let servo = servo + v(onoise.m.xservo.{$device})^2
+end
+foreach resistor xrla xrlb xrq xrn1 xrn2
+  let servo = servo + v(onoise_r.xservo.{$resistor}.rhead)^2 + v(onoise_r.xservo.{$resistor}.rbody)^2
+end
+let reference = 0 * onoise_spectrum
+foreach device xmn0.msky130_fd_pr__nfet_01v8 xmn1.msky130_fd_pr__nfet_01v8 xmn2.msky130_fd_pr__nfet_01v8 xmn3.msky130_fd_pr__nfet_01v8 xmp0.msky130_fd_pr__pfet_01v8 xmp1.msky130_fd_pr__pfet_01v8 xmp2.msky130_fd_pr__pfet_01v8 xmp3.msky130_fd_pr__pfet_01v8 xmp4.msky130_fd_pr__pfet_01v8 xmp5.msky130_fd_pr__pfet_01v8 xmp6.msky130_fd_pr__pfet_01v8 xmp7.msky130_fd_pr__pfet_01v8
+  let reference = reference + v(onoise.m.xbias.{$device})^2
+end
+let reference = reference + v(onoise_r.xbias.xmr1.rhead)^2 + v(onoise_r.xbias.xmr1.rbody)^2
+let servo = servo + reference
+
+* sipm series resistance, and what is left (GAIN switch, integrator load)
+let sipm = v(onoise_rs)^2
 let total = v(onoise_spectrum)^2
+let rest = total - input - source - cascodes - bias - feedback - servo - sipm
 
 * densities at 1 MHz (point 20) and 2.5 MHz (point 28), nV per root Hz at out
-let pair_1m = pair[20]
-let pair_2m5 = pair[28]
-let sources_2m5 = sources[28]
-let mirror_2m5 = mirror[28]
-let tail_2m5 = tail[28]
-let filter_1m = filter[20]
-let filter_2m5 = filter[28]
-let total_2m5 = total[28]
 let f_low = real(frequency[20])
 let f_high = real(frequency[28])
 echo "  points at $&f_low and $&f_high Hz"
-let pair_2m5_nv = sqrt(pair_2m5) * 1e9
-let sources_2m5_nv = sqrt(sources_2m5) * 1e9
-let mirror_2m5_nv = sqrt(mirror_2m5) * 1e9
-let tail_2m5_nv = sqrt(tail_2m5) * 1e9
-let filter_2m5_nv = sqrt(filter_2m5) * 1e9
-let total_2m5_nv = sqrt(total_2m5) * 1e9
-let filter_pair_1m_pct = filter_1m / pair_1m * 100
-let filter_pair_2m5_pct = filter_2m5 / pair_2m5 * 100
-print pair_2m5_nv sources_2m5_nv mirror_2m5_nv tail_2m5_nv filter_2m5_nv total_2m5_nv filter_pair_1m_pct filter_pair_2m5_pct
+let input_2m5_nv = sqrt(input[28]) * 1e9
+let source_2m5_nv = sqrt(source[28]) * 1e9
+let cascodes_2m5_nv = sqrt(cascodes[28]) * 1e9
+let bias_2m5_nv = sqrt(bias[28]) * 1e9
+let feedback_2m5_nv = sqrt(feedback[28]) * 1e9
+let servo_2m5_nv = sqrt(servo[28]) * 1e9
+let sipm_2m5_nv = sqrt(sipm[28]) * 1e9
+let rest_2m5_nv = sqrt(rest[28]) * 1e9
+let total_2m5_nv = sqrt(total[28]) * 1e9
+let total_1m_nv = sqrt(total[20]) * 1e9
+let servo_1m_nv = sqrt(servo[20]) * 1e9
+let reference_2m5_nv = sqrt(reference[28]) * 1e9
+print input_2m5_nv source_2m5_nv cascodes_2m5_nv bias_2m5_nv feedback_2m5_nv servo_2m5_nv sipm_2m5_nv rest_2m5_nv total_2m5_nv
+print total_1m_nv servo_1m_nv reference_2m5_nv
 .endc
 
 .end
