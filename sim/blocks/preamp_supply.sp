@@ -57,8 +57,8 @@ meas tran in_200ns_mv find in_change at=1.2u
 meas tran out_200ns_mv find out_change at=1.2u
 meas tran in_peak_abs max in_size from=1u to=60u
 meas tran out_peak_abs max out_size from=1u to=60u
-let near_peak = out_peak_abs - 1e-6
-meas tran t_out_peak when out_size=$&near_peak cross=1
+let at_peak = out_size ge vecmax(out_size)
+let t_out_peak = mean(time * at_peak) / mean(at_peak)
 meas tran out_end_mv find out_change at=60u
 let in_peak_mv = in_peak_abs
 let out_peak_mv = out_peak_abs
