@@ -32,38 +32,55 @@ Rs sipm in 50
 XR1 out x 0 sky130_fd_pr__res_high_po W=0.69 L=44.3
 XC1 x 0 sky130_fd_pr__cap_mim_m3_1 W=7.55 L=7.55 MF=49 m=49
 
+* servo supply, the stepped vdd or, with quiet at 1, the level before the step
+.param quiet=0
+Bservo_supply vdd_servo 0 v = v(vdd) + {quiet} * ({vdd} - v(vdd))
+
 * dut
 xpreamp in in out gain ib_pre vdd 0 preamp
-xservo out vref_csa in servo_gate servo_gate ib_srv vdd 0 servo
+xservo out vref_csa in servo_gate servo_gate ib_srv vdd_servo 0 servo
 
 * probe
 .save v(in) v(out) v(vdd) v(vref_csa) v(servo_gate)
 
 .control
 set num_threads=1
-echo "preamp_supply: 10 mV step on vdd"
-tran 1n 60u 0 20n
 
-* changes from the level before the step, mV
-meas tran in_base avg v(in) from=0.5u to=1u
-meas tran out_base avg v(out) from=0.5u to=1u
-let in_change = (v(in) - in_base) * 1e3
-let out_change = (v(out) - out_base) * 1e3
-let in_size = abs(in_change)
-let out_size = abs(out_change)
+foreach setting 0 1
+  if $setting = 0
+    echo "preamp_supply: 10 mV step on vdd"
+    set tag = ""
+  else
+    echo "preamp_supply: the same step with the servo on a quiet supply"
+    set tag = "_quiet"
+  end
+  alterparam quiet = $setting
+  reset
+  tran 1n 60u 0 20n
 
-* within the shaping window and over the whole run
-meas tran in_200ns_mv find in_change at=1.2u
-meas tran out_200ns_mv find out_change at=1.2u
-meas tran in_peak_abs max in_size from=1u to=60u
-meas tran out_peak_abs max out_size from=1u to=60u
-let at_peak = out_size ge vecmax(out_size)
-let t_out_peak = mean(time * at_peak) / mean(at_peak)
-meas tran out_end_mv find out_change at=60u
-let in_peak_mv = in_peak_abs
-let out_peak_mv = out_peak_abs
-let out_peak_us = (t_out_peak - 1u) * 1e6
-print in_200ns_mv out_200ns_mv in_peak_mv out_peak_mv out_peak_us out_end_mv
+  * changes from the level before the step, mV
+  meas tran in_base avg v(in) from=0.5u to=1u
+  meas tran out_base avg v(out) from=0.5u to=1u
+  let in_change = (v(in) - in_base) * 1e3
+  let out_change = (v(out) - out_base) * 1e3
+  let in_size = abs(in_change)
+  let out_size = abs(out_change)
+
+  * within the shaping window and over the whole run
+  meas tran in_200ns find in_change at=1.2u
+  meas tran out_200ns find out_change at=1.2u
+  meas tran in_peak max in_size from=1u to=60u
+  meas tran out_peak max out_size from=1u to=60u
+  meas tran out_end find out_change at=60u
+  let at_peak = out_size ge vecmax(out_size)
+  let out_peak_time = (mean(time * at_peak) / mean(at_peak) - 1u) * 1e6
+  echo "in_200ns{$tag}_mv = $&in_200ns"
+  echo "out_200ns{$tag}_mv = $&out_200ns"
+  echo "in_peak{$tag}_mv = $&in_peak"
+  echo "out_peak{$tag}_mv = $&out_peak"
+  echo "out_peak{$tag}_us = $&out_peak_time"
+  echo "out_end{$tag}_mv = $&out_end"
+end
 .endc
 
 .end

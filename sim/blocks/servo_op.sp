@@ -71,6 +71,7 @@ foreach microamps 0 2
   let isink = i(vmeter_sink) * 1e6
   let vds_mc = @m.xservo.xmc.msky130_fd_pr__nfet_01v8[vds]
   let sat_mc = (vds_mc - @m.xservo.xmc.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let sat_mb6 = (tail2 - @m.xservo.xmb6.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
   set label = "{$microamps}ua"
   echo "hold_{$label}_v = $&hold"
   echo "va_{$label}_v = $&va"
@@ -85,6 +86,7 @@ foreach microamps 0 2
   echo "isink_{$label}_ua = $&isink"
   echo "vds_mc_{$label}_v = $&vds_mc"
   echo "sat_mc_{$label}_mv = $&sat_mc"
+  echo "sat_mb6_{$label}_mv = $&sat_mb6"
 end
 
 * sense held 0.3 V above vref_csa, operating point
