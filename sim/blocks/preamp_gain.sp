@@ -43,13 +43,13 @@ xpreamp in in out gain ib_pre vdd 0 preamp
 xservo out vref_csa in servo_gate servo_gate ib_srv vdd 0 servo
 
 * probe
-.save v(out) v(in) v(xpreamp.cg)
+.save v(out) v(in) v(vref_csa) v(xpreamp.cg)
 .save @m.xpreamp.xm17.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xpreamp.xm18.msky130_fd_pr__nfet_01v8_lvt[gds]
 
 .control
 set num_threads=1
 * Keep the step at 0.05 ns, as in preamp_step.sp, so that 1 and 100 pe are
-* integrated alike.
+* integrated alike, and read out against vref_csa to keep its microvolts.
 
 * switch resistance at the IN level, from the idle part of the run
 echo "preamp_gain: GAIN = 1, 1 pe"
@@ -60,8 +60,9 @@ tran 0.05n 500n 0 0.05n
 meas tran gds_p avg @m.xpreamp.xm17.msky130_fd_pr__pfet_01v8_lvt[gds] from=50n to=90n
 meas tran gds_n avg @m.xpreamp.xm18.msky130_fd_pr__nfet_01v8_lvt[gds] from=50n to=90n
 meas tran v_fb avg v(in) from=50n to=90n
-meas tran base avg v(out) from=50n to=90n
-meas tran level find v(out) at=400n
+let out_ref = v(out) - v(vref_csa)
+meas tran base avg out_ref from=50n to=90n
+meas tran level find out_ref at=400n
 let ron = 1 / (gds_p + gds_n)
 let step = base - level
 set ron = "$&ron"
@@ -73,9 +74,10 @@ echo "preamp_gain: GAIN = 1, 100 pe"
 alterparam npe = 100
 reset
 tran 0.05n 500n 0 0.05n
-meas tran base avg v(out) from=50n to=90n
-meas tran level find v(out) at=400n
-meas tran out_low min v(out)
+let out_ref = v(out) - v(vref_csa)
+meas tran base avg out_ref from=50n to=90n
+meas tran level find out_ref at=400n
+meas tran out_low min out_ref
 let step = (base - level) / 100
 let swing = out_low - base
 set step_100 = "$&step"
@@ -87,11 +89,12 @@ alterparam gain_state = 0
 alterparam npe = 1
 reset
 tran 0.05n 500n 0 0.05n
-meas tran base avg v(out) from=50n to=90n
-meas tran level find v(out) at=400n
-meas tran cg_base avg v(xpreamp.cg) from=50n to=90n
+let out_ref = v(out) - v(vref_csa)
+meas tran base avg out_ref from=50n to=90n
+meas tran level find out_ref at=400n
+let cg_ref = v(xpreamp.cg) - v(out)
+meas tran cg_offset avg cg_ref from=50n to=90n
 let step = base - level
-let cg_offset = cg_base - base
 set step_0 = "$&step"
 set cg_offset = "$&cg_offset"
 

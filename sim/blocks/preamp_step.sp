@@ -55,17 +55,21 @@ set num_threads=1
 * timestep control integrate the 1 ns source differently at 1 and 50 pe,
 * which reads as 0.2% of false nonlinearity.
 
+* Read out against vref_csa. A measure keeps about six digits, which on
+* the absolute level of out would round the 1 pe step by up to 0.04%.
+
 * step per pe at 1 pe
 echo "preamp_step: 1 pe"
 alterparam npe = 1
 reset
 tran 0.05n 500n 0 0.05n
-meas tran base avg v(out) from=50n to=90n
+let out_ref = v(out) - v(vref_csa)
+meas tran base avg out_ref from=50n to=90n
 meas tran vref avg v(vref_csa) from=50n to=90n
-meas tran level find v(out) at=400n
+meas tran level find out_ref at=400n
 let half = (base + level) / 2
 let step = base - level
-meas tran t_half when v(out)=$&half fall=1
+meas tran t_half when out_ref=$&half fall=1
 set step_1 = "$&step"
 set base_1 = "$&base"
 set vref = "$&vref"
@@ -76,14 +80,15 @@ echo "preamp_step: 50 pe"
 alterparam npe = 50
 reset
 tran 0.05n 500n 0 0.05n
-meas tran base avg v(out) from=50n to=90n
+let out_ref = v(out) - v(vref_csa)
+meas tran base avg out_ref from=50n to=90n
 meas tran in_base avg v(in) from=50n to=90n
-meas tran level find v(out) at=400n
-meas tran out_low min v(out)
+meas tran level find out_ref at=400n
+meas tran out_low min out_ref
 meas tran in_peak max v(in)
 let half = (base + level) / 2
 let step = (base - level) / 50
-meas tran t_half when v(out)=$&half fall=1
+meas tran t_half when out_ref=$&half fall=1
 set step_50 = "$&step"
 set t_half_50 = "$&t_half"
 set out_low_50 = "$&out_low"
@@ -100,14 +105,15 @@ set sat_50 = "$&sat_50_mv"
 echo "  margins at 50 pe, m1 m2 m3 m4: $&sat_50_all"
 
 * range ends, sized from the 1 pe step to pass vref - 0.33 V and vref + 50 mV
-let npe_low = ceil(($base_1 - $vref + 0.34) / $step_1)
-let npe_high = -ceil(($vref + 0.055 - $base_1) / $step_1)
+let npe_low = ceil(($base_1 + 0.34) / $step_1)
+let npe_high = -ceil((0.055 - $base_1) / $step_1)
 set npe_high = "$&npe_high"
 echo "preamp_step: $&npe_low pe"
 alterparam npe = $&npe_low
 reset
 tran 0.05n 500n 0 0.05n
-meas tran low_end min v(out)
+let out_ref = v(out) - v(vref_csa)
+meas tran low_end min out_ref
 
 * smallest VDS - VDSAT over the event
 let sat_m1 = minimum(abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
@@ -116,7 +122,7 @@ let sat_m3 = minimum(abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.
 let sat_m4 = minimum(abs(@m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[vdsat]))
 compose sat_low_all values $&sat_m1 $&sat_m2 $&sat_m3 $&sat_m4
 let sat_low_mv = minimum(sat_low_all) * 1e3
-let swing = low_end - $vref
+let swing = low_end
 set swing_low = "$&swing"
 set sat_low = "$&sat_low_mv"
 echo "  margins at the low end, m1 m2 m3 m4: $&sat_low_all"
@@ -125,7 +131,8 @@ echo "preamp_step: $npe_high pe"
 alterparam npe = $npe_high
 reset
 tran 0.05n 500n 0 0.05n
-meas tran high_end max v(out)
+let out_ref = v(out) - v(vref_csa)
+meas tran high_end max out_ref
 
 * smallest VDS - VDSAT over the event
 let sat_m1 = minimum(abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
@@ -134,7 +141,7 @@ let sat_m3 = minimum(abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.
 let sat_m4 = minimum(abs(@m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[vdsat]))
 compose sat_high_all values $&sat_m1 $&sat_m2 $&sat_m3 $&sat_m4
 let sat_high_mv = minimum(sat_high_all) * 1e3
-let swing = high_end - $vref
+let swing = high_end
 set swing_high = "$&swing"
 set sat_high = "$&sat_high_mv"
 echo "  margins at the high end, m1 m2 m3 m4: $&sat_high_all"
@@ -144,9 +151,9 @@ let step_1pe_mv = ($step_1) * 1e3
 let step_50pe_mv = ($step_50) * 1e3
 let lin_err_pct = (step_50pe_mv / step_1pe_mv - 1) * 100
 let lag_50_ns = ($t_half_50 - $t_half_1) * 1e9
-let vout_base_v = $base_1
-let base_ref_mv = ($base_1 - $vref) * 1e3
-let out_low_50_v = $out_low_50
+let vout_base_v = $vref + $base_1
+let base_ref_mv = ($base_1) * 1e3
+let out_low_50_v = $vref + $out_low_50
 let in_step_50_mv = ($in_step_50) * 1e3
 let sat_50_mv = $sat_50
 let swing_low_v = $swing_low
