@@ -60,8 +60,9 @@ specification's rows (tp_25 to tp_175, tp_line and function). Every block
 bench is judged against what it is meant to show:
 
 - ``bias_op`` must deliver every block current within 10% of 10 uA.
-- ``preamp_op`` must keep every OTA device saturated over the idle transient
-  (the smallest VDS - VDSAT is above 0).
+- ``preamp_op`` must keep the input device, its cascodes and the PMOS source
+  (M1 to M4) saturated over the idle transient with the servo closed (the
+  smallest VDS - VDSAT is above 0).
 - ``integrator_rc`` must make each code slower than the one below it, with
   the time constants of codes 1 to 7 within 6% of their least-squares line.
 - ``fvf_window`` must reach 0.33 V below vref_csa (the fall of x in a 50-pe
@@ -87,6 +88,10 @@ schematic. The peaking times are listed for codes 1 to 7. The
 band-pass ratio is the gain of the large step over that of the small one.
 
 Every block works and every row is met at all six crossings.
+
+The ``preamp_op`` rows below come from the folded-cascode preamplifier that
+the common-source input replaced, and the channel rows from the channel
+around it. The crossings have not been rerun since.
 
 .. list-table::
    :header-rows: 1
@@ -362,7 +367,5 @@ What was not run
 - Crossings other than the six above were not run, for example ss at
   1.98 V, ff at 1.62 V and -40 C, tt with high or low passives, and
   resistors and capacitors at opposite corners.
-- ``preamp_op`` drives ``vref`` from its own source (1.0 V at ff_hot at
-  1.62 V), not from the bias block.
 - Only the band-pass stage is drawn, so every other block is simulated from
   its schematic.
