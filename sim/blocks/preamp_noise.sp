@@ -66,13 +66,17 @@ foreach resistor xr3 xr4 xr5 xr6 xr7 xr8 xr9 xrz1 xrz2
   let feedback = feedback + v(onoise_r.xpreamp.{$resistor}.rhead)^2 + v(onoise_r.xpreamp.{$resistor}.rbody)^2
 end
 
-* servo, with the bias block behind vref_csa
+* servo with the bias block behind vref_csa, and its sink mirror alone
 let servo = 0 * onoise_spectrum
 foreach device xmb0.msky130_fd_pr__nfet_01v8 xmb1.msky130_fd_pr__nfet_01v8 xmb2.msky130_fd_pr__nfet_01v8 xmb3.msky130_fd_pr__nfet_01v8 xmb4.msky130_fd_pr__nfet_01v8 xmb5.msky130_fd_pr__nfet_01v8 xmb6.msky130_fd_pr__nfet_01v8 xmb7.msky130_fd_pr__nfet_01v8 xma.msky130_fd_pr__nfet_01v8 xmr.msky130_fd_pr__nfet_01v8 xmfa.msky130_fd_pr__nfet_01v8 xmfb.msky130_fd_pr__nfet_01v8 xmc.msky130_fd_pr__nfet_01v8 xmd.msky130_fd_pr__nfet_01v8 xmn1.msky130_fd_pr__nfet_01v8 xmn2.msky130_fd_pr__nfet_01v8 xmp0.msky130_fd_pr__pfet_01v8 xmp1.msky130_fd_pr__pfet_01v8 xmp2.msky130_fd_pr__pfet_01v8_lvt xmp3.msky130_fd_pr__pfet_01v8_lvt xmq.msky130_fd_pr__pfet_01v8_lvt
   let servo = servo + v(onoise.m.xservo.{$device})^2
 end
 foreach resistor xrla xrlb xrq xrn1 xrn2
   let servo = servo + v(onoise_r.xservo.{$resistor}.rhead)^2 + v(onoise_r.xservo.{$resistor}.rbody)^2
+end
+let sink = v(onoise.m.xservo.xmq.msky130_fd_pr__pfet_01v8_lvt)^2 + v(onoise.m.xservo.xmn1.msky130_fd_pr__nfet_01v8)^2 + v(onoise.m.xservo.xmn2.msky130_fd_pr__nfet_01v8)^2
+foreach resistor xrq xrn1 xrn2
+  let sink = sink + v(onoise_r.xservo.{$resistor}.rhead)^2 + v(onoise_r.xservo.{$resistor}.rbody)^2
 end
 let reference = 0 * onoise_spectrum
 foreach device xmn0.msky130_fd_pr__nfet_01v8 xmn1.msky130_fd_pr__nfet_01v8 xmn2.msky130_fd_pr__nfet_01v8 xmn3.msky130_fd_pr__nfet_01v8 xmp0.msky130_fd_pr__pfet_01v8 xmp1.msky130_fd_pr__pfet_01v8 xmp2.msky130_fd_pr__pfet_01v8 xmp3.msky130_fd_pr__pfet_01v8 xmp4.msky130_fd_pr__pfet_01v8 xmp5.msky130_fd_pr__pfet_01v8 xmp6.msky130_fd_pr__pfet_01v8 xmp7.msky130_fd_pr__pfet_01v8
@@ -101,9 +105,10 @@ let rest_2m5_nv = sqrt(rest[28]) * 1e9
 let total_2m5_nv = sqrt(total[28]) * 1e9
 let total_1m_nv = sqrt(total[20]) * 1e9
 let servo_1m_nv = sqrt(servo[20]) * 1e9
+let sink_2m5_nv = sqrt(sink[28]) * 1e9
 let reference_2m5_nv = sqrt(reference[28]) * 1e9
 print input_2m5_nv source_2m5_nv cascodes_2m5_nv bias_2m5_nv feedback_2m5_nv servo_2m5_nv sipm_2m5_nv rest_2m5_nv total_2m5_nv
-print total_1m_nv servo_1m_nv reference_2m5_nv
+print total_1m_nv servo_1m_nv sink_2m5_nv reference_2m5_nv
 .endc
 
 .end
