@@ -3,89 +3,70 @@ Charge preamplifier
 
 The preamplifier (``preamp``) integrates the SiPM charge on a 30 pF MIM
 feedback capacitor and turns it into a negative step at ``out`` of about
-5 mV per photoelectron. It is a folded-cascode OTA with an NMOS input pair
-in nfet_01v8 and pfet_01v8 only, DC-coupled to the SiPM through ``fb``. The
-schematic is ``design/preamp.sch``.
+5 mV per photoelectron. Its input is one common-source NMOS in a telescopic
+cascode, DC-coupled to the SiPM at IN. The block sets no DC level of its
+own. The baseline servo (``servo``) sinks the DC current at IN that places
+the top of ``out`` at vref_csa. The schematic is ``design/preamp.sch``.
 
 Circuit
 -------
 
-The input pair M1 and M2 (3,000 um each at L = 0.35 um) runs at 0.81 mA per
-side from the tail M11, which gives 18.4 mS at tt and 16.2 mS at ss_hot. The
-pair sits close to weak inversion, so its gm per unit current is near the
-limit of the device. Its gate area is about that of a 2,000 um pair at L =
-0.5 um, so its offset and 1/f noise are not worse. M1 takes ``inm`` and M2
-takes a filtered copy of ``vref``. The pair folds into the PMOS sources M3
-and M4, which carry 1.02 mA each at a VDSAT of 0.12 V or less, so each
-folded branch keeps 0.15 to 0.25 mA. The PMOS cascodes M5 and M6 and the
-wide-swing NMOS mirror M7 to M10 complete the stage. M9 and M10 are 200 um
-wide, so that they stay saturated at ff_hot, where the folded branches carry
-the most current. ``out`` sits on the M1 side, so a rise at ``inm`` pulls
-``out`` down. The output node is the only high-impedance node and sets the
-dominant pole, with the SiPM and the integrator attached.
+M1 (nfet_01v8, 3,000 um at L = 0.35 um) takes IN on its gate and has its
+source on ``vss``. The NMOS cascode M2 and the PMOS cascode M4 stack it under
+the PMOS source M3, which carries 0.79 to 0.83 mA over the corners. The
+whole branch current flows through M1, so all of it gives gm at IN (18.1 mS
+at tt, 15.5 mS at ss_hot), and the input noise comes from one device instead
+of a pair. ``out`` is the drain of the cascodes and the only high-impedance
+node, so it sets the dominant pole with the SiPM and the integrator attached.
 
-The closed-loop rise of the preamplifier (about Cd/gm) is the largest lag
-in the channel's peaking time at code 1. The input-pair gm is therefore set
-as high as the 2.1 mA supply budget at tt allows.
+IN rests at VGS(M1), 0.53 to 0.66 V over the corners. Every current and
+cascode bias comes from the 10 uA at ``ib``:
 
-Every current and cascode bias comes from the 10 uA at ``ib``:
+- M12 is the ``ib`` diode. M13 mirrors it into the replica M14, which is M3
+  at 1/81. M24 cascodes the replica, so that it sees the VDS of M3.
+- M25 draws 10 uA through the PMOS diode M26 and R1 (one Ru) to set ``vcp``,
+  which leaves M3 a VDS of about 0.2 V.
+- M15 sources 10 uA into R2 (one Ru) and the NMOS diode M16 to set ``vcn``,
+  which leaves M1 its VDS under M2.
+- Each bias gate is filtered. ``vbp`` reaches M3 as ``vbpf`` through 20 Ru
+  and 40 pF (about 17 us). ``vcp`` and ``vcn`` reach the cascodes as
+  ``vcpf`` and ``vcnf`` through 2 Ru and 10 pF each.
 
-- M12 is the ``ib`` diode. The tail is 160 times its size, and its gate
-  ``vbn`` is filtered by one Ru (R30) and a 20 pF MIM (C4).
-- M14 is a 1/101 replica of M3, cascoded by M24 so that it sees the VDS of
-  M3. Without that cascode the mirror error starved the folded branches at
-  ss_cold (see the note on the PMOS source mirror).
-- M26 and one Ru (R1) set ``vcp`` so that M3 and M4 sit at a VDS of about
-  0.22 V.
-- M15, R2 and the replica M16 set ``vcn`` for the NMOS cascodes in the same
-  way.
-
-The tail gate filter is needed because the tail noise does not cancel
-fully. M2's gate sits on the high-impedance ``vrf`` node, so M2's Cgs lets
-the tail node move it, while M1's gate sits on 320 pF. Part of the tail's
-common-mode noise therefore reaches ``out``. Without R30 and C4, M12 was
-the largest single noise contributor at ``out`` (see the note on tail
-noise). The filter also keeps the noise of the bias block's ``ib`` current
-out of the tail.
+The capacitors of ``vbpf`` and ``vcpf`` go to ``vdd``, so M3 and M4 keep
+their gate-source voltages when the supply moves, and the capacitor of
+``vcnf`` goes to ``vss``, where M2 is referred. The 40 pF filter also keeps
+the noise of M13 and M14 off M3.
 
 The feedback network joins ``out`` and ``fb``. Cf is 24 cells of
 cap_mim_m3_1 (30 pF) with its bottom plate on ``out``. Its top plate reaches
-``fb`` through Rz1, a res_high_po of 5.73 by 9 um (0.58 kOhm at tt).
-Rf is 7 Ru in series (150 kOhm) from ``out`` to ``fb``, so Rf Cf is 4.5 us.
+``fb`` through Rz1, a res_high_po of 5.73 by 12.5 um. Rf is 7 Ru in series
+(150 kOhm at tt) from ``out`` to ``fb``, so Rf Cf is 4.5 us. In this block
+Ru is a res_high_po segment of 0.69 by 44.3 um (21.4 kOhm at tt). Rz puts a
+zero at about Cf (Rz - 1/gm) into the step at ``out``, which cancels part of
+the input pole Cd (Rs + 1/gm). Rf and Cf are the same res_high_po and MIM as
+the shaper's units, so they follow its unit RC over the corners.
 
-Rz puts a zero at about Cf (Rz - 1/gm), 16 ns at tt, into the step at
-``out``. It cancels part of the input pole Cd (Rs + 1/gm), which is the
-largest lag at code 1. Rz and Cf follow the unit RC of the shaper over
-corners, so the zero is longest at ss_hot (21 ns), where the lag is worst,
-and shortest at ff_cold (12 ns), where the code-7 peaking time is shortest.
-The zero stays below the input pole at every corner, so the step at ``out``
-does not overshoot Q/Cf. A matched Rz2 sits between the GAIN switch and the
-second 30 pF, so GAIN = 1 keeps nearly the same zero (tp_25 73.1 ns and
-tp_50 130.3 ns at ss_hot with GAIN = 1, plain run of ``sim/peaking.sp``).
-Rz adds about 0.002 pe rms of noise at code 2.
+The gate of M1 is a separate port, ``inm``. The channel netlist joins
+``fb`` and ``inm``, and the loop bench breaks the loop there.
 
-Rf and Cf are the same res_high_po and MIM as the shaper's units, so Rf Cf
-stays about 31 times the longest shaping time constant (7 Cu Ru at code 7,
-144 ns at tt) at every corner. In this block Ru is a res_high_po segment of
-0.69 by 44.3 um (21.4 kOhm at tt), 2% longer than the unit resistor of the
-shaper.
+The estimated wire loads stay in the schematic. They are 1.5 pF on ``out``
+for the bottom plate of each 30 pF capacitor (5% of 29.6 pF), and 0.3 pF on
+each of IN, the drain of M1 and the drain of M3.
 
-The OTA input ``inm`` is a separate port.
-The channel netlist joins ``fb`` and ``inm``, and the loop bench breaks the
-loop there.
+What the preamplifier needs from the servo
+------------------------------------------
 
-The two 1.5 pF estimated wire loads on ``out`` are the bottom-plate
-estimates of Cf and C2 (5% of 29.6 pF each). They stay in the schematic.
-Moving Cf's bottom plate to ``fb`` would take 1.5 pF off ``out``, but it
-shortened tp_25 at ss_hot by only 0.5 ns in a channel run and would couple
-the substrate into the input.
+With IN at VGS(M1), Rf carries (vref_csa - VGS(M1)) / Rf while the top of
+``out`` sits at vref_csa, 2.8 to 4.3 uA over the corners, and any DC input
+current (the SiPM's dark current) on top. The servo must sink that current
+at IN. While ``out`` is below vref_csa, as it is during a charge event, only
+the servo's slow leak acts, so an event is not pulled back within the
+shaping time. At signal frequencies the servo's sink is a current source at
+IN and adds only its current noise.
 
-``vref`` passes through 20 Ru (428 kOhm) and a 40 pF MIM (17 us) before it
-reaches M2. Because vref reaches ``out`` with the noise gain of about 12,
-the filter must keep its own noise small beside the input pair. At tt it
-adds 1.7% of the pair's noise power at 2.5 MHz and 7.0% at 1 MHz. The
-filter starts from the operating point in every bench, so its settling is
-never seen. On a real power-up you must allow about 100 us for it.
+The top of ``out`` sits between 13.5 mV below and 1.6 mV above vref_csa
+over the corners, which is the servo's own offset. The servo's loop is
+measured in the channel, with its stability row.
 
 GAIN switch
 -----------
@@ -93,12 +74,14 @@ GAIN switch
 With ``gain`` low, the range is 50 pe and no switch is in the signal path.
 With ``gain`` high, a second 30 pF (C2) is connected from ``out`` to ``fb``
 through the lvt transmission gate M17 and M18, and the step per pe halves.
-The switch sits on the ``fb`` side. Its Ron is 25 to 62 Ohm over the
-corners (highest at ss_hot), so Ron times 30 pF is 1.9 ns or less. While
-the switch is open, the weak lvt keeper M19 ties the free plate ``cg`` to
-``out``, so C2 holds no charge and ``cg`` follows ``out`` inside the rails.
-The keeper is off when ``gain`` is high. Two inverters (M20 to M23) drive
-the switch gates from the pin.
+The switch sits on the ``fb`` side, at the IN level, where the NMOS M18
+carries 88% or more of its conductance. Its Ron is 24 to 73 Ohm over the
+corners (highest at ss_cold and ss_hot), so Ron times 30 pF is 2.2 ns or
+less. A matched Rz2 sits between the switch and C2, so GAIN = 1 keeps nearly
+the same zero. While the switch is open, the weak lvt keeper M19 ties the
+free plate ``cg`` to ``out``, so C2 holds no charge and ``cg`` follows
+``out`` inside the rails. The keeper is off when ``gain`` is high. Two
+inverters (M20 to M23) drive the switch gates from the pin.
 
 Ports
 -----
@@ -106,182 +89,281 @@ Ports
 ======  =========  ==========================================================
 Port    Direction  Function
 ======  =========  ==========================================================
-fb      inout      IN, the SiPM anode. Cf, Rf and the GAIN switch join here
+fb      inout      IN, the SiPM anode. Cf, Rf, the GAIN switch and the
+                   servo's sink join here
 inm     input      gate of M1. Joined to ``fb`` in the channel
 out     output     ``csa_out``. Charge Q into ``fb`` moves it by -Q/Cf
-vref    input      ``vref_csa`` from the bias block, filtered inside
 gain    input      0 selects 50 pe (Cf = 30 pF), 1 selects 100 pe (60 pF)
 ib      input      10 uA sourced into the block
 vdd     supply     1.62 to 1.98 V
 vss     supply     ground
 ======  =========  ==========================================================
 
-The netlist port order is ``fb inm out vref gain ib vdd vss``.
+The netlist port order is ``fb inm out gain ib vdd vss``.
 
 Running the benches
 -------------------
 
-Netlist the schematic from the repository root:
-
-.. code-block:: sh
-
-   mkdir -p $HOME/.xschem
-   xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
-     --tcl 'set top_is_subckt 1; set undo_type memory' \
-     -o build/netlist design/preamp.sch
-
-Then run a bench at a corner, for example:
+Netlist the blocks from the repository root with ``make netlist``. Then run
+a bench at a corner, for example:
 
 .. code-block:: sh
 
    tclsh scripts/run_deck.tcl sim/blocks/preamp_loop.sp ss_cold /tmp/run_preamp/loop
 
-Every bench feeds ``ib`` with 10 uA and ``gain`` through 1 kOhm. It drives
-``vref`` through 20 kOhm from 1.15 V at ss_cold, 0.85 V at ff_hot and ff_cold, and 1.0 V
-at tt and ss_hot. It loads ``out`` with the integrator at code 7 (one Ru
-into 49 Cu) and hangs the SiPM model (320 pF behind 50 Ohm) on ``fb``.
+Every bench places the servo beside the preamplifier as the channel does
+(``sense`` on ``out``, ``ref`` on vref_csa, ``sink`` on IN, ``hold`` and
+``gate`` joined) and feeds ``ib`` of each block with 10 uA from an ideal
+source. vref_csa comes from the bias block, with its current outputs held at
+0.7 V as in its own bench, so it takes the bias block's level at every
+corner. ``gain`` is driven through 1 kOhm. ``out`` carries the integrator at
+code 7 (one Ru into 49 Cu) and IN carries the SiPM model (320 pF behind
+50 Ohm).
 
 ======================  ======================================================
 Bench                   What it runs
 ======================  ======================================================
-preamp_op.sp            idle transient of 2 us. Input-pair gm, supply current
-                        at ``vdd``, tail and M3 currents, ``out`` level, VDSAT
-                        and VDS of M3 and the smallest VDS - VDSAT of the OTA
-                        devices
+preamp_op.sp            idle transient of 2 us. gm of M1, supply currents of
+                        the preamplifier and the servo, M3 and sink currents,
+                        ``out``, IN and vref_csa levels, VDSAT and VDS of M3
+                        and the smallest VDS - VDSAT of M1 to M4
 preamp_loop.sp          loop gain at the (``inm``, ``fb``) break by voltage
-                        and current injection, with ``gain`` low and high
+                        and current injection, with ``gain`` low and high.
+                        The servo's gate is held for AC by 1 F to ``vss`` and
+                        joined to ``hold`` at DC through 1 GH, so the break
+                        does not also cross the servo's path
 preamp_step.sp          1 pe and 50 pe events with ``gain`` low, then events
-                        sized to take ``out`` past vref - 0.33 V and past
-                        vref + 50 mV, with the saturation margins over time
-preamp_gain.sp          Ron of the GAIN switch at the ``fb`` level, 1 pe and
+                        sized to take ``out`` past vref_csa - 0.33 V and past
+                        vref_csa + 50 mV, with the smallest VDS - VDSAT of M1
+                        to M4 over each event
+preamp_gain.sp          Ron of the GAIN switch at the IN level, 1 pe and
                         100 pe with ``gain`` high, and 1 pe with ``gain`` low
-preamp_noise.sp         .noise at ``out``, split into the input pair, the PMOS
-                        sources, the NMOS mirror, the tail with its bias and
-                        filter (M11, M12, R30) and the vref filter
+preamp_noise.sp         .noise at ``out``, split into M1, M3, the cascodes M2
+                        and M4, the local bias and its filters, Rf and Rz,
+                        the servo with vref_csa, and the SiPM's 50 Ohm
+servo_op.sp             the servo's operating point with no and with 2 uA of
+                        DC input current, then with its ``sense`` input held
+                        0.3 V above vref_csa, as an operating point and as a
+                        step in time from the idle state
+preamp_supply.sp        a 10 mV step on ``vdd`` with a 1 ns edge, read at IN
+                        and ``out``, then the same step with the servo on a
+                        quiet supply
 ======================  ======================================================
 
 The step per pe is read 300 ns after the event. By then Rf has taken back
 about 7% of the charge, so the step is below Q/Cf. Both amplitudes lose the
 same fraction, so the linearity error is unaffected. The transient step is
 held at 0.05 ns for the whole run, because a coarser step reports 0.2% of
-false nonlinearity.
+false nonlinearity. ``out`` is read against vref_csa, because a measure
+keeps about seven significant digits and would round the 1-pe step on the
+absolute level of ``out``.
 
 Results
 -------
 
-Every figure below comes from the schematic, netlisted as above, with the
-estimated wire loads in place, each bench run once per corner with
-``scripts/run_deck.tcl`` and signoff's init lines.
+Every figure below comes from the schematic, netlisted with ``make
+netlist``, with the estimated wire loads in place. Each bench was run once
+per corner as a plain run of ``scripts/run_deck.tcl`` with signoff's init
+lines. The noise bench was run at tt and ss_hot only.
 
-Operating point (``preamp_op.sp``):
+Operating point (plain runs of ``preamp_op.sp``, schematic):
 
-=========================  ======  =======  ======  ======  =======
-Figure                     tt      ss_cold  ss_hot  ff_hot  ff_cold
-=========================  ======  =======  ======  ======  =======
-gm_ms (M1)                 18.42   22.14    16.15   15.46   20.76
-idd_ma (``vdd`` pin)       2.080   2.020    2.070   2.120   2.087
-itail_ma (M11)             1.607   1.658    1.621   1.559   1.546
-itop_ma (M3)               1.024   0.995    1.019   1.044   1.027
-vout_v                     1.000   1.150    1.000   0.850   0.850
-vdsat_top_v (M3)           0.109   0.095    0.121   0.120   0.095
-vds_top_v (M3)             0.218   0.224    0.248   0.203   0.182
-sat_margin_mv              109     129      127     82      87
-=========================  ======  =======  ======  ======  =======
+==============================  ======  =======  ======  ======  =======
+Figure                          tt      ss_cold  ss_hot  ff_hot  ff_cold
+==============================  ======  =======  ======  ======  =======
+gm_ms (M1)                      18.09   20.71    15.53   15.95   21.58
+idd_ma (preamplifier ``vdd``)   0.845   0.818    0.840   0.863   0.850
+idd_servo_ua (servo ``vdd``)    3.94    3.12     3.71    4.87    4.21
+itop_ma (M3)                    0.814   0.789    0.810   0.831   0.818
+isink_ua (servo sink at IN)     3.50    2.76     3.48    4.29    3.41
+vin_v (IN)                      0.588   0.659    0.559   0.527   0.628
+vout_v                          1.112   1.109    1.162   1.102   1.057
+vref_v (vref_csa)               1.117   1.110    1.176   1.113   1.056
+vout_ref_mv                     -5.0    -0.5     -13.5   -11.2   1.6
+vdsat_top_v (M3)                0.109   0.095    0.121   0.120   0.095
+vds_top_v (M3)                  0.198   0.196    0.221   0.190   0.171
+sat_margin_mv                   89      101      89      70      76
+==============================  ======  =======  ======  ======  =======
 
-The supply current includes the 40 uA of the local bias branches and
-excludes the 10 uA at ``ib``. The limit is 2.1 mA at tt.
+The supply currents exclude the 10 uA fed into each ``ib``. The smallest
+margin is that of M3 at every corner except ss_hot, where M4 has 89 mV,
+because vref_csa is highest and ``vdd`` lowest there.
 
-Loop gain (``preamp_loop.sp``):
+Loop gain (plain runs of ``preamp_loop.sp``, schematic):
 
 ==========================  ======  =======  ======  ======  =======
 Figure                      tt      ss_cold  ss_hot  ff_hot  ff_cold
 ==========================  ======  =======  ======  ======  =======
-pm_csa_deg                  121.0   124.7    116.3   117.0   126.6
-f_cross_mhz                 8.27    11.68    6.90    6.12    10.10
-t_low_db (1 kHz)            70.5    69.5     68.1    68.7    71.5
-t_above_db                  -2.8    -2.0     -3.3    -3.4    -2.2
-pm_csa_gain1_deg            125.0   130.5    119.8   119.6   131.3
-f_cross_gain1_mhz           9.34    13.88    7.61    6.83    11.90
+pm_csa_deg                  124.4   126.5    118.2   121.9   132.1
+f_cross_mhz                 10.16   13.77    7.83    7.95    14.99
+t_low_db (1 kHz)            67.9    68.6     63.8    66.2    68.6
+t_above_db                  -2.4    -2.2     -3.2    -2.9    -1.8
+pm_csa_gain1_deg            131.7   135.9    124.4   127.1   140.6
+f_cross_gain1_mhz           12.39   18.79    9.06    9.32    22.08
+t_above_gain1_db            -1.8    -1.5     -2.5    -2.3    -1.1
 ==========================  ======  =======  ======  ======  =======
 
 ``t_above_db`` is the largest loop gain above twice the crossing. Above
 about 20 MHz the 50 Ohm isolates the 320 pF, and the loop gain flattens at
-roughly gm times 50 Ohm instead of falling. It must stay below 0 dB at
-every corner, so that there is a single crossing. It comes closest at
-ss_cold, where gm is highest, and any further rise in gm must be checked
-there first. At tt the phase passes -180 deg near 570 MHz, where the loop
-gain is about -23 dB.
+roughly gm times 50 Ohm instead of falling. It must stay below 0 dB at every
+corner, so that there is a single crossing. It comes closest at ff_cold with
+``gain`` high (-1.1 dB), where gm is highest, and any further rise in gm
+must be checked there first.
 
-Charge step and output range (``preamp_step.sp``, ``gain`` low):
+Charge step and output range (plain runs of ``preamp_step.sp``, schematic,
+``gain`` low):
+
+=================  =======  =======  =======  =======  =======
+Figure             tt       ss_cold  ss_hot   ff_hot   ff_cold
+=================  =======  =======  =======  =======  =======
+step_1pe_mv        4.940    4.445    4.440    5.503    5.486
+step_50pe_mv       4.938    4.445    4.447    5.501    5.483
+lin_err_pct        -0.025   0.000    0.159    -0.041   -0.054
+base_ref_mv        -5.0     -0.5     -13.5    -11.2    1.6
+out_low_50_v       0.860    0.882    0.937    0.822    0.775
+in_step_50_mv      12.9     12.4     14.3     13.4     11.4
+sat_50_mv          89       101      89       70       76
+range events (pe)  68, -13  77, -13  74, -16  60, -13  63, -10
+swing_low_v        -0.347   -0.350   -0.347   -0.348   -0.354
+sat_low_mv         89       101      89       70       76
+swing_high_v       0.060    0.058    0.058    0.062    0.058
+sat_high_mv        88       100      19       69       76
+=================  =======  =======  =======  =======  =======
+
+``base_ref_mv`` is the idle level of ``out`` against vref_csa, and the swing
+rows give the ends that ``out`` reaches, also against vref_csa. The ``sat``
+rows give the smallest VDS - VDSAT over time of M1 to M4 during each event.
+Every device stays in saturation at each corner run while ``out`` swings
+from at least 0.347 V below vref_csa to at least 58 mV above it. Note that the margin at the top end
+is small at ss_hot, where M4 keeps 19 mV with ``out`` 58 mV above vref_csa.
+At ss_hot the 50-pe step also reads 0.16% larger per pe than the 1-pe step,
+against 0.05% or less at the other corners.
+
+GAIN switch (plain runs of ``preamp_gain.sp``, schematic):
 
 ==========================  ======  =======  ======  ======  =======
 Figure                      tt      ss_cold  ss_hot  ff_hot  ff_cold
 ==========================  ======  =======  ======  ======  =======
-step_1pe_mv                 4.967   4.464    4.469   5.541   5.525
-step_50pe_mv                4.968   4.467    4.471   5.541   5.525
-lin_err_pct                 0.020   0.058    0.047   0.006   0.006
-out_low_50_v                0.748   0.923    0.775   0.570   0.567
-in_step_50_mv               14.4    13.9     15.6    15.0    13.0
-sat_50_mv                   91      110      107     66      73
-swing_low_v                 -0.347  -0.349   -0.347  -0.348  -0.350
-sat_low_mv                  76      71       72      63      70
-swing_high_v                0.060   0.059    0.059   0.056   0.056
-sat_high_mv                 102     95       119     78      83
-==========================  ======  =======  ======  ======  =======
-
-The ``sat`` rows give the smallest VDS - VDSAT over time of M1 to M11 during
-each event. Every OTA device stays in saturation while ``out`` swings from
-vref - 0.34 V to vref + 55 mV at each corner run. At ff_hot the smallest
-margin is that of M4 at the low end.
-
-GAIN switch (``preamp_gain.sp``):
-
-==========================  ======  =======  ======  ======  =======
-Figure                      tt      ss_cold  ss_hot  ff_hot  ff_cold
-==========================  ======  =======  ======  ======  =======
-ron_ohm                     43.1    42.0     62.4    32.3    25.0
-step_mv_pe (``gain`` high)  2.571   2.299    2.300   2.887   2.885
-step_100pe_mv_pe            2.571   2.300    2.301   2.887   2.885
-lin_err_100_pct             0.010   0.060    0.025   0.005   0.004
-swing_100_v                 -0.258  -0.231   -0.231  -0.290  -0.291
-gain_ratio                  0.518   0.515    0.515   0.521   0.522
+ron_ohm                     42.7    72.5     73.3    34.5    24.4
+fb_level_v (IN)             0.588   0.659    0.559   0.527   0.628
+step_mv_pe (``gain`` high)  2.563   2.294    2.292   2.877   2.874
+step_100pe_mv_pe            2.562   2.294    2.294   2.876   2.873
+lin_err_100_pct             -0.018  -0.003   0.091   -0.029  -0.036
+swing_100_v                 -0.258  -0.232   -0.231  -0.290  -0.291
+gain_ratio                  0.519   0.516    0.516   0.523   0.524
 ==========================  ======  =======  ======  ======  =======
 
 The ratio is slightly above one half because Rf takes back less of the
 charge in 300 ns when the feedback capacitance is 60 pF.
 
-Noise at ``out`` in nV per root Hz at 2.5 MHz (``preamp_noise.sp``):
+Noise at ``out`` in nV per root Hz (plain runs of ``preamp_noise.sp``,
+schematic, ``gain`` low):
 
-============================  ======  ======
-Figure                        tt      ss_hot
-============================  ======  ======
-pair_2m5_nv                   22.0    22.4
-sources_2m5_nv (M3, M4)       12.0    12.6
-mirror_2m5_nv (M9, M10)       12.7    12.8
-tail_2m5_nv (M11, M12, R30)   3.0     2.5
-filter_2m5_nv                 2.9     2.4
-total_2m5_nv                  33.8    33.4
-============================  ======  ======
+=================================  ======  ======
+Figure                             tt      ss_hot
+=================================  ======  ======
+input_2m5_nv (M1)                  15.8    16.5
+source_2m5_nv (M3)                 7.6     8.3
+cascodes_2m5_nv (M2, M4)           0.5     0.5
+bias_2m5_nv (local bias, filters)  2.8     2.3
+feedback_2m5_nv (Rf, Rz1, Rz2)     3.5     4.1
+servo_2m5_nv (with vref_csa)       3.0     2.8
+sink_2m5_nv (part of the servo)    3.0     2.8
+sipm_2m5_nv (Rs, 50 Ohm)           8.7     8.6
+rest_2m5_nv                        0.5     0.5
+total_2m5_nv                       20.3    21.1
+total_1m_nv                        27.3    26.6
+servo_1m_nv                        8.1     7.3
+=================================  ======  ======
 
-The PMOS sources and the NMOS mirror together add about 60% to the noise
-power of the input pair.
+The ``2m5`` figures are read at 2.5 MHz and the ``1m`` figures at 1 MHz.
+The local bias group holds M12 to M16, M24 to M26, R1, R2 and the three
+filters. The servo's share is its sink mirror (MQ, MN1, MN2, RQ, RN1 and RN2). It is a
+current at IN, so it rises toward low frequency with the impedance of Cf.
+``rest`` holds the GAIN switch, its drivers and the integrator load. M3 adds
+about a quarter of the noise power of M1.
+
+Servo beside the preamplifier (plain runs of ``servo_op.sp``, schematic).
+Levels in V, currents in nA unless named otherwise:
+
+====================================  ======  =======  ======  ======  =======
+Figure                                tt      ss_cold  ss_hot  ff_hot  ff_cold
+====================================  ======  =======  ======  ======  =======
+hold, no DC input                     1.126   0.772    0.930   1.464   1.307
+hold, 2 uA DC input                   0.971   0.606    0.752   1.323   1.175
+va                                    1.552   1.393    1.389   1.718   1.714
+vb                                    1.349   1.233    1.135   1.468   1.563
+tail2                                 0.289   0.091    0.208   0.484   0.356
+dc                                    1.552   1.157    1.413   1.925   1.662
+MB6                                   46.3    25.0     47.3    67.7    43.7
+MB7                                   0.72    0.42     0.62    1.01    0.87
+MC                                    0.66    0.39     0.57    0.76    0.81
+MP3                                   0.72    0.42     0.62    1.01    0.87
+sink, no DC input (uA)                3.50    2.76     3.48    4.29    3.41
+sink, 2 uA DC input (uA)              5.50    4.76     5.48    6.29    5.40
+VDS of MC                             1.263   1.066    1.204   1.442   1.307
+VDS - VDSAT of MB6 (mV)               248     60       160     434     324
+hold, sense forced                    1.799   1.619    1.619   1.979   1.979
+MC, sense forced                      47.4    26.2     48.3    69.1    45.0
+VDS of MC, sense forced               0.854   0.717    0.784   0.984   0.921
+VDS - VDSAT of MC, sense forced (mV)  794     675      712     907     873
+MP3, 5 us after forcing               48.1    26.8     49.0    70.0    45.5
+hold slope after forcing (mV/us)      4.69    2.32     4.27    7.70    5.00
+least VDS - VDSAT of MC in time (mV)  778     650      707     896     866
+====================================  ======  =======  ======  ======  =======
+
+The rows without a DC input name are read with no DC input current. With
+2 uA the levels of ``va``, ``vb``, ``tail2`` and ``dc`` move by less than
+2 mV. At idle MP3 carries the leak of MB7. With ``sense`` forced 0.3 V above
+vref_csa, MC takes the whole tail and MP3 pulls ``hold`` up to ``vdd`` at
+every corner, both as an operating point and as a step in time from the
+idle state, and the sink turns off (44 nA or less). No second state was
+found. The step in time runs for 290 us after forcing, which at ss_cold
+brings ``hold`` to 1.42 V, still rising. The smallest margin of the idle
+servo is that of MB6, 60 mV at ss_cold, where it carries 25 nA against 44
+to 68 nA at the other corners.
+
+Supply step (plain runs of ``preamp_supply.sp``, schematic, 10 mV on
+``vdd``, changes in mV):
+
+==============================  ======  =======  ======  ======  =======
+Figure                          tt      ss_cold  ss_hot  ff_hot  ff_cold
+==============================  ======  =======  ======  ======  =======
+in_200ns_mv                     -0.003  0.001    0.001   -0.005  -0.004
+out_200ns_mv                    0.82    0.73     0.69    0.98    1.05
+in_peak_mv                      0.035   0.039    0.047   0.031   0.028
+out_peak_mv                     14.4    14.4     15.7    15.0    12.8
+out_peak_us                     9.1     10.8     14.2    8.1     5.5
+out_end_mv (at 59 us)           2.2     3.1      6.5     2.7     0.3
+out_peak_quiet_mv               0.22    0.32     0.53    0.18    0.19
+==============================  ======  =======  ======  ======  =======
+
+The ``200ns`` figures are read 200 ns after the step, the peaks over the
+59 us after it, and the times from the step. IN moves by less than 0.05 mV.
+``out`` moves by about 1 mV within the shaping time, then by 13 to 16 mV
+over several microseconds before the servo pulls it back. With the servo on
+a quiet supply ``out`` moves by 0.53 mV or less, so the slow part comes from
+the servo's sink, whose current follows ``vdd`` and reaches ``out`` through
+Rf.
 
 Channel figures
 ---------------
 
 The channel rows that this block sets (peaking times, held gain, pm_csa,
 noise, walk and linearity) are given once, in the results table of the
-README, from the signoff run at the five corners.
+channel overview (noonshaper, section Results), from the signoff run at
+the five corners.
 
 What was not run
 ----------------
 
 - The step bench was not run with the GAIN switch closed. The gain bench
   covers 100 pe with ``gain`` high at all five corners.
-- The block's own benches were not run with mismatch. The channel's
-  mismatch rows are listed in the README.
-- The vref filter's power-up settling and a GAIN change while events arrive
-  were not simulated. The tail gate filter (about 0.4 us) settles well
-  within the vref filter's 100 us.
-- The channel noise bench runs only at tt and ss_hot, as the specification
-  names.
+- The block's own benches were not run with mismatch, nor at the corner
+  crossings.
+- The settling of the bias filters and of the servo at power-up, and a GAIN
+  change while events arrive, were not simulated. Every bench starts from
+  the operating point.
+- The supply bench applies one 10 mV step. Supply ripple over frequency was
+  not run.
+- The noise bench runs only at tt and ss_hot, as the specification names.
