@@ -42,7 +42,6 @@ xpreamp in in out gain ib_pre vdd 0 preamp
 Vmeter_sink in sink 0
 xservo sense vref_csa sink servo_gate servo_gate ib_srv vdd 0 servo
 
-
 * probe
 .save v(out) v(vref_csa) v(sense) v(servo_gate) i(vmeter_sink)
 .save v(xservo.va) v(xservo.vb) v(xservo.tail2) v(xservo.dc)
