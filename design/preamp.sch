@@ -31,12 +31,12 @@ C {devices/lab_pin.sym} 980 -50 0 0 {name=p17 sig_type=std_logic lab=vbpf}
 C {devices/lab_pin.sym} 1020 -20 0 1 {name=p18 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 1020 -50 0 1 {name=p19 sig_type=std_logic lab=vdd}
 T {0.8 mA source, 81 x M14, VDSAT 0.11 V (tt)} 940 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -50 0 0 {name=M4 L=0.5 W=100 nf=20 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -50 0 0 {name=M4 L=0.5 W=100 nf=20 mult=12 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -80 0 1 {name=p20 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 1480 -50 0 0 {name=p21 sig_type=std_logic lab=vcpf}
 C {devices/lab_pin.sym} 1520 -20 0 1 {name=p22 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1520 -50 0 1 {name=p23 sig_type=std_logic lab=vdd}
-T {cascode, low VDSAT keeps out up to vref_csa + 50 mV} 1440 30 0 0 0.2 0.2 {}
+T {wide cascode, low VDSAT keeps out up to vref_csa + 50 mV at ss_hot} 1440 30 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2000 -50 0 0 {name=Cw1 value=0.3p}
 C {devices/lab_pin.sym} 2000 -80 0 1 {name=p24 sig_type=std_logic lab=inm}
 C {devices/lab_pin.sym} 2000 -20 0 1 {name=p25 sig_type=std_logic lab=vss}
@@ -308,7 +308,7 @@ C {devices/lab_pin.sym} 1020 5220 0 1 {name=p180 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 980 5250 0 0 {name=p181 sig_type=std_logic lab=gainn}
 C {devices/lab_pin.sym} 1020 5280 0 1 {name=p182 sig_type=std_logic lab=cgs}
 C {devices/lab_pin.sym} 1020 5250 0 1 {name=p183 sig_type=std_logic lab=vdd}
-T {lvt gate, Ron under 60 Ohm with M18} 940 5330 0 0 0.2 0.2 {}
+T {lvt gate, Ron under 75 Ohm with M18} 940 5330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 5250 0 0 {name=M18 L=0.35 W=50 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 5220 0 1 {name=p184 sig_type=std_logic lab=cgs}
 C {devices/lab_pin.sym} 1480 5250 0 0 {name=p185 sig_type=std_logic lab=gainp}

@@ -97,18 +97,18 @@ C {devices/lab_pin.sym} 1500 1020 0 1 {name=p60 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 1080 0 1 {name=p61 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1480 1050 0 0 {name=p62 sig_type=std_logic lab=vss}
 T {matched to RLA} 1440 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1050 0 0 {name=MFA L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1050 0 0 {name=MFA L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1020 0 1 {name=p63 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 1050 0 0 {name=p64 sig_type=std_logic lab=va}
 C {devices/lab_pin.sym} 2020 1080 0 1 {name=p65 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 2020 1050 0 1 {name=p66 sig_type=std_logic lab=vss}
-T {follower, keeps MC out of triode when vb reaches vdd} 1940 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1350 0 0 {name=MFB L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {lvt follower, keeps MC out of triode when vb reaches vdd and tail2 off vss at ss_cold} 1940 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1350 0 0 {name=MFB L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1320 0 1 {name=p67 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1350 0 0 {name=p68 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 20 1380 0 1 {name=p69 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=p70 sig_type=std_logic lab=vss}
-T {follower} -60 1430 0 0 0.2 0.2 {}
+T {lvt follower} -60 1430 0 0 0.2 0.2 {}
 T {second stage and hold node} -100 1650 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1950 0 0 {name=MC L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1920 0 1 {name=p71 sig_type=std_logic lab=dc}
@@ -136,8 +136,8 @@ C {devices/lab_pin.sym} 1520 1950 0 1 {name=p86 sig_type=std_logic lab=vdd}
 T {pull-back into hold} 1440 2030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1950 0 0 {name=CS W=24.85 L=24.85 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1920 0 1 {name=p87 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 2000 1980 0 1 {name=p88 sig_type=std_logic lab=vss}
-T {10 pF, sets the loop crossing near 3 kHz} 1940 2030 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2000 1980 0 1 {name=p88 sig_type=std_logic lab=vdd}
+T {10 pF to vdd, so MQ keeps its VSG when vdd moves; sets the loop crossing near 3 kHz} 1940 2030 0 0 0.2 0.2 {}
 T {sink} -100 2250 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2550 0 0 {name=RQ W=0.69 L=210 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 2520 0 1 {name=p89 sig_type=std_logic lab=vdd}
