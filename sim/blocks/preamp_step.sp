@@ -70,6 +70,11 @@ meas tran level find out_ref at=400n
 let half = (base + level) / 2
 let step = base - level
 meas tran t_half when out_ref=$&half fall=1
+
+* the jump that the zero of Rz gives at once, 5 ns after the charge arrives
+meas tran at_jump find out_ref at=105n
+let jump = (base - at_jump) / step
+set jump_1 = "$&jump"
 set step_1 = "$&step"
 set base_1 = "$&base"
 set vref = "$&vref"
@@ -160,6 +165,8 @@ let swing_low_v = $swing_low
 let sat_low_mv = $sat_low
 let swing_high_v = $swing_high
 let sat_high_mv = $sat_high
+let jump_5ns_pct = $jump_1 * 100
+print jump_5ns_pct
 print step_1pe_mv step_50pe_mv lin_err_pct lag_50_ns vout_base_v base_ref_mv out_low_50_v in_step_50_mv sat_50_mv
 print swing_low_v sat_low_mv swing_high_v sat_high_mv
 .endc
