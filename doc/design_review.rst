@@ -63,6 +63,7 @@ Findings
        ff_hot around vref_csa of 1.110 and 1.113 V. The preamplifier keeps
        every device saturated from vref - 0.347 V to vref + 0.056 V with
        64 mV (ss_cold) and 63 mV (ff_hot) to spare. INL at ss_cold 0.031%.
+       @@DR3
    * - DR4
      - The GAIN switch sat in series with half of Cf at vref_csa, inside the
        transmission-gate dead band (Ron Cf = 0.37 us at ss_cold).
@@ -73,6 +74,7 @@ Findings
        (review).
      - Holds: Ron 42.0 Ohm. Held gain 7.81 mV/pe (GAIN = 0) and 3.94 mV/pe
        (GAIN = 1), a ratio of 1.98.
+       @@DR4
    * - DR5
      - No regular input pair covers the peak detector's range at 1.62 V and
        -40 C, so both tails starve for peaks of 40 to 50 pe.
@@ -107,8 +109,8 @@ Findings
      - minor
      - C2/C3 = 7, Cf = 30 pF. Noise referred to the real 1-pe peak.
      - Rows function and function_tt (signoff). Row model_agreement.
-     - Met: 7.87 mV/pe at tt, 7.30 mV/pe at ss_hot. The model row is met,
-       1.12% at ff_hot.
+     - Met: 7.95 mV/pe at tt, 7.35 mV/pe at ss_hot. The model row is met,
+       0.68% at ss_hot.
    * - DR9
      - Off C1 plates idled at vss and followed x below ground, so the off
        switches conducted.
@@ -123,17 +125,17 @@ Findings
      - minor
      - Every PMOS on OUT at L of 0.5 um or more.
      - Row droop (signoff).
-     - Met: 0.12% at ff_hot.
+     - Met: 0.11% at ff_hot.
    * - DR11
      - An input-pair gm of 15 mS at 0.6 mA per device is beyond the kit.
      - minor
      - Margins taken from measured gm.
      - ``sim/blocks/preamp_op.sp`` at the five corners (review), peaking
        rows.
-     - 18.4, 22.1, 16.2, 15.5 and 20.8 mS at tt, ss_cold, ss_hot, ff_hot and
-       ff_cold with 0.81 mA per device. The pair was widened to 3,000 um and its current
-       raised, because the closed-loop rise (about Cd/gm) was the largest lag
-       at code 1.
+     - The pair of 3,000 um per device at 0.81 mA each gave 18.4, 22.1, 16.2,
+       15.5 and 20.8 mS at tt, ss_cold, ss_hot, ff_hot and ff_cold. The input
+       is now one common-source device of the same size at 0.8 mA, which
+       keeps about that gm for half the current (@@DR11).
    * - R1
      - Upward leakage of the charging device lifts OUT while the detector
        waits for an event (HOLD = 0, RESET released), and a small event that
@@ -249,7 +251,8 @@ the specification, and their figures are given in the guide Limits of use.
      - Held gain and INL are met up to 1.25 uA at ss_cold and 1.75 uA at
        ff_hot. The INL is lost first (1.12% at 1.30 uA at ss_cold), because
        fvf_out runs out of room at the bottom of a 50-pe event. The gain
-       moves by 0.3% at most.
+       moves by 0.3% at most. The baseline servo now sinks the DC current
+       at IN (N4 below).
 
 Review of the fixed zero
 ------------------------
@@ -303,8 +306,8 @@ ngspice runs of the kit's devices.
      - Row model_agreement (signoff).
      - Met: the model's preamplifier carries Rf Cf and a lag section fitted
        per corner to the in-place response, which holds the input pole and
-       the zero. The held amplitude agrees within 1.12% (ff_hot) and 0.43%
-       at tt.
+       the zero. With the common-source input and the servo the held
+       amplitude agrees within 0.68% (ss_hot) and 0.61% at tt.
 
 Checked by the reviewer of the zero and found sound: the preamplifier's
 output range at 50 pe (the zero stays below the input pole at every corner,
@@ -312,3 +315,179 @@ so the step does not overshoot Q/Cf), its slew, the loop with the SiPM model
 (92 to 139 deg over the loads and poles swept), the noise that Rz adds
 (0.002 pe rms), the tracking of the zero and the unit RC over corners and
 mismatch, and Rf Cf against the longest time constant.
+
+Review of the specification stage
+---------------------------------
+
+The channel that met the specification was read as a design review reads it:
+the schematics' size notes, the layout picture, the signoff table, the
+datasheet's plots, the pile-up and limits-of-use tables and a clean-clone CI
+run. Findings N1 to N6 came from that reading. N3 belongs to the pole-zero
+cancellation of the next stage and stays open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 22 18 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Outcome
+   * - N1
+     - ``make sim`` did not build the layout that the channel configuration
+       reads, so on a fresh clone ``make sim BENCH=function CORNER=tt``
+       stopped with "there is no file build/layout/bandpass.gds".
+     - serious
+     - ``make sim`` and ``make crossings`` depend on the channel netlist and
+       the band-pass layout, like ``make test``.
+     - That command on a fresh clone.
+     - @@N1
+   * - N2
+     - The model was linear between its clip points, so its fine-linearity
+       sweep gave 0.000% FS at every code and corner against 0.03 to 0.118%
+       on the transistors.
+     - serious
+     - The model takes a static transfer from its parameter bench at each
+       corner: a cubic at the band-pass output and a square term in the peak
+       detector (model guide, section Static transfer).
+     - ``make sweep-linearity``, the model's INL beside the transistors'
+       linearity deck at every corner.
+     - @@N2
+   * - N3
+     - No pole-zero cancellation, so 10-pe events at 100 kHz at code 2 are
+       held within 1% only about half the time (142 of 281, model, tt).
+     - serious for rate
+     - Pole-zero cancellation in the band-pass stage and a baseline holder,
+       the next stage of the work.
+     - The undershoot row and the pile-up sweep of that stage.
+     - Open.
+   * - N4
+     - Dark current took the follower's room: the INL reached 1.12% at
+       1.30 uA of DC input current at ss_cold.
+     - serious for use
+     - A one-sided baseline servo sinks the DC current at IN (see the review
+       below and the servo guide).
+     - Rows dc_input and dc_input_gain (signoff), 2 uA at every corner.
+       ``make dc-current`` at every corner.
+     - @@N4
+   * - N5
+     - Magic counted about 5.6% in parallel with every drawn C2 and C3 unit,
+       so the extracted R2 C2 and R3 C3 ran 5.6% longer than R1 C1.
+     - minor
+     - One unit extracted as the array draws it. Most of the extra is the
+       kit's extraction rules counting the metal4 on each top plate against
+       the bottom plate a second time, which no layout change removes. The
+       metal5 tracks no longer cross bottom-plate metal3 between rows.
+     - The note on the extra capacitance of the band-pass MIM units, the
+       band-pass signoff run, and the peaking bench at ss_hot and ff_cold
+       with and without the double count.
+     - Recorded: the kit's model gives 139.45 fF per unit and Magic 147.26 fF
+       as drawn, of which about 5.6 fF is counted twice. The layout change
+       moved the peaking times by about 0.1%. Without the double count they
+       would be about 2% shorter at ss_hot and 2.5% shorter at ff_cold, so
+       the extracted rows understate the margin at the top of each window
+       and overstate it at the bottom (tp_175 at ff_cold 224.8 ns against
+       230.7 ns, before the preamplifier of this stage).
+   * - N6
+     - scripts/ held the run harness, studies, the model's runner and
+       parameter bench, and the report generators together.
+     - minor
+     - The model's runner, parameter bench and decks moved into model/, and
+       the README maps what each folder holds.
+     - Reading.
+     - Closed.
+
+Review of the single-ended input and the baseline servo
+-------------------------------------------------------
+
+The stretch power and 2 uA of dark current called for a new input stage and a
+new feedback loop, so a reviewer who had no part in them read only the
+specification and the changed plan before they were built, and worked cases
+with hand estimates, a small model of the servo and ngspice runs of single
+devices. The plan already answered finding P1 of the review of the plan beyond
+the specification: a linear integrating servo forces the mean of csa_out, so
+the servo follows only its top. Finding P2 concerns the next stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 22 18 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Outcome
+   * - P1
+     - A linear integrating servo forces the mean of csa_out: at 100 kHz of
+       10-pe events the mean signal current lifts csa_out by about 24 mV, and
+       each pulse leaves a slow opposite tail of about 2 pi f_u tau_f of its
+       step (8.5% at 3 kHz).
+     - serious
+     - The servo is one-sided. While an event holds csa_out below its
+       transition only a leak acts, and a pull-back 30 to 100 times larger
+       acts above it.
+     - ``sim/servo_tail.sp`` at five corners, the recorded run of 10-pe
+       events at 100 kHz (``make servo-rate``).
+     - @@P1
+   * - S1
+     - 2 uA of dark current is 12.5 MHz of single-pe pulses, not a DC
+       current, so csa_out never returns to its top. The one-sided servo
+       settles with the mean of csa_out 64 to 86 mV below the DC level (82
+       to 109 mV with 20% crosstalk), with 27 to 35 mV rms of pile-up on
+       top, which takes the room below a 50-pe swing at about 2 uA.
+     - serious
+     - Proposed: a servo that follows the mean. Not taken, because it brings
+       back P1 and because the pile-up's own spread, not the servo, takes the
+       room (see the outcome). Recorded as a limit of use.
+     - ``make sweep-darkcount`` (model, every corner, with crosstalk, and
+       with a mean-following servo of the same loop gain), and one
+       transistor run at ss_cold (``make dark-train``).
+     - @@S1
+   * - S2
+     - The plan's start-up of 5 to 10 ms was short: the sink's gate must
+       travel 0.78 to 0.94 V at the leak's slew, 34 to 38 ms at ss_cold.
+     - minor
+     - Recorded, and the start-up run sized for it. The hold capacitor
+       returns to vdd (see S5), so the sink starts off and the leak alone
+       turns it on.
+     - ``make startup``: 0 and 2 uA at ss_cold and ff_hot.
+     - @@S2
+   * - S3
+     - The servo's margin was argued only against the GAIN = 0 pole. With
+       GAIN = 1 the Rf Cf pole falls to about 15 kHz.
+     - minor
+     - The servo bench breaks its loop at 0 and 2 uA in both GAIN states and
+       prints the lowest margin.
+     - Row pm_servo (signoff).
+     - Met: 71.2 deg at ff_cold (GAIN = 1) at worst, crossings of 1 to 7 kHz.
+   * - S4
+     - csa_out's top is tightest at ss_hot, where vref_csa and the PMOS
+       VDSAT are highest, and the servo's offsets and the lift at 100 kHz
+       land on top of it.
+     - minor
+     - The PMOS cascode M4 grew from 8 to 12 units. The servo's first stage
+       is 1.5 times wider on its reference side, which cancels most of its
+       systematic offset.
+     - ``sim/blocks/preamp_step.sp`` at ss_hot, ``sim/blocks/preamp_op.sp``,
+       the run at 100 kHz.
+     - @@S4
+   * - S5
+     - A single PMOS source passes vdd to IN if its gate filter returns to
+       vss, about 1 pe per mV of vdd.
+     - minor
+     - The source's and the PMOS cascode's gate filters return to vdd. The
+       servo's hold capacitor returns to vdd too, after a bench showed that
+       its sink turned a vdd step into a csa_out shift larger than the step.
+     - ``sim/blocks/preamp_supply.sp``, a 10 mV step on vdd at five corners.
+     - @@S5
+
+Checked by the reviewer and found sound: the input device's VGS and gm table
+at the five corners, the power (about 2.7 mW at 0.8 mA), the peaking estimates
+with the lower gm at ss_hot, the servo's noise (0.0016 pe at the 50 ns
+setting), the pulse tails of 1, 10 and 50 pe, the GAIN switch at the new IN
+level, the discharge device's off leakage, the DC range of the sink, the
+servo's margin over the spread of its currents, and the headroom at the bottom
+of a 50-pe event at ss_cold.

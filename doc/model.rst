@@ -24,7 +24,13 @@ node's baseline, except OUT, which is absolute.
    * - SiPM charge
      - Q = 0.16 pC per photoelectron, delivered within one step
    * - Preamplifier
-     - csa = -I Rf / (1 + s Rf Cf) x lag(s), one pair of Rf and Rf Cf for each GAIN
+     - csa = -(I + I_dc - I_servo) Rf / (1 + s Rf Cf) x lag(s), one pair of Rf and
+       Rf Cf for each GAIN
+   * - Baseline servo, hold node
+     - dh/dt = (servo_pull_a / (1 + exp(-(csa - c) / servo_width_v)) - servo_leak_a) /
+       servo_hold_f, with c = servo_width_v ln(servo_pull_a / servo_leak_a - 1)
+   * - Baseline servo, sink
+     - I_servo = -servo_gm_s h, the sink current added at IN
    * - Integrator and follower
      - fvf = integrator_c(s) x csa, clipped to [fvf_low_v, fvf_high_v]
    * - Band-pass stage
@@ -39,6 +45,14 @@ node's baseline, except OUT, which is absolute.
    * - Peak detector, RESET
      - OUT settles to the pedestal vcm_v + pd_offset_v with pd_reset_ns, and never
        rises above pd_high_v
+
+The servo holds csa at rest: its pull-back equals its leak at csa = 0, which
+places c. While an event holds csa below c, only the leak acts, so the hold
+node falls by servo_leak_a T / servo_hold_f over the event and the sink rises
+by servo_gm_s times that. The servo then takes it back at its own speed, which
+leaves the small positive tail of the circuit. I_dc is a DC input current that
+a stimulus can set (``current T UA``); the servo takes it over as the circuit
+does.
 
 Q/Cf is the step height of the preamplifier (Cf = Rf Cf / Rf), and its decay
 with Rf Cf (about 4.5 us at tt) is what leaves the undershoot after every pulse
@@ -196,6 +210,13 @@ corner, in ngspice, and writes them to ``params.txt`` in its run folder:
      - The peak detector with its bias block, driven by CR-RC2 pulses of 0.02 to 0.4 V
        on the shaper baseline: pedestal, droop over 2 us of HOLD, reset and tracking
        time constants, and the clip level with a 1.5 V pulse.
+   * - ``model/decks/servo.sp``
+     - The servo with its bias block, its hold and gate held at the channel's
+       operating point and its sink at the level of IN: the current into the hold
+       node against csa_out's offset from vref_csa (a logistic step through it,
+       ``measure::logistic_fit``, gives servo_pull_a, servo_leak_a and
+       servo_width_v), the sink current against the gate (servo_gm_s), and the
+       hold capacitance at 10 kHz.
    * - ``model/decks/transfer.sp``
      - The channel in place at the 50 ns setting, with events of 1, 2, 5, 10, 20, 30,
        40 and 50 pe and a run with none, every node on one time grid: the curve T,
@@ -207,7 +228,10 @@ Each AC ratio is fitted by Sanathanan-Koerner iterations on the relative error
 orders and bands whose fit is stable (``measure::stable``, a Routh test) and
 within 3% of the response, and stops with an error when none is. The
 preamplifier's Rf and Rf Cf come from a one-pole fit below 50 kHz, and its lag
-from the response divided by that pole.
+from the response divided by that pole. The AC deck closes the servo at DC and
+holds its gate for AC and for its slow ramp, so that these figures belong to the
+preamplifier alone. With the servo left closed, the response below a few kHz
+is the servo's, and the one-pole fit fails.
 
 Agreement with the transistors
 ------------------------------
@@ -224,7 +248,7 @@ corner (row model_agreement).
 The two simulators agree to the last printed digit. The model's tests use a
 tolerance of 1e-9 between them (``model::disagreement``).
 
-.. list-table:: Held amplitude of a 25-pe event at the 50 ns setting (tclsh model/bench.tcl CORNER DIR, plain runs, band-pass stage extracted)
+.. list-table:: Held amplitude of a 25-pe event at the 50 ns setting (model bench of the signoff run, band-pass stage extracted)
    :header-rows: 1
 
    * - Corner
@@ -232,43 +256,78 @@ tolerance of 1e-9 between them (``model::disagreement``).
      - Model (mV)
      - Difference (%)
    * - tt
-     - 198.59
-     - 199.62
-     - 0.52
+     - 201.07
+     - 202.30
+     - 0.61
    * - ss_cold
-     - 190.60
-     - 191.61
-     - 0.53
+     - 191.73
+     - 192.84
+     - 0.58
    * - ss_hot
-     - 184.54
-     - 185.64
-     - 0.60
+     - 186.06
+     - 187.33
+     - 0.68
    * - ff_hot
-     - 201.87
-     - 200.92
-     - -0.47
+     - 206.83
+     - 206.15
+     - -0.33
    * - ff_cold
-     - 212.33
-     - 212.32
-     - 0.00
+     - 216.53
+     - 216.77
+     - 0.11
 
 With the static transfer, the model's held value from 20 to 50 pe differs
 from the transistors' by the same share as its sh_out peak. That share is the
-error of the small-signal gain that the AC fits leave, +0.43% at tt and
-ss_cold, +0.54% at ss_hot, -0.54% at ff_hot and -0.15% at ff_cold (plain runs
-of the transfer events against the model). A further 0.1 to 0.2 mV comes from
-the pedestal, because with no event the model's OUT sinks towards the level it
-follows, while the transistors' OUT creeps up by about 0.3 mV before HOLD. The
-last signoff run was made before the model had its static transfer, and its
-model bench gave -1.12% at ff_hot and 0.43% at tt (the datasheet's model
-row).
+error of the small-signal gain that the AC fits leave. A further 0.1 to 0.2 mV
+comes from the pedestal, because with no event the model's OUT sinks towards
+the level it follows, while the transistors' OUT creeps up by about 0.3 mV
+before HOLD. The servo moves neither figure, because it does not act within
+the 1 us of the event.
 
-In that signoff run at tt, the transistor channel took 13.8 s of wall time for
-the event and its pedestal, Icarus 1.39 s and Verilator 0.018 s, on a loaded
-machine. Verilator was about 760 times faster than the transistors and Icarus
-about 10 times (one run, build time excluded). The transfer deck adds about
-45 s to the parameter bench, which then took 102 s at tt and 112 s at ff_hot
-in all (plain runs, two at once).
+In the signoff run at tt, on a loaded machine, the transistor channel took
+21.6 s of wall time for the event and its pedestal, Icarus 1.6 s and Verilator
+0.058 s (build time excluded).
+
+The servo's figures from the same run:
+
+.. list-table:: Servo parameters (model bench of the signoff run)
+   :header-rows: 1
+
+   * - Corner
+     - Pull-back (nA)
+     - Leak (nA)
+     - Width (mV)
+     - Sink gain (uS)
+   * - tt
+     - 47.2
+     - 0.70
+     - 6.7
+     - 12.2
+   * - ss_cold
+     - 25.2
+     - 0.40
+     - 5.5
+     - 11.3
+   * - ss_hot
+     - 47.3
+     - 0.59
+     - 8.9
+     - 10.7
+   * - ff_hot
+     - 69.8
+     - 0.66
+     - 8.0
+     - 13.6
+   * - ff_cold
+     - 45.3
+     - 0.86
+     - 4.8
+     - 14.3
+
+The model's servo leaves 1.03 mV at csa_out 25 us after a 10-pe event at tt,
+0.81 mV after 50 us and 0.29 mV after 100 us, against 1.16, 0.82 and 0.26 mV on
+the transistors (``sim/servo_tail.sp``, plain run, band-pass stage extracted;
+the model run used the parameters of a plain bench run at tt).
 
 Running it
 ----------
@@ -291,6 +350,10 @@ Running it
        transistors' linearity deck (``sim/linearity.sp``) at every corner
    * - ``make sweep-pileup``
      - 10-pe events at random times from 10 kHz to 4 MHz, tt, codes 2 and 7
+   * - ``make sweep-darkcount``
+     - 2 uA of dark current as 1-pe pulses at random times, at every corner, with
+       and without crosstalk, and with a mean-following servo for comparison:
+       csa_out's level and spread, and 50-pe events against an isolated one
 
 The sweeps write their results to ``doc/results`` (``linearity.csv``,
 ``linearity_summary.csv``, ``linearity_transistors.csv`` and ``pileup.csv``,
@@ -334,8 +397,9 @@ it when you give it a testbench and its top module.
      - OUT (V)
 
 A stimulus file holds one command a line (``code``, ``gain``, ``reset``,
-``hold``, ``event``, ``sample``, ``probe``, ``end``, each with its time in ns),
-and the testbench prints ``NAME = value`` for every sample. See
+``hold``, ``event``, ``current``, ``sample``, ``probe``, ``end``, each with its
+time in ns), and the testbench prints ``NAME = value`` for every sample. A
+probe prints csa, fvf, sh, OUT and the servo's added sink current. See
 ``tests/cases/model_*.stim`` for examples.
 
 Planted circuit faults

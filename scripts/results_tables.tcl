@@ -105,14 +105,15 @@ if {[file exists [file join $results pileup.csv]]} {
 if {[file exists [file join $results darkcount.csv]]} {
     set rows {}
     foreach row [measure::read_csv [file join $results darkcount.csv]] {
-        lappend rows [list [dict get $row corner] [expr {[dict get $row crosstalk] > 0 ? "one in five doubled" : "none"}] \
+        lappend rows [list [dict get $row corner] [expr {[dict get $row servo] eq "built" ? "one-sided (built)" : "mean-following"}] \
+            [expr {[dict get $row crosstalk] > 0 ? "one in five doubled" : "none"}] \
             [format %+.1f [dict get $row csa_mean_mv]] [format %.1f [dict get $row csa_rms_mv]] \
             [format %+.1f [dict get $row csa_top_mv]] [format %+.1f [dict get $row csa_lowest_mv]] \
             [format %.0f [dict get $row fvf_room_mv]] [format %+.2f [dict get $row held_error_mean_pct]] \
             [format %.2f [dict get $row held_error_rms_pct]] [dict get $row held_clipped]]
     }
     write_table darkcount.rst [list_table \
-        "csa_out against its level with 2 uA of DC, and 50-pe events, with 2 uA of dark current as 1-pe pulses (make sweep-darkcount, model, code 2, seed 5)" \
-        {Corner Crosstalk {csa_out mean (mV)} {csa_out rms (mV)} {csa_out top (mV)} {csa_out lowest (mV)} {Follower room below it (mV)} {50-pe error, mean (%)} {50-pe error, rms (%)} {50-pe events short by 5% or more}} \
+        "csa_out against its level with 2 uA of DC, and 50-pe events against an isolated one, with 2 uA of dark current as 1-pe pulses (make sweep-darkcount, model, code 2, seed 5). The mean-following servo is the model's servo with a wide, symmetric transition and the same loop gain, for comparison" \
+        {Corner Servo Crosstalk {csa_out mean (mV)} {csa_out rms (mV)} {csa_out top (mV)} {csa_out lowest (mV)} {Follower room below it (mV)} {50-pe error, mean (%)} {50-pe error, rms (%)} {50-pe events short by 5% or more}} \
         $rows]
 }

@@ -301,10 +301,20 @@ proc darkcount {paths executable} {
     set charge 50
     set code 2
     set rows [list "# written by scripts/sweeps.tcl darkcount, behavioural model (verilator), code $code, $current_ua uA, seed $seed"]
-    lappend rows "corner,crosstalk,csa_mean_mv,csa_rms_mv,csa_top_mv,csa_lowest_mv,fvf_room_mv,held_error_mean_pct,held_error_rms_pct,held_clipped"
+    lappend rows "corner,servo,crosstalk,csa_mean_mv,csa_rms_mv,csa_top_mv,csa_lowest_mv,fvf_room_mv,held_error_mean_pct,held_error_rms_pct,held_clipped"
     dict for {corner path} $paths {
         set parameters [model::read_params $path]
         set fvf_low [dict get $parameters fvf_low_v]
+
+        # For comparison, a servo that follows the mean of csa_out with the same loop gain:
+        # a pull-back of twice the leak over a 0.1 V wide transition, linear over the
+        # dark counts' swing.
+        set leak [dict get $parameters servo_leak_a]
+        set gain [expr {$leak * (1.0 - $leak / [dict get $parameters servo_pull_a]) / [dict get $parameters servo_width_v]}]
+        set mean_path [file join $work darkcount_${corner}_mean.params]
+        model::write_params $mean_path [dict merge $parameters [dict create servo_width_v 0.1 \
+            servo_leak_a [expr {0.2 * $gain}] servo_pull_a [expr {0.4 * $gain}]]] \
+            "Parameters of $corner with a mean-following servo, for comparison"
 
         # the isolated event at this corner
         set lines [list "code 0 $code" "gain 0 0" "reset 0 1" "reset 300 0" "sample 480 before" "event 500 $charge" \
@@ -314,8 +324,9 @@ proc darkcount {paths executable} {
         set figures [model::run verilator $executable $path $stimulus]
         set reference [expr {[dict get $figures held] - [dict get $figures before]}]
 
-        # single pe, and one pe in five with a crosstalk partner, at the same mean current
-        foreach crosstalk {0 0.2} {
+        # single pe, and one pe in five with a crosstalk partner, at the same mean current;
+        # then single pe with the mean-following servo
+        foreach {servo crosstalk params} [list built 0 $path built 0.2 $path mean 0 $mean_path] {
             expr {srand($seed)}
             set rate [expr {$current_ua * 1e-6 / (0.16e-12 * (1.0 + $crosstalk))}]
             set pending [list [list $switch_to_pulses current 0]]
@@ -347,11 +358,11 @@ proc darkcount {paths executable} {
                 lappend lines [format "%s %.3f %s" $kind $at $value]
             }
             lappend lines [format "end %.3f" $stop]
-            set label [expr {$crosstalk > 0 ? "crosstalk" : "single"}]
+            set label [expr {$crosstalk > 0 ? "crosstalk" : "single"}]_$servo
             set stimulus [file join $work darkcount_${corner}_$label.stim]
             write_file $stimulus [join $lines \n]\n
             set trace [file join $work darkcount_${corner}_$label.trace]
-            set figures [model::run verilator $executable $path $stimulus $trace 40]
+            set figures [model::run verilator $executable $params $stimulus $trace 40]
 
             # csa_out and fvf_out over the read window, before the first 50-pe event
             set values {}
@@ -394,10 +405,10 @@ proc darkcount {paths executable} {
 
             # room left below the lowest csa_out for the follower, as an excursion of csa_out
             set room [expr {($lowest - $fvf_low) * 1000}]
-            puts [format "sweeps: dark counts %-8s %-9s csa mean %+.1f mV rms %.1f mV top %+.1f mV lowest %+.1f mV, 50-pe error %+.2f%% rms %.2f%%, %d of %d clipped" \
+            puts [format "sweeps: dark counts %-8s %-15s csa mean %+.1f mV rms %.1f mV top %+.1f mV lowest %+.1f mV, 50-pe error %+.2f%% rms %.2f%%, %d of %d clipped" \
                       $corner $label [expr {$mean * 1e3}] [expr {$rms * 1e3}] [expr {$top * 1e3}] [expr {$lowest * 1e3}] \
                       $error_mean $error_rms $clipped $index]
-            lappend rows [format "%s,%s,%.2f,%.2f,%.2f,%.2f,%.1f,%.3f,%.3f,%d of %d" $corner $crosstalk [expr {$mean * 1e3}] \
+            lappend rows [format "%s,%s,%s,%.2f,%.2f,%.2f,%.2f,%.1f,%.3f,%.3f,%d of %d" $corner $servo $crosstalk [expr {$mean * 1e3}] \
                               [expr {$rms * 1e3}] [expr {$top * 1e3}] [expr {$lowest * 1e3}] $room $error_mean $error_rms $clipped $index]
         }
     }

@@ -7,17 +7,17 @@
      - Held gain (mV/pe)
      - INL (% FS)
    * - tt
-     - 4.073
-     - 0.066
+     - 4.149
+     - 0.160
    * - ss_cold
-     - 3.894
-     - 0.045
+     - 3.944
+     - 0.121
    * - ss_hot
-     - 3.794
-     - 0.119
+     - 3.849
+     - 0.184
    * - ff_hot
-     - 4.139
-     - 0.165
+     - 4.273
+     - 0.287
    * - ff_cold
-     - 4.332
-     - 0.029
+     - 4.451
+     - 0.148

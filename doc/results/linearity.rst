@@ -12,45 +12,45 @@
      - 150 ns
      - 175 ns
    * - tt
-     - 6.99 / 0.064
-     - 8.03 / 0.066
-     - 8.69 / 0.066
-     - 8.92 / 0.066
-     - 9.06 / 0.065
-     - 9.15 / 0.065
-     - 9.29 / 0.065
+     - 7.19 / 0.147
+     - 8.17 / 0.158
+     - 8.79 / 0.165
+     - 9.00 / 0.166
+     - 9.13 / 0.167
+     - 9.21 / 0.167
+     - 9.34 / 0.168
    * - ss_cold
-     - 7.10 / 0.042
-     - 7.70 / 0.045
-     - 8.11 / 0.046
-     - 8.21 / 0.047
-     - 8.26 / 0.047
-     - 8.30 / 0.047
-     - 8.37 / 0.048
+     - 7.23 / 0.112
+     - 7.77 / 0.119
+     - 8.15 / 0.124
+     - 8.24 / 0.124
+     - 8.29 / 0.124
+     - 8.32 / 0.124
+     - 8.40 / 0.125
    * - ss_hot
-     - 6.75 / 0.113
-     - 7.49 / 0.118
-     - 7.96 / 0.121
-     - 8.09 / 0.122
-     - 8.16 / 0.122
-     - 8.20 / 0.122
-     - 8.29 / 0.123
+     - 6.88 / 0.172
+     - 7.58 / 0.182
+     - 8.02 / 0.189
+     - 8.14 / 0.190
+     - 8.20 / 0.190
+     - 8.25 / 0.190
+     - 8.33 / 0.190
    * - ff_hot
-     - 6.62 / 0.167
-     - 8.12 / 0.166
-     - 9.10 / 0.158
-     - 9.52 / 0.152
-     - 9.80 / 0.148
-     - 10.00 / 0.144
-     - 10.22 / 0.140
+     - 6.92 / 0.270
+     - 8.36 / 0.286
+     - 9.30 / 0.290
+     - 9.69 / 0.290
+     - 9.95 / 0.289
+     - 10.12 / 0.289
+     - 10.34 / 0.287
    * - ff_cold
-     - 7.11 / 0.037
-     - 8.52 / 0.026
-     - 9.44 / 0.048
-     - 9.80 / 0.058
-     - 10.04 / 0.065
-     - 10.21 / 0.070
-     - 10.41 / 0.076
+     - 7.40 / 0.140
+     - 8.74 / 0.147
+     - 9.61 / 0.149
+     - 9.94 / 0.149
+     - 10.16 / 0.149
+     - 10.31 / 0.149
+     - 10.51 / 0.148
 
 .. list-table:: INL (% FS) and held gain (mV/pe) at 1, 2, 5, 10, 20, 30, 40 and 50 pe, 50 ns setting (make sweep-linearity: model in Verilator, transistors from sim/linearity.sp with the band-pass stage extracted)
    :header-rows: 1
@@ -61,27 +61,27 @@
      - Model gain
      - Transistors gain
    * - tt
-     - 0.046
-     - 0.062
-     - 8.03
-     - 8.00
+     - 0.122
+     - 0.130
+     - 8.16
+     - 8.12
    * - ss_cold
-     - 0.037
-     - 0.052
-     - 7.70
-     - 7.67
+     - 0.105
+     - 0.107
+     - 7.77
+     - 7.73
    * - ss_hot
-     - 0.085
-     - 0.098
-     - 7.49
-     - 7.44
+     - 0.145
+     - 0.150
+     - 7.57
+     - 7.52
    * - ff_hot
-     - 0.111
-     - 0.118
-     - 8.11
-     - 8.15
+     - 0.203
+     - 0.207
+     - 8.35
+     - 8.38
    * - ff_cold
-     - 0.018
-     - 0.032
-     - 8.52
-     - 8.53
+     - 0.104
+     - 0.117
+     - 8.73
+     - 8.73

@@ -14,17 +14,22 @@ Verilog and Verilator. The channel has no logic. The datasheet is
 ```
           IBIAS --> bias --> (10 uA to every block, vref_csa, vcm_sh)
 
- SiPM     +---------+  csa_out  +------------+  x  +-----+  fvf_out  +----------+  sh_out  +----------+
- 320 pF --| preamp  |---------->| integrator |---->| fvf |---------->| bandpass |--------->| peak_det |--> OUT (2 pF)
- 50 ohm   | Cf, Rf  |           | R1, C1 bank|     +-----+           | R2+C2 in |          | hold,    |
-   IN --> +---------+           +------------+                     | R3||C3 fb|          | reset    |
-             GAIN                    TAU[2:0]                      +----------+          +----------+
-                                                                      TAU[2:0]            HOLD  RESET
+              +---------+  csa_out  +------------+  x  +-----+  fvf_out  +----------+  sh_out  +----------+
+ SiPM     +-->| preamp  |-----+---->| integrator |---->| fvf |---------->| bandpass |--------->| peak_det |--> OUT (2 pF)
+ 320 pF --+   | Cf, Rf  |     |     | R1, C1 bank|     +-----+           | R2+C2 in |          | hold,    |
+ 50 ohm   |   +---------+     |     +------------+                     | R3||C3 fb|          | reset    |
+   IN ----+      GAIN         |          TAU[2:0]                      +----------+          +----------+
+          |   +---------+     |                                           TAU[2:0]            HOLD  RESET
+          +---| servo   |<----+  vref_csa
+         sink +---------+
 ```
 
 A positive charge into IN pulls csa_out down by Q/Cf. The inverting band-pass
 stage turns the pulse positive at sh_out, and the peak detector holds its
-peak on OUT.
+peak on OUT. The preamplifier's input is one common-source device, so IN rests
+at its VGS (about 0.6 V). The baseline servo sinks the DC current at IN that
+places the top of csa_out at vref_csa (about 1.1 V), and a SiPM's dark current
+on top of it. It follows only the top of csa_out, which pulses never lift.
 
 ## Pins
 
@@ -32,7 +37,7 @@ peak on OUT.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IBIAS | input | 10 uA bias current, sourced into the pin |
-| IN | input | SiPM anode, DC-coupled, held at vref_csa (about 1.1 V) |
+| IN | input | SiPM anode, DC-coupled, at 0.53 to 0.66 V over corners. Takes a dark current of several uA |
 | TAU[2:0] | input | shaping code 1 to 7 (25 to 175 ns). Code 0 turns the band-pass stage off |
 | GAIN | input | 0: 50-pe range, Cf = 30 pF. 1: 100-pe range, a second 30 pF is switched in |
 | HOLD | input | 1: the peak detector ignores its input and keeps OUT |
@@ -55,35 +60,53 @@ that a row names is given.
 
 | Figure | Worst (corner) | Limit | Bench |
 |---|---|---|---|
-| Peaking time, 25 ns setting | 72.1 ns (ss_hot) | at most 80 | peaking |
-| Peaking time, 50 ns setting | 85.2 (ff_cold) to 130.8 ns (ss_hot) | 60 to 140 | peaking |
-| Peaking time, 75 ns setting | 116.2 (ff_cold) to 183.7 ns (ss_hot) | 90 to 210 | peaking |
-| Peaking time, 100 ns setting | 146.2 (ff_cold) to 235.7 ns (ss_hot) | 120 to 280 | peaking |
-| Peaking time, 125 ns setting | 176.3 (ff_cold) to 288.7 ns (ss_hot) | 150 to 350 | peaking |
-| Peaking time, 150 ns setting | 204.1 (ff_cold) to 338.4 ns (ss_hot) | 180 to 420 | peaking |
-| Peaking time, 175 ns setting | 231.0 (ff_cold) to 387.5 ns (ss_hot) | 210 to 490 | peaking |
-| Peaking times 50 to 175 ns from their line | 1.97% (ff_hot) | at most 6% | peaking |
-| Peaking-time walk, 1 to 50 pe | 0.32% (ff_cold) | at most 3% | walk |
-| Held-peak INL, 1 to 50 pe | 0.118% FS (ff_hot) | at most 1% | linearity |
-| Held-peak INL over mismatch, 6 seeds | 0.064% FS (tt) | at most 1% | linearity |
-| Input-referred noise, 50 ns setting (.noise estimate) | 0.066 pe rms (ss_hot), 0.058 (tt) | at most 0.1 (stretch 0.07) | noise |
-| Droop of a 50-pe value after 2 us | 0.12% (ff_hot) | at most 1% | droop |
-| Idle power | 4.87 mW (tt) | at most 5.4 (stretch 3.6) | power |
-| Held gain, 10 pe, 50 ns setting | 7.87 mV/pe (tt), 7.30 (ss_hot) | 6 to 15 at tt, 5 to 18 | function |
-| Phase margin, preamplifier with the SiPM | 113.2 deg (ss_hot) | at least 45 | stability |
-| Phase margin, fvf | 60.1 deg (ff_cold) | at least 45 | stability |
-| Phase margin, band-pass stage at 25 / 175 ns | 74.5 / 57.8 deg (ff_cold) | at least 45 | stability |
+| Peaking time, 25 ns setting | 70.8 ns (ss_hot) | at most 80 | peaking |
+| Peaking time, 50 ns setting | 82.6 (ff_cold) to 128.5 ns (ss_hot) | 60 to 140 | peaking |
+| Peaking time, 75 ns setting | 113.0 (ff_cold) to 181.0 ns (ss_hot) | 90 to 210 | peaking |
+| Peaking time, 100 ns setting | 142.7 (ff_cold) to 232.9 ns (ss_hot) | 120 to 280 | peaking |
+| Peaking time, 125 ns setting | 172.7 (ff_cold) to 285.9 ns (ss_hot) | 150 to 350 | peaking |
+| Peaking time, 150 ns setting | 200.4 (ff_cold) to 335.5 ns (ss_hot) | 180 to 420 | peaking |
+| Peaking time, 175 ns setting | 227.3 (ff_cold) to 384.6 ns (ss_hot) | 210 to 490 | peaking |
+| Peaking times 50 to 175 ns from their line | 1.77% (ff_hot) | at most 6% | peaking |
+| Peaking-time walk, 1 to 50 pe | 1.99% (ff_hot) | at most 3% | walk |
+| Held-peak INL, 1 to 50 pe | 0.207% FS (ff_hot) | at most 1% | linearity |
+| Held-peak INL over mismatch, 6 seeds | 0.149% FS (tt) | at most 1% | linearity |
+| Input-referred noise, 50 ns setting (.noise estimate) | 0.0631 pe rms (ss_hot), 0.0557 (tt) | at most 0.1 (stretch 0.07) | noise |
+| Droop of a 50-pe value after 2 us | 0.11% (ff_hot) | at most 1% | droop |
+| Idle power | 2.71 mW (tt) | at most 5.4 (stretch 3.6) | power |
+| Held gain, 10 pe, 50 ns setting | 7.95 mV/pe (tt), 7.35 (ss_hot) | 6 to 15 at tt, 5 to 18 | function |
+| Phase margin, preamplifier with the SiPM | 116.6 deg (ss_hot) | at least 45 | stability |
+| Phase margin, fvf | 59.6 deg (ff_cold) | at least 45 | stability |
+| Phase margin, band-pass stage at 25 / 175 ns | 74.6 / 57.8 deg (ff_cold) | at least 45 | stability |
 | Phase margin, peak detector at 0.5 and 25 uA | 57.3 deg (ff_cold) | at least 45 | stability |
-| A 1-pe event after 100 us of waiting, against one after 200 ns | 0.19 mV (ff_hot) | at most 4 mV | late |
-| Peaking times 50 to 175 ns from their line, 6 mismatch seeds | 1.88% (ff_cold) | at most 6% | peaking |
-| Held gain over 6 mismatch seeds | 7.79 to 7.97 mV/pe (tt) | 6 to 15 | function |
-| Pedestal at OUT against vcm_sh, 6 mismatch seeds | mean 2.0 mV, sigma 2.0 mV (tt) | mean within 20 mV, sigma at most 10 mV | function |
-| Held amplitude of a 25-pe event, model against transistors | 1.12% (ff_hot), 0.43% (tt) | at most 2% | model |
+| A 1-pe event after 100 us of waiting, against one after 200 ns | 0.17 mV (ff_hot) | at most 4 mV | late |
+| Held-peak INL with 2 uA of DC input current | 0.207% FS (ff_hot) | at most 1% | dc_input |
+| Held gain with 2 uA of DC input current | 7.35 (ss_hot) to 8.57 mV/pe (ff_cold) | 5 to 18 | dc_input |
+| Phase margin, baseline servo, 0 and 2 uA, both GAIN states | 71.2 deg (ff_cold) | at least 45 | servo |
+| Peaking times 50 to 175 ns from their line, 6 mismatch seeds | 1.69% (ff_cold) | at most 6% | peaking |
+| Held gain over 6 mismatch seeds | 7.79 to 7.99 mV/pe (tt) | 6 to 15 | function |
+| Pedestal at OUT against vcm_sh, 6 mismatch seeds | mean 4.3 mV, sigma 3.6 mV (tt) | mean within 20 mV, sigma at most 10 mV | function |
+| Held amplitude of a 25-pe event, model against transistors | 0.68% (ss_hot), 0.61% (tt) | at most 2% | model |
 
-The peaking windows keep 9.8% of margin on tp_25 (ss_hot), 6.6% on the upper
-end of tp_50 (ss_hot) and 10.0% on tp_175 (ff_cold). The model row is judged
-on the behavioural model against the transistors, and only the stretch power
-stays open (see the pending list below). The pedestal is not trimmed.
+The peaking windows keep 11.5% of margin on tp_25 (ss_hot), 8.2% on the upper
+end of tp_50 (ss_hot) and 8.2% on tp_175 (ff_cold). The model row is judged on
+the behavioural model against the transistors. Every row, the stretch rows
+included, is met, and the pending list is empty. The pedestal is not trimmed.
+
+Power at tt by block, before and after the common-source preamplifier and the
+servo (`make block DECK=sim/power_blocks.sp CORNER=tt VIEW=extracted`, plain
+runs of the schematic with the band-pass stage extracted):
+
+| Block | Folded-cascode preamplifier (mW) | Common-source preamplifier and servo (mW) |
+|---|---|---|
+| preamp | 3.683 | 1.506 |
+| servo | | 0.007 |
+| bias, with its new output to the servo | 0.124 | 0.141 |
+| fvf | 0.200 | 0.200 |
+| bandpass | 0.697 | 0.697 |
+| peak_det | 0.144 | 0.144 |
+| IBIAS pin | 0.018 | 0.018 |
+| Total | 4.865 | 2.713 |
 
 The band-pass stage alone is signed off by `signoff run
 signoff/bandpass.toml`: zero DRC errors in the kit's KLayout deck and in
@@ -91,9 +114,9 @@ Magic's full rules, an LVS match, and the lowest phase margin of its loop
 over codes 1 to 7 on the extracted layout, 57.4 deg at ff_cold (limit 45). Its
 drawn area is 34,879 um2 (198.4 by 175.8 um), with 1,900 fF of extracted
 wiring capacitance. The whole channel is not drawn. Its devices and MIM
-capacitors add up to 88,000 um2 (72,200 um2 of MIM), and with the MIM at the
+capacitors add up to 88,300 um2 (77,200 um2 of MIM), and with the MIM at the
 drawn array pitch (2.2 times its area) and the other devices at four times
-theirs, the channel is estimated at 0.22 mm2 (`make area`, from the
+theirs, the channel is estimated at 0.21 mm2 (`make area`, from the
 schematics). The drawn band-pass stage takes five times its device area, so
 an uncompacted channel would come nearer 0.44 mm2.
 
@@ -121,7 +144,8 @@ make test     # measurement tests, the band-pass layout, then signoff run on eve
 `.ci/run` installs what it uses and calls `make test`.
 
 While you design, `make sim BENCH=peaking CORNER=ss_hot` runs one bench at
-one corner through signoff, and `make block DECK=sim/blocks/fvf_loop.sp
+one corner through signoff (it first builds the channel netlist and the
+band-pass layout that signoff reads), and `make block DECK=sim/blocks/fvf_loop.sp
 CORNER=ss_cold` runs one plain deck, with the same ngspice init lines as
 signoff. Add `VIEW=extracted` to take the band-pass stage from its extracted
 layout (`make channel-extracted` writes that channel netlist). `make layout`
@@ -142,6 +166,7 @@ make model              # builds the model in Icarus Verilog and Verilator (buil
 make model-test         # the model's tests with known answers, in both simulators
 make sweep-linearity    # 1 to 50 pe in 0.5 pe steps, every setting and corner, beside the transistors' INL (doc/results)
 make sweep-pileup       # 10-pe events at random times, 10 kHz to 4 MHz, tt (doc/results)
+make sweep-darkcount    # 2 uA of dark current as 1-pe pulses, every corner (doc/results)
 make plots              # the datasheet plots and table from the last signoff run and the sweeps
 ```
 
@@ -155,24 +180,16 @@ at a time instead.
 
 `signoff/pending` lists every row of the specification that is not met yet
 and every part that is not built yet, each with its reason. `make test`
-prints it after the sign-off.
+prints it after the sign-off. It is empty now.
 
 ## Where things are
 
-| Path | Contents |
+| Folder | What it holds |
 |---|---|
-| design/ | one xschem schematic per block, a reason beside each device size, and the band-pass layout script (bandpass.tcl) |
-| scripts/channel.tcl | writes the channel netlist from the block netlists and joins the loop-break ports |
-| scripts/run_deck.tcl, scripts/corner.tcl | plain ngspice runs at one corner with signoff's init lines |
-| scripts/crossings.tcl, scripts/area.tcl, scripts/layout_png.py | the corner crossings, the area estimate, the layout picture |
-| sim/*.sp | channel testbenches, one per bench of the signoff configuration |
-| sim/measure.tcl, sim/figures.tcl | bench measurements (peaking time, line fits, INL, loop gain, lowest margin, noise, device area) |
-| sim/blocks/ | block testbenches, and sim/blocks/crossings.toml, the configuration that the crossings run through |
-| sim/review/ | design-review runs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| model/ | the real-number SystemVerilog model and its testbench, its runner (runner.tcl), its parameter bench (bench.tcl) and the parameter decks (decks/) |
-| scripts/sweeps.tcl, scripts/results_tables.tcl | the long sweeps on the model and their tables |
-| scripts/plots.tcl, scripts/datasheet_table.tcl | the datasheet plots and its table of characteristics |
-| tests/ | tests of the measurements and of the model (inputs in tests/cases), and the planted faults |
-| doc/ | the datasheet, block guides, the model guide, the limits of use, the design review and the notes on design failures |
-| doc/results/, doc/plots/ | sweep results and plots, written by the scripts above |
+| design/ | one xschem schematic per block, with the reason for each device size beside it, and the band-pass layout script (bandpass.tcl) |
+| sim/ | the channel testbenches, one per bench of the signoff configuration, the bench sources (force.spice) and the measurements (measure.tcl, figures.tcl); sim/blocks/ holds the block testbenches and the configuration that the crossings run through, sim/review/ the design-review runs |
+| model/ | the real-number SystemVerilog model (noonshaper.sv) and its testbench, its runner (runner.tcl), its parameter bench (bench.tcl) and the decks that bench runs (decks/) |
+| scripts/ | the run harness (channel.tcl, run_deck.tcl, corner.tcl), the studies outside CI (crossings, DC current, area, the model sweeps and the servo runs) and the report generators (results tables, plots, datasheet table, layout picture) |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | tests of the measurements and of the model (inputs in tests/cases), and the planted faults (tests/faults) |
+| doc/ | the datasheet, the block guides, the model guide, the limits of use, the design review and the notes on design failures (doc/notes); doc/results and doc/plots hold the sweep results and plots that the scripts write |
