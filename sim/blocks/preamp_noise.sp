@@ -68,7 +68,7 @@ end
 
 * servo with the bias block behind vref_csa, and its sink mirror alone
 let servo = 0 * onoise_spectrum
-foreach device xmb0.msky130_fd_pr__nfet_01v8 xmb1.msky130_fd_pr__nfet_01v8 xmb2.msky130_fd_pr__nfet_01v8 xmb3.msky130_fd_pr__nfet_01v8 xmb4.msky130_fd_pr__nfet_01v8 xmb5.msky130_fd_pr__nfet_01v8 xmb6.msky130_fd_pr__nfet_01v8 xmb7.msky130_fd_pr__nfet_01v8 xma.msky130_fd_pr__nfet_01v8 xmr.msky130_fd_pr__nfet_01v8 xmfa.msky130_fd_pr__nfet_01v8 xmfb.msky130_fd_pr__nfet_01v8 xmc.msky130_fd_pr__nfet_01v8 xmd.msky130_fd_pr__nfet_01v8 xmn1.msky130_fd_pr__nfet_01v8 xmn2.msky130_fd_pr__nfet_01v8 xmp0.msky130_fd_pr__pfet_01v8 xmp1.msky130_fd_pr__pfet_01v8 xmp2.msky130_fd_pr__pfet_01v8_lvt xmp3.msky130_fd_pr__pfet_01v8_lvt xmq.msky130_fd_pr__pfet_01v8_lvt
+foreach device xmb0.msky130_fd_pr__nfet_01v8 xmb1.msky130_fd_pr__nfet_01v8 xmb2.msky130_fd_pr__nfet_01v8 xmb3.msky130_fd_pr__nfet_01v8 xmb4.msky130_fd_pr__nfet_01v8 xmb5.msky130_fd_pr__nfet_01v8 xmb6.msky130_fd_pr__nfet_01v8 xmb7.msky130_fd_pr__nfet_01v8 xma.msky130_fd_pr__nfet_01v8 xmr.msky130_fd_pr__nfet_01v8 xmfa.msky130_fd_pr__nfet_01v8_lvt xmfb.msky130_fd_pr__nfet_01v8_lvt xmc.msky130_fd_pr__nfet_01v8 xmd.msky130_fd_pr__nfet_01v8 xmn1.msky130_fd_pr__nfet_01v8 xmn2.msky130_fd_pr__nfet_01v8 xmp0.msky130_fd_pr__pfet_01v8 xmp1.msky130_fd_pr__pfet_01v8 xmp2.msky130_fd_pr__pfet_01v8_lvt xmp3.msky130_fd_pr__pfet_01v8_lvt xmq.msky130_fd_pr__pfet_01v8_lvt
   let servo = servo + v(onoise.m.xservo.{$device})^2
 end
 foreach resistor xrla xrlb xrq xrn1 xrn2
