@@ -22,10 +22,13 @@ meas tran vref_csa_v find v(vref_csa) at=20u
 meas tran vcm_sh_v find v(vcm_sh) at=20u
 meas tran ib_pre_ua find i(vpre) at=20u
 meas tran ib_bp_ua find i(vbp) at=20u
+meas tran ib_srv_a find i(vsrv) at=20u
 meas tran supply_ua find i(vdd) at=20u
 let ib_pre = ib_pre_ua*1e6
 let supply = -supply_ua*1e6
 echo "ib_out_ua = $&ib_pre"
+let ib_srv = ib_srv_a*1e6
+echo "ib_srv_ua = $&ib_srv"
 echo "bias_supply_ua = $&supply"
 .endc
 .end
