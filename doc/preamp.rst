@@ -13,9 +13,9 @@ Circuit
 
 M1 (nfet_01v8, 3,000 um at L = 0.35 um) takes IN on its gate and has its
 source on ``vss``. The NMOS cascode M2 and the PMOS cascode M4 stack it under
-the PMOS source M3, which carries 0.79 to 0.83 mA over the corners. The
-whole branch current flows through M1, so all of it gives gm at IN (18.1 mS
-at tt, 15.5 mS at ss_hot), and the input noise comes from one device instead
+the PMOS source M3, which carries 0.79 to 0.84 mA over the corners. The
+whole branch current flows through M1, so all of it gives gm at IN (18.2 mS
+at tt, 15.6 mS at ss_hot), and the input noise comes from one device instead
 of a pair. ``out`` is the drain of the cascodes and the only high-impedance
 node, so it sets the dominant pole with the SiPM and the integrator attached.
 
@@ -46,6 +46,12 @@ zero at about Cf (Rz - 1/gm) into the step at ``out``, which cancels part of
 the input pole Cd (Rs + 1/gm). Rf and Cf are the same res_high_po and MIM as
 the shaper's units, so they follow its unit RC over the corners.
 
+The zero also gives the step a fast part. At tt, 33% of the 1-pe step
+(1.6 mV) is already at ``out`` 5 ns after the charge arrives, and 24 to 43%
+over the corners (``jump_5ns_pct`` in the step results). A trigger that
+needs the arrival time earlier than the shaper's peak can take it from this
+part of the step.
+
 The gate of M1 is a separate port, ``inm``. The channel netlist joins
 ``fb`` and ``inm``, and the loop bench breaks the loop there.
 
@@ -64,9 +70,9 @@ the servo's slow leak acts, so an event is not pulled back within the
 shaping time. At signal frequencies the servo's sink is a current source at
 IN and adds only its current noise.
 
-The top of ``out`` sits between 13.5 mV below and 1.6 mV above vref_csa
-over the corners, which is the servo's own offset. The servo's loop is
-measured in the channel, with its stability row.
+The top of ``out`` sits between 12.0 mV below and 2.2 mV above vref_csa
+over the corners, which is the servo's own offset. The servo, its loop and
+its operating point are described in the servo's guide (Baseline servo).
 
 GAIN switch
 -----------
@@ -135,16 +141,13 @@ preamp_loop.sp          loop gain at the (``inm``, ``fb``) break by voltage
 preamp_step.sp          1 pe and 50 pe events with ``gain`` low, then events
                         sized to take ``out`` past vref_csa - 0.33 V and past
                         vref_csa + 50 mV, with the smallest VDS - VDSAT of M1
-                        to M4 over each event
+                        to M4 over each event. The share of the 1-pe step
+                        made 5 ns after the charge
 preamp_gain.sp          Ron of the GAIN switch at the IN level, 1 pe and
                         100 pe with ``gain`` high, and 1 pe with ``gain`` low
 preamp_noise.sp         .noise at ``out``, split into M1, M3, the cascodes M2
                         and M4, the local bias and its filters, Rf and Rz,
                         the servo with vref_csa, and the SiPM's 50 Ohm
-servo_op.sp             the servo's operating point with no and with 2 uA of
-                        DC input current, then with its ``sense`` input held
-                        0.3 V above vref_csa, as an operating point and as a
-                        step in time from the idle state
 preamp_supply.sp        a 10 mV step on ``vdd`` with a 1 ns edge, read at IN
                         and ``out``, then the same step with the servo on a
                         quiet supply
@@ -171,22 +174,22 @@ Operating point (plain runs of ``preamp_op.sp``, schematic):
 ==============================  ======  =======  ======  ======  =======
 Figure                          tt      ss_cold  ss_hot  ff_hot  ff_cold
 ==============================  ======  =======  ======  ======  =======
-gm_ms (M1)                      18.09   20.71    15.53   15.95   21.58
-idd_ma (preamplifier ``vdd``)   0.845   0.818    0.840   0.863   0.850
-idd_servo_ua (servo ``vdd``)    3.94    3.12     3.71    4.87    4.21
-itop_ma (M3)                    0.814   0.789    0.810   0.831   0.818
-isink_ua (servo sink at IN)     3.50    2.76     3.48    4.29    3.41
+gm_ms (M1)                      18.22   20.83    15.64   16.10   21.74
+idd_ma (preamplifier ``vdd``)   0.851   0.823    0.846   0.871   0.856
+idd_servo_ua (servo ``vdd``)    3.95    3.12     3.71    4.87    4.22
+itop_ma (M3)                    0.820   0.794    0.815   0.839   0.825
+isink_ua (servo sink at IN)     3.51    2.77     3.49    4.30    3.41
 vin_v (IN)                      0.588   0.659    0.559   0.527   0.628
-vout_v                          1.112   1.109    1.162   1.102   1.057
+vout_v                          1.113   1.110    1.164   1.104   1.058
 vref_v (vref_csa)               1.117   1.110    1.176   1.113   1.056
-vout_ref_mv                     -5.0    -0.5     -13.5   -11.2   1.6
+vout_ref_mv                     -4.0    0.1      -12.0   -9.8    2.2
 vdsat_top_v (M3)                0.109   0.095    0.121   0.120   0.095
-vds_top_v (M3)                  0.198   0.196    0.221   0.190   0.171
-sat_margin_mv                   89      101      89      70      76
+vds_top_v (M3)                  0.221   0.216    0.248   0.216   0.191
+sat_margin_mv                   112     121      81      96      96
 ==============================  ======  =======  ======  ======  =======
 
 The supply currents exclude the 10 uA fed into each ``ib``. The smallest
-margin is that of M3 at every corner except ss_hot, where M4 has 89 mV,
+margin is that of M3 at every corner except ss_hot, where M4 has 81 mV,
 because vref_csa is highest and ``vdd`` lowest there.
 
 Loop gain (plain runs of ``preamp_loop.sp``, schematic):
@@ -194,20 +197,20 @@ Loop gain (plain runs of ``preamp_loop.sp``, schematic):
 ==========================  ======  =======  ======  ======  =======
 Figure                      tt      ss_cold  ss_hot  ff_hot  ff_cold
 ==========================  ======  =======  ======  ======  =======
-pm_csa_deg                  124.4   126.5    118.2   121.9   132.1
-f_cross_mhz                 10.16   13.77    7.83    7.95    14.99
-t_low_db (1 kHz)            67.9    68.6     63.8    66.2    68.6
-t_above_db                  -2.4    -2.2     -3.2    -2.9    -1.8
-pm_csa_gain1_deg            131.7   135.9    124.4   127.1   140.6
-f_cross_gain1_mhz           12.39   18.79    9.06    9.32    22.08
-t_above_gain1_db            -1.8    -1.5     -2.5    -2.3    -1.1
+pm_csa_deg                  124.2   126.0    117.8   121.8   131.8
+f_cross_mhz                 10.20   13.74    7.83    8.01    15.09
+t_low_db (1 kHz)            68.6    69.3     64.6    67.2    69.2
+t_above_db                  -2.4    -2.3     -3.2    -2.8    -1.8
+pm_csa_gain1_deg            131.7   135.5    124.1   127.2   140.4
+f_cross_gain1_mhz           12.52   18.89    9.10    9.44    22.50
+t_above_gain1_db            -1.8    -1.5     -2.5    -2.3    -1.2
 ==========================  ======  =======  ======  ======  =======
 
 ``t_above_db`` is the largest loop gain above twice the crossing. Above
 about 20 MHz the 50 Ohm isolates the 320 pF, and the loop gain flattens at
 roughly gm times 50 Ohm instead of falling. It must stay below 0 dB at every
 corner, so that there is a single crossing. It comes closest at ff_cold with
-``gain`` high (-1.1 dB), where gm is highest, and any further rise in gm
+``gain`` high (-1.2 dB), where gm is highest, and any further rise in gm
 must be checked there first.
 
 Charge step and output range (plain runs of ``preamp_step.sp``, schematic,
@@ -216,39 +219,42 @@ Charge step and output range (plain runs of ``preamp_step.sp``, schematic,
 =================  =======  =======  =======  =======  =======
 Figure             tt       ss_cold  ss_hot   ff_hot   ff_cold
 =================  =======  =======  =======  =======  =======
-step_1pe_mv        4.940    4.445    4.440    5.503    5.486
-step_50pe_mv       4.938    4.445    4.447    5.501    5.483
-lin_err_pct        -0.025   0.000    0.159    -0.041   -0.054
-base_ref_mv        -5.0     -0.5     -13.5    -11.2    1.6
-out_low_50_v       0.860    0.882    0.937    0.822    0.775
-in_step_50_mv      12.9     12.4     14.3     13.4     11.4
-sat_50_mv          89       101      89       70       76
-range events (pe)  68, -13  77, -13  74, -16  60, -13  63, -10
-swing_low_v        -0.347   -0.350   -0.347   -0.348   -0.354
-sat_low_mv         89       101      89       70       76
-swing_high_v       0.060    0.058    0.058    0.062    0.058
-sat_high_mv        88       100      19       69       76
+step_1pe_mv        4.941    4.446    4.441    5.506    5.487
+step_50pe_mv       4.939    4.445    4.448    5.504    5.484
+lin_err_pct        -0.030   -0.004   0.160    -0.050   -0.057
+jump_5ns_pct       32.9     43.4     32.9     24.5     31.6
+base_ref_mv        -4.0     0.1      -12.0    -9.8     2.2
+out_low_50_v       0.861    0.883    0.939    0.823    0.775
+in_step_50_mv      13.0     12.5     14.4     13.4     11.5
+sat_50_mv          112      121      81       96       96
+range events (pe)  69, -12  77, -13  74, -16  60, -12  63, -10
+swing_low_v        -0.351   -0.349   -0.345   -0.346   -0.354
+sat_low_mv         112      121      81       96       96
+swing_high_v       0.056    0.059    0.060    0.057    0.059
+sat_high_mv        111      120      12       95       95
 =================  =======  =======  =======  =======  =======
 
-``base_ref_mv`` is the idle level of ``out`` against vref_csa, and the swing
-rows give the ends that ``out`` reaches, also against vref_csa. The ``sat``
-rows give the smallest VDS - VDSAT over time of M1 to M4 during each event.
-Every device stays in saturation at each corner run while ``out`` swings
-from at least 0.347 V below vref_csa to at least 58 mV above it. Note that the margin at the top end
-is small at ss_hot, where M4 keeps 19 mV with ``out`` 58 mV above vref_csa.
-At ss_hot the 50-pe step also reads 0.16% larger per pe than the 1-pe step,
-against 0.05% or less at the other corners.
+``jump_5ns_pct`` is the share of the 1-pe step that ``out`` has made 5 ns
+after the charge arrives. ``base_ref_mv`` is the idle level of ``out``
+against vref_csa, and the swing rows give the ends that ``out`` reaches,
+also against vref_csa. The ``sat`` rows give the smallest VDS - VDSAT over
+time of M1 to M4 during each event. Every device stays in saturation at each
+corner run while ``out`` swings from at least 0.345 V below vref_csa to at
+least 56 mV above it. Note that the margin at the top end is small at
+ss_hot, where M4 keeps 12 mV with ``out`` 60 mV above vref_csa while M3
+keeps 122 mV. At ss_hot the 50-pe step also reads 0.16% larger per pe than
+the 1-pe step, against 0.06% or less at the other corners.
 
 GAIN switch (plain runs of ``preamp_gain.sp``, schematic):
 
 ==========================  ======  =======  ======  ======  =======
 Figure                      tt      ss_cold  ss_hot  ff_hot  ff_cold
 ==========================  ======  =======  ======  ======  =======
-ron_ohm                     42.7    72.5     73.3    34.5    24.4
+ron_ohm                     42.7    72.6     73.4    34.5    24.4
 fb_level_v (IN)             0.588   0.659    0.559   0.527   0.628
-step_mv_pe (``gain`` high)  2.563   2.294    2.292   2.877   2.874
-step_100pe_mv_pe            2.562   2.294    2.294   2.876   2.873
-lin_err_100_pct             -0.018  -0.003   0.091   -0.029  -0.036
+step_mv_pe (``gain`` high)  2.563   2.294    2.292   2.878   2.874
+step_100pe_mv_pe            2.563   2.294    2.294   2.877   2.873
+lin_err_100_pct             -0.021  -0.006   0.092   -0.034  -0.038
 swing_100_v                 -0.258  -0.232   -0.231  -0.290  -0.291
 gain_ratio                  0.519   0.516    0.516   0.523   0.524
 ==========================  ======  =======  ======  ======  =======
@@ -262,66 +268,26 @@ schematic, ``gain`` low):
 =================================  ======  ======
 Figure                             tt      ss_hot
 =================================  ======  ======
-input_2m5_nv (M1)                  15.8    16.5
-source_2m5_nv (M3)                 7.6     8.3
+input_2m5_nv (M1)                  15.8    16.4
+source_2m5_nv (M3)                 7.7     8.4
 cascodes_2m5_nv (M2, M4)           0.5     0.5
-bias_2m5_nv (local bias, filters)  2.8     2.3
+bias_2m5_nv (local bias, filters)  2.7     2.2
 feedback_2m5_nv (Rf, Rz1, Rz2)     3.5     4.1
 servo_2m5_nv (with vref_csa)       3.0     2.8
 sink_2m5_nv (part of the servo)    3.0     2.8
 sipm_2m5_nv (Rs, 50 Ohm)           8.7     8.6
 rest_2m5_nv                        0.5     0.5
-total_2m5_nv                       20.3    21.1
-total_1m_nv                        27.3    26.6
+total_2m5_nv                       20.4    21.1
+total_1m_nv                        27.2    26.6
 servo_1m_nv                        8.1     7.3
 =================================  ======  ======
 
 The ``2m5`` figures are read at 2.5 MHz and the ``1m`` figures at 1 MHz.
 The local bias group holds M12 to M16, M24 to M26, R1, R2 and the three
-filters. The servo's share is its sink mirror (MQ, MN1, MN2, RQ, RN1 and RN2). It is a
-current at IN, so it rises toward low frequency with the impedance of Cf.
-``rest`` holds the GAIN switch, its drivers and the integrator load. M3 adds
-about a quarter of the noise power of M1.
-
-Servo beside the preamplifier (plain runs of ``servo_op.sp``, schematic).
-Levels in V, currents in nA unless named otherwise:
-
-====================================  ======  =======  ======  ======  =======
-Figure                                tt      ss_cold  ss_hot  ff_hot  ff_cold
-====================================  ======  =======  ======  ======  =======
-hold, no DC input                     1.126   0.772    0.930   1.464   1.307
-hold, 2 uA DC input                   0.971   0.606    0.752   1.323   1.175
-va                                    1.552   1.393    1.389   1.718   1.714
-vb                                    1.349   1.233    1.135   1.468   1.563
-tail2                                 0.289   0.091    0.208   0.484   0.356
-dc                                    1.552   1.157    1.413   1.925   1.662
-MB6                                   46.3    25.0     47.3    67.7    43.7
-MB7                                   0.72    0.42     0.62    1.01    0.87
-MC                                    0.66    0.39     0.57    0.76    0.81
-MP3                                   0.72    0.42     0.62    1.01    0.87
-sink, no DC input (uA)                3.50    2.76     3.48    4.29    3.41
-sink, 2 uA DC input (uA)              5.50    4.76     5.48    6.29    5.40
-VDS of MC                             1.263   1.066    1.204   1.442   1.307
-VDS - VDSAT of MB6 (mV)               248     60       160     434     324
-hold, sense forced                    1.799   1.619    1.619   1.979   1.979
-MC, sense forced                      47.4    26.2     48.3    69.1    45.0
-VDS of MC, sense forced               0.854   0.717    0.784   0.984   0.921
-VDS - VDSAT of MC, sense forced (mV)  794     675      712     907     873
-MP3, 5 us after forcing               48.1    26.8     49.0    70.0    45.5
-hold slope after forcing (mV/us)      4.69    2.32     4.27    7.70    5.00
-least VDS - VDSAT of MC in time (mV)  778     650      707     896     866
-====================================  ======  =======  ======  ======  =======
-
-The rows without a DC input name are read with no DC input current. With
-2 uA the levels of ``va``, ``vb``, ``tail2`` and ``dc`` move by less than
-2 mV. At idle MP3 carries the leak of MB7. With ``sense`` forced 0.3 V above
-vref_csa, MC takes the whole tail and MP3 pulls ``hold`` up to ``vdd`` at
-every corner, both as an operating point and as a step in time from the
-idle state, and the sink turns off (44 nA or less). No second state was
-found. The step in time runs for 290 us after forcing, which at ss_cold
-brings ``hold`` to 1.42 V, still rising. The smallest margin of the idle
-servo is that of MB6, 60 mV at ss_cold, where it carries 25 nA against 44
-to 68 nA at the other corners.
+filters. The servo's share is its sink mirror (MQ, MN1, MN2, RQ, RN1 and
+RN2). It is a current at IN, so it rises toward low frequency with the
+impedance of Cf. ``rest`` holds the GAIN switch, its drivers and the
+integrator load. M3 adds about a quarter of the noise power of M1.
 
 Supply step (plain runs of ``preamp_supply.sp``, schematic, 10 mV on
 ``vdd``, changes in mV):
@@ -329,22 +295,22 @@ Supply step (plain runs of ``preamp_supply.sp``, schematic, 10 mV on
 ==============================  ======  =======  ======  ======  =======
 Figure                          tt      ss_cold  ss_hot  ff_hot  ff_cold
 ==============================  ======  =======  ======  ======  =======
-in_200ns_mv                     -0.003  0.001    0.001   -0.005  -0.004
-out_200ns_mv                    0.82    0.73     0.69    0.98    1.05
-in_peak_mv                      0.035   0.039    0.047   0.031   0.028
-out_peak_mv                     14.4    14.4     15.7    15.0    12.8
-out_peak_us                     9.1     10.8     14.2    8.1     5.5
-out_end_mv (at 59 us)           2.2     3.1      6.5     2.7     0.3
-out_peak_quiet_mv               0.22    0.32     0.53    0.18    0.19
+in_200ns_mv                     0.006   0.008    0.009   0.006   0.005
+out_200ns_mv                    0.065   0.074    0.092   0.074   0.063
+in_peak_mv                      0.047   0.051    0.062   0.044   0.040
+out_peak_mv                     0.51    0.62     0.95    0.43    0.34
+out_end_mv (at 59 us)           0.33    0.52     0.51    0.29    0.23
+out_peak_quiet_mv               0.51    0.62     0.95    0.43    0.34
+out_end_quiet_mv (at 59 us)     0.21    0.33     0.29    0.17    0.20
 ==============================  ======  =======  ======  ======  =======
 
-The ``200ns`` figures are read 200 ns after the step, the peaks over the
-59 us after it, and the times from the step. IN moves by less than 0.05 mV.
-``out`` moves by about 1 mV within the shaping time, then by 13 to 16 mV
-over several microseconds before the servo pulls it back. With the servo on
-a quiet supply ``out`` moves by 0.53 mV or less, so the slow part comes from
-the servo's sink, whose current follows ``vdd`` and reaches ``out`` through
-Rf.
+The ``200ns`` figures are read 200 ns after the step and the peaks over the
+59 us after it. IN moves by less than 0.07 mV. The largest change at
+``out`` comes at the end of the 1 ns edge itself at every corner, and it is
+the same with the servo on a quiet supply, so it couples through the
+preamplifier's own devices. 200 ns later ``out`` is within 0.1 mV of its
+level before the step, and it then drifts by 0.2 to 0.5 mV over the run, of
+which the servo's supply accounts for 0.21 mV or less.
 
 Channel figures
 ---------------
