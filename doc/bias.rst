@@ -2,17 +2,18 @@ Bias (bias)
 ===========
 
 The bias block turns the 10 uA that you source into IBIAS into one 10 uA
-current for each analog block and into the two reference voltages of the
-channel. The schematic is ``design/bias.sch`` and the subcircuit is ``bias``.
+current for each analog block and for the baseline servo, and into the two
+reference voltages of the channel. The schematic is ``design/bias.sch`` and
+the subcircuit is ``bias``.
 
 How it works
 ------------
 
 The input diode MN0 mirrors the pin current through MN1 into the PMOS diode
-MP0. Six PMOS outputs (MP1 to MP6, 8/2 each) share one filtered gate, pmirf.
-Four of them feed the blocks, which terminate their ``ib`` port in an NMOS
-diode and make their own cascode biases from it. The other two feed the
-references.
+MP0. Seven PMOS outputs (MP1 to MP7, 8/2 each) share one filtered gate,
+pmirf. Five of them feed the blocks (MP1 to MP4, and MP7 for the servo),
+which terminate their ``ib`` port in an NMOS diode and make their own biases
+from it. The other two (MP5 and MP6) feed the references.
 
 The mirror gate is filtered by MN3, an nfet_01v8 in triode with its gate on
 vdd (about 0.3 MOhm), and 24 Cu of MIM to vdd. Without the filter the noise of
@@ -42,6 +43,7 @@ ib_pre     output    10 uA to the preamplifier
 ib_fvf     output    10 uA to the fvf
 ib_bp      output    10 uA to the band-pass stage
 ib_pd      output    10 uA to the peak detector
+ib_srv     output    10 uA to the baseline servo
 vref_csa   output    preamplifier reference, high impedance
 vcm_sh     output    band-pass common mode, high impedance
 vdd, vss   supply    1.62 to 1.98 V
@@ -60,9 +62,12 @@ Figure          tt      ss_cold ss_hot  ff_hot  ff_cold
 =============== ======= ======= ======= ======= =======
 vref_csa (V)    1.117   1.110   1.176   1.113   1.056
 vcm_sh (V)      0.250   0.262   0.285   0.228   0.212
-ib_pre (uA)     9.83    9.45    9.71    10.04   9.91
-supply (uA)     78.8    76.2    77.9    80.3    79.4
+ib_pre (uA)     9.83    9.46    9.71    10.04   9.91
+ib_srv (uA)     9.83    9.46    9.71    10.04   9.91
+supply (uA)     88.6    85.7    87.6    90.3    89.3
 =============== ======= ======= ======= ======= =======
 
-The supply figure includes the 10 uA of the pin and the 40 uA delivered to
-the blocks. Mismatch was not run on this block alone.
+The supply figure includes the 10 uA of the pin and the 50 uA delivered to
+the blocks. All outputs are the same device on the same gate and are held
+at the same 0.7 V here, so ``ib_srv`` equals ``ib_pre`` at each corner.
+Mismatch was not run on this block alone.
