@@ -86,11 +86,11 @@ C {devices/lab_pin.sym} -20 1350 0 0 {name=p51 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 20 1380 0 1 {name=p52 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=p53 sig_type=std_logic lab=vdd}
 T {denser than M3, sets VDS of M3 with R1} -60 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 1350 0 0 {name=R1 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 1350 0 0 {name=R1 W=0.69 L=31 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 500 1320 0 1 {name=p54 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 500 1380 0 1 {name=p55 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 480 1350 0 0 {name=p56 sig_type=std_logic lab=vss}
-T {one Ru, VDS of M3 about 0.2 V} 440 1430 0 0 0.2 0.2 {}
+T {0.7 Ru, VDS of M3 about 0.15 V, the rest of the top to M4} 440 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1350 0 0 {name=M15 L=0.5 W=15.6 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1320 0 1 {name=p57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 1350 0 0 {name=p58 sig_type=std_logic lab=vbp}
