@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 1980 250 0 0 {name=p46 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2020 280 0 1 {name=p47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 250 0 1 {name=p48 sig_type=std_logic lab=vss}
 T {leak of about 0.7 nA, the slow ramp; W 0.42 at L 20 loses its operating point at ss} 1940 330 0 0 0.2 0.2 {}
-T {first stage, gain of about 10} -100 750 0 0 0.35 0.35 {}
+T {first stage, gain of 6 to 8} -100 750 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=MA L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1020 0 1 {name=p49 sig_type=std_logic lab=va}
 C {devices/lab_pin.sym} -20 1050 0 0 {name=p50 sig_type=std_logic lab=sense}

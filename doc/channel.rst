@@ -2,7 +2,7 @@ Channel
 =======
 
 The channel netlist is written by ``scripts/channel.tcl`` from the xschem
-netlists of the six blocks. It connects the block ports by name and writes two
+netlists of the seven blocks. It connects the block ports by name and writes two
 subcircuits: ``noonshaper``, with every loop closed, and ``noonshaper_loops``,
 with every loop open at its own pair of ports, which the stability bench uses.
 
@@ -16,28 +16,33 @@ preamp       inm             fb            IN
 fvf          gate            drain         fvf_drain
 bandpass     vn              vsum          vsum
 peak_det     fbn             out           OUT
+servo        gate            hold          servo_gate
 ============ =============== ============= =============================
 
 The stability bench inserts a voltage and a current probe at every pair, with
 the amplifier side first, and drives one pair at a time. ``sim/figures.tcl``
 forms the loop gain from the two return ratios (double injection) and reads
-the phase margin at unity loop gain.
+the phase margin at unity loop gain. The servo's own bench (``sim/servo.sp``)
+breaks its pair. In the stability bench the servo stays closed at DC through a
+bench-only 1 GH inductor with its gate held for AC, because its path from
+csa_out to IN crosses the preamplifier's break.
 
 Budgets
 -------
 
 Currents at tt from the block testbenches (``sim/blocks``), all on the
-schematic. The channel draws 4.87 mW at tt in the power bench of the signoff
+schematic. The channel draws 2.71 mW at tt in the power bench of the signoff
 run, the IBIAS current included.
 
 ============ ================ ==============================================
 Block        Current at tt    Main use
 ============ ================ ==============================================
-preamp       2.07 mA          input pair 1.62 mA, folded branches
+preamp       0.85 mA          input branch 0.82 mA, local bias
+servo        4 uA             first stage 1 uA, sink 3.5 uA (and its 10 uA)
 bandpass     0.38 mA          0.24 mA input pair, 0.15 mA output stage
 fvf          0.14 mA          120 uA follower current
 peak_det     0.10 mA          detector OTA and the 2 nA sink
-bias         0.08 mA          six 10 uA outputs and the input mirror
+bias         0.09 mA          seven 10 uA outputs and the input mirror
 ============ ================ ==============================================
 
 Shaping time
@@ -76,17 +81,22 @@ Power, noise and area). The channel differs from it in these points:
   biases from its 10 uA, so that no bias voltage crosses between blocks.
 - The C1 bank is switched to vdd by PMOS switches instead of to vss. An off
   plate then idles at vdd with no keeper (see the integrator guide).
-- The preamplifier draws 2.08 mA instead of 1.6 mA, with an input gm of
-  18.4 mS at tt, because its closed-loop rise was the largest lag at code 1.
-  Total power is 4.87 mW at tt against the 4.5 mW of the plan and the 5.4 mW
-  limit.
+- The preamplifier's input is one common-source nfet_01v8 in a telescopic
+  cascode instead of a differential pair in a folded cascode. Its 0.82 mA all
+  gives gm at IN (18.2 mS at tt), so IN rests at that device's VGS (0.53 to
+  0.66 V) instead of at vref_csa. A baseline servo, which the plan does not
+  have, sinks the DC current at IN that places the top of csa_out at
+  vref_csa, and any dark current on top. Total power is 2.71 mW at tt against
+  the 4.5 mW of the plan, the 5.4 mW limit and the 3.6 mW stretch row.
+- The bias lines of the preamplifier are filtered on every gate (20 Ru and
+  40 pF on the PMOS source, 2 Ru and 10 pF on each cascode), because the
+  single PMOS source passes its bias noise straight to csa_out.
 - In the band-pass stage the C2 bank is on the fvf side of R2 and its
   switches are between the bank and R2, at the DC level of vsum. The OTA
   draws 0.38 mA with most of its first-stage current in the input pair,
   for noise.
-- The bias lines of the bias block, the fvf and the preamplifier tail are
-  filtered (triode nfet or Ru with a MIM), because the mirror noise otherwise
-  reached sh_out.
+- The bias lines of the bias block and the fvf are filtered (triode nfet
+  with a MIM), because the mirror noise otherwise reached sh_out.
 - The estimated bottom-plate wire load of the C1 bank is 2% of each MIM,
   from the kit's metal3-to-substrate figures (12.4 aF/um2 and 41 aF/um). The
   other blocks keep a 5% estimate, which matters less there. The band-pass
@@ -119,10 +129,12 @@ pedestal offset at OUT against vcm_sh (tt), reported as its mean and sigma.
 Note how the kit's models draw mismatch in the schematic:
 
 - A device placed with m copies draws one mismatch for all of them, with the
-  spread of one copy. The preamplifier input pair (m = 30), its PMOS sources
-  (m = 15), cascodes (m = 3) and mirror (m = 2) therefore spread about
-  sqrt(m) wider than real devices of that total size. The offset figures
-  (pedestal, inl_mismatch) are conservative.
+  spread of one copy. The preamplifier's input device (m = 30), its PMOS
+  source (m = 12) and cascodes (m = 6 and 12) therefore spread about sqrt(m)
+  wider than real devices of that total size. With one input device the
+  preamplifier's offset no longer reaches csa_out, whose level the servo
+  sets; the servo's first stage (single devices) sets that offset. The offset
+  figures (pedestal, inl_mismatch) are conservative.
 - A MIM placed with MF = k draws the spread of one unit, because the symbol
   never passes the multiplier to the model. Each bank bit of the C1 bank and
   the preamplifier's Cf spread about sqrt(k) too wide, so tp_line_mismatch

@@ -234,7 +234,7 @@ GAIN = 1
 GAIN = 1 switches a second 30 pF into the feedback, so the range becomes
 100 pe and the held gain falls to about half. In the preamplifier bench the
 ratio of the two gains is 0.516 to 0.524 over the five corners, and a 100-pe
-step stays within 0.09% of a straight line (``preamp_gain.sp``, schematic,
+step stays within 0.06% of a straight line (``preamp_gain.sp``, schematic,
 with the common-source input and the servo beside it).
 The model's sweep of 2 to 100 pe at the 50 ns setting gives the table below,
 with the static transfer measured at GAIN = 0 and taken by the level at

@@ -184,33 +184,34 @@ vout_v                          1.113   1.110    1.164   1.104   1.058
 vref_v (vref_csa)               1.117   1.110    1.176   1.113   1.056
 vout_ref_mv                     -4.0    0.1      -12.0   -9.8    2.2
 vdsat_top_v (M3)                0.109   0.095    0.121   0.120   0.095
-vds_top_v (M3)                  0.221   0.216    0.248   0.216   0.191
-sat_margin_mv                   112     121      81      96      96
+vds_top_v (M3)                  0.173   0.169    0.194   0.171   0.149
+sat_margin_mv                   64      73       72      50      54
 ==============================  ======  =======  ======  ======  =======
 
-The supply currents exclude the 10 uA fed into each ``ib``. The smallest
-margin is that of M3 at every corner except ss_hot, where M4 has 81 mV,
-because vref_csa is highest and ``vdd`` lowest there.
+The supply currents exclude the 10 uA fed into each ``ib``. R1 of 0.7 Ru
+leaves M3 a VDS of 0.15 to 0.19 V, so that M4 keeps room at the top of
+``out`` at ss_hot, where vref_csa is highest and ``vdd`` lowest. The smallest
+idle margin is then that of M3 at every corner.
 
 Loop gain (plain runs of ``preamp_loop.sp``, schematic):
 
 ==========================  ======  =======  ======  ======  =======
 Figure                      tt      ss_cold  ss_hot  ff_hot  ff_cold
 ==========================  ======  =======  ======  ======  =======
-pm_csa_deg                  124.2   126.0    117.8   121.8   131.8
-f_cross_mhz                 10.20   13.74    7.83    8.01    15.09
-t_low_db (1 kHz)            68.6    69.3     64.6    67.2    69.2
+pm_csa_deg                  124.2   126.1    118.0   121.9   131.8
+f_cross_mhz                 10.16   13.69    7.86    7.99    14.99
+t_low_db (1 kHz)            67.2    68.2     64.4    65.5    67.8
 t_above_db                  -2.4    -2.3     -3.2    -2.8    -1.8
-pm_csa_gain1_deg            131.7   135.5    124.1   127.2   140.4
-f_cross_gain1_mhz           12.52   18.89    9.10    9.44    22.50
-t_above_gain1_db            -1.8    -1.5     -2.5    -2.3    -1.2
+pm_csa_gain1_deg            131.6   135.5    124.3   127.2   140.4
+f_cross_gain1_mhz           12.47   18.81    9.12    9.41    22.33
+t_above_gain1_db            -1.8    -1.5     -2.5    -2.4    -1.1
 ==========================  ======  =======  ======  ======  =======
 
 ``t_above_db`` is the largest loop gain above twice the crossing. Above
 about 20 MHz the 50 Ohm isolates the 320 pF, and the loop gain flattens at
 roughly gm times 50 Ohm instead of falling. It must stay below 0 dB at every
 corner, so that there is a single crossing. It comes closest at ff_cold with
-``gain`` high (-1.2 dB), where gm is highest, and any further rise in gm
+``gain`` high (-1.1 dB), where gm is highest, and any further rise in gm
 must be checked there first.
 
 Charge step and output range (plain runs of ``preamp_step.sp``, schematic,
@@ -219,19 +220,19 @@ Charge step and output range (plain runs of ``preamp_step.sp``, schematic,
 =================  =======  =======  =======  =======  =======
 Figure             tt       ss_cold  ss_hot   ff_hot   ff_cold
 =================  =======  =======  =======  =======  =======
-step_1pe_mv        4.941    4.446    4.441    5.506    5.487
-step_50pe_mv       4.939    4.445    4.448    5.504    5.484
-lin_err_pct        -0.030   -0.004   0.160    -0.050   -0.057
-jump_5ns_pct       32.9     43.4     32.9     24.5     31.6
+step_1pe_mv        4.934    4.442    4.440    5.494    5.479
+step_50pe_mv       4.934    4.442    4.444    5.493    5.476
+lin_err_pct        -0.019   0.000    0.101    -0.030   -0.046
+jump_5ns_pct       32.9     43.4     33.4     24.5     31.6
 base_ref_mv        -4.0     0.1      -12.0    -9.8     2.2
-out_low_50_v       0.861    0.883    0.939    0.823    0.775
-in_step_50_mv      13.0     12.5     14.4     13.4     11.5
-sat_50_mv          112      121      81       96       96
-range events (pe)  69, -12  77, -13  74, -16  60, -12  63, -10
-swing_low_v        -0.351   -0.349   -0.345   -0.346   -0.354
-sat_low_mv         112      121      81       96       96
+out_low_50_v       0.862    0.883    0.939    0.824    0.776
+in_step_50_mv      13.0     12.5     14.3     13.4     11.5
+sat_50_mv          64       73       72       50       54
+range events (pe)  69, -12  77, -13  74, -16  61, -12  63, -10
+swing_low_v        -0.351   -0.349   -0.345   -0.351   -0.353
+sat_low_mv         64       73       72       50       54
 swing_high_v       0.056    0.059    0.060    0.057    0.059
-sat_high_mv        111      120      12       95       95
+sat_high_mv        63       72       65       49       53
 =================  =======  =======  =======  =======  =======
 
 ``jump_5ns_pct`` is the share of the 1-pe step that ``out`` has made 5 ns
@@ -240,22 +241,23 @@ against vref_csa, and the swing rows give the ends that ``out`` reaches,
 also against vref_csa. The ``sat`` rows give the smallest VDS - VDSAT over
 time of M1 to M4 during each event. Every device stays in saturation at each
 corner run while ``out`` swings from at least 0.345 V below vref_csa to at
-least 56 mV above it. Note that the margin at the top end is small at
-ss_hot, where M4 keeps 12 mV with ``out`` 60 mV above vref_csa while M3
-keeps 122 mV. At ss_hot the 50-pe step also reads 0.16% larger per pe than
-the 1-pe step, against 0.06% or less at the other corners.
+least 56 mV above it, with at least 49 mV to spare (ff_hot). At ss_hot the
+50-pe step reads 0.10% larger per pe than the 1-pe step, against 0.05% or
+less at the other corners. At tt the fast part of the step, which the zero
+of Rz gives at once, is 33% of the step 5 ns after the charge arrives, 1.6 mV
+per pe.
 
 GAIN switch (plain runs of ``preamp_gain.sp``, schematic):
 
 ==========================  ======  =======  ======  ======  =======
 Figure                      tt      ss_cold  ss_hot  ff_hot  ff_cold
 ==========================  ======  =======  ======  ======  =======
-ron_ohm                     42.7    72.6     73.4    34.5    24.4
+ron_ohm                     42.7    72.5     73.3    34.5    24.4
 fb_level_v (IN)             0.588   0.659    0.559   0.527   0.628
-step_mv_pe (``gain`` high)  2.563   2.294    2.292   2.878   2.874
-step_100pe_mv_pe            2.563   2.294    2.294   2.877   2.873
-lin_err_100_pct             -0.021  -0.006   0.092   -0.034  -0.038
-swing_100_v                 -0.258  -0.232   -0.231  -0.290  -0.291
+step_mv_pe (``gain`` high)  2.561   2.293    2.292   2.875   2.871
+step_100pe_mv_pe            2.561   2.293    2.293   2.874   2.871
+lin_err_100_pct             -0.014  -0.003   0.057   -0.022  -0.032
+swing_100_v                 -0.258  -0.231   -0.231  -0.290  -0.291
 gain_ratio                  0.519   0.516    0.516   0.523   0.524
 ==========================  ======  =======  ======  ======  =======
 
@@ -269,16 +271,16 @@ schematic, ``gain`` low):
 Figure                             tt      ss_hot
 =================================  ======  ======
 input_2m5_nv (M1)                  15.8    16.4
-source_2m5_nv (M3)                 7.7     8.4
-cascodes_2m5_nv (M2, M4)           0.5     0.5
-bias_2m5_nv (local bias, filters)  2.7     2.2
+source_2m5_nv (M3)                 7.5     8.2
+cascodes_2m5_nv (M2, M4)           0.6     0.5
+bias_2m5_nv (local bias, filters)  2.9     2.4
 feedback_2m5_nv (Rf, Rz1, Rz2)     3.5     4.1
 servo_2m5_nv (with vref_csa)       3.0     2.8
 sink_2m5_nv (part of the servo)    3.0     2.8
 sipm_2m5_nv (Rs, 50 Ohm)           8.7     8.6
 rest_2m5_nv                        0.5     0.5
-total_2m5_nv                       20.4    21.1
-total_1m_nv                        27.2    26.6
+total_2m5_nv                       20.3    21.0
+total_1m_nv                        27.3    26.6
 servo_1m_nv                        8.1     7.3
 =================================  ======  ======
 

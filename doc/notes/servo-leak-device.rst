@@ -24,6 +24,9 @@ that ngspice accepts such a state after its gmin stepping and goes on from it.
 Fix
 ---
 
-The leak is one nfet_01v8 of 1/20 um. The channel now finds its operating point
-without gmin stepping at all five corners, with and without 2 uA of DC input
-current.
+The leak is one nfet_01v8 of 1/20 um. ngspice still reaches the channel's
+operating point through its dynamic gmin stepping at every corner, as it did
+before the servo, and the state it now finds is the true one: the leak and the
+pull-back balance, csa_out sits within 12 mV of vref_csa, and the
+operating-point table of the servo guide agrees with its open-loop bench within
+0.9 mV, with and without 2 uA of DC input current.

@@ -21,7 +21,7 @@ Fix
 ---
 
 The leak is now about 0.7 nA (0.4 to 1.0 nA over corners) and the pull-back
-about 50 nA, so the loop crosses at 1 to 7 kHz with 72 to 86 deg and the
-pull-back is 30 to 100 times the leak. A 10-pe event leaves 0.8 to 1.3 mV and a
+tail about 50 nA (26 to 68 nA), 50 to 80 times the leak, so the loop crosses
+at 1.7 to 7.0 kHz with 71 to 85 deg. A 10-pe event leaves 0.8 to 1.3 mV and a
 50-pe event 1.2 to 2.0 mV over the five corners (``sim/servo_tail.sp``, plain
 runs, band-pass stage extracted).

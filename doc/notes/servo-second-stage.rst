@@ -23,7 +23,11 @@ in it.
 Fix
 ---
 
-Source followers MFA and MFB (25 nA each) shift both first-stage outputs down
-by one VGS before the second stage. MC keeps at least 0.15 V across it with
-csa_out at its top, and the power-up runs at ss_cold and ff_hot reach
-vref_csa from the largest sink current.
+Source followers MFA and MFB (lvt, 25 nA each) shift both first-stage outputs
+down by one VGS before the second stage. With ``sense`` forced 0.3 V above
+vref_csa, MC keeps at least 569 mV above its VDSAT and pulls the hold node up
+to vdd at every corner, both as an operating point and in time
+(``sim/blocks/servo_op.sp``, plain runs of the schematic). The hold
+capacitor now returns to vdd, so a power-up starts with the sink off rather
+than at its largest current, but csa_out can still be driven far above
+vref_csa by a large charge of the other sign or a supply transient.
