@@ -254,6 +254,61 @@ proc measure::excursion {times values from baseline} {
     return $largest
 }
 
+# first sample from which every later one stays within band of final
+proc measure::settling_time {times values final band} {
+    check_pairs $times $values 1
+    set settled {}
+    foreach t $times v $values {
+        if {abs($v - $final) > $band} {
+            set settled {}
+        } elseif {$settled eq {}} {
+            set settled $t
+        }
+    }
+    if {$settled eq {}} {
+        error "the last sample lies outside the band"
+    }
+    return $settled
+}
+
+# time-weighted mean and rms about it, highest and lowest sample in a window:
+# {mean rms top bottom}. The samples may be spaced unevenly, as a simulator writes them.
+proc measure::window_stats {times values from to} {
+    check_pairs $times $values 1
+    set inside_times {}
+    set inside_values {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            lappend inside_times $t
+            lappend inside_values $v
+        }
+    }
+    if {[llength $inside_times] == 0} {
+        error "no sample between $from and $to"
+    }
+    set top [tcl::mathfunc::max {*}$inside_values]
+    set bottom [tcl::mathfunc::min {*}$inside_values]
+    set span [expr {[lindex $inside_times end] - [lindex $inside_times 0]}]
+    if {$span <= 0} {
+        return [list [lindex $inside_values 0] 0.0 $top $bottom]
+    }
+
+    # trapezoids for the first and second moments
+    set first 0.0
+    set second 0.0
+    for {set index 1} {$index < [llength $inside_times]} {incr index} {
+        set t0 [lindex $inside_times [expr {$index - 1}]]
+        set t1 [lindex $inside_times $index]
+        set v0 [lindex $inside_values [expr {$index - 1}]]
+        set v1 [lindex $inside_values $index]
+        set first [expr {$first + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        set second [expr {$second + ($v0 * $v0 + $v0 * $v1 + $v1 * $v1) / 3.0 * ($t1 - $t0)}]
+    }
+    set mean [expr {$first / $span}]
+    set variance [expr {$second / $span - $mean * $mean}]
+    return [list $mean [expr {sqrt(max($variance, 0.0))}] $top $bottom]
+}
+
 # from the first crossing of share x height to the peak
 proc measure::peaking_time {times values from baseline {share 0.01}} {
     lassign [pulse_peak $times $values $from $baseline] t_peak height
