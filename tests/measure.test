@@ -493,6 +493,34 @@ test bench-dc-current-pedestal {a pedestal left at its sentinel fails} -setup {
     printed bench_dc_current $bench_dir
 } -returnCodes error -match glob -result {*pedestal was not measured*}
 
+# settling within a band of the last value
+test settling-time-known {a step that rings once settles after its last excursion} -body {
+    measure::settling_time {0 1 2 3 4 5} {0 1.2 0.9 1.02 0.99 1.0} 1.0 0.05
+} -result 3
+
+test settling-time-never-out {samples that never leave the band settle at the first} -body {
+    measure::settling_time {0 1 2} {1.0 1.01 1.0} 1.0 0.05
+} -result 0
+
+test settling-time-open {a last sample outside the band fails} -body {
+    measure::settling_time {0 1 2} {0 0 0.5} 0.0 0.1
+} -returnCodes error -match glob -result {the last sample lies outside*}
+
+# statistics over a window of unevenly spaced samples
+test window-stats-ramp {mean and rms of a ramp from 0 to 1, sampled unevenly} -body {
+    lassign [measure::window_stats {0 0.1 0.5 1.0 2.0} {0 0.1 0.5 1.0 2.0} 0 1.0] mean rms top bottom
+    list [near $mean 0.5 1e-12] [near $rms [expr {1 / sqrt(12)}] 1e-12] $top $bottom
+} -result {1 1 1.0 0}
+
+test window-stats-square {a square wave of 1 V has a mean of 0.5 V and an rms of 0.5 V} -body {
+    lassign [measure::window_stats {0 1 1 2 2 3 3 4} {0 0 1 1 0 0 1 1} 0 4] mean rms
+    list [near $mean 0.5 1e-12] [near $rms 0.5 1e-12]
+} -result {1 1}
+
+test window-stats-empty {a window with no sample fails} -body {
+    measure::window_stats {0 1 2} {0 1 2} 3 4
+} -returnCodes error -match glob -result {no sample between 3 and 4}
+
 # figures printed in a log
 test figures-of-known {name = value lines, other lines skipped} -body {
     measure::figures_of "running\nheld = 0.25\n  gain_mv_pe = 7.87 \nnote: x = y z\n"
@@ -515,5 +543,31 @@ test read-csv-garbled {a row with a field too few fails} -setup {
 test read-csv-missing {a missing file fails} -body {
     measure::read_csv [file join [temporaryDirectory] none.csv]
 } -returnCodes error -match glob -result {no *none.csv}
+
+# power-up: csa_out tops out at 1.62 V, falls back with 50 us to 1.10 V from 100 us on
+test bench-startup-known {settling, levels on the way and at the end} -setup {
+    set lines [list "time csa vref gate sh input held"]
+    for {set index 0} {$index <= 2000} {incr index} {
+        set t [expr {$index * 1e-6}]
+        set csa [expr {$t < 100e-6 ? 1.62 : 1.10 + 0.52 * exp(-($t - 100e-6) / 50e-6)}]
+        set input [expr {$index < 10 ? 0.0 : 0.3 + 0.3 * min(1.0, $t / 200e-6)}]
+        lappend lines [format "%.10e %.10e 1.105 0.6 0.25 %.10e 0.252" $t $csa $input]
+    }
+    write_file [file join $bench_dir startup.txt] [join $lines \n]\n
+    write_file [file join $bench_dir run.log] "csa_out_idle_v = 1.1\nsh_out_idle_v = 0.25\nout_idle_v = 0.25\n"
+} -body {
+    set figures [printed bench_startup $bench_dir]
+    list [near [dict get $figures settle_ms] [expr {0.1 + 0.05 * log(0.52 / 0.005)}] 0.002] \
+        [near [dict get $figures csa_out_vref_mv] -5 1e-3] \
+        [near [dict get $figures csa_out_top_v] 1.62 1e-9] \
+        [near [dict get $figures in_low_v] 0.315 0.002] \
+        [near [dict get $figures out_idle_mv] 2 1e-6]
+} -result {1 1 1 1 1}
+
+test bench-startup-missing {a run with no table fails} -setup {
+    file delete [file join $bench_dir startup.txt]
+} -body {
+    printed bench_startup $bench_dir
+} -returnCodes error -match glob -result {no table*startup.txt}
 
 cleanupTests
