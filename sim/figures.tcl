@@ -175,6 +175,171 @@ proc bench_servo {dir} {
     measure::figure pm_servo_deg [measure::lowest $margins]
 }
 
+# power-up: csa_out settling within 5 mV of its last value, and the levels on the way
+proc bench_startup {dir} {
+    set ramp 10e-6
+    set band 5e-3
+    set table [measure::read_table [file join $dir startup.txt]]
+    set times [measure::column $table time]
+    set csa [measure::column $table csa]
+    set end [lindex $times end]
+    set final [lindex $csa end]
+    set settled [measure::settling_time $times $csa $final $band]
+    measure::figure settle_ms [expr {$settled * 1e3}]
+    measure::figure run_ms [expr {$end * 1e3}]
+    measure::figure csa_out_final_v $final
+    measure::figure csa_out_vref_mv [expr {($final - [lindex [measure::column $table vref] end]) * 1e3}]
+    measure::figure csa_out_idle_mv [expr {($final - [logged $dir csa_out_idle_v]) * 1e3}]
+    lassign [measure::window_stats $times $csa 0 $end] - - top
+    measure::figure csa_out_top_v $top
+
+    # IN only after the supply ramp, which starts it near 0 V
+    lassign [measure::window_stats $times [measure::column $table input] $ramp $end] - - - bottom
+    measure::figure in_low_v $bottom
+    measure::figure servo_gate_final_v [lindex [measure::column $table gate] end]
+    measure::figure sh_out_idle_mv [expr {([lindex [measure::column $table sh] end] - [logged $dir sh_out_idle_v]) * 1e3}]
+    measure::figure out_idle_mv [expr {([lindex [measure::column $table held] end] - [logged $dir out_idle_v]) * 1e3}]
+}
+
+# csa_out just before each event and its top since the previous one, against the idle
+# level before the first event; one row per event in baselines.txt. Events after a quiet
+# gap of 20 us, where the Rf Cf tail of a 10-pe event is down to 0.6 mV, show the servo alone.
+proc bench_servo_rate {dir} {
+    set lead 5e-9
+    set quiet 20e-6
+    set table [measure::read_table [file join $dir rate.txt]]
+    set times [measure::column $table time]
+    set csa [measure::column $table csa]
+    set gate [measure::column $table gate]
+    set sh [measure::column $table sh]
+    set handle [open [file join $dir events.txt]]
+    set events [split [string trim [read $handle]] \n]
+    close $handle
+
+    set first [lindex $events 0]
+    set idle [measure::mean_between $times $csa [expr {$first - 1e-6}] [expr {$first - $lead}]]
+    set sh_idle [measure::mean_between $times $sh [expr {$first - 1e-6}] [expr {$first - $lead}]]
+    measure::figure events [llength $events]
+    measure::figure idle_v $idle
+
+    # one row per event, the window from just after the previous event
+    set rows [list [format "%5s %10s %10s %10s %10s %10s %12s" event time_us gap_us before_mv top_mv gate_v sh_before_mv]]
+    set befores {}
+    set tops {}
+    set quiet_befores {}
+    set quiet_sh_befores {}
+    set from [expr {$first - 1e-6}]
+    set previous {}
+    foreach event $events {
+        set to [expr {$event - $lead}]
+        set before [expr {([measure::value_at $times $csa $to] - $idle) * 1e3}]
+        set sh_before [expr {([measure::value_at $times $sh $to] - $sh_idle) * 1e3}]
+        lassign [measure::window_stats $times $csa $from $to] - - top
+        set top [expr {($top - $idle) * 1e3}]
+        lappend befores $before
+        lappend tops $top
+        set gap [expr {$previous eq {} ? 0 : $event - $previous}]
+        if {$gap >= $quiet} {
+            lappend quiet_befores $before
+            lappend quiet_sh_befores [expr {abs($sh_before)}]
+        }
+        lappend rows [format "%5d %10.3f %10.3f %10.3f %10.3f %10.5f %12.3f" [llength $befores] [expr {$event * 1e6}] \
+            [expr {$gap * 1e6}] $before $top [measure::value_at $times $gate $to] $sh_before]
+        set from [expr {$event + $lead}]
+        set previous $event
+    }
+    set handle [open [file join $dir baselines.txt] w]
+    puts $handle [join $rows \n]
+    close $handle
+
+    # the run's tail after the last event
+    set end [lindex $times end]
+    lassign [measure::window_stats $times $csa $from $end] - - tail_top
+    set last [expr {min(10, [llength $events])}]
+    measure::figure before_first_mv [lindex $befores 0]
+    measure::figure before_max_mv [tcl::mathfunc::max {*}$befores]
+    measure::figure before_min_mv [tcl::mathfunc::min {*}$befores]
+    measure::figure top_max_mv [tcl::mathfunc::max {*}$tops]
+    measure::figure before_last_mv [lindex $befores end]
+    measure::figure top_last_mv [lindex $tops end]
+    measure::figure before_mean_last${last}_mv [expr {[tcl::mathop::+ {*}[lrange $befores end-[expr {$last - 1}] end]] / $last}]
+    measure::figure top_mean_last${last}_mv [expr {[tcl::mathop::+ {*}[lrange $tops end-[expr {$last - 1}] end]] / $last}]
+    measure::figure quiet_events [llength $quiet_befores]
+    if {[llength $quiet_befores] > 0} {
+        measure::figure quiet_before_mean_mv [expr {[tcl::mathop::+ {*}$quiet_befores] / [llength $quiet_befores]}]
+        measure::figure quiet_before_max_mv [tcl::mathfunc::max {*}$quiet_befores]
+        measure::figure quiet_before_min_mv [tcl::mathfunc::min {*}$quiet_befores]
+        measure::figure quiet_sh_before_max_mv [tcl::mathfunc::max {*}$quiet_sh_befores]
+    }
+    measure::figure tail_top_mv [expr {($tail_top - $idle) * 1e3}]
+    measure::figure end_mv [expr {([lindex $csa end] - $idle) * 1e3}]
+    measure::figure gate_idle_v [measure::value_at $times $gate [expr {$first - $lead}]]
+    measure::figure gate_end_v [lindex $gate end]
+}
+
+# csa_out under the 1-pe train over the last 100 us before the 50-pe event, against its
+# level with the same current as DC, the held event against the one with DC, and the
+# run's drift in 25 us windows in drift.txt
+proc bench_dark_train {dir} {
+    set window 100e-6
+    set step 25e-6
+    set switch 1e-6
+    set lead 10e-9
+    set event [expr {[logged $dir event_time_us] * 1e-6}]
+    set table [measure::read_table [file join $dir dark.txt]]
+    set times [measure::column $table time]
+    set csa [measure::column $table csa]
+    set gate [measure::column $table gate]
+    set sh [measure::column $table sh]
+    set csa_dc [logged $dir csa_out_dc_v]
+    set sh_dc [logged $dir sh_out_dc_v]
+    set gate_dc [logged $dir servo_gate_dc_v]
+
+    # statistics over the window
+    set to [expr {$event - $lead}]
+    set from [expr {$to - $window}]
+    lassign [measure::window_stats $times $csa $from $to] mean rms top bottom
+    measure::figure csa_out_mean_mv [expr {($mean - $csa_dc) * 1e3}]
+    measure::figure csa_out_rms_mv [expr {$rms * 1e3}]
+    measure::figure csa_out_top_mv [expr {($top - $csa_dc) * 1e3}]
+    measure::figure csa_out_bottom_mv [expr {($bottom - $csa_dc) * 1e3}]
+    lassign [measure::window_stats $times $sh $from $to] mean rms
+    measure::figure sh_out_mean_mv [expr {($mean - $sh_dc) * 1e3}]
+    measure::figure sh_out_rms_mv [expr {$rms * 1e3}]
+    lassign [measure::window_stats $times $gate $from $to] mean
+    measure::figure servo_gate_mean_mv [expr {($mean - $gate_dc) * 1e3}]
+
+    # halves of the window, to see whether the run has settled
+    set middle [expr {$from + $window / 2}]
+    lassign [measure::window_stats $times $csa $from $middle] early
+    lassign [measure::window_stats $times $csa $middle $to] late
+    measure::figure csa_out_half_step_mv [expr {($late - $early) * 1e3}]
+    lassign [measure::window_stats $times $gate $from $middle] early
+    lassign [measure::window_stats $times $gate $middle $to] late
+    measure::figure servo_gate_half_step_mv [expr {($late - $early) * 1e3}]
+
+    # held 50-pe event against the one with DC, both above the pedestal with DC
+    set pedestal [logged $dir pedestal_dc_v]
+    set held_dc [expr {([logged $dir held_dc_v] - $pedestal) * 1e3}]
+    set held_train [expr {([logged $dir held_train_v] - $pedestal) * 1e3}]
+    measure::figure held_dc_mv $held_dc
+    measure::figure held_train_mv $held_train
+    measure::figure held_change_pct [expr {($held_train - $held_dc) / $held_dc * 100}]
+
+    # drift of the run
+    set rows [list [format "%9s %12s %12s %12s %14s" from_us csa_mean_mv csa_rms_mv csa_top_mv gate_mean_mv]]
+    for {set start $switch} {$start + $step <= $to + 1e-12} {set start [expr {$start + $step}]} {
+        lassign [measure::window_stats $times $csa $start [expr {$start + $step}]] mean rms top
+        lassign [measure::window_stats $times $gate $start [expr {$start + $step}]] gate_mean
+        lappend rows [format "%9.1f %12.3f %12.3f %12.3f %14.3f" [expr {$start * 1e6}] \
+            [expr {($mean - $csa_dc) * 1e3}] [expr {$rms * 1e3}] [expr {($top - $csa_dc) * 1e3}] \
+            [expr {($gate_mean - $gate_dc) * 1e3}]]
+    }
+    set handle [open [file join $dir drift.txt] w]
+    puts $handle [join $rows \n]
+    close $handle
+}
+
 proc bench_noise {dir} {
     set table [measure::read_table [file join $dir noise_sh.txt]]
     set rms [measure::noise_rms [measure::column $table frequency] [measure::column $table onoise_spectrum]]
