@@ -132,6 +132,18 @@ undershoot: channel-extracted
 dc-current: channel-extracted
 	tclsh scripts/dc_current.tcl
 
+# the baseline servo on the transistors, outside CI, two runs at once
+.PHONY: startup servo-rate dark-train
+
+startup: channel-extracted
+	tclsh scripts/startup.tcl
+
+servo-rate: channel-extracted
+	tclsh scripts/servo_rate.tcl
+
+dark-train: channel-extracted
+	tclsh scripts/dark_train.tcl
+
 # long sweeps on the behavioural model, results in doc/results
 # SWEEP_JOBS sets how many parameter benches and transistor runs go at once
 .PHONY: sweep-linearity sweep-pileup plots
