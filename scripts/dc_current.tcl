@@ -7,17 +7,18 @@ source [file join $root sim measure.tcl]
 
 set deck sim/dc_current.sp
 set run_root build/runs/dc_current
-set most_at_once 3
-set corners {ss_cold ff_hot}
+set most_at_once 2
+set corners {tt ss_cold ss_hot ff_hot ff_cold}
 
-# step idc upward in uA until a step misses, then finely below that step
-set coarse_step 0.25
-set coarse_top 4.0
-set fine_step 0.05
+# step idc upward in uA until a step misses, then halve the gap below that step
+# down to the fine step. The servo sinks well over 10 uA, so the coarse steps
+# reach 50 uA to end every corner with a miss.
 set coarse_steps {}
-for {set index 0} {$index * $coarse_step <= $coarse_top + 1e-9} {incr index} {
-    lappend coarse_steps [expr {$index * $coarse_step}]
+for {set idc 0} {$idc <= 30} {incr idc 2} {
+    lappend coarse_steps [format %.2f $idc]
 }
+lappend coarse_steps 35.00 40.00 50.00
+set fine_step 0.25
 
 # limits of the function and linearity rows
 set gain_min 5
@@ -122,8 +123,22 @@ proc judge {corner idc} {
     return pass
 }
 
+# the limits that a step misses
+proc missed_limits {corner idc} {
+    global found gain_min gain_max inl_max
+    set gain [dict get $found($corner,$idc) gain_mv_pe]
+    set missed {}
+    if {$gain < $gain_min || $gain > $gain_max} {
+        lappend missed gain
+    }
+    if {[dict get $found($corner,$idc) inl_pct] > $inl_max} {
+        lappend missed INL
+    }
+    return [join $missed " and "]
+}
+
 proc collect {pipe corner idc} {
-    global output status found running outcome first_miss waiting phase coarse_step fine_step failed_runs
+    global output status found running outcome first_miss waiting phase failed_runs
     append output($corner,$idc) [read $pipe]
     if {![eof $pipe]} {
         return
@@ -153,20 +168,42 @@ proc collect {pipe corner idc} {
         }]
     }
 
-    # when the coarse steps of a corner are done, queue the fine steps below its first miss
-    if {$phase($corner) eq "coarse" && [llength $waiting($corner)] == 0 && ![busy $corner]} {
+    # when a corner has nothing queued or running, halve the gap below its first miss
+    if {$phase($corner) in {coarse fine} && [llength $waiting($corner)] == 0 && ![busy $corner]} {
         set phase($corner) fine
-        set miss $first_miss($corner)
-        if {$miss ne {} && $miss > 0} {
-            for {set index 1} {$index * $fine_step < $coarse_step - 1e-9} {incr index} {
-                set step [expr {round(($miss - $coarse_step + $index * $fine_step) * 100) / 100.0}]
-                if {![info exists outcome($corner,$step)]} {
-                    lappend waiting($corner) $step
-                }
-            }
+        set step [halfway $corner]
+        if {$step eq {}} {
+            set phase($corner) done
+        } else {
+            lappend waiting($corner) $step
         }
     }
     launch
+}
+
+# the step halfway between the largest pass below the first miss and that miss, on
+# the grid of the fine step, or nothing when the gap is down to the fine step
+proc halfway {corner} {
+    global first_miss outcome fine_step
+    set miss $first_miss($corner)
+    if {$miss eq {}} {
+        return {}
+    }
+    set below {}
+    foreach key [array names outcome $corner,*] {
+        set idc [lindex [split $key ,] 1]
+        if {$outcome($key) eq "pass" && $idc < $miss && ($below eq {} || $idc > $below)} {
+            set below $idc
+        }
+    }
+    if {$below eq {} || $miss - $below <= $fine_step + 1e-9} {
+        return {}
+    }
+    set step [format %.2f [expr {round(($below + $miss) / 2.0 / $fine_step) * $fine_step}]]
+    if {$step <= $below || $step >= $miss || [info exists outcome($corner,$step)]} {
+        return {}
+    }
+    return $step
 }
 
 # a corner is busy while one of its runs has not finished
@@ -231,8 +268,12 @@ foreach corner $corners {
     lappend lines [format "largest_idc_%s_ua = %.2f" $corner $largest]
     foreach idc [list $largest $next] word {at next} {
         set figures $found($corner,$idc)
-        lappend lines [format "  %-4s %.2f uA: gain %.4g mV/pe, INL %.4g%% (%s)" $word $idc \
-            [dict get $figures gain_mv_pe] [dict get $figures inl_pct] $outcome($corner,$idc)]
+        set verdict $outcome($corner,$idc)
+        if {$verdict eq "MISSED"} {
+            set verdict "missed [missed_limits $corner $idc]"
+        }
+        lappend lines [format "  %-4s %.2f uA: gain %.4g mV/pe, INL %.4g%%, csa_out %.4g V (%s)" $word $idc \
+            [dict get $figures gain_mv_pe] [dict get $figures inl_pct] [dict get $figures csa_out_v] $verdict]
     }
 }
 if {[llength $problems] > 0} {
