@@ -54,7 +54,7 @@ set results [jobs::run_all $job_list $most_at_once]
 # summary of both runs, then the events of each
 set names {events idle_v before_first_mv before_max_mv before_min_mv top_max_mv before_last_mv top_last_mv
     before_mean_last10_mv top_mean_last10_mv quiet_events quiet_before_mean_mv quiet_before_max_mv
-    quiet_before_min_mv quiet_sh_before_max_mv tail_top_mv end_mv gate_idle_v gate_end_v}
+    quiet_before_min_mv quiet_top_mean_mv quiet_top_max_mv quiet_sh_before_max_mv tail_top_mv end_mv gate_idle_v gate_end_v}
 set lines {}
 set problems {}
 foreach {name count} $counts {

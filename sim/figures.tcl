@@ -227,6 +227,7 @@ proc bench_servo_rate {dir} {
     set befores {}
     set tops {}
     set quiet_befores {}
+    set quiet_tops {}
     set quiet_sh_befores {}
     set from [expr {$first - 1e-6}]
     set previous {}
@@ -241,6 +242,7 @@ proc bench_servo_rate {dir} {
         set gap [expr {$previous eq {} ? 0 : $event - $previous}]
         if {$gap >= $quiet} {
             lappend quiet_befores $before
+            lappend quiet_tops $top
             lappend quiet_sh_befores [expr {abs($sh_before)}]
         }
         lappend rows [format "%5d %10.3f %10.3f %10.3f %10.3f %10.5f %12.3f" [llength $befores] [expr {$event * 1e6}] \
@@ -269,6 +271,8 @@ proc bench_servo_rate {dir} {
         measure::figure quiet_before_mean_mv [expr {[tcl::mathop::+ {*}$quiet_befores] / [llength $quiet_befores]}]
         measure::figure quiet_before_max_mv [tcl::mathfunc::max {*}$quiet_befores]
         measure::figure quiet_before_min_mv [tcl::mathfunc::min {*}$quiet_befores]
+        measure::figure quiet_top_mean_mv [expr {[tcl::mathop::+ {*}$quiet_tops] / [llength $quiet_tops]}]
+        measure::figure quiet_top_max_mv [tcl::mathfunc::max {*}$quiet_tops]
         measure::figure quiet_sh_before_max_mv [tcl::mathfunc::max {*}$quiet_sh_befores]
     }
     measure::figure tail_top_mv [expr {($tail_top - $idle) * 1e3}]
