@@ -570,4 +570,30 @@ test bench-startup-missing {a run with no table fails} -setup {
     printed bench_startup $bench_dir
 } -returnCodes error -match glob -result {no table*startup.txt}
 
+# events at 5, 10 and 40 us pull csa_out down by 50 mV each, with a 4.5 us decay, and
+# the baseline steps up by 5 mV at 20 us
+test bench-servo-rate-known {levels before each event and the quiet gap} -setup {
+    set events {5e-6 10e-6 40e-6}
+    set lines [list "time csa gate sh"]
+    for {set index 0} {$index <= 5000} {incr index} {
+        set t [expr {$index * 10e-9}]
+        set csa [expr {1.1 + ($index >= 2000 ? 0.005 : 0.0)}]
+        foreach event $events {
+            if {$t > $event} {
+                set csa [expr {$csa - 0.05 * exp(-($t - $event) / 4.5e-6)}]
+            }
+        }
+        lappend lines [format "%.10e %.10e 1.12 0.25" $t $csa]
+    }
+    write_file [file join $bench_dir rate.txt] [join $lines \n]\n
+    write_file [file join $bench_dir events.txt] [join $events \n]\n
+} -body {
+    set figures [printed bench_servo_rate $bench_dir]
+    set expected [expr {5.0 - 50 * (exp(-30 / 4.5) + exp(-35 / 4.5))}]
+    list [dict get $figures events] [dict get $figures quiet_events] \
+        [near [dict get $figures quiet_before_mean_mv] $expected 0.01] \
+        [near [dict get $figures before_first_mv] 0 1e-9] \
+        [near [dict get $figures quiet_sh_before_max_mv] 0 1e-9]
+} -result {3 1 1 1 1}
+
 cleanupTests
