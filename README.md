@@ -133,7 +133,10 @@ in `build/review.log`, `make crossings` runs the block and channel benches at
 the corner crossings (`doc/crossings.rst`), and `make area` prints the device
 area of every block and the channel estimate. `make undershoot` and `make
 dc-current` measure the tail after a pulse and the largest DC input current
-on the transistors (`doc/limits_of_use.rst`).
+on the transistors (`doc/limits_of_use.rst`). `make startup`, `make
+servo-rate` and `make dark-train` run the baseline servo from power-up, under
+10-pe events at 100 kHz and under dark current as 1-pe pulses
+(`doc/servo_runs.rst`).
 
 The behavioural model (`doc/model.rst`) has its own commands:
 
@@ -165,6 +168,7 @@ prints it after the sign-off.
 | scripts/channel.tcl | writes the channel netlist from the block netlists and joins the loop-break ports |
 | scripts/run_deck.tcl, scripts/corner.tcl | plain ngspice runs at one corner with signoff's init lines |
 | scripts/crossings.tcl, scripts/area.tcl, scripts/layout_png.py | the corner crossings, the area estimate, the layout picture |
+| scripts/dc_current.tcl, scripts/startup.tcl, scripts/servo_rate.tcl, scripts/dark_train.tcl | the transistor runs of the limits of use and of the baseline servo, with scripts/jobs.tcl (runs at once) and scripts/pulse_train.tcl (Poisson pulse trains) |
 | sim/*.sp | channel testbenches, one per bench of the signoff configuration |
 | sim/measure.tcl, sim/figures.tcl | bench measurements (peaking time, line fits, INL, loop gain, lowest margin, noise, device area) |
 | sim/blocks/ | block testbenches, and sim/blocks/crossings.toml, the configuration that the crossings run through |
@@ -174,5 +178,5 @@ prints it after the sign-off.
 | scripts/sweeps.tcl, scripts/results_tables.tcl | the long sweeps on the model and their tables |
 | scripts/plots.tcl, scripts/datasheet_table.tcl | the datasheet plots and its table of characteristics |
 | tests/ | tests of the measurements and of the model (inputs in tests/cases), and the planted faults |
-| doc/ | the datasheet, block guides, the model guide, the limits of use, the design review and the notes on design failures |
+| doc/ | the datasheet, block guides, the model guide, the limits of use, the servo runs, the design review and the notes on design failures |
 | doc/results/, doc/plots/ | sweep results and plots, written by the scripts above |
