@@ -2,18 +2,24 @@ Limits of use
 =============
 
 The preamplifier is DC-coupled to the SiPM. Its feedback resistor Rf
-(150 kOhm) resets Cf (30 pF) with Rf Cf = 4.5 us at tt, and it also carries
-any DC current that flows into IN. The shaper has no pole-zero cancellation.
-Two limits of use follow, and no row of the specification covers them. Every
-pulse is followed by a long undershoot, and a DC input current, such as the
-dark current of the SiPM, lowers the preamplifier's operating point until the
-largest events lose linearity.
+(150 kOhm) resets Cf (30 pF) with Rf Cf = 4.5 us at tt, and the baseline
+servo sinks any DC current that flows into IN. The shaper has no pole-zero
+cancellation. Two limits of use follow. Every pulse is followed by a long
+undershoot, which no row of the specification covers. A DC input current,
+such as the dark current of the SiPM, is kept off the preamplifier's
+operating point only up to the largest current that the servo can sink, and
+beyond it the largest events soon lose linearity. The specification's rows
+cover 2 uA, and this page gives the largest current at every corner.
 
 Every figure on this page comes from the transistors, with every block from
 its schematic and the band-pass stage from its extracted layout. The runs are
 plain ngspice runs at one corner each, with signoff's init lines
-(``scripts/run_deck.tcl`` with the extracted view), and they were made on
-2026-12-20. Each table names the make target that produced it.
+(``scripts/run_deck.tcl`` with the extracted view). Each table names the make
+target that produced it. The undershoot runs were made on 2026-12-20, on the
+channel with the folded-cascode preamplifier and no servo, and they have not
+been rerun since. The DC-current runs were made on 2026-12-21 on the present
+channel. The servo's own transient runs (power-up, events at 100 kHz, dark
+current as 1-pe pulses) are in the guide Baseline servo in transient runs.
 
 Undershoot after a pulse
 ------------------------
@@ -165,232 +171,148 @@ datasheet, section Undershoot and pile-up).
 DC input current
 ----------------
 
-A DC current into IN flows through Rf, so csa_out rests lower by about Rf
-times the current, and x and fvf_out follow it down. The band-pass stage
-passes no DC, so sh_out and the pedestal at OUT do not move. The held gain
-hardly changes either. The limit is set by the fvf follower, whose output
-rests lower with every microampere and runs out of room at the bottom of the
-largest events. A 50-pe event then reads low, and the held-peak INL rises
-quickly.
+A DC current into IN is sunk by the baseline servo, which keeps the top of
+csa_out at vref_csa. Up to the largest current that the servo can sink,
+csa_out, x and fvf_out rest within a few millivolts of where they rest with
+no current, and the held gain and INL do not move. Beyond it the excess
+flows through Rf, so csa_out falls by about 150 mV per microampere of
+excess, and x and fvf_out follow it down. The band-pass stage passes no DC,
+so sh_out and the pedestal at OUT do not move. The fvf follower then runs out
+of room at the bottom of the largest events, a 50-pe event reads low, and the
+held-peak INL rises quickly. At every corner the INL limit is missed first,
+while the held gain is still within 0.6% of its value with no current.
 
 ``make dc-current`` adds a DC source beside the SiPM's own source, flowing
-the same way as the signal current (``sim/dc_current.sp``). At each step it
-runs the events of the linearity row (1, 2, 5, 10, 20, 30, 40 and 50 pe at
-the 50 ns setting, GAIN = 0) and judges the held gain of the 10-pe event
-(5 to 18 mV/pe, the function row) and the held-peak INL (at most 1% of full
-scale, the linearity row). The current is stepped by 0.25 uA from 0 until a
-step misses a limit, then by 0.05 uA below that step. Only ss_cold and ff_hot
-were run.
+the same way as the signal current (``sim/dc_current.sp``), and runs all five
+corners, two runs at a time. At each step it runs the events of the linearity
+row (1, 2, 5, 10, 20, 30, 40 and 50 pe at the 50 ns setting, GAIN = 0) and
+judges the held gain of the 10-pe event (5 to 18 mV/pe, the function row) and
+the held-peak INL (at most 1% of full scale, the linearity row). The current
+is stepped by 2 uA from 0 to 30 uA and then at 35, 40 and 50 uA until a step
+misses a limit, and the gap below the first miss is then halved down to
+0.25 uA. Every corner missed by 18 uA, so the search ended with a miss at all
+five corners and the steps above 18 uA were not needed. The 54 runs took
+30 minutes.
 
-.. list-table:: Largest DC input current that meets the held gain and INL (make dc-current, transistors with the extracted band-pass stage, 2026-12-20)
+.. list-table:: Largest DC input current that meets the held gain and INL (make dc-current, transistors with the extracted band-pass stage, 2026-12-21)
    :header-rows: 1
 
    * - Corner
      - Largest DC current (uA)
      - Gain there (mV/pe)
      - INL there (% FS)
+     - fvf_out there (V)
      - Next step (uA)
      - Gain at the next step (mV/pe)
      - INL at the next step (% FS)
-   * - ss_cold
-     - 1.25
-     - 7.55
-     - 0.88
-     - 1.30
-     - 7.55
-     - 1.12
-   * - ff_hot
-     - 1.75
-     - 7.94
-     - 0.90
-     - 1.80
+   * - tt
+     - 12.00
      - 7.93
-     - 1.02
+     - 0.67
+     - 0.317
+     - 12.25
+     - 7.90
+     - 1.74
+   * - ss_cold
+     - 8.75
+     - 7.59
+     - 0.37
+     - 0.298
+     - 9.00
+     - 7.57
+     - 1.19
+   * - ss_hot
+     - 8.25
+     - 7.34
+     - 0.32
+     - 0.364
+     - 8.50
+     - 7.31
+     - 1.07
+   * - ff_hot
+     - 15.50
+     - 8.10
+     - 0.59
+     - 0.358
+     - 15.75
+     - 8.08
+     - 1.22
+   * - ff_cold
+     - 16.75
+     - 8.57
+     - 0.64
+     - 0.319
+     - 17.00
+     - 8.56
+     - 1.39
 
-Keep the DC input current at or below 1.25 uA, the lower of the two corners
-that were run. The other corners were not run. ss_cold allows less because
-fvf_out rests lower there (0.47 V with no DC current, against 0.57 V at
-ff_hot). The 50-pe event alone was also run once more at 0 uA and at the
-first step that misses, with csa_out, x and fvf_out recorded. At that step a 50-pe event
-takes fvf_out down to 56 mV at ss_cold and 80 mV at ff_hot, and fvf_out
-swings 7 to 8% less than with no DC current, while csa_out and x swing as far
-as with none.
+Keep the DC input current at or below 8.25 uA, the lowest of the five corners
+(ss_hot). csa_out stays within 2 mV of its level with no current up to 6 uA at
+ss_cold and ss_hot, 10 uA at tt, 12 uA at ff_hot and 14 uA at ff_cold, and
+the servo runs out before the next coarse step. At the largest current that
+meets both limits, csa_out has fallen 0.14 to 0.22 V below its level with no
+current, so Rf carries about 1 to 1.5 uA beyond what the servo sinks. At 2 uA, the current of the
+specification's rows, the held gain and the INL agree with those at no
+current within 0.001 mV/pe and 0.001% FS at every corner.
 
 Every step that was run is listed below. csa_out and fvf_out are read just
-before the 50-pe event.
+before the 50-pe event. Every step above the largest current that meets both
+limits missed.
 
-.. list-table:: Held gain and INL against DC input current (make dc-current, transistors with the extracted band-pass stage, 2026-12-20)
-   :header-rows: 1
+.. csv-table:: Held gain and INL against DC input current (make dc-current, transistors with the extracted band-pass stage, 2026-12-21)
+   :header: "Corner", "DC current (uA)", "Gain (mV/pe)", "INL (% FS)", "csa_out (V)", "fvf_out (V)", "Outcome"
 
-   * - Corner
-     - DC current (uA)
-     - Gain (mV/pe)
-     - INL (% FS)
-     - csa_out (V)
-     - fvf_out (V)
-     - Outcome
-   * - ss_cold
-     - 0
-     - 7.561
-     - 0.052
-     - 1.109
-     - 0.470
-     - met
-   * - ss_cold
-     - 0.25
-     - 7.565
-     - 0.043
-     - 1.069
-     - 0.430
-     - met
-   * - ss_cold
-     - 0.50
-     - 7.567
-     - 0.035
-     - 1.028
-     - 0.390
-     - met
-   * - ss_cold
-     - 0.75
-     - 7.567
-     - 0.133
-     - 0.987
-     - 0.350
-     - met
-   * - ss_cold
-     - 1.00
-     - 7.563
-     - 0.337
-     - 0.947
-     - 0.310
-     - met
-   * - ss_cold
-     - 1.25
-     - 7.550
-     - 0.882
-     - 0.906
-     - 0.269
-     - met
-   * - ss_cold
-     - 1.30
-     - 7.545
-     - 1.117
-     - 0.898
-     - 0.261
-     - missed
-   * - ss_cold
-     - 1.35
-     - 7.540
-     - 1.446
-     - 0.890
-     - 0.253
-     - missed
-   * - ss_cold
-     - 1.40
-     - 7.534
-     - 1.880
-     - 0.881
-     - 0.245
-     - missed
-   * - ss_cold
-     - 1.50
-     - 7.518
-     - 3.016
-     - 0.865
-     - 0.229
-     - missed
-   * - ss_cold
-     - 1.75
-     - 7.449
-     - 6.091
-     - 0.824
-     - 0.189
-     - missed
-   * - ff_hot
-     - 0
-     - 7.959
-     - 0.118
-     - 1.113
-     - 0.573
-     - met
-   * - ff_hot
-     - 0.25
-     - 7.966
-     - 0.103
-     - 1.080
-     - 0.540
-     - met
-   * - ff_hot
-     - 0.50
-     - 7.970
-     - 0.083
-     - 1.046
-     - 0.507
-     - met
-   * - ff_hot
-     - 0.75
-     - 7.972
-     - 0.069
-     - 1.013
-     - 0.474
-     - met
-   * - ff_hot
-     - 1.00
-     - 7.972
-     - 0.149
-     - 0.979
-     - 0.441
-     - met
-   * - ff_hot
-     - 1.25
-     - 7.967
-     - 0.279
-     - 0.946
-     - 0.409
-     - met
-   * - ff_hot
-     - 1.50
-     - 7.957
-     - 0.495
-     - 0.912
-     - 0.376
-     - met
-   * - ff_hot
-     - 1.75
-     - 7.938
-     - 0.896
-     - 0.879
-     - 0.343
-     - met
-   * - ff_hot
-     - 1.80
-     - 7.933
-     - 1.015
-     - 0.872
-     - 0.336
-     - missed
-   * - ff_hot
-     - 1.85
-     - 7.928
-     - 1.154
-     - 0.865
-     - 0.330
-     - missed
-   * - ff_hot
-     - 1.90
-     - 7.922
-     - 1.318
-     - 0.859
-     - 0.323
-     - missed
-   * - ff_hot
-     - 2.00
-     - 7.909
-     - 1.747
-     - 0.845
-     - 0.310
-     - missed
-
-Steps above the first miss were already running when it was found, and they
-are listed too. Every step above the largest current that meets both limits
-missed.
+   tt, 0, 7.945, 0.131, 1.111, 0.525, met
+   tt, 2, 7.945, 0.130, 1.111, 0.525, met
+   tt, 4, 7.945, 0.130, 1.111, 0.524, met
+   tt, 6, 7.945, 0.130, 1.111, 0.524, met
+   tt, 8, 7.945, 0.130, 1.110, 0.524, met
+   tt, 10, 7.945, 0.130, 1.110, 0.524, met
+   tt, 12, 7.929, 0.672, 0.900, 0.317, met
+   tt, 12.25, 7.899, 1.743, 0.863, 0.280, missed
+   tt, 12.50, 7.848, 4.039, 0.825, 0.243, missed
+   tt, 13, 7.590, 7.429, 0.750, 0.171, missed
+   tt, 14, 3.555, 11.940, 0.601, 0.053, missed
+   ss_cold, 0, 7.591, 0.108, 1.108, 0.469, met
+   ss_cold, 2, 7.591, 0.108, 1.108, 0.468, met
+   ss_cold, 4, 7.591, 0.107, 1.107, 0.468, met
+   ss_cold, 6, 7.591, 0.107, 1.107, 0.468, met
+   ss_cold, 8, 7.595, 0.086, 1.057, 0.418, met
+   ss_cold, 8.50, 7.595, 0.109, 0.976, 0.338, met
+   ss_cold, 8.75, 7.589, 0.368, 0.935, 0.298, met
+   ss_cold, 9, 7.572, 1.189, 0.894, 0.258, missed
+   ss_cold, 10, 6.370, 9.123, 0.731, 0.100, missed
+   ss_hot, 0, 7.341, 0.150, 1.161, 0.577, met
+   ss_hot, 2, 7.341, 0.150, 1.161, 0.577, met
+   ss_hot, 4, 7.341, 0.149, 1.160, 0.576, met
+   ss_hot, 6, 7.341, 0.149, 1.160, 0.576, met
+   ss_hot, 8, 7.356, 0.097, 0.988, 0.406, met
+   ss_hot, 8.25, 7.341, 0.315, 0.945, 0.364, met
+   ss_hot, 8.50, 7.312, 1.074, 0.901, 0.321, missed
+   ss_hot, 9, 7.166, 4.152, 0.815, 0.237, missed
+   ss_hot, 10, 4.319, 7.438, 0.642, 0.091, missed
+   ff_hot, 0, 8.123, 0.208, 1.102, 0.562, met
+   ff_hot, 2, 8.123, 0.208, 1.102, 0.562, met
+   ff_hot, 4, 8.123, 0.208, 1.102, 0.562, met
+   ff_hot, 6, 8.123, 0.208, 1.101, 0.561, met
+   ff_hot, 8, 8.123, 0.207, 1.101, 0.561, met
+   ff_hot, 10, 8.122, 0.207, 1.101, 0.561, met
+   ff_hot, 12, 8.122, 0.207, 1.100, 0.560, met
+   ff_hot, 14, 8.121, 0.204, 1.094, 0.554, met
+   ff_hot, 15, 8.127, 0.106, 0.961, 0.423, met
+   ff_hot, 15.50, 8.104, 0.593, 0.894, 0.358, met
+   ff_hot, 15.75, 8.080, 1.217, 0.861, 0.325, missed
+   ff_hot, 16, 8.043, 2.590, 0.827, 0.292, missed
+   ff_cold, 0, 8.565, 0.117, 1.057, 0.461, met
+   ff_cold, 2, 8.566, 0.117, 1.057, 0.461, met
+   ff_cold, 4, 8.566, 0.117, 1.057, 0.460, met
+   ff_cold, 6, 8.566, 0.117, 1.057, 0.460, met
+   ff_cold, 8, 8.566, 0.117, 1.056, 0.460, met
+   ff_cold, 10, 8.566, 0.117, 1.056, 0.460, met
+   ff_cold, 12, 8.566, 0.117, 1.056, 0.460, met
+   ff_cold, 14, 8.565, 0.117, 1.056, 0.460, met
+   ff_cold, 16, 8.569, 0.071, 1.007, 0.412, met
+   ff_cold, 16.50, 8.569, 0.291, 0.944, 0.350, met
+   ff_cold, 16.75, 8.566, 0.645, 0.913, 0.319, met
+   ff_cold, 17, 8.556, 1.390, 0.881, 0.287, missed
+   ff_cold, 18, 8.311, 9.633, 0.755, 0.164, missed
