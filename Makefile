@@ -113,7 +113,8 @@ area: netlist
 crossings: channel channel-extracted
 	tclsh scripts/crossings.tcl
 
-# limits of use outside CI, on the extracted band-pass stage, three runs at once
+# limits of use outside CI, on the extracted band-pass stage, three undershoot runs
+# and two DC-current runs at once
 .PHONY: undershoot dc-current
 UNDERSHOOT_CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
@@ -132,7 +133,7 @@ undershoot: channel-extracted
 dc-current: channel-extracted
 	tclsh scripts/dc_current.tcl
 
-# the baseline servo on the transistors, outside CI, two runs at once
+# the baseline servo on the transistors, outside CI, at most two runs at once
 .PHONY: startup servo-rate dark-train
 
 startup: channel-extracted
