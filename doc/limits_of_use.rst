@@ -192,7 +192,7 @@ is stepped by 2 uA from 0 to 30 uA and then at 35, 40 and 50 uA until a step
 misses a limit, and the gap below the first miss is then halved down to
 0.25 uA. Every corner missed by 18 uA, so the search ended with a miss at all
 five corners and the steps above 18 uA were not needed. The 54 runs took
-30 minutes.
+30 minutes, two at a time.
 
 .. list-table:: Largest DC input current that meets the held gain and INL (make dc-current, transistors with the extracted band-pass stage, 2026-12-21)
    :header-rows: 1
