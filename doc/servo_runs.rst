@@ -100,9 +100,9 @@ events, and they give the same figures.
 Between close events, csa_out is still pulled down by the Rf Cf tails
 (4.5 us) of the events before. The servo's own level shows before events that
 follow a gap of at least 20 us, where the tail of a 10-pe event is down to
-0.6 mV. The 20-event run has no such gap, and the 60-event run has eight. The script
-prints every event of both runs and keeps the tables in its run folder
-(``build/runs/servo_rate``).
+0.6 mV. The 20-event run has no such gap, and the 60-event run has eight.
+The script prints every event of both runs and keeps the tables in its run
+folder (``build/runs/servo_rate``).
 
 .. list-table:: csa_out before events that follow a gap of at least 20 us, 60 events at 100 kHz (make servo-rate, transistors with the extracted band-pass stage, 2026-12-21)
    :header-rows: 1
