@@ -113,7 +113,8 @@ area: netlist
 crossings: channel channel-extracted
 	tclsh scripts/crossings.tcl
 
-# limits of use outside CI, on the extracted band-pass stage, three runs at once
+# limits of use outside CI, on the extracted band-pass stage, three undershoot runs
+# and two DC-current runs at once
 .PHONY: undershoot dc-current
 UNDERSHOOT_CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
@@ -131,6 +132,18 @@ undershoot: channel-extracted
 
 dc-current: channel-extracted
 	tclsh scripts/dc_current.tcl
+
+# the baseline servo on the transistors, outside CI, at most two runs at once
+.PHONY: startup servo-rate dark-train
+
+startup: channel-extracted
+	tclsh scripts/startup.tcl
+
+servo-rate: channel-extracted
+	tclsh scripts/servo_rate.tcl
+
+dark-train: channel-extracted
+	tclsh scripts/dark_train.tcl
 
 # long sweeps on the behavioural model, results in doc/results
 # SWEEP_JOBS sets how many parameter benches and transistor runs go at once

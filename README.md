@@ -157,7 +157,10 @@ in `build/review.log`, `make crossings` runs the block and channel benches at
 the corner crossings (`doc/crossings.rst`), and `make area` prints the device
 area of every block and the channel estimate. `make undershoot` and `make
 dc-current` measure the tail after a pulse and the largest DC input current
-on the transistors (`doc/limits_of_use.rst`).
+on the transistors (`doc/limits_of_use.rst`). `make startup`, `make
+servo-rate` and `make dark-train` run the baseline servo from power-up, under
+10-pe events at 100 kHz and under dark current as 1-pe pulses
+(`doc/servo_runs.rst`).
 
 The behavioural model (`doc/model.rst`) has its own commands:
 
@@ -189,7 +192,7 @@ prints it after the sign-off. It is empty now.
 | design/ | one xschem schematic per block, with the reason for each device size beside it, and the band-pass layout script (bandpass.tcl) |
 | sim/ | the channel testbenches, one per bench of the signoff configuration, the bench sources (force.spice) and the measurements (measure.tcl, figures.tcl); sim/blocks/ holds the block testbenches and the configuration that the crossings run through, sim/review/ the design-review runs |
 | model/ | the real-number SystemVerilog model (noonshaper.sv) and its testbench, its runner (runner.tcl), its parameter bench (bench.tcl) and the decks that bench runs (decks/) |
-| scripts/ | the run harness (channel.tcl, run_deck.tcl, corner.tcl), the studies outside CI (crossings, DC current, area, the model sweeps and the servo runs) and the report generators (results tables, plots, datasheet table, layout picture) |
+| scripts/ | the run harness (channel.tcl, run_deck.tcl, corner.tcl), the studies outside CI (crossings, DC current, area, the model sweeps, and the servo runs with their job runner and Poisson pulse trains) and the report generators (results tables, plots, datasheet table, layout picture) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurements and of the model (inputs in tests/cases), and the planted faults (tests/faults) |
-| doc/ | the datasheet, the block guides, the model guide, the limits of use, the design review and the notes on design failures (doc/notes); doc/results and doc/plots hold the sweep results and plots that the scripts write |
+| doc/ | the datasheet, the block guides, the model guide, the limits of use, the servo runs, the design review and the notes on design failures (doc/notes); doc/results and doc/plots hold the sweep results and plots that the scripts write |
