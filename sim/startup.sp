@@ -4,7 +4,7 @@ startup: the channel from power-up, with a DC input current
 
 * parameters (idc is the DC input current)
 .param code=2 gain_level=0 idc=0
-.param t_ramp=10u t_stop=8m t_release=7.8m
+.param t_ramp=10u t_stop=50m t_release=49.8m
 .csparam t_stop={t_stop}
 .param tau_bit0={code - 2*floor(code/2)}
 .param tau_bit1={floor(code/2) - 2*floor(code/4)}
