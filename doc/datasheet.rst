@@ -19,12 +19,14 @@ Block diagram
 
               IBIAS --> bias --> (10 uA to every block, vref_csa, vcm_sh)
 
-     SiPM     +---------+ csa_out +------------+  x  +-----+ fvf_out +----------+ sh_out +----------+
-     320 pF --| preamp  |-------->| integrator |---->| fvf |-------->| bandpass |------->| peak_det |--> OUT
-     50 Ohm   | Cf, Rf  |         | R1, C1 bank|     +-----+         | R2+C2 in |        | HOLD,    |    2 pF
-       IN --> +---------+         +------------+                   | R3||C3 fb|        | RESET    |
-                 GAIN                 TAU[2:0]                     +----------+        +----------+
-                                                                     TAU[2:0]
+                  +---------+ csa_out +------------+  x  +-----+ fvf_out +----------+ sh_out +----------+
+     SiPM     +-->| preamp  |---+---->| integrator |---->| fvf |-------->| bandpass |------->| peak_det |--> OUT
+     320 pF --+   | Cf, Rf  |   |     | R1, C1 bank|     +-----+         | R2+C2 in |        | HOLD,    |    2 pF
+     50 Ohm   |   +---------+   |     +------------+                   | R3||C3 fb|        | RESET    |
+       IN ----+      GAIN       |        TAU[2:0]                      +----------+        +----------+
+              |   +---------+   |                                        TAU[2:0]
+              +---| servo   |<--+  vref_csa
+             sink +---------+
 
 A charge Q into IN moves csa_out down by Q/Cf (Cf = 30 pF), and Rf (150 kOhm)
 brings it back with Rf Cf = 4.5 us. The passive integrator R1 C1 and the
@@ -33,6 +35,13 @@ feedback) form H(s) = -(C2/C3) s tau / (1 + s tau)^3 with C2/C3 = 7, so the
 pulse at sh_out is positive and peaks near 2 tau. The flipped-voltage follower
 (fvf) keeps the band-pass stage from loading the integrator. The peak
 detector follows sh_out upward and keeps its largest value on OUT.
+
+The preamplifier's input is one common-source NMOS, so IN rests at that
+device's VGS, 0.53 to 0.66 V over the corners. The baseline servo sinks the DC
+current at IN that places the top of csa_out at vref_csa (about 1.1 V), about
+3.5 uA at tt through Rf, and the SiPM's dark current on top. Charge events
+only pull csa_out down, so the servo follows only the top of csa_out, and an
+event does not move it within its shaping time (see Baseline servo below).
 
 Pins
 ----
@@ -51,7 +60,8 @@ Pins
      - 10 uA bias current, sourced into the pin
    * - IN
      - input
-     - SiPM anode, DC-coupled, held at vref_csa (about 1.1 V)
+     - SiPM anode, DC-coupled, at 0.53 to 0.66 V over the corners (the VGS of
+       the preamplifier's input device)
    * - TAU[2:0]
      - input
      - shaping code 1 to 7 for tau = 25 to 175 ns in 25 ns steps; code 0 turns the band-pass stage off
@@ -103,7 +113,7 @@ Operation
 Assert RESET for at least 200 ns before an event and release it. OUT then
 tracks the shaper baseline a few millivolts above it (the pedestal). Assert
 HOLD after the pulse has peaked, which is 2 tau plus the lag of the chain (see
-the peaking times below, at most 388 ns at the 175 ns setting), and read OUT
+the peaking times below, at most 385 ns at the 175 ns setting), and read OUT
 80 ns later. The characterisation benches release RESET 200 ns before the
 event and assert HOLD 300 ns after it at the 50 ns setting. Subtract the
 pedestal, which you can read with no event in the same sequence, because the
@@ -129,33 +139,47 @@ Power by block
 
 Idle power at tt, 1.8 V, from ``make block DECK=sim/power_blocks.sp
 CORNER=tt VIEW=extracted`` (transistors, band-pass stage extracted), which
-puts every block on its own supply meter:
+puts every block on its own supply meter. The first column is the same bench
+on the channel with the folded-cascode preamplifier that this one replaced.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Power (mW)
+     - Folded cascode (mW)
+     - Common-source input and servo (mW)
    * - preamp
      - 3.683
+     - 1.506
+   * - servo
+     -
+     - 0.007
    * - bandpass
+     - 0.697
      - 0.697
    * - fvf
      - 0.200
+     - 0.200
    * - peak_det
      - 0.144
-   * - bias
+     - 0.144
+   * - bias (with the servo's 10 uA)
      - 0.124
+     - 0.141
    * - integrator
+     - 0.000
      - 0.000
    * - IBIAS pin (10 uA)
      - 0.018
+     - 0.018
    * - Total
      - 4.865
+     - 2.713
 
-The preamplifier takes three quarters of the power. Its input pair needs the
-transconductance that keeps the peaking time at the 25 ns setting below 80 ns
-at ss_hot, so the stretch power of 3.6 mW is not met.
+The preamplifier's input is one common-source device, so its whole branch
+current (0.82 mA at tt) gives gm at IN, where the differential pair spent half
+of its 1.62 mA on the reference side. The signoff run's power row gives
+2.71 mW at tt, which meets the stretch row of 3.6 mW with 0.89 mW to spare.
 
 Area
 ----
@@ -166,9 +190,9 @@ capacitance. It is clean in DRC and LVS (``signoff run
 signoff/bandpass.toml``).
 
 The other blocks are not drawn. Their devices and MIM capacitors add up to
-88,000 um2 (72,200 um2 of MIM) in the schematics. With the MIM at the pitch of
+88,300 um2 (77,200 um2 of MIM) in the schematics. With the MIM at the pitch of
 the drawn array (2.2 times its area) and the other devices at four times
-theirs, the channel is estimated at 0.22 mm2 (``make area``, an estimate from
+theirs, the channel is estimated at 0.21 mm2 (``make area``, an estimate from
 the schematics). The drawn band-pass stage takes five times its device area,
 so an uncompacted channel would come nearer 0.44 mm2.
 
@@ -179,8 +203,12 @@ Pedestal
 --------
 
 The pedestal is OUT with no event, less vcm_sh. It is not trimmed. Over six
-mismatch samples at tt its mean is 2.0 mV and its sigma 2.0 mV (the function
-bench of the signoff run, transistors, band-pass stage extracted). A 50-pe
+mismatch samples at tt its mean is 4.3 mV and its sigma 3.6 mV (the function
+bench of the signoff run, transistors, band-pass stage extracted). The six
+samples draw other mismatch values whenever devices are added to the channel:
+the channel before the servo gave a mean of 2.0 mV and a sigma of 2.0 mV, and
+16 seeds of plain runs at tt gave a sigma of 4.4 mV for that channel and
+3.6 mV for this one. A 50-pe
 event therefore stays inside the peak detector's range at every corner.
 
 Undershoot and pile-up
@@ -247,13 +275,12 @@ Behavioural model
 
 The model (``model/noonshaper.sv``, see Behavioural model) runs in Icarus
 Verilog and Verilator with parameters measured on the transistor blocks at
-each corner. Its held amplitude of a 25-pe event at the 50 ns setting agrees
-with the transistors within 1.12% (ff_hot) and 0.43% at tt, the model row of
-the table above. In the bench that compares them at tt, the transistor
-channel took 13.8 s of wall time for the event and its pedestal, Icarus took
-1.39 s and Verilator 0.018 s, about 760 times faster than the transistors
-(one run, ``model`` bench of the signoff run, build time excluded, on a loaded
-machine).
+each corner, the baseline servo included. Its held amplitude of a 25-pe event
+at the 50 ns setting agrees with the transistors within 0.71% (ss_hot) and
+0.63% at tt, the model row of the table above. In the bench that compares them
+at tt, the transistor channel took 18.3 s of wall time for the event and its
+pedestal, Icarus took 1.2 s and Verilator 0.063 s (one run, ``model`` bench of
+the signoff run, build time excluded, on a loaded machine).
 
 Fine linearity
 --------------
@@ -288,13 +315,13 @@ Stretch rows
      - Stretch limit
      - Status
    * - Input-referred noise, 50 ns setting
-     - 0.0655 pe rms at ss_hot, 0.0584 at tt
+     - 0.0632 pe rms at ss_hot, 0.0557 at tt
      - at most 0.07
      - met
    * - Idle power at tt
-     - 4.87 mW
+     - 2.71 mW
      - at most 3.6
-     - not met
+     - met
 
 Both come from the signoff run (transistors, band-pass stage extracted). The
 noise is an estimate from .noise.

@@ -63,7 +63,9 @@ Findings
        ff_hot around vref_csa of 1.110 and 1.113 V. The preamplifier keeps
        every device saturated from vref - 0.347 V to vref + 0.056 V with
        64 mV (ss_cold) and 63 mV (ff_hot) to spare. INL at ss_cold 0.031%.
-       @@DR3
+       With the common-source input (``preamp_step.sp``, plain runs of the
+       schematic) every device stays saturated from at least 0.345 V below
+       to 56 mV above vref_csa, with at least 49 mV to spare (ff_hot).
    * - DR4
      - The GAIN switch sat in series with half of Cf at vref_csa, inside the
        transmission-gate dead band (Ron Cf = 0.37 us at ss_cold).
@@ -74,7 +76,9 @@ Findings
        (review).
      - Holds: Ron 42.0 Ohm. Held gain 7.81 mV/pe (GAIN = 0) and 3.94 mV/pe
        (GAIN = 1), a ratio of 1.98.
-       @@DR4
+       With IN at the input device's VGS, Ron is 72.5 Ohm at ss_cold and
+       73.3 Ohm at ss_hot (``preamp_gain.sp``), Ron Cf 2.2 ns, and the two
+       ranges' gains keep a ratio of 0.516 to 0.524.
    * - DR5
      - No regular input pair covers the peak detector's range at 1.62 V and
        -40 C, so both tails starve for peaks of 40 to 50 pe.
@@ -109,8 +113,8 @@ Findings
      - minor
      - C2/C3 = 7, Cf = 30 pF. Noise referred to the real 1-pe peak.
      - Rows function and function_tt (signoff). Row model_agreement.
-     - Met: 7.95 mV/pe at tt, 7.35 mV/pe at ss_hot. The model row is met,
-       0.68% at ss_hot.
+     - Met: 7.94 mV/pe at tt, 7.34 mV/pe at ss_hot. The model row is met,
+       0.71% at ss_hot.
    * - DR9
      - Off C1 plates idled at vss and followed x below ground, so the off
        switches conducted.
@@ -135,7 +139,7 @@ Findings
      - The pair of 3,000 um per device at 0.81 mA each gave 18.4, 22.1, 16.2,
        15.5 and 20.8 mS at tt, ss_cold, ss_hot, ff_hot and ff_cold. The input
        is now one common-source device of the same size at 0.8 mA, which
-       keeps about that gm for half the current (@@DR11).
+       keeps about that gm for half the current (18.2, 20.8, 15.6, 16.1 and 21.7 mS, ``preamp_op.sp``).
    * - R1
      - Upward leakage of the charging device lifts OUT while the detector
        waits for an event (HOLD = 0, RESET released), and a small event that
@@ -307,7 +311,7 @@ ngspice runs of the kit's devices.
      - Met: the model's preamplifier carries Rf Cf and a lag section fitted
        per corner to the in-place response, which holds the input pole and
        the zero. With the common-source input and the servo the held
-       amplitude agrees within 0.68% (ss_hot) and 0.61% at tt.
+       amplitude agrees within 0.71% (ss_hot) and 0.63% at tt.
 
 Checked by the reviewer of the zero and found sound: the preamplifier's
 output range at 50 pe (the zero stays below the input pole at every corner,
@@ -482,7 +486,10 @@ the servo follows only its top. Finding P2 concerns the next stage.
        servo's hold capacitor returns to vdd too, after a bench showed that
        its sink turned a vdd step into a csa_out shift larger than the step.
      - ``sim/blocks/preamp_supply.sp``, a 10 mV step on vdd at five corners.
-     - @@S5
+     - Holds: a 10 mV step moves IN by 0.07 mV or less and ``out`` by 0.34
+       to 0.95 mV at its peak, within 0.1 mV 200 ns later (schematic). With
+       the hold capacitor on vss the same step had moved ``out`` by 12.8 to
+       15.7 mV, 5 to 14 us after it.
 
 Checked by the reviewer and found sound: the input device's VGS and gm table
 at the five corners, the power (about 2.7 mW at 0.8 mA), the peaking estimates

@@ -256,25 +256,25 @@ tolerance of 1e-9 between them (``model::disagreement``).
      - Model (mV)
      - Difference (%)
    * - tt
-     - 201.07
-     - 202.30
-     - 0.61
+     - 200.77
+     - 202.03
+     - 0.63
    * - ss_cold
-     - 191.73
-     - 192.84
-     - 0.58
+     - 191.52
+     - 192.65
+     - 0.59
    * - ss_hot
-     - 186.06
-     - 187.33
-     - 0.68
+     - 185.85
+     - 187.17
+     - 0.71
    * - ff_hot
-     - 206.83
-     - 206.15
-     - -0.33
+     - 206.37
+     - 205.75
+     - -0.30
    * - ff_cold
-     - 216.53
-     - 216.77
-     - 0.11
+     - 216.15
+     - 216.44
+     - 0.13
 
 With the static transfer, the model's held value from 20 to 50 pe differs
 from the transistors' by the same share as its sh_out peak. That share is the
@@ -285,8 +285,8 @@ before HOLD. The servo moves neither figure, because it does not act within
 the 1 us of the event.
 
 In the signoff run at tt, on a loaded machine, the transistor channel took
-21.6 s of wall time for the event and its pedestal, Icarus 1.6 s and Verilator
-0.058 s (build time excluded).
+18.3 s of wall time for the event and its pedestal, Icarus 1.2 s and Verilator
+0.063 s (build time excluded).
 
 The servo's figures from the same run:
 

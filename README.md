@@ -67,28 +67,28 @@ that a row names is given.
 | Peaking time, 125 ns setting | 172.7 (ff_cold) to 285.9 ns (ss_hot) | 150 to 350 | peaking |
 | Peaking time, 150 ns setting | 200.4 (ff_cold) to 335.5 ns (ss_hot) | 180 to 420 | peaking |
 | Peaking time, 175 ns setting | 227.3 (ff_cold) to 384.6 ns (ss_hot) | 210 to 490 | peaking |
-| Peaking times 50 to 175 ns from their line | 1.77% (ff_hot) | at most 6% | peaking |
+| Peaking times 50 to 175 ns from their line | 1.76% (ff_hot) | at most 6% | peaking |
 | Peaking-time walk, 1 to 50 pe | 1.99% (ff_hot) | at most 3% | walk |
-| Held-peak INL, 1 to 50 pe | 0.207% FS (ff_hot) | at most 1% | linearity |
-| Held-peak INL over mismatch, 6 seeds | 0.149% FS (tt) | at most 1% | linearity |
-| Input-referred noise, 50 ns setting (.noise estimate) | 0.0631 pe rms (ss_hot), 0.0557 (tt) | at most 0.1 (stretch 0.07) | noise |
+| Held-peak INL, 1 to 50 pe | 0.211% FS (ff_hot) | at most 1% | linearity |
+| Held-peak INL over mismatch, 6 seeds | 0.152% FS (tt) | at most 1% | linearity |
+| Input-referred noise, 50 ns setting (.noise estimate) | 0.0632 pe rms (ss_hot), 0.0557 (tt) | at most 0.1 (stretch 0.07) | noise |
 | Droop of a 50-pe value after 2 us | 0.11% (ff_hot) | at most 1% | droop |
 | Idle power | 2.71 mW (tt) | at most 5.4 (stretch 3.6) | power |
-| Held gain, 10 pe, 50 ns setting | 7.95 mV/pe (tt), 7.35 (ss_hot) | 6 to 15 at tt, 5 to 18 | function |
-| Phase margin, preamplifier with the SiPM | 116.6 deg (ss_hot) | at least 45 | stability |
+| Held gain, 10 pe, 50 ns setting | 7.94 mV/pe (tt), 7.34 (ss_hot) | 6 to 15 at tt, 5 to 18 | function |
+| Phase margin, preamplifier with the SiPM | 116.9 deg (ss_hot) | at least 45 | stability |
 | Phase margin, fvf | 59.6 deg (ff_cold) | at least 45 | stability |
 | Phase margin, band-pass stage at 25 / 175 ns | 74.6 / 57.8 deg (ff_cold) | at least 45 | stability |
 | Phase margin, peak detector at 0.5 and 25 uA | 57.3 deg (ff_cold) | at least 45 | stability |
 | A 1-pe event after 100 us of waiting, against one after 200 ns | 0.17 mV (ff_hot) | at most 4 mV | late |
-| Held-peak INL with 2 uA of DC input current | 0.207% FS (ff_hot) | at most 1% | dc_input |
-| Held gain with 2 uA of DC input current | 7.35 (ss_hot) to 8.57 mV/pe (ff_cold) | 5 to 18 | dc_input |
+| Held-peak INL with 2 uA of DC input current | 0.211% FS (ff_hot) | at most 1% | dc_input |
+| Held gain with 2 uA of DC input current | 7.34 (ss_hot) to 8.56 mV/pe (ff_cold) | 5 to 18 | dc_input |
 | Phase margin, baseline servo, 0 and 2 uA, both GAIN states | 71.2 deg (ff_cold) | at least 45 | servo |
-| Peaking times 50 to 175 ns from their line, 6 mismatch seeds | 1.69% (ff_cold) | at most 6% | peaking |
-| Held gain over 6 mismatch seeds | 7.79 to 7.99 mV/pe (tt) | 6 to 15 | function |
+| Peaking times 50 to 175 ns from their line, 6 mismatch seeds | 1.68% (ff_cold) | at most 6% | peaking |
+| Held gain over 6 mismatch seeds | 7.77 to 7.98 mV/pe (tt) | 6 to 15 | function |
 | Pedestal at OUT against vcm_sh, 6 mismatch seeds | mean 4.3 mV, sigma 3.6 mV (tt) | mean within 20 mV, sigma at most 10 mV | function |
-| Held amplitude of a 25-pe event, model against transistors | 0.68% (ss_hot), 0.61% (tt) | at most 2% | model |
+| Held amplitude of a 25-pe event, model against transistors | 0.71% (ss_hot), 0.63% (tt) | at most 2% | model |
 
-The peaking windows keep 11.5% of margin on tp_25 (ss_hot), 8.2% on the upper
+The peaking windows keep 11.6% of margin on tp_25 (ss_hot), 8.2% on the upper
 end of tp_50 (ss_hot) and 8.2% on tp_175 (ff_cold). The model row is judged on
 the behavioural model against the transistors. Every row, the stretch rows
 included, is met, and the pending list is empty. The pedestal is not trimmed.
