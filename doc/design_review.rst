@@ -347,7 +347,9 @@ cancellation of the next stage and stays open here.
      - ``make sim`` and ``make crossings`` depend on the channel netlist and
        the band-pass layout, like ``make test``.
      - That command on a fresh clone.
-     - @@N1
+     - Closed: on a fresh clone with an empty HOME the command built the
+       netlists, the channel and the layout and printed gain_mv_pe = 7.9404
+       at tt and its mismatch rows, in 61 s.
    * - N2
      - The model was linear between its clip points, so its fine-linearity
        sweep gave 0.000% FS at every code and corner against 0.03 to 0.118%

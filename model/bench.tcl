@@ -87,22 +87,9 @@ proc logged {log name} {
     return $value
 }
 
-# samples between two times: {times values}
-proc window {times values from to} {
-    set kept_times {}
-    set kept_values {}
-    foreach t $times value $values {
-        if {$t >= $from && $t <= $to} {
-            lappend kept_times $t
-            lappend kept_values $value
-        }
-    }
-    return [list $kept_times $kept_values]
-}
-
 # rows of a complex table between two frequencies: {freqs {re im}...}
 proc band {table name from to} {
-    return [window [dict get $table frequency] [dict get $table $name] $from $to]
+    return [measure::window [dict get $table frequency] [dict get $table $name] $from $to]
 }
 
 # coefficients of a fitted section as parameters prefix_n0..n5, prefix_d1..d5
@@ -306,7 +293,7 @@ foreach charge $charges {
             lappend excursions($node) [lindex [measure::pulse_peak $times $difference($node) 500e-9 0.0] 1]
         }
     }
-    lassign [window $times $difference(sh) 480e-9 800e-9] pulse_times pulse
+    lassign [measure::window $times $difference(sh) 480e-9 800e-9] pulse_times pulse
     lappend tracked [measure::tracked_peak $pulse_times $pulse [expr {$track_ns * 1e-9}]]
 }
 

@@ -56,8 +56,4 @@ lappend lines "" "against the levels with DC, in 25 us windows from the switch:"
 close $handle
 lappend lines "" "*_mv of csa_out and sh_out: over the 100 us before the 50-pe event, against the same node with 2 uA of DC" \
     "held_*_mv: the 50-pe event above the pedestal with DC; half_step: second half of the window against the first"
-puts ""
-puts [join $lines \n]
-set handle [open [file join $dir summary.log] w]
-puts $handle [join $lines \n]
-close $handle
+jobs::finish [file join $dir summary.log] $lines {}

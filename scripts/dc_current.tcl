@@ -4,6 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root sim measure.tcl]
+source [file join $root scripts jobs.tcl]
 
 set deck sim/dc_current.sp
 set run_root build/runs/dc_current
@@ -276,16 +277,4 @@ foreach corner $corners {
             [dict get $figures gain_mv_pe] [dict get $figures inl_pct] [dict get $figures csa_out_v] $verdict]
     }
 }
-if {[llength $problems] > 0} {
-    lappend lines "" "problems:"
-    foreach item $problems {
-        lappend lines "  $item"
-    }
-}
-
-puts ""
-puts [join $lines \n]
-set handle [open [file join $root $run_root summary.log] w]
-puts $handle [join $lines \n]
-close $handle
-exit [expr {[llength $problems] > 0}]
+jobs::finish [file join $root $run_root summary.log] $lines $problems

@@ -74,3 +74,19 @@ proc jobs::analysis_seconds {run_dir} {
     }
     return $total
 }
+
+# print the summary and its problems, keep it in path, and exit non-zero on a problem
+proc jobs::finish {path lines problems} {
+    if {[llength $problems] > 0} {
+        lappend lines "" "problems:"
+        foreach item $problems {
+            lappend lines "  $item"
+        }
+    }
+    puts ""
+    puts [join $lines \n]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    exit [expr {[llength $problems] > 0}]
+}

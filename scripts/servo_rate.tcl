@@ -82,15 +82,4 @@ foreach {name count} $counts {
 }
 lappend lines "before: csa_out 5 ns before the event, top: highest csa_out since the previous event, both against idle_v" \
     "quiet: events after a gap of at least 20 us; sh_before: sh_out 5 ns before the event against its idle level"
-if {[llength $problems] > 0} {
-    lappend lines "" "problems:"
-    foreach item $problems {
-        lappend lines "  $item"
-    }
-}
-puts ""
-puts [join $lines \n]
-set handle [open [file join $root $run_root summary.log] w]
-puts $handle [join $lines \n]
-close $handle
-exit [expr {[llength $problems] > 0}]
+jobs::finish [file join $root $run_root summary.log] $lines $problems

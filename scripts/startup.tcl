@@ -69,15 +69,4 @@ foreach {corner idc} $cases {
 }
 
 lappend lines "" "settle_ms: csa_out within 5 mV of its last value from then on; *_idle_mv: last value against the operating point at full supply"
-if {[llength $problems] > 0} {
-    lappend lines "" "problems:"
-    foreach item $problems {
-        lappend lines "  $item"
-    }
-}
-puts ""
-puts [join $lines \n]
-set handle [open [file join $root $run_root summary.log] w]
-puts $handle [join $lines \n]
-close $handle
-exit [expr {[llength $problems] > 0}]
+jobs::finish [file join $root $run_root summary.log] $lines $problems

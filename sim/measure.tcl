@@ -271,18 +271,24 @@ proc measure::settling_time {times values final band} {
     return $settled
 }
 
+# samples between two times: {times values}
+proc measure::window {times values from to} {
+    set kept_times {}
+    set kept_values {}
+    foreach t $times value $values {
+        if {$t >= $from && $t <= $to} {
+            lappend kept_times $t
+            lappend kept_values $value
+        }
+    }
+    return [list $kept_times $kept_values]
+}
+
 # time-weighted mean and rms about it, highest and lowest sample in a window:
 # {mean rms top bottom}. The samples may be spaced unevenly, as a simulator writes them.
 proc measure::window_stats {times values from to} {
     check_pairs $times $values 1
-    set inside_times {}
-    set inside_values {}
-    foreach t $times v $values {
-        if {$t >= $from && $t <= $to} {
-            lappend inside_times $t
-            lappend inside_values $v
-        }
-    }
+    lassign [window $times $values $from $to] inside_times inside_values
     if {[llength $inside_times] == 0} {
         error "no sample between $from and $to"
     }
