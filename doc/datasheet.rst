@@ -105,10 +105,15 @@ Operating conditions
    * - Charge, GAIN = 1
      - 2 to 100 pe
    * - DC input current into IN
-     - at most 1.25 uA (see DC input current)
+     - at most 8.25 uA (see DC input current)
 
 Operation
 ---------
+
+After power-up, allow 26 ms before the first event. The baseline servo starts
+with its sink off and brings csa_out up to vref_csa in 21 to 25 ms at ss_cold
+and 6 to 8 ms at ff_hot (``make startup``, transistors, band-pass stage
+extracted).
 
 Assert RESET for at least 200 ns before an event and release it. OUT then
 tracks the shaper baseline a few millivolts above it (the pedestal). Assert
@@ -247,14 +252,39 @@ is longer and its tail deeper.
 DC input current
 ----------------
 
-The SiPM is DC-coupled, so its dark current flows through Rf and lowers
-csa_out, x and fvf_out by about Rf times the current. The band-pass stage
-passes no DC, so sh_out and the pedestal do not move, but the follower runs
-out of room at the bottom of the largest events. The largest DC current at
-which the held gain and the INL still meet their limits is 1.25 uA at ss_cold
-and 1.75 uA at ff_hot (``make dc-current``, transistors, band-pass stage
-extracted, only those two corners run). Keep the DC input current at or below
-1.25 uA.
+The SiPM is DC-coupled, so its dark current flows into IN. The baseline servo
+sinks it, together with the current that Rf carries because IN rests below
+csa_out, and keeps the top of csa_out at vref_csa. Up to the largest current
+that the servo can sink, the held gain and the INL do not move: with 2 uA they
+agree with those at no current within 0.001 mV/pe and 0.001% FS at every
+corner (rows dc_input and dc_input_gain of the table above). Beyond it Rf
+carries the excess, csa_out falls, and the follower runs out of room at the
+bottom of a 50-pe event. The largest DC current at which the held gain and
+the INL still meet their limits is 12.00 uA at tt, 8.75 uA at ss_cold,
+8.25 uA at ss_hot, 15.50 uA at ff_hot and 16.75 uA at ff_cold (``make
+dc-current``, transistors, band-pass stage extracted). Keep the DC input
+current at or below 8.25 uA. The folded-cascode preamplifier that this one
+replaced took 1.25 uA at ss_cold.
+
+Dark current
+------------
+
+A SiPM's dark current is not a DC current but single-photoelectron pulses:
+2 uA is about 12.5 MHz of 160 fC pulses. Each one steps csa_out by 5 mV and
+decays with Rf Cf, so csa_out carries about 28 mV rms of pile-up. The servo
+follows the top of csa_out, so under such a train the mean of csa_out sits 37
+to 52 mV below its level with the same current as DC, with 27 to 33 mV rms
+(``make sweep-darkcount``, model, every corner, 1-pe pulses with and without
+one pulse in five doubled by crosstalk). The band-pass stage removes the slow
+part, and the pulses that fall within the shaping time leave 11.5 mV rms at
+sh_out at ss_cold (``make dark-train``, transistors, 300 us, not yet settled).
+A 50-pe event then reads 1.2 to 1.8% low on average, with 3.2 to 4.8% rms
+from event to event, against an isolated event with no dark current. That
+spread is the pulses' own, and a servo that followed the mean of csa_out
+instead gives the same figures at four corners (and worse at ss_hot). The
+model's table:
+
+.. include:: results/darkcount.rst
 
 GAIN = 1
 --------

@@ -377,7 +377,11 @@ cancellation of the next stage and stays open here.
        below and the servo guide).
      - Rows dc_input and dc_input_gain (signoff), 2 uA at every corner.
        ``make dc-current`` at every corner.
-     - @@N4
+     - Met: INL 0.211% FS (ff_hot) and held gain 7.34 to 8.56 mV/pe with
+       2 uA, as with none. The largest DC input current that keeps both is
+       12.00 uA at tt, 8.75 at ss_cold, 8.25 at ss_hot, 15.50 at ff_hot and
+       16.75 at ff_cold, where the servo's sink runs out and Rf carries the
+       rest (``make dc-current``).
    * - N5
      - Magic counted about 5.6% in parallel with every drawn C2 and C3 unit,
        so the extracted R2 C2 and R3 C3 ran 5.6% longer than R1 C1.
@@ -437,7 +441,13 @@ the servo follows only its top. Finding P2 concerns the next stage.
        acts above it.
      - ``sim/servo_tail.sp`` at five corners, the recorded run of 10-pe
        events at 100 kHz (``make servo-rate``).
-     - @@P1
+     - Holds: a 10-pe event leaves 0.79 to 1.33 mV at csa_out (about 2% of
+       its step) and a 50-pe event 1.25 to 1.99 mV (under 1%), gone in about
+       100 us (``sim/servo_tail.sp``, five corners). Under 60 events at
+       100 kHz at tt, csa_out before the eight events that follow a gap of
+       20 us or more sits 0.9 to 11.0 mV above its idle level, 5.4 mV on
+       average, against about 24 mV for a linear servo, and sh_out there is
+       within 0.1 mV of idle (``make servo-rate``, transistors).
    * - S1
      - 2 uA of dark current is 12.5 MHz of single-pe pulses, not a DC
        current, so csa_out never returns to its top. The one-sided servo
@@ -451,7 +461,15 @@ the servo follows only its top. Finding P2 concerns the next stage.
      - ``make sweep-darkcount`` (model, every corner, with crosstalk, and
        with a mean-following servo of the same loop gain), and one
        transistor run at ss_cold (``make dark-train``).
-     - @@S1
+     - Partly holds. The model at every corner puts the mean of csa_out 37
+       to 52 mV below its level with DC (0.4 to 1.7 mV with a mean-following
+       servo), with 27 to 33 mV rms either way. The transistors at ss_cold
+       give 47 mV below and 32 mV rms, not yet settled after 300 us. The
+       range is not lost: 50-pe events read 1.2 to 1.8% low on average with
+       3.2 to 4.8% rms, which is the pile-up of the pulses at sh_out (11.5 mV
+       rms on the transistors), and the mean-following servo reads the same at
+       four corners and worse at ss_hot. Recorded as a limit of use in the
+       datasheet, section Dark current.
    * - S2
      - The plan's start-up of 5 to 10 ms was short: the sink's gate must
        travel 0.78 to 0.94 V at the leak's slew, 34 to 38 ms at ss_cold.
@@ -460,7 +478,10 @@ the servo follows only its top. Finding P2 concerns the next stage.
        returns to vdd (see S5), so the sink starts off and the leak alone
        turns it on.
      - ``make startup``: 0 and 2 uA at ss_cold and ff_hot.
-     - @@S2
+     - Recorded: csa_out reaches vref_csa 21 and 25 ms after power-up at
+       ss_cold (0 and 2 uA) and 6 and 8 ms at ff_hot, and then agrees with
+       the operating point within 0.003 mV. The datasheet asks for 26 ms
+       after power-up.
    * - S3
      - The servo's margin was argued only against the GAIN = 0 pole. With
        GAIN = 1 the Rf Cf pole falls to about 15 kHz.
@@ -479,7 +500,12 @@ the servo follows only its top. Finding P2 concerns the next stage.
        systematic offset.
      - ``sim/blocks/preamp_step.sp`` at ss_hot, ``sim/blocks/preamp_op.sp``,
        the run at 100 kHz.
-     - @@S4
+     - Holds after a second change: widening M4 alone moved the room to M3,
+       so R1 was shortened to 0.7 Ru, which leaves M3 0.15 to 0.19 V of VDS.
+       At ss_hot every device now keeps 65 mV with ``out`` 60 mV above
+       vref_csa, and at least 49 mV at every corner (``preamp_step.sp``).
+       The rest point lies 12 mV below vref_csa at ss_hot. At 100 kHz the
+       baseline between events lifts by 5.4 mV on average at tt (P1).
    * - S5
      - A single PMOS source passes vdd to IN if its gate filter returns to
        vss, about 1 pe per mV of vdd.

@@ -8,17 +8,17 @@ cancellation. Two limits of use follow. Every pulse is followed by a long
 undershoot, which no row of the specification covers. A DC input current,
 such as the dark current of the SiPM, is kept off the preamplifier's
 operating point only up to the largest current that the servo can sink, and
-beyond it the largest events soon lose linearity. The specification's rows
-cover 2 uA, and this page gives the largest current at every corner.
+beyond it the largest events soon lose linearity. The project's dc_input
+rows cover 2 uA, and this page gives the largest current at every corner.
 
 Every figure on this page comes from the transistors, with every block from
 its schematic and the band-pass stage from its extracted layout. The runs are
 plain ngspice runs at one corner each, with signoff's init lines
 (``scripts/run_deck.tcl`` with the extracted view). Each table names the make
-target that produced it. The undershoot runs were made on 2026-12-20, on the
-channel with the folded-cascode preamplifier and no servo, and they have not
-been rerun since. The DC-current runs were made on 2026-12-21 on the present
-channel. The servo's own transient runs (power-up, events at 100 kHz, dark
+target that produced it. The undershoot runs were made on the channel with
+the folded-cascode preamplifier and no servo, and they have not been rerun
+since. The preamplifier's decay, which sets the undershoot, is the same Rf Cf
+in both. The DC-current runs were made on the present channel. The servo's own transient runs (power-up, events at 100 kHz, dark
 current as 1-pe pulses) are in the guide Baseline servo in transient runs.
 
 Undershoot after a pulse
@@ -194,7 +194,7 @@ misses a limit, and the gap below the first miss is then halved down to
 five corners and the steps above 18 uA were not needed. The 54 runs took
 30 minutes, two at a time.
 
-.. list-table:: Largest DC input current that meets the held gain and INL (make dc-current, transistors with the extracted band-pass stage, 2026-12-21)
+.. list-table:: Largest DC input current that meets the held gain and INL (make dc-current, transistors with the extracted band-pass stage)
    :header-rows: 1
 
    * - Corner
@@ -207,12 +207,12 @@ five corners and the steps above 18 uA were not needed. The 54 runs took
      - INL at the next step (% FS)
    * - tt
      - 12.00
-     - 7.93
-     - 0.67
+     - 7.92
+     - 0.66
      - 0.317
      - 12.25
      - 7.90
-     - 1.74
+     - 1.72
    * - ss_cold
      - 8.75
      - 7.59
@@ -220,31 +220,31 @@ five corners and the steps above 18 uA were not needed. The 54 runs took
      - 0.298
      - 9.00
      - 7.57
-     - 1.19
+     - 1.18
    * - ss_hot
      - 8.25
      - 7.34
-     - 0.32
+     - 0.31
      - 0.364
      - 8.50
      - 7.31
-     - 1.07
+     - 1.06
    * - ff_hot
      - 15.50
      - 8.10
-     - 0.59
+     - 0.58
      - 0.358
      - 15.75
      - 8.08
-     - 1.22
+     - 1.19
    * - ff_cold
      - 16.75
-     - 8.57
+     - 8.56
      - 0.64
      - 0.319
      - 17.00
-     - 8.56
-     - 1.39
+     - 8.55
+     - 1.37
 
 Keep the DC input current at or below 8.25 uA, the lowest of the five corners
 (ss_hot). csa_out stays within 2 mV of its level with no current up to 6 uA at
@@ -252,67 +252,67 @@ ss_cold and ss_hot, 10 uA at tt, 12 uA at ff_hot and 14 uA at ff_cold, and
 the servo runs out before the next coarse step. At the largest current that
 meets both limits, csa_out has fallen 0.14 to 0.22 V below its level with no
 current, so Rf carries about 1 to 1.5 uA beyond what the servo sinks. At 2 uA, the current of the
-specification's rows, the held gain and the INL agree with those at no
+dc_input rows, the held gain and the INL agree with those at no
 current within 0.001 mV/pe and 0.001% FS at every corner.
 
 Every step that was run is listed below. csa_out and fvf_out are read just
 before the 50-pe event. Every step above the largest current that meets both
 limits missed.
 
-.. csv-table:: Held gain and INL against DC input current (make dc-current, transistors with the extracted band-pass stage, 2026-12-21)
+.. csv-table:: Held gain and INL against DC input current (make dc-current, transistors with the extracted band-pass stage)
    :header: "Corner", "DC current (uA)", "Gain (mV/pe)", "INL (% FS)", "csa_out (V)", "fvf_out (V)", "Outcome"
 
-   tt, 0, 7.945, 0.131, 1.111, 0.525, met
-   tt, 2, 7.945, 0.130, 1.111, 0.525, met
-   tt, 4, 7.945, 0.130, 1.111, 0.524, met
-   tt, 6, 7.945, 0.130, 1.111, 0.524, met
-   tt, 8, 7.945, 0.130, 1.110, 0.524, met
-   tt, 10, 7.945, 0.130, 1.110, 0.524, met
-   tt, 12, 7.929, 0.672, 0.900, 0.317, met
-   tt, 12.25, 7.899, 1.743, 0.863, 0.280, missed
-   tt, 12.50, 7.848, 4.039, 0.825, 0.243, missed
-   tt, 13, 7.590, 7.429, 0.750, 0.171, missed
-   tt, 14, 3.555, 11.940, 0.601, 0.053, missed
-   ss_cold, 0, 7.591, 0.108, 1.108, 0.469, met
-   ss_cold, 2, 7.591, 0.108, 1.108, 0.468, met
-   ss_cold, 4, 7.591, 0.107, 1.107, 0.468, met
-   ss_cold, 6, 7.591, 0.107, 1.107, 0.468, met
-   ss_cold, 8, 7.595, 0.086, 1.057, 0.418, met
-   ss_cold, 8.50, 7.595, 0.109, 0.976, 0.338, met
-   ss_cold, 8.75, 7.589, 0.368, 0.935, 0.298, met
-   ss_cold, 9, 7.572, 1.189, 0.894, 0.258, missed
-   ss_cold, 10, 6.370, 9.123, 0.731, 0.100, missed
-   ss_hot, 0, 7.341, 0.150, 1.161, 0.577, met
-   ss_hot, 2, 7.341, 0.150, 1.161, 0.577, met
-   ss_hot, 4, 7.341, 0.149, 1.160, 0.576, met
-   ss_hot, 6, 7.341, 0.149, 1.160, 0.576, met
-   ss_hot, 8, 7.356, 0.097, 0.988, 0.406, met
-   ss_hot, 8.25, 7.341, 0.315, 0.945, 0.364, met
-   ss_hot, 8.50, 7.312, 1.074, 0.901, 0.321, missed
-   ss_hot, 9, 7.166, 4.152, 0.815, 0.237, missed
-   ss_hot, 10, 4.319, 7.438, 0.642, 0.091, missed
-   ff_hot, 0, 8.123, 0.208, 1.102, 0.562, met
-   ff_hot, 2, 8.123, 0.208, 1.102, 0.562, met
-   ff_hot, 4, 8.123, 0.208, 1.102, 0.562, met
-   ff_hot, 6, 8.123, 0.208, 1.101, 0.561, met
-   ff_hot, 8, 8.123, 0.207, 1.101, 0.561, met
-   ff_hot, 10, 8.122, 0.207, 1.101, 0.561, met
-   ff_hot, 12, 8.122, 0.207, 1.100, 0.560, met
-   ff_hot, 14, 8.121, 0.204, 1.094, 0.554, met
-   ff_hot, 15, 8.127, 0.106, 0.961, 0.423, met
-   ff_hot, 15.50, 8.104, 0.593, 0.894, 0.358, met
-   ff_hot, 15.75, 8.080, 1.217, 0.861, 0.325, missed
-   ff_hot, 16, 8.043, 2.590, 0.827, 0.292, missed
-   ff_cold, 0, 8.565, 0.117, 1.057, 0.461, met
-   ff_cold, 2, 8.566, 0.117, 1.057, 0.461, met
-   ff_cold, 4, 8.566, 0.117, 1.057, 0.460, met
-   ff_cold, 6, 8.566, 0.117, 1.057, 0.460, met
-   ff_cold, 8, 8.566, 0.117, 1.056, 0.460, met
-   ff_cold, 10, 8.566, 0.117, 1.056, 0.460, met
-   ff_cold, 12, 8.566, 0.117, 1.056, 0.460, met
-   ff_cold, 14, 8.565, 0.117, 1.056, 0.460, met
-   ff_cold, 16, 8.569, 0.071, 1.007, 0.412, met
-   ff_cold, 16.50, 8.569, 0.291, 0.944, 0.350, met
-   ff_cold, 16.75, 8.566, 0.645, 0.913, 0.319, met
-   ff_cold, 17, 8.556, 1.390, 0.881, 0.287, missed
-   ff_cold, 18, 8.311, 9.633, 0.755, 0.164, missed
+   tt, 0, 7.940, 0.132, 1.112, 0.526, met
+   tt, 2, 7.941, 0.132, 1.112, 0.526, met
+   tt, 4, 7.941, 0.132, 1.112, 0.525, met
+   tt, 6, 7.941, 0.132, 1.112, 0.525, met
+   tt, 8, 7.941, 0.132, 1.111, 0.525, met
+   tt, 10, 7.941, 0.132, 1.111, 0.525, met
+   tt, 12, 7.925, 0.664, 0.900, 0.317, met
+   tt, 12.25, 7.896, 1.723, 0.863, 0.280, missed
+   tt, 12.50, 7.845, 4.014, 0.826, 0.244, missed
+   tt, 13, 7.589, 7.418, 0.751, 0.171, missed
+   tt, 14, 3.559, 11.930, 0.601, 0.053, missed
+   ss_cold, 0, 7.587, 0.109, 1.109, 0.469, met
+   ss_cold, 2, 7.587, 0.109, 1.108, 0.469, met
+   ss_cold, 4, 7.587, 0.108, 1.108, 0.469, met
+   ss_cold, 6, 7.587, 0.108, 1.108, 0.469, met
+   ss_cold, 8, 7.591, 0.086, 1.057, 0.419, met
+   ss_cold, 8.50, 7.592, 0.106, 0.976, 0.338, met
+   ss_cold, 8.75, 7.586, 0.365, 0.935, 0.298, met
+   ss_cold, 9, 7.569, 1.178, 0.894, 0.258, missed
+   ss_cold, 10, 6.375, 9.117, 0.731, 0.100, missed
+   ss_hot, 0, 7.341, 0.149, 1.163, 0.579, met
+   ss_hot, 2, 7.341, 0.149, 1.162, 0.578, met
+   ss_hot, 4, 7.341, 0.149, 1.162, 0.578, met
+   ss_hot, 6, 7.341, 0.149, 1.162, 0.578, met
+   ss_hot, 8, 7.353, 0.095, 0.988, 0.407, met
+   ss_hot, 8.25, 7.339, 0.311, 0.945, 0.364, met
+   ss_hot, 8.50, 7.310, 1.061, 0.902, 0.322, missed
+   ss_hot, 9, 7.165, 4.143, 0.815, 0.237, missed
+   ss_hot, 10, 4.322, 7.423, 0.642, 0.091, missed
+   ff_hot, 0, 8.117, 0.211, 1.104, 0.564, met
+   ff_hot, 2, 8.117, 0.211, 1.103, 0.563, met
+   ff_hot, 4, 8.117, 0.211, 1.103, 0.563, met
+   ff_hot, 6, 8.117, 0.211, 1.103, 0.563, met
+   ff_hot, 8, 8.117, 0.210, 1.102, 0.562, met
+   ff_hot, 10, 8.117, 0.210, 1.102, 0.562, met
+   ff_hot, 12, 8.116, 0.210, 1.102, 0.562, met
+   ff_hot, 14, 8.116, 0.206, 1.095, 0.555, met
+   ff_hot, 15, 8.124, 0.104, 0.962, 0.424, met
+   ff_hot, 15.50, 8.101, 0.580, 0.895, 0.358, met
+   ff_hot, 15.75, 8.077, 1.191, 0.861, 0.326, missed
+   ff_hot, 16, 8.040, 2.542, 0.828, 0.293, missed
+   ff_cold, 0, 8.557, 0.120, 1.058, 0.461, met
+   ff_cold, 2, 8.557, 0.119, 1.057, 0.461, met
+   ff_cold, 4, 8.557, 0.119, 1.057, 0.461, met
+   ff_cold, 6, 8.557, 0.119, 1.057, 0.461, met
+   ff_cold, 8, 8.557, 0.119, 1.057, 0.461, met
+   ff_cold, 10, 8.557, 0.119, 1.057, 0.461, met
+   ff_cold, 12, 8.557, 0.119, 1.057, 0.460, met
+   ff_cold, 14, 8.557, 0.119, 1.057, 0.460, met
+   ff_cold, 16, 8.561, 0.073, 1.008, 0.412, met
+   ff_cold, 16.50, 8.562, 0.286, 0.945, 0.350, met
+   ff_cold, 16.75, 8.558, 0.635, 0.913, 0.319, met
+   ff_cold, 17, 8.549, 1.373, 0.882, 0.288, missed
+   ff_cold, 18, 8.306, 9.613, 0.755, 0.164, missed

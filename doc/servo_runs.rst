@@ -7,13 +7,14 @@ so that the top of csa_out sits at vref_csa. Events only pull csa_out down,
 so the servo follows only its top. An event turns the fast pull-back off, and
 a leak of about 0.7 nA ramps the sink up slowly meanwhile. Every event
 therefore leaves a small positive tail at csa_out, which the pull-back then
-removes. At power-up the hold node starts low, so the sink starts at its
-maximum, csa_out goes to its top, and the pull-back brings it down.
+removes. At power-up the hold capacitor, which returns to vdd, starts with the
+sink off, so csa_out starts at the level of IN and the leak alone turns the
+sink on.
 
 The figures on this page come from plain ngspice runs on the transistors,
 with every block from its schematic and the band-pass stage from its
 extracted layout (``scripts/run_deck.tcl`` with the extracted view and
-signoff's init lines). They were made on 2026-12-21, and each table names the
+signoff's init lines), and each table names the
 make target that produced it. No row of the specification covers them. Every
 run uses code 2 (50 ns) and GAIN = 0.
 
@@ -25,64 +26,59 @@ input current and with 2 uA, two runs at a time. VDD and IBIAS ramp to their
 full values in 10 us and the DC current ramps with them. VDD starts at 0.2 V
 because ngspice finds no operating point with the supply at 0 V, and the
 deck uses gear integration. The static pins follow VDD, RESET is asserted
-until 7.8 ms and the run ends at 8 ms. The idle levels come from an operating
-point of the same deck at full supply.
+until 49.8 ms and the run ends at 50 ms. The idle levels come from an
+operating point of the same deck at full supply.
 
-.. list-table:: Power-up, 8 ms (make startup, transistors with the extracted band-pass stage, 2026-12-21)
+.. list-table:: Power-up, 50 ms (make startup, transistors with the extracted band-pass stage)
    :header-rows: 1
 
    * - Corner
      - DC input current (uA)
      - csa_out within 5 mV of its last value after (ms)
      - Last csa_out against vref_csa (mV)
-     - Highest csa_out (V)
-     - Lowest IN after the ramp (V)
+     - Last csa_out against the operating point (mV)
      - CPU time (s)
    * - ss_cold
      - 0
-     - 0.35
-     - -1.7
-     - 1.619
-     - 0.005
-     - 34
+     - 21.2
+     - -1.0
+     - -0.003
+     - 261
    * - ss_cold
      - 2
-     - 0.27
-     - -2.0
-     - 1.619
-     - 0.051
-     - 33
+     - 25.4
+     - -1.3
+     - 0.000
+     - 267
    * - ff_hot
      - 0
-     - 0.32
-     - -11.0
-     - 1.975
-     - 0.009
-     - 45
+     - 6.4
+     - -9.6
+     - 0.001
+     - 202
    * - ff_hot
      - 2
-     - 0.32
-     - -11.3
-     - 1.970
-     - 0.029
-     - 37
+     - 8.4
+     - -10.0
+     - 0.000
+     - 188
 
-csa_out reaches the top of its range 24 to 49 us after the start and stays
-there while the sink comes down, until 90 to 110 us at ff_hot and 190 to
-260 us at ss_cold. It then falls to vref_csa. At ff_hot it passes 17 to 21 mV
-below its last value and creeps back over the next 0.1 to 0.2 ms, which sets
-the settling time there. At ss_cold it passes 2 to 4 mV below. The last value
-of csa_out agrees with the operating point at full supply within 0.005 mV in
-all four runs, and sh_out ends within 0.001 mV of its idle level. OUT, 200 us
-after RESET is released, sits 5.0 mV (ss_cold) and 6.5 mV (ff_hot) above the
-level that RESET clears it to, with and without the DC current. That is the
-detector's own pedestal (4.7 mV at ss_cold 580 ns after the release, in the
-dark-current run below), so nothing is left of the power-up there.
+The hold node comes up with ``vdd``, so MQ is off and the servo sinks
+nothing. Rf then carries only the DC input current, and csa_out settles at
+the level of IN (0.66 V at ss_cold), or 0.33 V lower with 2 uA flowing. The
+leak lowers the hold node at about 35 mV/ms at ss_cold until MQ conducts,
+and the sink then lifts csa_out to vref_csa. The settling time is the leak's
+slew over the hold node's travel, longest at ss_cold with 2 uA. During the
+supply ramp csa_out passes briefly near the top of its range (up to 1.61 V at
+ss_cold and 1.95 V at ff_hot, in the first 50 us). The last value of csa_out
+agrees with the operating point at full supply within 0.003 mV in all four
+runs, and sh_out and OUT end at their idle levels. You must allow 26 ms after
+power-up before the first measurement at the slow cold corner.
 
-Note that IN stays below 0.1 V for the first 19 to 44 us, and more than 0.1 V
-below its operating level (0.53 V at ff_hot, 0.66 V at ss_cold) until csa_out
-leaves its top, because the sink starts at its maximum. For those first 0.1
-to 0.25 ms the SiPM sees up to 0.6 V more reverse bias than in operation.
+With the hold capacitor returned to vss, an earlier version of the servo
+started with the sink at its largest current and settled in 0.3 ms, but a
+10 mV step on ``vdd`` then moved csa_out by 13 to 16 mV through the sink. The
+supply rejection was preferred (servo guide).
 
 Events at 100 kHz
 -----------------
@@ -104,7 +100,7 @@ follow a gap of at least 20 us, where the tail of a 10-pe event is down to
 The script prints every event of both runs and keeps the tables in its run
 folder (``build/runs/servo_rate``).
 
-.. list-table:: csa_out before events that follow a gap of at least 20 us, 60 events at 100 kHz (make servo-rate, transistors with the extracted band-pass stage, 2026-12-21)
+.. list-table:: csa_out before events that follow a gap of at least 20 us, 60 events at 100 kHz (make servo-rate, transistors with the extracted band-pass stage)
    :header-rows: 1
 
    * - Event
@@ -115,53 +111,53 @@ folder (``build/runs/servo_rate``).
    * - 33
      - 228.4
      - 21.8
-     - 11.3
-     - 12.0
+     - 11.0
+     - 11.8
    * - 37
      - 278.2
      - 31.9
-     - 6.5
-     - 9.8
+     - 6.2
+     - 9.4
    * - 39
      - 305.2
      - 23.2
-     - 5.6
-     - 5.6
+     - 5.3
+     - 5.3
    * - 43
      - 364.4
      - 29.8
-     - 5.4
-     - 6.4
+     - 5.1
+     - 6.2
    * - 47
      - 415.2
      - 29.6
-     - 5.2
-     - 6.0
+     - 5.0
+     - 5.8
    * - 49
      - 514.0
      - 85.7
-     - 1.0
-     - 5.2
+     - 0.9
+     - 5.0
    * - 55
      - 578.9
      - 30.3
-     - 4.6
+     - 4.5
      - 4.8
    * - 58
      - 621.8
      - 20.7
-     - 5.2
-     - 5.2
+     - 5.1
+     - 5.1
 
 The positive tails add up with the rate. The top of csa_out already reaches
-8.5 mV above idle at 111 us and 12.0 mV at 228 us. From about 280 us on, the
-quiet events find it 4.6 to 6.5 mV above idle, so under this rate the
+8.5 mV above idle at 111 us and 11.8 mV at 228 us. From about 280 us on, the
+quiet events find it 4.5 to 6.2 mV above idle, so under this rate the
 baseline settles about 5 mV above its idle level rather than at it. The one
-long gap (86 us) brings it back within 1.0 mV. 20 us after the last event csa_out is still 6.3 mV above
-idle (9.3 mV in the 20-event run). sh_out before the events of the table is
-within 0.1 mV of its idle level, so the held values do not see the shift of
-csa_out. The analysis took 45 s of CPU for the 20-event run and 176 s for the
-60-event run.
+long gap (86 us) brings it back within 0.9 mV. 20 us after the last event
+csa_out is still 6.2 mV above idle (9.1 mV in the 20-event run). sh_out
+before the events of the table is within 0.1 mV of its idle level, so the
+held values do not see the shift of csa_out. The analysis took 53 s of CPU
+for the 20-event run and 166 s for the 60-event run.
 
 Dark current as 1-pe pulses
 ---------------------------
@@ -174,41 +170,41 @@ and a Poisson train of 1-pe pulses on (fixed seed, 3,708 pulses to 301.4 us,
 the usual detector sequence (RESET released 200 ns before, HOLD 300 ns
 after, OUT read 380 ns after). The same event is run with 2 uA of DC, with
 its pedestal. csa_out and sh_out are read over the 100 us before the event,
-against their levels with 2 uA of DC (csa_out 1.1076 V).
+against their levels with 2 uA of DC (csa_out 1.1083 V).
 
-.. list-table:: 2 uA as 1-pe pulses against 2 uA of DC, ss_cold (make dark-train, transistors with the extracted band-pass stage, 2026-12-21)
+.. list-table:: 2 uA as 1-pe pulses against 2 uA of DC, ss_cold (make dark-train, transistors with the extracted band-pass stage)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Mean of csa_out, 201 to 301 us
-     - -45.5 mV
+     - -46.7 mV
    * - RMS of csa_out about its mean
      - 31.9 mV
    * - Highest and lowest csa_out
-     - +28.9 and -139.1 mV
+     - +27.8 and -140.3 mV
    * - Mean and RMS of sh_out
      - -0.11 mV, 11.5 mV
    * - Servo gate, mean
-     - +23.0 mV
+     - +23.5 mV
    * - Held 50-pe event above the pedestal with DC
-     - 385.5 mV
+     - 385.4 mV
    * - Held 50-pe event at 301 us, above the same pedestal
-     - 384.5 mV (-0.28%)
+     - 384.3 mV (-0.28%)
    * - CPU time
-     - 866 s
+     - 1034 s
 
 The spread of csa_out is the shot noise of the pulses through Rf Cf: 12.5 MHz
 of 5.3 mV steps decaying with 4.5 us gives about 28 mV rms. The servo follows
-the top of that noise, so the mean of csa_out sits about 45 mV below its level
-with DC, and its top about 29 mV above. The band-pass stage removes the slow
+the top of that noise, so the mean of csa_out sits about 47 mV below its level
+with DC, and its top about 28 mV above. The band-pass stage removes the slow
 part. The mean of sh_out stays within 0.11 mV of its level with DC, and its
 11.5 mV rms is the pile-up of the pulses within the shaping time.
 
-The run has not settled in 300 us. The servo gate rises by 25 mV over the
-first 175 us and then falls slowly, by 1.5 mV between the two halves of the
-last 100 us. The means of csa_out over 25 us windows wander between -69
-and +7 mV from 100 us on. Read the mean of csa_out above as one sample of a
+The run has not settled in 300 us. The servo gate rises by about 25 mV over
+the first 175 us and then falls slowly, by 1.5 mV between the two halves of
+the last 100 us. The means of csa_out over 25 us windows wander between -71
+and +6 mV from 100 us on. Read the mean of csa_out above as one sample of a
 slowly moving level. The held event is one sample as well. It reads 0.28%
 low, well inside the spread that 11.5 mV rms at sh_out gives a single event
 (3% of its height).

@@ -339,20 +339,22 @@ proc darkcount {paths executable} {
                 lappend pending [list $time event [expr {rand() < $crosstalk ? 2 : 1}]]
             }
 
-            # 50-pe events, each held, sampled and reset, from the read window on
+            # 50-pe events from the read window on. RESET is released 200 ns before each
+            # one, as the function bench does, because a detector left tracking between
+            # events would hold the highest dark-count pulse since the last read.
             set index 0
             for {set time [expr {$read_from + 10e3}]} {$time < $stop - 10e3} {set time [expr {$time + 50e3}]} {
                 set hold [expr {$time + [hold_delay $code]}]
+                lappend pending [list [expr {$time - 200}] reset 0]
                 lappend pending [list [expr {$time - 20}] sample before$index]
                 lappend pending [list $time event $charge]
                 lappend pending [list $hold hold 1]
                 lappend pending [list [expr {$hold + 80}] sample held$index]
                 lappend pending [list [expr {$hold + 100}] reset 1]
                 lappend pending [list [expr {$hold + 100}] hold 0]
-                lappend pending [list [expr {$hold + 300}] reset 0]
                 incr index
             }
-            set lines [list "code 0 $code" "gain 0 0" "current 0 $current_ua" "reset 0 1" "reset 300 0"]
+            set lines [list "code 0 $code" "gain 0 0" "current 0 $current_ua" "reset 0 1"]
             foreach item [lsort -real -index 0 $pending] {
                 lassign $item at kind value
                 lappend lines [format "%s %.3f %s" $kind $at $value]

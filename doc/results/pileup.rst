@@ -16,125 +16,125 @@
      - 10
      - 297
      - -0.05
-     - 1.90
-     - 30.59
+     - 1.85
+     - 29.68
      - 282
      - -0.13
-     - -1.6
+     - -0.9
    * - 50
      - 30
      - 293
      - 0.22
-     - 6.78
-     - 86.16
-     - 248
+     - 6.75
+     - 86.29
+     - 247
      - -0.36
-     - -5.0
+     - -2.9
    * - 50
      - 100
      - 281
-     - 0.15
+     - 0.17
      - 13.26
-     - 154.14
+     - 153.93
      - 142
-     - -1.30
-     - -19.4
+     - -1.29
+     - -12.1
    * - 50
      - 300
      - 247
-     - -0.42
-     - 19.93
-     - 189.16
+     - -0.40
+     - 19.94
+     - 190.74
      - 20
-     - -3.63
-     - -57.6
+     - -3.62
+     - -38.1
    * - 50
      - 1000
      - 180
-     - -2.01
-     - 33.09
-     - 183.64
-     - 3
-     - -10.18
-     - -197.1
+     - -2.00
+     - 32.99
+     - 185.23
+     - 4
+     - -10.16
+     - -177.1
    * - 50
      - 2000
      - 123
-     - -8.97
-     - 54.47
-     - 230.16
+     - -7.37
+     - 54.53
+     - 244.11
      - 0
-     - -18.56
-     - -397.8
+     - -19.09
+     - -387.2
    * - 50
      - 4000
      - 77
-     - -92.29
-     - 99.25
-     - 133.78
+     - -92.32
+     - 99.22
+     - 133.14
      - 0
-     - 1.30
-     - -805.3
+     - 1.27
+     - -798.3
    * - 175
      - 10
      - 294
-     - 0.28
-     - 6.53
-     - 85.16
+     - 0.29
+     - 6.56
+     - 85.51
      - 267
      - -0.33
-     - -1.0
+     - -0.3
    * - 175
      - 30
      - 288
-     - 0.31
-     - 12.20
-     - 139.93
-     - 212
-     - -1.20
-     - -4.4
+     - 0.32
+     - 12.26
+     - 140.53
+     - 211
+     - -1.19
+     - -2.2
    * - 175
      - 100
      - 270
-     - -0.96
-     - 18.18
-     - 186.94
-     - 83
-     - -4.26
-     - -16.9
+     - -0.95
+     - 18.30
+     - 188.42
+     - 82
+     - -4.23
+     - -9.6
    * - 175
      - 300
      - 224
-     - -2.65
-     - 30.41
-     - 177.11
+     - -2.63
+     - 30.59
+     - 179.11
      - 8
-     - -11.80
-     - -53.1
+     - -11.74
+     - -33.7
    * - 175
      - 1000
      - 138
      - -1.02
-     - 64.60
-     - 389.45
-     - 1
-     - -32.88
-     - -191.7
+     - 64.99
+     - 393.33
+     - 2
+     - -32.81
+     - -171.2
    * - 175
      - 2000
      - 88
-     - 2.31
-     - 91.85
-     - 384.65
+     - 5.22
+     - 95.22
+     - 417.74
      - 0
-     - -34.08
-     - -394.5
+     - -34.22
+     - -383.9
    * - 175
      - 4000
      - 52
      - -87.06
-     - 103.17
-     - 196.12
+     - 103.21
+     - 197.10
      - 0
-     - 4.32
-     - -800.0
+     - 4.31
+     - -793.1
