@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 520 2520 0 1 {name=p92 sig_type=std_logic lab=qs}
 C {devices/lab_pin.sym} 480 2550 0 0 {name=p93 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 520 2580 0 1 {name=p94 sig_type=std_logic lab=qd}
 C {devices/lab_pin.sym} 520 2550 0 1 {name=p95 sig_type=std_logic lab=vdd}
-T {lvt, sinks up to 17 uA at ss_cold with gate low} 440 2630 0 0 0.2 0.2 {}
+T {lvt, with the x2 mirror the sink reaches about 9 uA at ss_cold} 440 2630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2550 0 0 {name=MN1 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2520 0 1 {name=p96 sig_type=std_logic lab=qd}
 C {devices/lab_pin.sym} 980 2550 0 0 {name=p97 sig_type=std_logic lab=qd}

@@ -240,11 +240,14 @@ At the 50 ns setting and 10 kHz, 282 of 297 events read within 1% of an
 isolated event, and the mean error stays within 0.5% up to 300 kHz. A single
 event that falls on the pulse or the tail of an earlier one still reads up to
 30% high or a few percent low, which the RMS error shows. The events also
-carry a mean current of 1.6 pC times the rate into IN, which moves csa_out by
-Rf times that current (the last column). Near 1 MHz that current reaches the
-DC input limit below, and at 4 MHz the follower runs out of room and the held
-values collapse. At the 175 ns setting every rate is worse, because the pulse
-is longer and its tail deeper.
+carry a mean current of 1.6 pC times the rate into IN. The baseline servo
+follows only the top of csa_out, so between events csa_out sits lower by the
+tails of the earlier events but not by Rf times that current (the last
+column, 12.1 mV at 100 kHz, where Rf times the mean current would be 24 mV).
+At 4 MHz the follower runs out of room and the held values collapse. At the
+175 ns setting every rate is worse, because the pulse is longer and its tail
+deeper. The table comes from the model with the servo, and the undershoot,
+not the servo, sets the share of events within 1%.
 
 .. image:: plots/pileup.png
    :width: 80%

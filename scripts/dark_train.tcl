@@ -35,17 +35,12 @@ puts -nonewline $handle $text
 close $handle
 
 set results [jobs::run_all [list [list dark_train $path $corner $dir]] 1]
-lassign [dict get $results dark_train] status output
-set handle [open [file join $dir console.log] w]
-puts -nonewline $handle $output
-close $handle
-if {$status} {
-    puts stderr "dark_train failed, see $dir/console.log"
+if {[catch {jobs::figures $results dark_train $dir} found]} {
+    puts stderr $found
     exit 1
 }
 
 # figures, then the drift of the run
-set found [measure::figures_of $output]
 set lines [list "dark_train at $corner, [llength $times] pulses, analysis [format %.0f [jobs::analysis_seconds $dir]] s of CPU"]
 foreach name {csa_out_dc_v csa_out_mean_mv csa_out_rms_mv csa_out_top_mv csa_out_bottom_mv csa_out_half_step_mv
     sh_out_mean_mv sh_out_rms_mv servo_gate_mean_mv servo_gate_half_step_mv held_dc_mv held_train_mv held_change_pct} {

@@ -75,6 +75,18 @@ proc jobs::analysis_seconds {run_dir} {
     return $total
 }
 
+# the figures of one finished job, its output kept in dir/console.log; a failed job is an error
+proc jobs::figures {results name dir} {
+    lassign [dict get $results $name] status output
+    set handle [open [file join $dir console.log] w]
+    puts -nonewline $handle $output
+    close $handle
+    if {$status} {
+        error "$name failed, see $dir/console.log"
+    }
+    return [measure::figures_of $output]
+}
+
 # print the summary and its problems, keep it in path, and exit non-zero on a problem
 proc jobs::finish {path lines problems} {
     if {[llength $problems] > 0} {

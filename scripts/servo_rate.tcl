@@ -59,15 +59,10 @@ set lines {}
 set problems {}
 foreach {name count} $counts {
     set dir [file join $root $run_root $name]
-    lassign [dict get $results $name] status output
-    set handle [open [file join $dir console.log] w]
-    puts -nonewline $handle $output
-    close $handle
-    if {$status} {
-        lappend problems "$name failed, see $dir/console.log"
+    if {[catch {jobs::figures $results $name $dir} found]} {
+        lappend problems $found
         continue
     }
-    set found [measure::figures_of $output]
     lappend lines "$name at $corner, analysis [format %.0f [jobs::analysis_seconds $dir]] s of CPU"
     foreach figure $names {
         set value -

@@ -48,15 +48,10 @@ set problems {}
 foreach {corner idc} $cases {
     set name ${corner}_${idc}ua
     set dir [file join $root $run_root $name]
-    lassign [dict get $results $name] status output
-    set handle [open [file join $dir console.log] w]
-    puts -nonewline $handle $output
-    close $handle
-    if {$status} {
-        lappend problems "$name failed, see $dir/console.log"
+    if {[catch {jobs::figures $results $name $dir} found]} {
+        lappend problems $found
         continue
     }
-    set found [measure::figures_of $output]
     set row [list $corner $idc]
     foreach figure $names {
         lappend row [format %.4g [dict get $found $figure]]

@@ -160,7 +160,10 @@ dc-current` measure the tail after a pulse and the largest DC input current
 on the transistors (`doc/limits_of_use.rst`). `make startup`, `make
 servo-rate` and `make dark-train` run the baseline servo from power-up, under
 10-pe events at 100 kHz and under dark current as 1-pe pulses
-(`doc/servo_runs.rst`).
+(`doc/servo_runs.rst`). Each of these targets and the model sweeps below first
+extracts the band-pass stage through signoff, and two extractions cannot run
+at once, so start them one after another (or run their scripts under
+`scripts/` directly once `make channel-extracted` has run).
 
 The behavioural model (`doc/model.rst`) has its own commands:
 
