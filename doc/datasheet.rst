@@ -328,9 +328,10 @@ other settings.
 .. include:: results/linearity.rst
 
 The held gain rises with the setting because the preamplifier's lag takes
-less of a longer pulse. At the 50 ns setting the model's INL is 0.007 to
-0.016% FS below the transistors' at every corner, because the transistors hold
-the smallest events a little higher than the model does. The INL of the
+less of a longer pulse. At the 50 ns setting and the linearity row's points
+the model's INL is 0.002 to 0.012% FS below the transistors' at every corner,
+because the transistors hold the smallest events a little higher than the
+model does. The INL of the
 transistors is also in the table of characteristics and in the INL plot
 below.
 

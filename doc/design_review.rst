@@ -360,7 +360,11 @@ cancellation of the next stage and stays open here.
        detector (model guide, section Static transfer).
      - ``make sweep-linearity``, the model's INL beside the transistors'
        linearity deck at every corner.
-     - @@N2
+     - Met: at the linearity row's points the model's INL at code 2 is
+       0.124, 0.106, 0.145, 0.206 and 0.108% FS at tt, ss_cold, ss_hot,
+       ff_hot and ff_cold, beside 0.132, 0.109, 0.150, 0.211 and 0.120% FS
+       on the transistors (``make sweep-linearity``). Model tests with known
+       curvatures cover the static transfer.
    * - N3
      - No pole-zero cancellation, so 10-pe events at 100 kHz at code 2 are
        held within 1% only about half the time (142 of 281, model, tt).

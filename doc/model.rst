@@ -78,14 +78,14 @@ Static transfer
 
 The held peak of the transistor channel bends upwards with the charge,
 because the gain of the chain rises with the level. Its INL at the 50 ns
-setting is 0.03 to 0.12% FS over the corners (linearity row). The parameter bench
+setting is 0.11 to 0.21% FS over the corners (linearity row). The parameter bench
 follows events of 1 to 50 pe through the channel in place
 (``model/decks/transfer.sp``) and prints how much each stage's gain at 50 pe
 exceeds its gain at 5 pe, with the INL at each node. A stage's gain is the
 peak excursion at its output over that at its input (csa_out per pe for the
 preamplifier).
 
-.. list-table:: Gain at 50 pe over 5 pe by stage, INL by node, and the fitted curves, code 2 (tclsh model/bench.tcl CORNER DIR, plain runs, transistors with the band-pass stage extracted)
+.. list-table:: Gain at 50 pe over 5 pe by stage, INL by node, and the fitted curves, code 2 (model bench of the signoff run, transistors with the band-pass stage extracted)
    :header-rows: 1
 
    * - Figure
@@ -95,75 +95,78 @@ preamplifier).
      - ff_hot
      - ff_cold
    * - Preamplifier (%)
-     - +0.02
-     - +0.03
-     - +0.25
+     - +0.05
+     - +0.06
+     - +0.14
+     - +0.07
      - +0.04
-     - +0.01
    * - Integrator, x over csa_out (%)
-     - 0.00
-     - +0.01
-     - +0.02
-     - +0.24
-     - 0.00
+     - -0.01
+     - -0.02
+     - -0.01
+     - +0.23
+     - -0.01
    * - Follower, fvf_out over x (%)
-     - +0.03
+     - +0.02
      - +0.01
-     - +0.09
-     - +0.04
-     - -0.11
+     - +0.07
+     - +0.01
+     - -0.10
    * - Band-pass stage, sh_out over fvf_out (%)
-     - +0.25
-     - +0.21
-     - +0.27
-     - +0.61
-     - +0.26
+     - +0.81
+     - +0.66
+     - +0.77
+     - +1.37
+     - +0.95
    * - INL at sh_out (% of its 50-pe excursion)
-     - 0.029
-     - 0.035
-     - 0.066
-     - 0.070
-     - 0.025
+     - 0.107
+     - 0.106
+     - 0.127
+     - 0.168
+     - 0.102
    * - INL at OUT (% FS)
-     - 0.062
-     - 0.052
-     - 0.098
-     - 0.118
-     - 0.032
+     - 0.132
+     - 0.109
+     - 0.149
+     - 0.211
+     - 0.120
    * - shaper_k2_per_v (1/V)
-     - 0.017
-     - 0.009
-     - 0.028
-     - 0.054
-     - 0.019
+     - 0.033
+     - 0.021
+     - 0.036
+     - 0.074
+     - 0.038
    * - shaper_k3_per_v2 (1/V2)
-     - -0.019
-     - -0.003
-     - -0.025
-     - -0.067
-     - -0.032
+     - -0.020
+     - -0.002
+     - -0.018
+     - -0.068
+     - -0.031
    * - pd_k2_per_v (1/V)
-     - 0.0033
-     - 0.0004
-     - 0.0035
-     - 0.0062
+     - 0.0031
+     - 0.0002
+     - 0.0034
+     - 0.0060
      - 0.0013
 
-The band-pass stage is the largest share at every corner. Its gain grows by
-0.2 to 0.6% over the range, as in its own step bench, where the extracted
-stage gains more with the level than its schematic does (band-pass stage
-guide, Block results). The peak detector then adds about as much again, so
-the INL at OUT is 1.3 to 2.1 times that at sh_out. Three smaller shares depend
-on the corner:
+The band-pass stage is the largest share at every corner, 0.7 to 1.4% over
+the range. Part of it is the stage's own (its step bench shows the extracted
+stage gaining more with the level than its schematic, band-pass stage guide,
+Block results). The rest is the shape of the pulse. The common-source input
+brings large events in a little faster (the walk row gives 1.6 to 2.0%), so
+they lose less to the shaper's ballistic deficit, and the ratio of the sh_out
+peak to the fvf_out peak reads that as gain. The folded cascode before it
+gave 0.2 to 0.6% here. The peak detector then adds to it, so the INL at OUT is
+1.0 to 1.3 times that at sh_out. Three smaller shares depend on the corner:
 
-- At ff_hot the integrator's gain grows by 0.24%. It grows as much at code 1
+- At ff_hot the integrator's gain grows by 0.23%. It grows as much at code 1
   and not at all at code 7, where every bit of the C1 bank is on (plain runs
-  at ff_hot with events of 5 to 50 pe), which points to the off plates of the
-  bank.
-- At ss_hot the preamplifier's step per pe grows by 0.25%.
+  at ff_hot with events of 5 to 50 pe, on the channel with the folded-cascode
+  preamplifier), which points to the off plates of the bank.
+- At ss_hot the preamplifier's step per pe grows by 0.14%.
 - The follower's gain falls again near 50 pe, where x comes near the lower
-  edge of its window. At ff_cold it falls by 0.11% and takes the INL at
-  fvf_out to 0.063%, which the band-pass stage partly makes up.
+  edge of its window. At ff_cold it falls by 0.10% and takes the INL at
+  fvf_out to 0.056%, which the band-pass stage partly makes up.
 
 The curvature is the circuit's and not the integration's. The same events at
 ff_hot with the time step held at 0.1 ns gave an INL at OUT of 0.120% against
@@ -181,7 +184,7 @@ The model stops short of the transistors in two places. Below 5 pe the step
 up to the pedestal softens in the transistors, so against the line through
 the larger events they hold a 1-pe event about 0.2 mV higher than the model
 does. That is the largest residual of their INL, or nearly so at ff_cold,
-and the model's INL at the 50 ns setting is 0.007 to 0.016% FS below theirs
+and the model's INL at the 50 ns setting is 0.002 to 0.012% FS below theirs
 at every corner (Fine linearity in the datasheet). And the curvature depends
 on the code. Plain runs at ff_hot with events of 5, 10, 25 and 50 pe gave
 shaper_k2_per_v of 0.076 at code 1 and 0.035 at code 7, against 0.054 at code

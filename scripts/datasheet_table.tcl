@@ -34,6 +34,9 @@ set labels {
     pm_pd            {Phase margin, peak detector}
     model_agreement  {Held amplitude, model against transistors, 25 pe}
     late_event       {1-pe event after 100 us of tracking}
+    dc_input         {Held-peak INL with 2 uA of DC input current}
+    dc_input_gain    {Held gain with 2 uA of DC input current}
+    pm_servo         {Phase margin, baseline servo, 0 and 2 uA, GAIN 0 and 1}
     tp_line_mismatch {Peaking-time line, 6 mismatch samples}
     function_mismatch {Held gain, 6 mismatch samples}
     pedestal_mean    {Pedestal at OUT against vcm_sh, mean of 6 samples}

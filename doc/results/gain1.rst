@@ -7,17 +7,17 @@
      - Held gain (mV/pe)
      - INL (% FS)
    * - tt
-     - 4.149
-     - 0.160
+     - 4.147
+     - 0.164
    * - ss_cold
-     - 3.944
-     - 0.121
+     - 3.942
+     - 0.123
    * - ss_hot
-     - 3.849
-     - 0.184
+     - 3.846
+     - 0.181
    * - ff_hot
-     - 4.273
-     - 0.287
+     - 4.269
+     - 0.293
    * - ff_cold
-     - 4.451
-     - 0.148
+     - 4.448
+     - 0.153

@@ -12,45 +12,45 @@
      - 150 ns
      - 175 ns
    * - tt
-     - 7.19 / 0.147
-     - 8.17 / 0.158
-     - 8.79 / 0.165
-     - 9.00 / 0.166
-     - 9.13 / 0.167
-     - 9.21 / 0.167
-     - 9.34 / 0.168
+     - 7.18 / 0.150
+     - 8.16 / 0.162
+     - 8.78 / 0.168
+     - 8.99 / 0.170
+     - 9.12 / 0.170
+     - 9.20 / 0.171
+     - 9.33 / 0.171
    * - ss_cold
-     - 7.23 / 0.112
-     - 7.77 / 0.119
-     - 8.15 / 0.124
-     - 8.24 / 0.124
-     - 8.29 / 0.124
-     - 8.32 / 0.124
-     - 8.40 / 0.125
+     - 7.22 / 0.114
+     - 7.77 / 0.121
+     - 8.15 / 0.126
+     - 8.24 / 0.127
+     - 8.28 / 0.127
+     - 8.32 / 0.127
+     - 8.39 / 0.127
    * - ss_hot
-     - 6.88 / 0.172
-     - 7.58 / 0.182
-     - 8.02 / 0.189
-     - 8.14 / 0.190
-     - 8.20 / 0.190
-     - 8.25 / 0.190
-     - 8.33 / 0.190
+     - 6.88 / 0.168
+     - 7.57 / 0.179
+     - 8.01 / 0.186
+     - 8.13 / 0.187
+     - 8.20 / 0.187
+     - 8.24 / 0.187
+     - 8.32 / 0.188
    * - ff_hot
-     - 6.92 / 0.270
-     - 8.36 / 0.286
-     - 9.30 / 0.290
-     - 9.69 / 0.290
-     - 9.95 / 0.289
-     - 10.12 / 0.289
-     - 10.34 / 0.287
+     - 6.91 / 0.274
+     - 8.35 / 0.291
+     - 9.29 / 0.296
+     - 9.68 / 0.296
+     - 9.93 / 0.295
+     - 10.11 / 0.295
+     - 10.32 / 0.294
    * - ff_cold
-     - 7.40 / 0.140
-     - 8.74 / 0.147
-     - 9.61 / 0.149
-     - 9.94 / 0.149
-     - 10.16 / 0.149
-     - 10.31 / 0.149
-     - 10.51 / 0.148
+     - 7.38 / 0.143
+     - 8.72 / 0.151
+     - 9.60 / 0.154
+     - 9.93 / 0.154
+     - 10.15 / 0.154
+     - 10.30 / 0.153
+     - 10.49 / 0.153
 
 .. list-table:: INL (% FS) and held gain (mV/pe) at 1, 2, 5, 10, 20, 30, 40 and 50 pe, 50 ns setting (make sweep-linearity: model in Verilator, transistors from sim/linearity.sp with the band-pass stage extracted)
    :header-rows: 1
@@ -61,27 +61,27 @@
      - Model gain
      - Transistors gain
    * - tt
-     - 0.122
-     - 0.130
-     - 8.16
-     - 8.12
+     - 0.124
+     - 0.132
+     - 8.15
+     - 8.11
    * - ss_cold
-     - 0.105
-     - 0.107
-     - 7.77
-     - 7.73
+     - 0.106
+     - 0.109
+     - 7.76
+     - 7.72
    * - ss_hot
      - 0.145
-     - 0.150
-     - 7.57
-     - 7.52
+     - 0.149
+     - 7.56
+     - 7.51
    * - ff_hot
-     - 0.203
-     - 0.207
-     - 8.35
-     - 8.38
+     - 0.206
+     - 0.211
+     - 8.34
+     - 8.37
    * - ff_cold
-     - 0.104
-     - 0.117
-     - 8.73
-     - 8.73
+     - 0.108
+     - 0.120
+     - 8.72
+     - 8.72
