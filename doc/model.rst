@@ -327,10 +327,11 @@ The servo's figures from the same run:
      - 4.8
      - 14.3
 
-The model's servo leaves 1.03 mV at csa_out 25 us after a 10-pe event at tt,
-0.81 mV after 50 us and 0.29 mV after 100 us, against 1.16, 0.82 and 0.26 mV on
-the transistors (``sim/servo_tail.sp``, plain run, band-pass stage extracted;
-the model run used the parameters of a plain bench run at tt).
+The model's servo leaves 1.04 mV at csa_out 25 us after a 10-pe event at tt,
+0.80 mV after 50 us and 0.27 mV after 100 us. The transistors leave at most
+1.17 mV, 0.81 mV after 50 us and 0.24 mV after 100 us (``sim/servo_tail.sp``,
+plain run, band-pass stage extracted; the model ran on the parameters of the
+signoff run's model bench at tt).
 
 Running it
 ----------

@@ -208,3 +208,9 @@ and +6 mV from 100 us on. Read the mean of csa_out above as one sample of a
 slowly moving level. The held event is one sample as well. It reads 0.28%
 low, well inside the spread that 11.5 mV rms at sh_out gives a single event
 (3% of its height).
+
+The behavioural model repeats this case at every corner for 3 ms of pulses
+after 3 ms with DC, with one pulse in five doubled by crosstalk, and with a
+servo that follows the mean of csa_out instead, for comparison (``make
+sweep-darkcount``). Its figures agree with this run at ss_cold (mean 49 mV
+below, 30 mV rms), and they are in the datasheet, section Dark current.
