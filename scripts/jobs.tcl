@@ -11,7 +11,19 @@ namespace eval jobs {
 # run every job {name deck corner run_dir} through run_deck.tcl with the extracted view,
 # at most most_at_once together: {name {status output seconds} ...}
 proc jobs::run_all {job_list most_at_once} {
-    variable queue $job_list
+    variable here
+    set commands {}
+    foreach job $job_list {
+        lassign $job name deck corner run_dir
+        lappend commands $name [list tclsh [file join $here run_deck.tcl] $deck $corner $run_dir extracted]
+    }
+    return [run_commands $commands $most_at_once]
+}
+
+# run every command of {name command ...}, at most most_at_once together:
+# {name {status output seconds} ...}
+proc jobs::run_commands {commands most_at_once} {
+    variable queue $commands
     variable results [dict create]
     variable running 0
     variable limit $most_at_once
@@ -27,13 +39,10 @@ proc jobs::launch {} {
     variable running
     variable limit
     variable started
-    variable here
     while {$running < $limit && [llength $queue] > 0} {
-        set queue [lassign $queue job]
-        lassign $job name deck corner run_dir
+        set queue [lassign $queue name command]
         incr running
         puts "start $name"
-        set command [list tclsh [file join $here run_deck.tcl] $deck $corner $run_dir extracted]
         set pipe [open |[concat $command [list 2>@1]] r]
         fconfigure $pipe -blocking 0
         dict set started $name [clock milliseconds]

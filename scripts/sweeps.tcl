@@ -4,55 +4,32 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model runner.tcl]
 source [file join $root sim measure.tcl]
+source [file join $root scripts jobs.tcl]
 
 set corners {tt ss_cold ss_hot ff_hot ff_cold}
 set codes {1 2 3 4 5 6 7}
 set work [file join $root build sweeps]
 set results [file join $root doc results]
 
-# run {name command ...} with at most jobs_at_once of them at a time: {name log ...}
+# run {name command ...} with at most jobs_at_once of them at a time: {name log ...};
+# a failed command's log is printed and the sweep stops
 proc run_jobs {commands} {
-    global jobs_at_once jobs
-    set jobs(running) 0
-    set jobs(failed) {}
+    global jobs_at_once
+    set results [jobs::run_commands $commands $jobs_at_once]
     set logs [dict create]
-    set queue $commands
-    while {[llength $queue] || $jobs(running)} {
-        while {[llength $queue] && $jobs(running) < $jobs_at_once} {
-            set queue [lassign $queue name command]
-            puts "sweeps: starting $name"
-            set channel [open |[concat $command {2>@1}]]
-            fconfigure $channel -blocking 0
-            set jobs(log,$name) ""
-            fileevent $channel readable [list job_output $channel $name]
-            incr jobs(running)
-        }
-        vwait jobs(running)
-    }
+    set failed {}
     foreach {name command} $commands {
-        dict set logs $name $jobs(log,$name)
-        if {$name in $jobs(failed)} {
-            puts $jobs(log,$name)
+        lassign [dict get $results $name] status log
+        dict set logs $name $log
+        if {$status} {
+            puts $log
+            lappend failed $name
         }
     }
-    if {[llength $jobs(failed)]} {
-        error "failed: [join $jobs(failed) {, }]"
+    if {[llength $failed]} {
+        error "failed: [join $failed {, }]"
     }
     return $logs
-}
-
-proc job_output {channel name} {
-    global jobs
-    append jobs(log,$name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel}]} {
-        lappend jobs(failed) $name
-    }
-    puts "sweeps: $name done"
-    incr jobs(running) -1
 }
 
 # parameters of every corner from its block benches, and for the linearity sweep the
@@ -378,12 +355,7 @@ proc darkcount {paths executable} {
                 }
             }
             close $handle
-            set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-            set square 0.0
-            foreach value $values {
-                set square [expr {$square + ($value - $mean) ** 2}]
-            }
-            set rms [expr {sqrt($square / [llength $values])}]
+            lassign [measure::mean_rms $values] mean rms
             set top [tcl::mathfunc::max {*}$values]
             set lowest [tcl::mathfunc::min {*}$values]
 
@@ -398,12 +370,7 @@ proc darkcount {paths executable} {
                     incr clipped
                 }
             }
-            set error_mean [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
-            set square 0.0
-            foreach error $errors {
-                set square [expr {$square + ($error - $error_mean) ** 2}]
-            }
-            set error_rms [expr {sqrt($square / [llength $errors])}]
+            lassign [measure::mean_rms $errors] error_mean error_rms
 
             # room left below the lowest csa_out for the follower, as an excursion of csa_out
             set room [expr {($lowest - $fvf_low) * 1000}]

@@ -315,6 +315,17 @@ proc measure::window_stats {times values from to} {
     return [list $mean [expr {sqrt(max($variance, 0.0))}] $top $bottom]
 }
 
+# mean and rms about it of equally weighted values, every one required: {mean rms}
+proc measure::mean_rms {values} {
+    check_pairs $values $values 1
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set square 0.0
+    foreach value $values {
+        set square [expr {$square + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($square / [llength $values])}]]
+}
+
 # from the first crossing of share x height to the peak
 proc measure::peaking_time {times values from baseline {share 0.01}} {
     lassign [pulse_peak $times $values $from $baseline] t_peak height

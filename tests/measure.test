@@ -521,6 +521,30 @@ test window-stats-empty {a window with no sample fails} -body {
     measure::window_stats {0 1 2} {0 1 2} 3 4
 } -returnCodes error -match glob -result {no sample between 3 and 4}
 
+# mean and rms of equally weighted values
+test mean-rms-known {1 to 5 have a mean of 3 and an rms about it of sqrt(2)} -body {
+    lassign [measure::mean_rms {1 2 3 4 5}] mean rms
+    list [near $mean 3.0 1e-12] [near $rms [expr {sqrt(2)}] 1e-12]
+} -result {1 1}
+
+test mean-rms-sign {a negative offset stays negative, the spread does not change} -body {
+    lassign [measure::mean_rms {-0.2 -0.4}] mean rms
+    list [near $mean -0.3 1e-12] [near $rms 0.1 1e-12]
+} -result {1 1}
+
+test mean-rms-integers {whole numbers give a fractional mean} -body {
+    lassign [measure::mean_rms {1 2}] mean rms
+    list [near $mean 1.5 1e-12] [near $rms 0.5 1e-12]
+} -result {1 1}
+
+test mean-rms-empty {no value fails} -body {
+    measure::mean_rms {}
+} -returnCodes error -match glob -result {need at least 1 points*}
+
+test mean-rms-garbled {a value that is not a number fails} -body {
+    measure::mean_rms {0.1 nan 0.3}
+} -returnCodes error -match glob -result {'nan' is not a number}
+
 # figures printed in a log
 test figures-of-known {name = value lines, other lines skipped} -body {
     measure::figures_of "running\nheld = 0.25\n  gain_mv_pe = 7.87 \nnote: x = y z\n"
