@@ -69,11 +69,11 @@ C {devices/lab_pin.sym} 20 550 0 1 {name=l_MP6_D sig_type=std_logic lab=vcm_sh}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l_MP6_B sig_type=std_logic lab=vdd}
 T {10 uA into the vcm_sh resistor} 40 560 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 520 0 0 {name=MN2 W=1 L=3.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 490 0 1 {name=l_MN2_D sig_type=std_logic lab=vref_csa}
+C {devices/lab_pin.sym} 440 490 0 1 {name=l_MN2_D sig_type=std_logic lab=vref_in}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l_MN2_G sig_type=std_logic lab=vref_csa}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l_MN2_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l_MN2_B sig_type=std_logic lab=vss}
-T {deep strong inversion near the zero-TC point, 1.04 to 1.16 V over corners, inside the fvf window} 460 560 0 0 0.18 0.18 {}
+T {deep strong inversion near the zero-TC point, 1.04 to 1.16 V over corners, inside the fvf window; gate on vref_csa, so RREF does not move it} 460 560 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 840 520 0 0 {name=MR1 W=0.69 L=52.5 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 840 490 0 1 {name=l_MR1_P sig_type=std_logic lab=vcm_sh}
 C {devices/lab_pin.sym} 840 550 0 1 {name=l_MR1_M sig_type=std_logic lab=vss}
@@ -85,6 +85,7 @@ C {devices/opin.sym} -300 80 0 0 {name=p3 lab=ib_fvf}
 C {devices/opin.sym} -300 120 0 0 {name=p4 lab=ib_bp}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=ib_pd}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=vref_csa}
+C {devices/opin.sym} -300 220 0 0 {name=p11 lab=vref_in}
 C {devices/opin.sym} -300 240 0 0 {name=p7 lab=vcm_sh}
 C {devices/opin.sym} -300 280 0 0 {name=p10 lab=ib_srv}
 C {devices/iopin.sym} -300 320 0 0 {name=p8 lab=vdd}
@@ -96,3 +97,8 @@ C {devices/lab_pin.sym} 440 780 0 0 {name=l_MP7_G sig_type=std_logic lab=pmirf}
 C {devices/lab_pin.sym} 480 810 0 1 {name=l_MP7_D sig_type=std_logic lab=ib_srv}
 C {devices/lab_pin.sym} 480 780 0 1 {name=l_MP7_B sig_type=std_logic lab=vdd}
 T {10 uA to the baseline servo} 500 820 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 880 780 0 0 {name=RREF W=0.69 L=10.35 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 880 750 0 1 {name=l_RREF_P sig_type=std_logic lab=vref_csa}
+C {devices/lab_pin.sym} 880 810 0 1 {name=l_RREF_M sig_type=std_logic lab=vref_in}
+C {devices/lab_pin.sym} 860 780 0 0 {name=l_RREF_B sig_type=std_logic lab=vss}
+T {5 kOhm, IN's reference 50 mV under vref_csa; the same res_high_po as Rf, so the servo's standing sink is about 0.33 uA at every corner} 920 820 0 0 0.18 0.18 {}

@@ -22,7 +22,7 @@ Vbias_fvf bias_fvf 0 0.7
 Vbias_bp bias_bp 0 0.7
 Vbias_pd bias_pd 0 0.7
 Vbias_srv bias_srv 0 0.7
-xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vcm_sh bias_srv vdd 0 bias
+xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vref_in vcm_sh bias_srv vdd 0 bias
 
 * sipm, no pulse
 Cd sipm 0 320p
@@ -37,7 +37,7 @@ Vi inm fb dc 0 ac 1
 Ii 0 inm dc 0 ac 0
 
 * dut
-xpreamp fb inm out gain ib_pre vdd 0 preamp
+xpreamp fb inm out vref_in gain ib_pre vdd 0 vbp vbp preamp
 xservo out vref_csa fb servo_gate servo_hold ib_srv vdd 0 servo
 
 * servo closed at DC and its gate held for AC, so that the break at inm

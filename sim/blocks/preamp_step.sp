@@ -9,13 +9,13 @@ preamp charge step and output range
 .option reltol=1e-5 abstol=1e-13 vntol=1e-8
 
 * parameters
-.param npe=1 tq=100n
+.param npe=1 tq=100n gain_level=0
 
 * force
 Vdd vdd 0 {vdd}
 Iib_preamp vdd ib_pre dc 10u
 Iib_servo vdd ib_srv dc 10u
-Vgain gain_src 0 0
+Vgain gain_src 0 {vdd*gain_level}
 Rgain gain_src gain 1k
 
 * vref_csa from the bias block, its current outputs held at 0.7 V
@@ -25,7 +25,7 @@ Vbias_fvf bias_fvf 0 0.7
 Vbias_bp bias_bp 0 0.7
 Vbias_pd bias_pd 0 0.7
 Vbias_srv bias_srv 0 0.7
-xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vcm_sh bias_srv vdd 0 bias
+xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vref_in vcm_sh bias_srv vdd 0 bias
 
 * sipm, npe photoelectrons of 160 fC
 Irise cath sipm EXP(0 {npe*160u} {tq} 1n 1 1)
@@ -39,15 +39,18 @@ XR1 out x 0 sky130_fd_pr__res_high_po W=0.69 L=44.3
 XC1 x 0 sky130_fd_pr__cap_mim_m3_1 W=7.55 L=7.55 MF=49 m=49
 
 * dut
-xpreamp in in out gain ib_pre vdd 0 preamp
+xpreamp in in out vref_in gain ib_pre vdd 0 vbp vbp preamp
 xservo out vref_csa in servo_gate servo_gate ib_srv vdd 0 servo
 
 * probe
 .save v(out) v(in) v(vref_csa)
+.save @m.xpreamp.xm5.msky130_fd_pr__pfet_01v8[id] @m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[id]
 .save @m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xpreamp.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vds] @m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
@@ -99,15 +102,21 @@ set t_half_50 = "$&t_half"
 set out_low_50 = "$&out_low"
 set in_step_50 = "$&in_peak - $&in_base"
 
+* smallest folded branch current over the event
+let branch_50 = min(minimum(abs(@m.xpreamp.xm5.msky130_fd_pr__pfet_01v8[id])), minimum(abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[id])))
+set branch_50 = "$&branch_50"
+
 * smallest VDS - VDSAT over the event
 let sat_m1 = minimum(abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_m2 = minimum(abs(@m.xpreamp.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm2.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m3 = minimum(abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_m4 = minimum(abs(@m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[vdsat]))
-compose sat_50_all values $&sat_m1 $&sat_m2 $&sat_m3 $&sat_m4
+let sat_m6 = minimum(abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_m8 = minimum(abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m10 = minimum(abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m11 = minimum(abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vdsat]))
+compose sat_50_all values $&sat_m1 $&sat_m3 $&sat_m6 $&sat_m8 $&sat_m10 $&sat_m11
 let sat_50_mv = minimum(sat_50_all) * 1e3
 set sat_50 = "$&sat_50_mv"
-echo "  margins at 50 pe, m1 m2 m3 m4: $&sat_50_all"
+echo "  margins at 50 pe, m1 m3 m6 m8 m10 m11: $&sat_50_all"
 
 * range ends, sized from the 1 pe step to pass vref - 0.33 V and vref + 50 mV
 let npe_low = ceil(($base_1 + 0.34) / $step_1)
@@ -122,15 +131,17 @@ meas tran low_end min out_ref
 
 * smallest VDS - VDSAT over the event
 let sat_m1 = minimum(abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_m2 = minimum(abs(@m.xpreamp.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm2.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m3 = minimum(abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_m4 = minimum(abs(@m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[vdsat]))
-compose sat_low_all values $&sat_m1 $&sat_m2 $&sat_m3 $&sat_m4
+let sat_m6 = minimum(abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_m8 = minimum(abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m10 = minimum(abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m11 = minimum(abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vdsat]))
+compose sat_low_all values $&sat_m1 $&sat_m3 $&sat_m6 $&sat_m8 $&sat_m10 $&sat_m11
 let sat_low_mv = minimum(sat_low_all) * 1e3
 let swing = low_end
 set swing_low = "$&swing"
 set sat_low = "$&sat_low_mv"
-echo "  margins at the low end, m1 m2 m3 m4: $&sat_low_all"
+echo "  margins at the low end, m1 m3 m6 m8 m10 m11: $&sat_low_all"
 
 echo "preamp_step: $npe_high pe"
 alterparam npe = $npe_high
@@ -141,15 +152,26 @@ meas tran high_end max out_ref
 
 * smallest VDS - VDSAT over the event
 let sat_m1 = minimum(abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_m2 = minimum(abs(@m.xpreamp.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm2.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m3 = minimum(abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_m4 = minimum(abs(@m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[vdsat]))
-compose sat_high_all values $&sat_m1 $&sat_m2 $&sat_m3 $&sat_m4
+let sat_m6 = minimum(abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_m8 = minimum(abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m10 = minimum(abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m11 = minimum(abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vdsat]))
+compose sat_high_all values $&sat_m1 $&sat_m3 $&sat_m6 $&sat_m8 $&sat_m10 $&sat_m11
 let sat_high_mv = minimum(sat_high_all) * 1e3
 let swing = high_end
 set swing_high = "$&swing"
 set sat_high = "$&sat_high_mv"
-echo "  margins at the high end, m1 m2 m3 m4: $&sat_high_all"
+echo "  margins at the high end, m1 m3 m6 m8 m10 m11: $&sat_high_all"
+
+* 100 pe in the 100-pe range
+echo "preamp_step: 100 pe, gain high"
+alterparam gain_level = 1
+alterparam npe = 100
+reset
+tran 0.05n 500n 0 0.05n
+let branch_100 = min(minimum(abs(@m.xpreamp.xm5.msky130_fd_pr__pfet_01v8[id])), minimum(abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[id])))
+set branch_100 = "$&branch_100"
 
 * figures
 let step_1pe_mv = ($step_1) * 1e3
@@ -166,7 +188,9 @@ let sat_low_mv = $sat_low
 let swing_high_v = $swing_high
 let sat_high_mv = $sat_high
 let jump_5ns_pct = $jump_1 * 100
-print jump_5ns_pct
+let branch_min_50pe_ua = $branch_50 * 1e6
+let branch_min_100pe_gain1_ua = $branch_100 * 1e6
+print jump_5ns_pct branch_min_50pe_ua branch_min_100pe_gain1_ua
 print step_1pe_mv step_50pe_mv lin_err_pct lag_50_ns vout_base_v base_ref_mv out_low_50_v in_step_50_mv sat_50_mv
 print swing_low_v sat_low_mv swing_high_v sat_high_mv
 .endc

@@ -22,7 +22,7 @@ Vbias_fvf bias_fvf 0 0.7
 Vbias_bp bias_bp 0 0.7
 Vbias_pd bias_pd 0 0.7
 Vbias_srv bias_srv 0 0.7
-xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vcm_sh bias_srv vdd 0 bias
+xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vref_in vcm_sh bias_srv vdd 0 bias
 
 * sipm, no pulse
 Cd sipm 0 320p
@@ -37,7 +37,7 @@ XC1 x 0 sky130_fd_pr__cap_mim_m3_1 W=7.55 L=7.55 MF=49 m=49
 Bservo_supply vdd_servo 0 v = v(vdd) + {quiet} * ({vdd} - v(vdd))
 
 * dut
-xpreamp in in out gain ib_pre vdd 0 preamp
+xpreamp in in out vref_in gain ib_pre vdd 0 vbp vbp preamp
 xservo out vref_csa in servo_gate servo_gate ib_srv vdd_servo 0 servo
 
 * probe

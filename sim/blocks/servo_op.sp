@@ -22,7 +22,7 @@ Vbias_fvf bias_fvf 0 0.7
 Vbias_bp bias_bp 0 0.7
 Vbias_pd bias_pd 0 0.7
 Vbias_srv bias_srv 0 0.7
-xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vcm_sh bias_srv vdd 0 bias
+xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vref_in vcm_sh bias_srv vdd 0 bias
 
 * sipm with a DC current into IN, in the signal's direction
 Cd sipm 0 320p
@@ -38,7 +38,7 @@ Vforce force 0 dc 0 pwl(0 0 10u 0 11u 1)
 Bsense sense 0 v = v(out) + v(force) * (v(vref_csa) + 0.3 - v(out))
 
 * dut
-xpreamp in in out gain ib_pre vdd 0 preamp
+xpreamp in in out vref_in gain ib_pre vdd 0 vbp vbp preamp
 Vmeter_sink in sink 0
 xservo sense vref_csa sink servo_gate servo_gate ib_srv vdd 0 servo
 
