@@ -107,6 +107,21 @@ proc bench_linearity {dir} {
     measure::figure inl_pct [measure::inl_pct $charges $heights]
 }
 
+# the 100-pe range: held INL and the walk of sh_out between its ends
+proc bench_gain1 {dir} {
+    set charges {2 5 10 20 40 60 80 100}
+    set heights [held_heights $dir $charges]
+    lassign [measure::line_fit $charges $heights] slope
+    measure::figure gain_mv_pe [expr {$slope * 1000}]
+    measure::figure inl_gain1_pct [measure::inl_pct $charges $heights]
+
+    set small [peaking_ns $dir sh_pe2.txt]
+    set large [peaking_ns $dir sh_pe100.txt]
+    measure::figure tp_2pe_ns $small
+    measure::figure tp_100pe_ns $large
+    measure::figure walk_gain1_pct [expr {abs($large - $small) / $small * 100}]
+}
+
 # undershoot and recovery after a 50-pe event. Recovery is judged within 1 mV
 # of the baseline before the event, and sh_out must stay there for at least its
 # last 5 us. The run with no event must hold its baseline within half that band.

@@ -183,4 +183,105 @@ test bandpass-missing-code {a code with no tables fails} -setup {
     bench_bandpass_loop_output $dir
 } -returnCodes error -match glob -result {no table*v_code5.txt}
 
+# held values on 4 mV/pe over a 0.2 V pedestal, each charge with its own offset, and the
+# two sh_out pulses of the 100-pe range
+proc write_gain1 {dir offsets small_tau large_tau} {
+    set lines [list "held_pe0 = 0.2"]
+    foreach charge {2 5 10 20 40 60 80 100} offset $offsets {
+        lappend lines "held_pe$charge = [expr {0.2 + 0.004 * $charge + $offset}]"
+    }
+    write_file [file join $dir run.log] [join $lines \n]\n
+    write_pulse [file join $dir sh_pe2.txt] $small_tau
+    write_pulse [file join $dir sh_pe100.txt] $large_tau
+}
+
+proc bench_gain1_output {dir} {
+    captured [list bench_gain1 $dir]
+}
+
+# a 2 mV parabolic bow at 50 pe, zero at both ends
+set bow [lmap charge {2 5 10 20 40 60 80 100} {expr {0.002 * $charge * (100 - $charge) / 2500.0}}]
+set straight {0 0 0 0 0 0 0 0}
+
+set gain1_dir [makeDirectory gain1]
+
+# Against the least-squares line the bow leaves its largest residual at 100 pe,
+# 1.121 mV of the 0.4 V height there.
+test gain1-inl-bow {INL of a bowed transfer, worst at 100 pe} -setup {
+    write_gain1 $gain1_dir $bow 50e-9 50e-9
+} -body {
+    set printed [bench_gain1_output $gain1_dir]
+    list [near [printed_figure $printed inl_gain1_pct] 0.2803 0.002] \
+        [near [printed_figure $printed gain_mv_pe] 4.0027 0.0005]
+} -result {1 1}
+
+# one point 3 mV high at 5 pe leaves its largest residual there, 2.249 mV
+test gain1-inl-early {INL of a transfer with its worst point at 5 pe} -setup {
+    write_gain1 $gain1_dir {0 0.003 0 0 0 0 0 0} 50e-9 50e-9
+} -body {
+    set printed [bench_gain1_output $gain1_dir]
+    list [near [printed_figure $printed inl_gain1_pct] 0.5623 0.002] \
+        [near [printed_figure $printed walk_gain1_pct] 0 0.01]
+} -result {1 1}
+
+test gain1-walk-longer {the 100-pe pulse peaks 4% later than the 2-pe one} -setup {
+    write_gain1 $gain1_dir $straight 50e-9 52e-9
+} -body {
+    set printed [bench_gain1_output $gain1_dir]
+    list [near [printed_figure $printed walk_gain1_pct] 4.0 0.02] \
+        [near [printed_figure $printed tp_2pe_ns] [expr {(2 - 0.076444) * 50}] 0.05] \
+        [near [printed_figure $printed tp_100pe_ns] [expr {(2 - 0.076444) * 52}] 0.05] \
+        [near [printed_figure $printed inl_gain1_pct] 0 1e-6]
+} -result {1 1 1 1}
+
+# shorter at 100 pe, so the 2 ns shift is a share of the 52 ns 2-pe time
+test gain1-walk-shorter {the 100-pe pulse peaks earlier than the 2-pe one} -setup {
+    write_gain1 $gain1_dir $straight 52e-9 50e-9
+} -body {
+    near [printed_figure [bench_gain1_output $gain1_dir] walk_gain1_pct] 3.846 0.02
+} -result 1
+
+test gain1-missing-held {a run log without the 60-pe value fails} -setup {
+    write_gain1 $gain1_dir $bow 50e-9 52e-9
+    set handle [open [file join $gain1_dir run.log]]
+    set log [read $handle]
+    close $handle
+    regsub -line {^held_pe60 = .*\n} $log {} log
+    write_file [file join $gain1_dir run.log] $log
+} -body {
+    bench_gain1_output $gain1_dir
+} -returnCodes error -match glob -result {run.log has no held_pe60}
+
+test gain1-unmeasured {a held value left at its sentinel fails} -setup {
+    write_gain1 $gain1_dir $straight 50e-9 52e-9
+    write_file [file join $gain1_dir run.log] \
+        "held_pe0 = 0.2\nheld_pe2 = 0.208\nheld_pe5 = 0.22\nheld_pe10 = 0.24\nheld_pe20 = 0.28\nheld_pe40 = 0.36\nheld_pe60 = 0.44\nheld_pe80 = 0.52\nheld_pe100 = -1\n"
+} -body {
+    bench_gain1_output $gain1_dir
+} -returnCodes error -match glob -result {*100 pe was not measured*}
+
+test gain1-garbled-held {a held value that is not a number fails} -setup {
+    write_gain1 $gain1_dir $straight 50e-9 52e-9
+    write_file [file join $gain1_dir run.log] \
+        "held_pe0 = 0.2\nheld_pe2 = 0.208\nheld_pe5 = 0.22\nheld_pe10 = 0.24\nheld_pe20 = 0.28\nheld_pe40 = 0.36\nheld_pe60 = 0.44\nheld_pe80 = nan\nheld_pe100 = 0.6\n"
+} -body {
+    bench_gain1_output $gain1_dir
+} -returnCodes error -match glob -result {held_pe80 in run.log is 'nan'}
+
+test gain1-missing-table {a run without the 100-pe table fails} -setup {
+    write_gain1 $gain1_dir $straight 50e-9 52e-9
+    file delete [file join $gain1_dir sh_pe100.txt]
+} -body {
+    bench_gain1_output $gain1_dir
+} -returnCodes error -match glob -result {no table*sh_pe100.txt}
+
+test gain1-garbled-table {a 2-pe table with a field that is not a number fails} -setup {
+    write_gain1 $gain1_dir $straight 50e-9 52e-9
+    set handle [open [file join $gain1_dir sh_pe2.txt] a]
+    puts $handle "2.0005e-06 nan"
+    close $handle
+} -body {
+    bench_gain1_output $gain1_dir
+} -returnCodes error -match glob -result {*sh_pe2.txt line *: 'nan' is not a number}
+
 cleanupTests
