@@ -8,7 +8,7 @@ set joined {
     bias       {ibias ibias ib_pre ib_pre ib_fvf ib_fvf ib_bp ib_bp ib_pd ib_pd ib_srv ib_srv
                 vref_csa vref_csa vref_in vref_in vcm_sh vcm_sh vdd vdd vss vss}
     preamp     {fb in inm in out csa_out vref vref_in gain gain ib ib_pre vdd vdd vss vss
-                vbp replica vbg replica}
+                dbd recycle dbg recycle}
     servo      {sense csa_out ref vref_csa sink in hold servo_gate gate servo_gate ib ib_srv
                 vdd vdd vss vss}
     integrator {in csa_out out x tau0 tau0 tau1 tau1 tau2 tau2 vdd vdd vss vss}
@@ -21,7 +21,7 @@ set joined {
 # the same with every loop open at its own pair of ports
 set opened [dict replace $joined \
     preamp   {fb in inm inm out csa_out vref vref_in gain gain ib ib_pre vdd vdd vss vss
-              vbp replica_drain vbg replica_gate} \
+              dbd recycle_drain dbg recycle_gate} \
     servo    {sense csa_out ref vref_csa sink in hold servo_hold gate servo_gate ib ib_srv
               vdd vdd vss vss} \
     fvf      {in x out fvf_out drain fvf_drain gate fvf_gate ib ib_fvf vdd vdd vss vss} \
@@ -30,7 +30,7 @@ set opened [dict replace $joined \
     peak_det {in sh_out fbn fbn out out hold hold reset reset ib ib_pd vdd vdd vss vss}]
 
 set pins {in out tau0 tau1 tau2 gain hold reset ibias vdd vss}
-set loop_pins {inm fvf_gate fvf_drain vn vsum fbn servo_gate servo_hold replica_gate replica_drain}
+set loop_pins {inm fvf_gate fvf_drain vn vsum fbn servo_gate servo_hold recycle_gate recycle_drain}
 
 proc read_block {path name} {
     set handle [open $path]

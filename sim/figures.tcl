@@ -369,7 +369,7 @@ proc bench_noise {dir} {
 }
 
 proc bench_stability {dir} {
-    foreach {figure name} {pm_csa_deg csa pm_replica_deg replica pm_fvf_deg fvf pm_shaper_25_deg shaper1 pm_shaper_175_deg shaper7} {
+    foreach {figure name} {pm_csa_deg csa pm_recycle_deg recycle pm_fvf_deg fvf pm_shaper_25_deg shaper1 pm_shaper_175_deg shaper7} {
         lassign [loop_margin $dir $name] margin crossing
         measure::figure $figure $margin
         measure::figure [string map {_deg _hz} $figure] $crossing

@@ -16,7 +16,7 @@ Vmeter_fvf vdd vdd_fvf 0
 Vmeter_bandpass vdd vdd_bandpass 0
 Vmeter_peak_det vdd vdd_peak_det 0
 xbias ibias ib_pre ib_fvf ib_bp ib_pd vref_csa vref_in vcm_sh ib_srv vdd_bias 0 bias
-xpreamp in in csa_out vref_in gain ib_pre vdd_preamp 0 vbp vbp preamp
+xpreamp in in csa_out vref_in gain ib_pre vdd_preamp 0 diode diode preamp
 xservo csa_out vref_csa in servo_gate servo_gate ib_srv vdd_servo 0 servo
 xintegrator csa_out x tau0 tau1 tau2 vdd_integrator 0 integrator
 xfvf x fvf_out fvf_drain fvf_drain ib_fvf vdd_fvf 0 fvf

@@ -9,7 +9,7 @@ stability: loop gain of every feedback loop at its own port pair
 
 * dut
 xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 inm fvf_gate fvf_drain vn vsum fbn servo_gate servo_hold
-+ replica_gate replica_drain noonshaper_loops
++ recycle_gate recycle_drain noonshaper_loops
 
 * baseline servo: closed at DC, its gate held for AC, so that the preamplifier's
 * break does not also cross the servo's path from csa_out to IN. The servo
@@ -26,8 +26,8 @@ Vbp vn vsum dc 0 ac 0
 Ibp 0 vn dc 0 ac 0
 Vpd fbn out dc 0 ac 0
 Ipd 0 fbn dc 0 ac 0
-Vrep replica_gate replica_drain dc 0 ac 0
-Irep 0 replica_gate dc 0 ac 0
+Vrep recycle_gate recycle_drain dc 0 ac 0
+Irep 0 recycle_gate dc 0 ac 0
 
 * current drawn from OUT so that the charging device conducts
 Idraw out 0 dc 0.5u
@@ -48,14 +48,14 @@ ac dec 20 100 10g
 wrdata i_csa.txt i(vcsa)
 alter icsa acmag=0
 
-* replica leg that biases the preamplifier's PMOS sources
+* cascoded PMOS diode of the preamplifier's recycling mirror
 alter vrep acmag=1
 ac dec 20 100 10g
-wrdata v_replica.txt v(replica_gate) v(replica_drain)
+wrdata v_recycle.txt v(recycle_gate) v(recycle_drain)
 alter vrep acmag=0
 alter irep acmag=1
 ac dec 20 100 10g
-wrdata i_replica.txt i(vrep)
+wrdata i_recycle.txt i(vrep)
 alter irep acmag=0
 
 * flipped-voltage follower with the band-pass input as its load

@@ -15,12 +15,12 @@ Vsense sense sipm 0
 
 * dut, every loop closed
 xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 inm fvf_gate fvf_drain vn vsum fbn servo_gate servo_hold
-+ replica_gate replica_drain noonshaper_loops
++ recycle_gate recycle_drain noonshaper_loops
 Vcsa inm in 0
 Vfvf fvf_gate fvf_drain 0
 Vbp vn vsum 0
 Vpd fbn out 0
-Vrep replica_gate replica_drain 0
+Vrep recycle_gate recycle_drain 0
 
 * The servo is closed at DC and its gate held for AC and for the slow ramp, so that
 * these runs see the preamplifier alone. The servo's own deck gives its figures.

@@ -37,7 +37,7 @@ Vi inm fb dc 0 ac 1
 Ii 0 inm dc 0 ac 0
 
 * dut
-xpreamp fb inm out vref_in gain ib_pre vdd 0 vbp vbp preamp
+xpreamp fb inm out vref_in gain ib_pre vdd 0 diode diode preamp
 xservo out vref_csa fb servo_gate servo_hold ib_srv vdd 0 servo
 
 * servo closed at DC and its gate held for AC, so that the break at inm

@@ -37,7 +37,7 @@ XR1 out x 0 sky130_fd_pr__res_high_po W=0.69 L=44.3
 XC1 x 0 sky130_fd_pr__cap_mim_m3_1 W=7.55 L=7.55 MF=49 m=49
 
 * dut
-xpreamp in in out vref_in gain ib_pre vdd 0 vbp vbp preamp
+xpreamp in in out vref_in gain ib_pre vdd 0 diode diode preamp
 xservo out vref_csa in servo_gate servo_gate ib_srv vdd 0 servo
 
 .control
@@ -46,21 +46,27 @@ echo "preamp_noise: output noise density"
 noise v(out) Iin dec 20 100k 20meg 1
 setplot noise1
 
-* input pair, sources, cascodes, mirror and tail
-let input = v(onoise.m.xpreamp.xm1.msky130_fd_pr__nfet_01v8)^2 + v(onoise.m.xpreamp.xm2.msky130_fd_pr__nfet_01v8)^2
-let source = v(onoise.m.xpreamp.xm3.msky130_fd_pr__pfet_01v8)^2 + v(onoise.m.xpreamp.xm4.msky130_fd_pr__pfet_01v8)^2
+* input quarters, recycling mirrors, cascodes, output mirror and tail
+let input = 0 * onoise_spectrum
+foreach device xm1 xm1a xm2 xm2a
+  let input = input + v(onoise.m.xpreamp.{$device}.msky130_fd_pr__nfet_01v8)^2
+end
+let source = 0 * onoise_spectrum
+foreach device xm3 xm3a xm4 xm4a
+  let source = source + v(onoise.m.xpreamp.{$device}.msky130_fd_pr__pfet_01v8)^2
+end
 let cascodes = 0 * onoise_spectrum
-foreach device xm5.msky130_fd_pr__pfet_01v8 xm6.msky130_fd_pr__pfet_01v8 xm7.msky130_fd_pr__nfet_01v8 xm8.msky130_fd_pr__nfet_01v8 xm11.msky130_fd_pr__nfet_01v8
+foreach device xm3c.msky130_fd_pr__pfet_01v8 xm4c.msky130_fd_pr__pfet_01v8 xm5.msky130_fd_pr__pfet_01v8 xm6.msky130_fd_pr__pfet_01v8 xm7.msky130_fd_pr__nfet_01v8 xm8.msky130_fd_pr__nfet_01v8 xm11.msky130_fd_pr__nfet_01v8
   let cascodes = cascodes + v(onoise.m.xpreamp.{$device})^2
 end
 let mirror = v(onoise.m.xpreamp.xm9.msky130_fd_pr__nfet_01v8)^2 + v(onoise.m.xpreamp.xm10.msky130_fd_pr__nfet_01v8)^2
 
-* replica, local bias and their filters
+* local bias and its filters
 let bias = 0 * onoise_spectrum
-foreach device xm12.msky130_fd_pr__nfet_01v8 xm13.msky130_fd_pr__nfet_01v8 xm14.msky130_fd_pr__pfet_01v8 xm24.msky130_fd_pr__pfet_01v8 xm25.msky130_fd_pr__nfet_01v8 xm26.msky130_fd_pr__pfet_01v8 xm15.msky130_fd_pr__pfet_01v8 xm16.msky130_fd_pr__nfet_01v8 xm31.msky130_fd_pr__nfet_01v8 xm32.msky130_fd_pr__nfet_01v8
+foreach device xm12.msky130_fd_pr__nfet_01v8 xm25.msky130_fd_pr__nfet_01v8 xm26.msky130_fd_pr__pfet_01v8 xm15.msky130_fd_pr__pfet_01v8 xm16.msky130_fd_pr__nfet_01v8
   let bias = bias + v(onoise.m.xpreamp.{$device})^2
 end
-foreach resistor xr1 xr2 xr30 xr9s xr10s xrcp1 xrcp2 xrcn1 xrcn2 xrb1 xrb2 xrb3 xrb4 xrb5 xrb6 xrb7 xrb8 xrb9 xrb10 xrb11 xrb12 xrb13 xrb14 xrb15 xrb16 xrb17 xrb18 xrb19 xrb20 xrv1 xrv2 xrv3 xrv4 xrv5 xrv6 xrv7 xrv8 xrv9 xrv10 xrv11 xrv12 xrv13 xrv14 xrv15 xrv16 xrv17 xrv18 xrv19 xrv20
+foreach resistor xr1 xr2 xr30 xr9s xr10s xrcp1 xrcp2 xrcn1 xrcn2 xrv1 xrv2 xrv3 xrv4 xrv5 xrv6 xrv7 xrv8 xrv9 xrv10 xrv11 xrv12 xrv13 xrv14 xrv15 xrv16 xrv17 xrv18 xrv19 xrv20
   let bias = bias + v(onoise_r.xpreamp.{$resistor}.rhead)^2 + v(onoise_r.xpreamp.{$resistor}.rbody)^2
 end
 

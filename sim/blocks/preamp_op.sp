@@ -32,7 +32,7 @@ XR1 out x 0 sky130_fd_pr__res_high_po W=0.69 L=44.3
 XC1 x 0 sky130_fd_pr__cap_mim_m3_1 W=7.55 L=7.55 MF=49 m=49
 
 * dut
-xpreamp in in out vref_in gain ib_pre vdd_preamp 0 vbp vbp preamp
+xpreamp in in out vref_in gain ib_pre vdd_preamp 0 diode diode preamp
 Vmeter_sink in sink 0
 xservo out vref_csa sink servo_gate servo_gate ib_srv vdd_servo 0 servo
 
@@ -40,11 +40,13 @@ xservo out vref_csa sink servo_gate servo_gate ib_srv vdd_servo 0 servo
 .save v(out) v(in) v(vref_csa) v(vref_in) i(vmeter_preamp) i(vmeter_servo) i(vmeter_sink)
 .save @m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xpreamp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[id]
+.save @m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[id] @m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[gm]
 .save @m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[id] @m.xpreamp.xm4.msky130_fd_pr__pfet_01v8[id]
 .save @m.xpreamp.xm5.msky130_fd_pr__pfet_01v8[id] @m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[id]
 .save @m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vds] @m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vdsat]
@@ -61,6 +63,8 @@ meas tran idd_servo avg i(vmeter_servo) from=1.5u to=2u
 meas tran itail avg @m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[id] from=1.5u to=2u
 meas tran iin avg @m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[id] from=1.5u to=2u
 meas tran iref avg @m.xpreamp.xm2.msky130_fd_pr__nfet_01v8[id] from=1.5u to=2u
+meas tran iin_a avg @m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[id] from=1.5u to=2u
+meas tran gm_a avg @m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[gm] from=1.5u to=2u
 meas tran itop avg @m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[id] from=1.5u to=2u
 meas tran ibranch_out avg @m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[id] from=1.5u to=2u
 meas tran ibranch_mir avg @m.xpreamp.xm5.msky130_fd_pr__pfet_01v8[id] from=1.5u to=2u
@@ -74,22 +78,25 @@ meas tran vds_top avg @m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds] from=1.5u to=
 
 * smallest VDS - VDSAT of the input, source, cascodes, mirror and tail
 let sat_m1 = minimum(abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m1a = minimum(abs(@m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m3 = minimum(abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_m6 = minimum(abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_m8 = minimum(abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m10 = minimum(abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m11 = minimum(abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vdsat]))
-compose sat_all values $&sat_m1 $&sat_m3 $&sat_m6 $&sat_m8 $&sat_m10 $&sat_m11
+compose sat_all values $&sat_m1 $&sat_m1a $&sat_m3 $&sat_m6 $&sat_m8 $&sat_m10 $&sat_m11
 let sat_margin_mv = minimum(sat_all) * 1e3
-echo "  margins m1 m3 m6 m8 m10 m11: $&sat_all"
+echo "  margins m1 m1a m3 m6 m8 m10 m11: $&sat_all"
 
 * figures
 let gm_ms = gm * 1e3
+let gm_ota_ms = (gm + 2 * gm_a) * 1e3
 let idd_ma = idd * 1e3
 let idd_servo_ua = idd_servo * 1e6
 let itail_ma = itail * 1e3
 let iin_ma = iin * 1e3
 let iref_ma = iref * 1e3
+let iin_a_ma = iin_a * 1e3
 let itop_ma = itop * 1e3
 let ibranch_out_ua = abs(ibranch_out) * 1e6
 let ibranch_mir_ua = abs(ibranch_mir) * 1e6
@@ -103,7 +110,7 @@ let vout_ref_mv = (vout - vref) * 1e3
 let vin_ref_mv = (vin - vref_in) * 1e3
 let vdsat_top_v = abs(vdsat_top)
 let vds_top_v = abs(vds_top)
-print gm_ms idd_ma idd_servo_ua itail_ma iin_ma iref_ma itop_ma ibranch_out_ua ibranch_mir_ua ibranch_ua
+print gm_ms gm_ota_ms idd_ma idd_servo_ua itail_ma iin_ma iin_a_ma iref_ma itop_ma ibranch_out_ua ibranch_mir_ua ibranch_ua
 print isink_ua vout_v vin_v vref_in_v vin_ref_mv vref_v vout_ref_mv vdsat_top_v vds_top_v sat_margin_mv
 .endc
 

@@ -39,13 +39,14 @@ XR1 out x 0 sky130_fd_pr__res_high_po W=0.69 L=44.3
 XC1 x 0 sky130_fd_pr__cap_mim_m3_1 W=7.55 L=7.55 MF=49 m=49
 
 * dut
-xpreamp in in out vref_in gain ib_pre vdd 0 vbp vbp preamp
+xpreamp in in out vref_in gain ib_pre vdd 0 diode diode preamp
 xservo out vref_csa in servo_gate servo_gate ib_srv vdd 0 servo
 
 * probe
 .save v(out) v(in) v(vref_csa)
-.save @m.xpreamp.xm5.msky130_fd_pr__pfet_01v8[id] @m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[id]
+.save @m.xpreamp.xm5.msky130_fd_pr__pfet_01v8[id] @m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[id] @m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[id]
 .save @m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vds] @m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]
@@ -108,15 +109,16 @@ set branch_50 = "$&branch_50"
 
 * smallest VDS - VDSAT over the event
 let sat_m1 = minimum(abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m1a = minimum(abs(@m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m3 = minimum(abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_m6 = minimum(abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_m8 = minimum(abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m10 = minimum(abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m11 = minimum(abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vdsat]))
-compose sat_50_all values $&sat_m1 $&sat_m3 $&sat_m6 $&sat_m8 $&sat_m10 $&sat_m11
+compose sat_50_all values $&sat_m1 $&sat_m1a $&sat_m3 $&sat_m6 $&sat_m8 $&sat_m10 $&sat_m11
 let sat_50_mv = minimum(sat_50_all) * 1e3
 set sat_50 = "$&sat_50_mv"
-echo "  margins at 50 pe, m1 m3 m6 m8 m10 m11: $&sat_50_all"
+echo "  margins at 50 pe, m1 m1a m3 m6 m8 m10 m11: $&sat_50_all"
 
 * range ends, sized from the 1 pe step to pass vref - 0.33 V and vref + 50 mV
 let npe_low = ceil(($base_1 + 0.34) / $step_1)
@@ -131,17 +133,18 @@ meas tran low_end min out_ref
 
 * smallest VDS - VDSAT over the event
 let sat_m1 = minimum(abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m1a = minimum(abs(@m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m3 = minimum(abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_m6 = minimum(abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_m8 = minimum(abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m10 = minimum(abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m11 = minimum(abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vdsat]))
-compose sat_low_all values $&sat_m1 $&sat_m3 $&sat_m6 $&sat_m8 $&sat_m10 $&sat_m11
+compose sat_low_all values $&sat_m1 $&sat_m1a $&sat_m3 $&sat_m6 $&sat_m8 $&sat_m10 $&sat_m11
 let sat_low_mv = minimum(sat_low_all) * 1e3
 let swing = low_end
 set swing_low = "$&swing"
 set sat_low = "$&sat_low_mv"
-echo "  margins at the low end, m1 m3 m6 m8 m10 m11: $&sat_low_all"
+echo "  margins at the low end, m1 m1a m3 m6 m8 m10 m11: $&sat_low_all"
 
 echo "preamp_step: $npe_high pe"
 alterparam npe = $npe_high
@@ -152,17 +155,18 @@ meas tran high_end max out_ref
 
 * smallest VDS - VDSAT over the event
 let sat_m1 = minimum(abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m1a = minimum(abs(@m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm1a.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m3 = minimum(abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_m6 = minimum(abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_m8 = minimum(abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m10 = minimum(abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm10.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_m11 = minimum(abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpreamp.xm11.msky130_fd_pr__nfet_01v8[vdsat]))
-compose sat_high_all values $&sat_m1 $&sat_m3 $&sat_m6 $&sat_m8 $&sat_m10 $&sat_m11
+compose sat_high_all values $&sat_m1 $&sat_m1a $&sat_m3 $&sat_m6 $&sat_m8 $&sat_m10 $&sat_m11
 let sat_high_mv = minimum(sat_high_all) * 1e3
 let swing = high_end
 set swing_high = "$&swing"
 set sat_high = "$&sat_high_mv"
-echo "  margins at the high end, m1 m3 m6 m8 m10 m11: $&sat_high_all"
+echo "  margins at the high end, m1 m1a m3 m6 m8 m10 m11: $&sat_high_all"
 
 * 100 pe in the 100-pe range
 echo "preamp_step: 100 pe, gain high"
@@ -172,6 +176,11 @@ reset
 tran 0.05n 500n 0 0.05n
 let branch_100 = min(minimum(abs(@m.xpreamp.xm5.msky130_fd_pr__pfet_01v8[id])), minimum(abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[id])))
 set branch_100 = "$&branch_100"
+
+* largest current that out sinks over the event, against its idle value
+let sink_100 = abs(@m.xpreamp.xm8.msky130_fd_pr__nfet_01v8[id]) - abs(@m.xpreamp.xm6.msky130_fd_pr__pfet_01v8[id])
+let sink_100_peak = maximum(sink_100) - sink_100[0]
+set sink_100 = "$&sink_100_peak"
 
 * figures
 let step_1pe_mv = ($step_1) * 1e3
@@ -190,7 +199,8 @@ let sat_high_mv = $sat_high
 let jump_5ns_pct = $jump_1 * 100
 let branch_min_50pe_ua = $branch_50 * 1e6
 let branch_min_100pe_gain1_ua = $branch_100 * 1e6
-print jump_5ns_pct branch_min_50pe_ua branch_min_100pe_gain1_ua
+let sink_peak_100pe_gain1_ua = $sink_100 * 1e6
+print jump_5ns_pct branch_min_50pe_ua branch_min_100pe_gain1_ua sink_peak_100pe_gain1_ua
 print step_1pe_mv step_50pe_mv lin_err_pct lag_50_ns vout_base_v base_ref_mv out_low_50_v in_step_50_mv sat_50_mv
 print swing_low_v sat_low_mv swing_high_v sat_high_mv
 .endc

@@ -37,7 +37,7 @@ XC1 x 0 sky130_fd_pr__cap_mim_m3_1 W=7.55 L=7.55 MF=49 m=49
 Bservo_supply vdd_servo 0 v = v(vdd) + {quiet} * ({vdd} - v(vdd))
 
 * dut
-xpreamp in in out vref_in gain ib_pre vdd 0 vbp vbp preamp
+xpreamp in in out vref_in gain ib_pre vdd 0 diode diode preamp
 xservo out vref_csa in servo_gate servo_gate ib_srv vdd_servo 0 servo
 
 * probe

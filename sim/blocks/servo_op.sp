@@ -38,7 +38,7 @@ Vforce force 0 dc 0 pwl(0 0 10u 0 11u 1)
 Bsense sense 0 v = v(out) + v(force) * (v(vref_csa) + 0.3 - v(out))
 
 * dut
-xpreamp in in out vref_in gain ib_pre vdd 0 vbp vbp preamp
+xpreamp in in out vref_in gain ib_pre vdd 0 diode diode preamp
 Vmeter_sink in sink 0
 xservo sense vref_csa sink servo_gate servo_gate ib_srv vdd 0 servo
 
