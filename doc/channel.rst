@@ -31,14 +31,14 @@ Budgets
 -------
 
 Currents at tt from the block testbenches (``sim/blocks``), all on the
-schematic. The channel draws 2.71 mW at tt in the power bench of the signoff
+schematic. The channel draws 3.50 mW at tt in the power bench of the signoff
 run, the IBIAS current included.
 
 ============ ================ ==============================================
 Block        Current at tt    Main use
 ============ ================ ==============================================
-preamp       0.85 mA          input branch 0.82 mA, local bias
-servo        4 uA             first stage 1 uA, sink 3.5 uA (and its 10 uA)
+preamp       1.30 mA          tail 0.92 mA, recycled copies 0.43 mA per side
+servo        2 uA             first stage 1 uA, sink 0.33 uA (and its 10 uA)
 bandpass     0.38 mA          0.24 mA input pair, 0.15 mA output stage
 fvf          0.14 mA          120 uA follower current
 peak_det     0.10 mA          detector OTA and the 2 nA sink
@@ -81,16 +81,18 @@ Power, noise and area). The channel differs from it in these points:
   biases from its 10 uA, so that no bias voltage crosses between blocks.
 - The C1 bank is switched to vdd by PMOS switches instead of to vss. An off
   plate then idles at vdd with no keeper (see the integrator guide).
-- The preamplifier's input is one common-source nfet_01v8 in a telescopic
-  cascode instead of a differential pair in a folded cascode. Its 0.82 mA all
-  gives gm at IN (18.2 mS at tt), so IN rests at that device's VGS (0.53 to
-  0.66 V) instead of at vref_csa. A baseline servo, which the plan does not
-  have, sinks the DC current at IN that places the top of csa_out at
-  vref_csa, and any dark current on top. Total power is 2.71 mW at tt against
-  the 4.5 mW of the plan, the 5.4 mW limit and the 3.6 mW stretch row.
-- The bias lines of the preamplifier are filtered on every gate (20 Ru and
-  40 pF on the PMOS source, 2 Ru and 10 pF on each cascode), because the
-  single PMOS source passes its bias noise straight to csa_out.
+- The preamplifier is a recycling folded cascode: its input pair is split in
+  four quarters, and its PMOS folding devices copy twice the current of the
+  opposite side's quarters, so they carry signal. It reaches a
+  transconductance of 14.8 mS at tt from a 0.92 mA tail. IN rests at
+  vref_in, 45 to 60 mV under vref_csa, instead of at vref_csa. A baseline
+  servo, which the plan does not have, sinks the standing current that Rf
+  then carries (0.28 to 0.38 uA) and any dark current, and places the top of
+  csa_out at vref_csa. Total power is 3.50 mW at tt against the 4.5 mW of the
+  plan, the 5.4 mW limit and the 3.6 mW stretch row.
+- The bias lines of the preamplifier are filtered (2 Ru and 10 pF on each
+  cascode gate, 1 Ru and 20 pF on the tail, 20 Ru and 40 pF on the
+  reference), because the reference's noise adds to IN's one for one.
 - In the band-pass stage the C2 bank is on the fvf side of R2 and its
   switches are between the bank and R2, at the DC level of vsum. The OTA
   draws 0.38 mA with most of its first-stage current in the input pair,
@@ -129,12 +131,13 @@ pedestal offset at OUT against vcm_sh (tt), reported as its mean and sigma.
 Note how the kit's models draw mismatch in the schematic:
 
 - A device placed with m copies draws one mismatch for all of them, with the
-  spread of one copy. The preamplifier's input device (m = 30), its PMOS
-  source (m = 12) and cascodes (m = 6 and 12) therefore spread about sqrt(m)
-  wider than real devices of that total size. With one input device the
-  preamplifier's offset no longer reaches csa_out, whose level the servo
-  sets; the servo's first stage (single devices) sets that offset. The offset
-  figures (pedestal, inl_mismatch) are conservative.
+  spread of one copy. The preamplifier's input quarters (m = 7), its PMOS
+  copies and diodes (m = 6 and 3) and cascodes (m = 3) therefore spread about
+  sqrt(m) wider than real devices of that total size. The preamplifier's
+  offset moves IN against vref_in and, through Rf, the servo's standing sink,
+  but not csa_out, whose level the servo sets. The servo's first stage
+  (single devices) sets that offset. The offset figures (pedestal,
+  inl_mismatch) are conservative.
 - A MIM placed with MF = k draws the spread of one unit, because the symbol
   never passes the multiplier to the model. Each bank bit of the C1 bank and
   the preamplifier's Cf spread about sqrt(k) too wide, so tp_line_mismatch

@@ -89,9 +89,10 @@ band-pass ratio is the gain of the large step over that of the small one.
 
 Every block works and every row is met at all six crossings.
 
-The ``preamp_op`` rows below come from the folded-cascode preamplifier that
-the common-source input replaced, and the channel rows from the channel
-around it. The crossings have not been rerun since.
+The ``preamp_op`` rows below come from the first plain folded-cascode
+preamplifier, which preceded the common-source input, and the channel rows
+from the channel around it. The crossings were not rerun on the common-source
+input nor on the recycling folded cascode that the channel has now.
 
 .. list-table::
    :header-rows: 1

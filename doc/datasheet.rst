@@ -17,13 +17,13 @@ Block diagram
 
 ::
 
-              IBIAS --> bias --> (10 uA to every block, vref_csa, vcm_sh)
+              IBIAS --> bias --> (10 uA to every block, vref_csa, vref_in, vcm_sh)
 
                   +---------+ csa_out +------------+  x  +-----+ fvf_out +----------+ sh_out +----------+
      SiPM     +-->| preamp  |---+---->| integrator |---->| fvf |-------->| bandpass |------->| peak_det |--> OUT
      320 pF --+   | Cf, Rf  |   |     | R1, C1 bank|     +-----+         | R2+C2 in |        | HOLD,    |    2 pF
      50 Ohm   |   +---------+   |     +------------+                   | R3||C3 fb|        | RESET    |
-       IN ----+      GAIN       |        TAU[2:0]                      +----------+        +----------+
+       IN ----+ GAIN, vref_in   |        TAU[2:0]                      +----------+        +----------+
               |   +---------+   |                                        TAU[2:0]
               +---| servo   |<--+  vref_csa
              sink +---------+
@@ -36,10 +36,11 @@ pulse at sh_out is positive and peaks near 2 tau. The flipped-voltage follower
 (fvf) keeps the band-pass stage from loading the integrator. The peak
 detector follows sh_out upward and keeps its largest value on OUT.
 
-The preamplifier's input is one common-source NMOS, so IN rests at that
-device's VGS, 0.53 to 0.66 V over the corners. The baseline servo sinks the DC
-current at IN that places the top of csa_out at vref_csa (about 1.1 V), about
-3.5 uA at tt through Rf, and the SiPM's dark current on top. Charge events
+The preamplifier is a recycling folded-cascode OTA with IN on one input and
+vref_in on the other, so IN rests at vref_in, 1.01 to 1.12 V over the corners
+and 45 to 60 mV under vref_csa. The baseline servo sinks the DC current at IN
+that places the top of csa_out at vref_csa (about 1.1 V), a standing 0.28 to
+0.38 uA through Rf, and the SiPM's dark current on top. Charge events
 only pull csa_out down, so the servo follows only the top of csa_out, and an
 event does not move it within its shaping time (see Baseline servo below).
 
@@ -60,8 +61,8 @@ Pins
      - 10 uA bias current, sourced into the pin
    * - IN
      - input
-     - SiPM anode, DC-coupled, at 0.53 to 0.66 V over the corners (the VGS of
-       the preamplifier's input device)
+     - SiPM anode, DC-coupled, held at vref_in, 1.01 to 1.12 V over the
+       corners (the preamplifier's reference input)
    * - TAU[2:0]
      - input
      - shaping code 1 to 7 for tau = 25 to 175 ns in 25 ns steps; code 0 turns the band-pass stage off
@@ -118,7 +119,7 @@ extracted).
 Assert RESET for at least 200 ns before an event and release it. OUT then
 tracks the shaper baseline a few millivolts above it (the pedestal). Assert
 HOLD after the pulse has peaked, which is 2 tau plus the lag of the chain (see
-the peaking times below, at most 385 ns at the 175 ns setting), and read OUT
+the peaking times below, at most 371 ns at the 175 ns setting), and read OUT
 80 ns later. The characterisation benches release RESET 200 ns before the
 event and assert HOLD 300 ns after it at the 50 ns setting. Subtract the
 pedestal, which you can read with no event in the same sequence, because the
@@ -144,47 +145,60 @@ Power by block
 
 Idle power at tt, 1.8 V, from ``make block DECK=sim/power_blocks.sp
 CORNER=tt VIEW=extracted`` (transistors, band-pass stage extracted), which
-puts every block on its own supply meter. The first column is the same bench
-on the channel with the folded-cascode preamplifier that this one replaced.
+puts every block on its own supply meter. The first two columns are the same
+bench on the channel with the earlier preamplifiers: the common-source input
+with the servo, retired because the specification names a folded-cascode OTA,
+and the plain folded cascode that was built before the recycling one.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Folded cascode (mW)
      - Common-source input and servo (mW)
+     - Plain folded cascode (mW)
+     - Recycling folded cascode (mW)
    * - preamp
-     - 3.683
      - 1.506
+     - 3.131
+     - 2.298
    * - servo
-     -
      - 0.007
+     - 0.004
+     - 0.004
    * - bandpass
+     - 0.697
      - 0.697
      - 0.697
    * - fvf
      - 0.200
      - 0.200
+     - 0.200
    * - peak_det
      - 0.144
      - 0.144
+     - 0.144
    * - bias (with the servo's 10 uA)
-     - 0.124
+     - 0.141
+     - 0.141
      - 0.141
    * - integrator
+     - 0.000
      - 0.000
      - 0.000
    * - IBIAS pin (10 uA)
      - 0.018
      - 0.018
+     - 0.018
    * - Total
-     - 4.865
      - 2.713
+     - 4.336
+     - 3.503
 
-The preamplifier's input is one common-source device, so its whole branch
-current (0.82 mA at tt) gives gm at IN, where the differential pair spent half
-of its 1.62 mA on the reference side. The signoff run's power row gives
-2.71 mW at tt, which meets the stretch row of 3.6 mW with 0.89 mW to spare.
+In the recycling folded cascode the PMOS devices that fold the input pair's
+current copy it twice over from the other side, so they carry signal too. It
+reaches the transconductance of a plain folded cascode with 1.2 mA of tail
+from 0.92 mA. The signoff run's power row gives 3.50 mW at tt, which meets
+the stretch row of 3.6 mW with 0.10 mW to spare.
 
 Area
 ----
@@ -195,11 +209,11 @@ capacitance. It is clean in DRC and LVS (``signoff run
 signoff/bandpass.toml``).
 
 The other blocks are not drawn. Their devices and MIM capacitors add up to
-88,300 um2 (77,200 um2 of MIM) in the schematics. With the MIM at the pitch of
+99,500 um2 (87,000 um2 of MIM) in the schematics. With the MIM at the pitch of
 the drawn array (2.2 times its area) and the other devices at four times
-theirs, the channel is estimated at 0.21 mm2 (``make area``, an estimate from
+theirs, the channel is estimated at 0.24 mm2 (``make area``, an estimate from
 the schematics). The drawn band-pass stage takes five times its device area,
-so an uncompacted channel would come nearer 0.44 mm2.
+so an uncompacted channel would come nearer 0.50 mm2.
 
 .. image:: bandpass_layout.png
    :width: 60%
@@ -208,13 +222,12 @@ Pedestal
 --------
 
 The pedestal is OUT with no event, less vcm_sh. It is not trimmed. Over six
-mismatch samples at tt its mean is 4.3 mV and its sigma 3.6 mV (the function
+mismatch samples at tt its mean is 4.5 mV and its sigma 4.7 mV (the function
 bench of the signoff run, transistors, band-pass stage extracted). The six
 samples draw other mismatch values whenever devices are added to the channel:
-the channel before the servo gave a mean of 2.0 mV and a sigma of 2.0 mV, and
-16 seeds of plain runs at tt gave a sigma of 4.4 mV for that channel and
-3.6 mV for this one. A 50-pe
-event therefore stays inside the peak detector's range at every corner.
+with the common-source preamplifier the same bench gave a mean of 4.3 mV and
+a sigma of 3.6 mV. A 50-pe event therefore stays inside the peak detector's
+range at every corner.
 
 Undershoot and pile-up
 ----------------------
@@ -247,7 +260,9 @@ column, 12.1 mV at 100 kHz, where Rf times the mean current would be 24 mV).
 At 4 MHz the follower runs out of room and the held values collapse. At the
 175 ns setting every rate is worse, because the pulse is longer and its tail
 deeper. The table comes from the model with the servo, and the undershoot,
-not the servo, sets the share of events within 1%.
+not the servo, sets the share of events within 1%. The pile-up sweep was
+last run with the common-source preamplifier and its servo, and it was not
+rerun with the folded cascode.
 
 .. image:: plots/pileup.png
    :width: 80%
@@ -278,7 +293,9 @@ decays with Rf Cf, so csa_out carries about 28 mV rms of pile-up. The servo
 follows the top of csa_out, so under such a train the mean of csa_out sits 37
 to 52 mV below its level with the same current as DC, with 27 to 33 mV rms
 (``make sweep-darkcount``, model, every corner, 1-pe pulses with and without
-one pulse in five doubled by crosstalk). The band-pass stage removes the slow
+one pulse in five doubled by crosstalk, run with the common-source
+preamplifier and its standing sink of 3.5 uA, not rerun with the folded
+cascode). The band-pass stage removes the slow
 part, and the pulses that fall within the shaping time leave 11.5 mV rms at
 sh_out at ss_cold (``make dark-train``, transistors, 300 us, not yet settled).
 A 50-pe event then reads 1.2 to 1.8% low on average, with 3.2 to 4.8% rms
@@ -295,11 +312,14 @@ GAIN = 1
 GAIN = 1 switches a second 30 pF into the feedback, so the range becomes
 100 pe and the held gain falls to about half. In the preamplifier bench the
 ratio of the two gains is 0.516 to 0.524 over the five corners, and a 100-pe
-step stays within 0.06% of a straight line (``preamp_gain.sp``, schematic,
-with the common-source input and the servo beside it).
+step stays within 0.04% of a straight line (``preamp_gain.sp``, schematic).
+GAIN = 1 is signed off as a mode by the gain1 rows of the table above: from 2
+to 100 pe at the 50 ns setting the held-peak INL is at most 0.106% of the
+100-pe height (ff_hot) and the peaking time moves by at most 0.76% (ss_cold),
+against 1% and 3% (transistors, band-pass stage extracted).
 The model's sweep of 2 to 100 pe at the 50 ns setting gives the table below,
 with the static transfer measured at GAIN = 0 and taken by the level at
-sh_out:
+sh_out (``make sweep-linearity``):
 
 .. include:: results/gain1.rst
 
@@ -309,10 +329,10 @@ Behavioural model
 The model (``model/noonshaper.sv``, see Behavioural model) runs in Icarus
 Verilog and Verilator with parameters measured on the transistor blocks at
 each corner, the baseline servo included. Its held amplitude of a 25-pe event
-at the 50 ns setting agrees with the transistors within 0.71% (ss_hot) and
-0.63% at tt, the model row of the table above. In the bench that compares them
-at tt, the transistor channel took 18.3 s of wall time for the event and its
-pedestal, Icarus took 1.2 s and Verilator 0.063 s (one run, ``model`` bench of
+at the 50 ns setting agrees with the transistors within 0.54% (ss_hot) and
+0.49% at tt, the model row of the table above. In the bench that compares them
+at tt, the transistor channel took 13.7 s of wall time for the event and its
+pedestal, Icarus took 0.93 s and Verilator 0.032 s (one run, ``model`` bench of
 the signoff run, build time excluded, on a loaded machine).
 
 Fine linearity
@@ -349,11 +369,11 @@ Stretch rows
      - Stretch limit
      - Status
    * - Input-referred noise, 50 ns setting
-     - 0.0632 pe rms at ss_hot, 0.0557 at tt
+     - 0.0623 pe rms at ss_hot, 0.0563 at tt
      - at most 0.07
      - met
    * - Idle power at tt
-     - 2.71 mW
+     - 3.50 mW
      - at most 3.6
      - met
 
@@ -374,7 +394,11 @@ and ground applications, section 3). Three things changed in the port to
 
 Headroom. At 1.62 V the preamplifier output has about 0.35 V of room below its
 baseline, so Cf is 30 pF to keep 50 pe (8 pC) within it, and a second 30 pF
-behind the GAIN switch gives the 100-pe range. The input is DC-coupled with a
+behind the GAIN switch gives the 100-pe range. The preamplifier is a folded
+cascode, as in the original, but the 1.8 V supply leaves too little current
+for a plain one to meet the stretch power with its noise, so its folding
+devices recycle the input pair's current (The recycling folded cascode: a
+general enhancement of the folded cascode amplifier, section II). The input is DC-coupled with a
 res_high_po reset (Rf Cf = 4.5 us, at least twenty times the longest tau),
 which is why a DC input current is a limit of use here. The buffer between the
 integrator and the band-pass stage is a flipped-voltage follower. Its
@@ -386,9 +410,9 @@ Real amplifiers. The reference model analyses the shaper with ideal
 amplifiers, where H(s) = -(C2/C3) s tau / (1 + s tau)^3 peaks at exactly
 2 tau (section 5, equations 2 to 4). Here every amplifier has finite gain and
 bandwidth, and the preamplifier with 320 pF at its input adds a lag of 30 to
-36 ns. A zero (Rz in series with Cf) cancels most of it. At the 25 ns setting
-the peaking time is 48 to 72 ns over the corners against 2 tau = 50 ns, and at
-the 50 ns setting 85 to 131 ns against 100 ns, inside the specification's
+45 ns. A zero (Rz in series with Cf) cancels most of it. At the 25 ns setting
+the peaking time is 42 to 63 ns over the corners against 2 tau = 50 ns, and at
+the 50 ns setting 77 to 115 ns against 100 ns, inside the specification's
 windows (80 ns at 25 ns, 40% of 2 tau from 50 ns up).
 
 Capacitor banks in place of separate resistors. The reference chain sets its

@@ -530,3 +530,212 @@ setting), the pulse tails of 1, 10 and 50 pe, the GAIN switch at the new IN
 level, the discharge device's off leakage, the DC range of the sink, the
 servo's margin over the spread of its currents, and the headroom at the bottom
 of a 50-pe event at ss_cold.
+
+Review of the return to the folded-cascode OTA
+----------------------------------------------
+
+The stretch stage was read as a design review reads it: the preamplifier and
+servo schematics, the signoff rows and a clean-clone CI run, and three cases
+kept from it. Findings V1 to V3 came from that reading. A reviewer who had no
+part in the change then read the specification and the plan of the return to
+a folded-cascode OTA, and worked cases by hand and with a small linear model.
+Its findings U1 to U3 were fixed in the plan before any work began.
+
+Two plans for the new input stage were each reviewed by a reviewer who had
+only the specification and that plan. The first, a plain folded cascode with
+its PMOS sources set by a replica of one half of the stage, was reviewed
+while its first schematic was drawn, with ngspice runs of the sized stage and
+ideal stand-ins for the other blocks (FC1 to FC3). The plain folded cascode
+met every row, but it missed the stretch power, and at first the fast part
+of the step. The second plan, a recycling folded cascode, was reviewed the
+same way after its sizes had been tried and before it replaced the plain one
+(RC1 to RC6).
+
+"signoff" below means a whole run of ``signoff run
+signoff/noonshaper.toml`` in the work tree, with the band-pass stage
+extracted and every other block from its schematic. The block benches were
+run as plain runs with signoff's init lines at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 22 18 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Outcome
+   * - V1
+     - The preamplifier was a common-source input in a telescopic cascode,
+       not the folded-cascode OTA that the specification names. IN rested at
+       VGS(M1), 0.53 to 0.66 V over the corners, and had no reference.
+     - serious
+     - A folded-cascode OTA with IN on one input and vref_in, 50 mV under
+       vref_csa, on the other. The common-source design is kept in the note
+       Common-source preamplifier retired.
+     - ``sim/blocks/preamp_op.sp`` at five corners (``vin_v``,
+       ``vref_in_v``), signoff.
+     - Fixed: IN sits within 0.09 mV of vref_in at every corner (1.011 to
+       1.117 V). Every row is met in signoff.
+   * - V2
+     - The peaking-time walk from 1 to 50 pe rose from 0.32% to 1.99% at
+       ff_hot with the common-source input.
+     - minor
+     - The walk comes from the preamplifier. A 50-pe event lifts IN by about
+       17 mV. A single input device's gm grows with its current on that
+       step, which shortens the input pole Cd (Rs + 1/gm) during a large
+       event. A differential pair sits at the top of its gm curve and loses
+       gm only to second order.
+     - Walk row at five corners (signoff).
+     - Fixed: 0.20% at worst (ff_cold). With GAIN = 1 the shift from 2 to
+       100 pe is 0.76% at worst (ss_cold, gain1 row), where the 100-pe
+       event turns one folded branch off for a moment.
+   * - V3
+     - The start from power-up took 21 to 25 ms at ss_cold.
+     - minor
+     - Recorded again with the standing sink of the OTA.
+     - ``make startup`` at ss_cold and ff_hot, 0 and 2 uA.
+     - See the servo runs guide, section Power-up.
+   * - U1
+     - Thin folded branches limit the output current to twice the branch
+       current. With 100 uA branches a 100-pe event with GAIN = 1 peaked 13
+       to 21% late.
+     - serious
+     - The plain folded cascode carried 0.23 to 0.27 mA per branch. In the
+       recycling folded cascode the branch carries 0.15 to 0.19 mA at idle,
+       and the recycled copy lets one branch carry up to K times half the
+       tail while the other switches off. The gain1 row holds GAIN = 1 at
+       every corner.
+     - gain1 row (signoff), ``sim/blocks/preamp_step.sp`` (smallest branch
+       current and peak sink current in the 100-pe event).
+     - Holds: INL with GAIN = 1 0.11% FS at worst (ff_hot), walk 0.76% at
+       worst (ss_cold). In the 100-pe event one branch falls to nearly zero
+       at ss_cold and ff_cold.
+   * - U2
+     - A branch current made as the difference of two unrelated mirrors
+       (tail and PMOS sources) fell from 0.209 to 0.148 mA at ss_cold in the
+       earlier folded cascode, and a thin one vanishes.
+     - serious
+     - In the plain folded cascode each PMOS source copied a replica of one
+       half of the input stage plus a separately mirrored branch current, and
+       held 0.228 to 0.271 mA. In the recycling folded cascode the PMOS
+       sources copy the input quarters' own currents through cascoded
+       diodes, so the branch is twice one quarter less another of the same
+       tail.
+     - ``sim/blocks/preamp_op.sp`` (``ibranch_ua``) at five corners.
+     - Holds: 150.5 to 191.0 uA over the corners, lowest at ss_cold, where
+       the quarter on the high drain takes 26% more than its twin (RC2).
+   * - U3
+     - The plan claimed both stretch rows in reach, but branches sized for
+       U1 need about 1.6 mA (4.1 mW for the channel) and a preamplifier held
+       at 1.2 mA puts the noise at ss_hot at the stretch limit.
+     - serious
+     - The plain folded cascode was built first, with power_stretch pending
+       (4.34 mW). Three attempts followed, one a recycling folded cascode.
+     - The attempts' table (note: Attempts on the stretch power).
+     - Closed by the third attempt, a recycling folded cascode at 0.92 mA
+       of tail: 3.50 mW at tt in signoff, noise 0.062 pe at ss_hot.
+   * - FC1
+     - With 0.7 Ru under the cascode bias diode, the PMOS sources sit at the
+       edge of triode at ff_hot (reviewer's bench: VDS 0.100 V against
+       0.129 V), where their output conductance takes about half of the
+       input current at the fold.
+     - serious
+     - The reviewer's diode sizes differed from the schematic's. In the
+       schematic R1 went from 0.7 to 0.85 Ru, and back to 0.7 Ru once the
+       cascodes were shortened to 0.35 um, because M6 then needed the room
+       at the top at ss_hot.
+     - ``sim/blocks/preamp_op.sp`` and ``preamp_step.sp`` at five corners,
+       smallest VDS - VDSAT of the source, the cascodes and the mirror.
+     - Holds: M3 keeps at least 100 mV above its VDSAT at idle at every
+       corner (VDS 0.196 to 0.238 V), and M6 keeps 33 mV at the top of the
+       range at ss_hot.
+   * - FC2
+     - The replica leg's local loop (M14, M24) had 25 deg of margin at
+       ss_cold in the reviewer's bench, because its cascode ran at 8.3 uA.
+     - serious
+     - A port pair broke that loop in the channel netlist, a row
+       (``pm_replica``) printed its margin, and 1 pF from its gate to vdd
+       raised it. The recycling folded cascode has no replica. Its cascoded
+       diode is the same kind of loop at 0.2 mA, broken at the same port
+       pair, with its own row.
+     - ``sim/stability.sp`` (signoff): pm_recycle, at least 45 deg at every
+       corner.
+     - Fixed: the replica loop measured 33 deg at ss_cold without the 1 pF
+       and 80 deg with it. The recycling diode loop has 74.1 deg at worst
+       (ff_cold).
+   * - FC3
+     - After power-up IN charges through Rf alone, so the stage takes 100
+       to 150 us to reach its operating point.
+     - minor
+     - No change. Every bench starts from the operating point. The power-up
+       run lasts long enough to show it.
+     - ``make startup``.
+     - See the servo runs guide, section Power-up.
+   * - RC1
+     - M1A and M2A have their drains on the PMOS diode nodes, one VSG under
+       vdd. With vref_csa at 1.18 V at ss_cold, M1A keeps 21 mV above VDSAT
+       and a 100-pe event with GAIN = 1 shifts its peaking time by 5.0%.
+     - serious
+     - No change. vref_csa is 1.110 V at ss_cold (1.176 V only at ss_hot,
+       where the PMOS VSG is lower), which leaves M1A 76 mV above its VDSAT
+       at idle.
+     - ``sim/blocks/preamp_op.sp`` at ss_cold, gain1 row (signoff).
+     - Holds: gain1 walk 0.76% at ss_cold. The margin of M1A is the
+       smallest idle margin of the stage at ss_cold.
+   * - RC2
+     - The quarters on the high drains (M1, M2) take more of the tail than
+       their twins on the diode nodes, so the branch falls and the output
+       current stays well under K times half the tail: 0.28 to 0.34 mA of
+       peak sink current in a 100-pe event in the reviewer's bench.
+     - serious
+     - The quarters are 0.5 um long (at 0.35 um the split was 26% worse).
+       The peak sink current in the 100-pe event is printed, and the gain1
+       row judges the held value and its timing.
+     - ``sim/blocks/preamp_op.sp`` (quarter currents),
+       ``sim/blocks/preamp_step.sp`` (``sink_peak_100pe_gain1_ua``), gain1
+       row.
+     - Holds: M1 carries 12 to 26% more than M1A, the branch 150.5 to
+       191.0 uA, and the gain1 row is met at every corner.
+   * - RC3
+     - The reviewer's bench made 87% of the 1-pe step in 5 ns with Rz at
+       1.2 kOhm, far above the 26 to 40% asked.
+     - serious
+     - Not reproduced. The schematic's bench, with the integrator, the GAIN
+       switch and the estimated wire loads on ``out``, makes 28.3% at tt.
+       The share falls steeply with any capacitance and delay inside the
+       OTA, which the reviewer's bench left out.
+     - ``sim/blocks/preamp_step.sp`` (``jump_5ns_pct``) at five corners.
+     - Holds: 28.3% at tt, 21.0 to 36.2% over the corners.
+   * - RC4
+     - With 0.7 Ru the PMOS copies M3, M4 and their diodes leave saturation
+       at ff_hot in the reviewer's bench (VSD 0.109 V against 0.129 V).
+     - minor
+     - Not reproduced with the schematic's vcp diode (M26, 6/0.5 um at
+       10 uA).
+     - ``sim/blocks/preamp_op.sp`` at five corners.
+     - Holds: M3 keeps 101 mV above its VDSAT at ff_hot.
+   * - RC5
+     - The plan's own power sum (3.61 mW) exceeds the stretch row.
+     - minor
+     - The figure is the power row's, from the transistors.
+     - power row (signoff).
+     - Met with 2.7% to spare: 3.50 mW at tt. The stretch power is marginal
+       and is stated so in the datasheet.
+   * - RC6
+     - During power-up a PMOS diode carries no current for about 75 us,
+       until IN has charged through Rf.
+     - minor
+     - No change. The power-up run must be long enough, and check that
+       both diodes conduct at its end.
+     - ``make startup``.
+     - See the servo runs guide, section Power-up.
+
+Checked by the reviewers and found sound: the replica scheme's branch current
+over corners (236 to 255 uA) and over 40 mismatch seeds (6.7% spread), the
+main loop's margin with the SiPM model in both GAIN states (over 107 deg), the
+headroom at the bottom of a 50-pe event, vref_csa - vref_in (45.6 to 62.3 mV,
+a standing sink of about 0.36 uA), the K ratio of the recycling mirrors (2.02
+to 2.05), the margin of its cascoded diode loop (72 to 79 deg), and the
+preamplifier's share of the noise with an ideal shaper (0.026 to 0.029 pe).

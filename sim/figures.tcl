@@ -74,12 +74,17 @@ proc bench_peaking {dir} {
     measure::figure line_dev_pct [measure::line_deviation_pct $line_settings $line_times]
 }
 
+# peaking times of a small and a large event and the shift between them
+proc peaking_shift {dir small large shift_figure} {
+    set small_tp [peaking_ns $dir sh_pe$small.txt]
+    set large_tp [peaking_ns $dir sh_pe$large.txt]
+    measure::figure tp_${small}pe_ns $small_tp
+    measure::figure tp_${large}pe_ns $large_tp
+    measure::figure $shift_figure [expr {abs($large_tp - $small_tp) / $small_tp * 100}]
+}
+
 proc bench_walk {dir} {
-    set small [peaking_ns $dir sh_pe1.txt]
-    set large [peaking_ns $dir sh_pe50.txt]
-    measure::figure tp_1pe_ns $small
-    measure::figure tp_50pe_ns $large
-    measure::figure tp_shift_pct [expr {abs($large - $small) / $small * 100}]
+    peaking_shift $dir 1 50 tp_shift_pct
 }
 
 # held values above the pedestal at each charge, from the deck's held_pe lines
@@ -99,27 +104,22 @@ proc held_heights {dir charges} {
     return $heights
 }
 
-proc bench_linearity {dir} {
-    set charges {1 2 5 10 20 30 40 50}
+# held gain from the line through the held values, and their INL
+proc held_line {dir charges inl_figure} {
     set heights [held_heights $dir $charges]
     lassign [measure::line_fit $charges $heights] slope
     measure::figure gain_mv_pe [expr {$slope * 1000}]
-    measure::figure inl_pct [measure::inl_pct $charges $heights]
+    measure::figure $inl_figure [measure::inl_pct $charges $heights]
+}
+
+proc bench_linearity {dir} {
+    held_line $dir {1 2 5 10 20 30 40 50} inl_pct
 }
 
 # the 100-pe range: held INL and the walk of sh_out between its ends
 proc bench_gain1 {dir} {
-    set charges {2 5 10 20 40 60 80 100}
-    set heights [held_heights $dir $charges]
-    lassign [measure::line_fit $charges $heights] slope
-    measure::figure gain_mv_pe [expr {$slope * 1000}]
-    measure::figure inl_gain1_pct [measure::inl_pct $charges $heights]
-
-    set small [peaking_ns $dir sh_pe2.txt]
-    set large [peaking_ns $dir sh_pe100.txt]
-    measure::figure tp_2pe_ns $small
-    measure::figure tp_100pe_ns $large
-    measure::figure walk_gain1_pct [expr {abs($large - $small) / $small * 100}]
+    held_line $dir {2 5 10 20 40 60 80 100} inl_gain1_pct
+    peaking_shift $dir 2 100 walk_gain1_pct
 }
 
 # undershoot and recovery after a 50-pe event. Recovery is judged within 1 mV

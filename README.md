@@ -12,13 +12,13 @@ Verilog and Verilator. The channel has no logic. The datasheet is
 `doc/datasheet.rst`.
 
 ```
-          IBIAS --> bias --> (10 uA to every block, vref_csa, vcm_sh)
+          IBIAS --> bias --> (10 uA to every block, vref_csa, vref_in, vcm_sh)
 
               +---------+  csa_out  +------------+  x  +-----+  fvf_out  +----------+  sh_out  +----------+
  SiPM     +-->| preamp  |-----+---->| integrator |---->| fvf |---------->| bandpass |--------->| peak_det |--> OUT (2 pF)
  320 pF --+   | Cf, Rf  |     |     | R1, C1 bank|     +-----+           | R2+C2 in |          | hold,    |
  50 ohm   |   +---------+     |     +------------+                     | R3||C3 fb|          | reset    |
-   IN ----+      GAIN         |          TAU[2:0]                      +----------+          +----------+
+   IN ----+  GAIN, vref_in    |          TAU[2:0]                      +----------+          +----------+
           |   +---------+     |                                           TAU[2:0]            HOLD  RESET
           +---| servo   |<----+  vref_csa
          sink +---------+
@@ -26,10 +26,12 @@ Verilog and Verilator. The channel has no logic. The datasheet is
 
 A positive charge into IN pulls csa_out down by Q/Cf. The inverting band-pass
 stage turns the pulse positive at sh_out, and the peak detector holds its
-peak on OUT. The preamplifier's input is one common-source device, so IN rests
-at its VGS (about 0.6 V). The baseline servo sinks the DC current at IN that
-places the top of csa_out at vref_csa (about 1.1 V), and a SiPM's dark current
-on top of it. It follows only the top of csa_out, which pulses never lift.
+peak on OUT. The preamplifier is a recycling folded-cascode OTA with IN on one
+input and vref_in on the other, so IN rests at vref_in, about 50 mV under
+vref_csa (1.01 to 1.12 V over the corners). The baseline servo sinks the DC
+current at IN that places the top of csa_out at vref_csa (about 1.1 V), a
+standing 0.28 to 0.38 uA through Rf, and a SiPM's dark current on top of it.
+It follows only the top of csa_out, which pulses never lift.
 
 ## Pins
 
@@ -37,7 +39,7 @@ on top of it. It follows only the top of csa_out, which pulses never lift.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IBIAS | input | 10 uA bias current, sourced into the pin |
-| IN | input | SiPM anode, DC-coupled, at 0.53 to 0.66 V over corners. Takes a dark current of several uA |
+| IN | input | SiPM anode, DC-coupled, held at vref_in (1.01 to 1.12 V over corners). Takes a dark current of several uA |
 | TAU[2:0] | input | shaping code 1 to 7 (25 to 175 ns). Code 0 turns the band-pass stage off |
 | GAIN | input | 0: 50-pe range, Cf = 30 pF. 1: 100-pe range, a second 30 pF is switched in |
 | HOLD | input | 1: the peak detector ignores its input and keeps OUT |
@@ -60,53 +62,60 @@ that a row names is given.
 
 | Figure | Worst (corner) | Limit | Bench |
 |---|---|---|---|
-| Peaking time, 25 ns setting | 70.8 ns (ss_hot) | at most 80 | peaking |
-| Peaking time, 50 ns setting | 82.6 (ff_cold) to 128.5 ns (ss_hot) | 60 to 140 | peaking |
-| Peaking time, 75 ns setting | 113.0 (ff_cold) to 181.0 ns (ss_hot) | 90 to 210 | peaking |
-| Peaking time, 100 ns setting | 142.7 (ff_cold) to 232.9 ns (ss_hot) | 120 to 280 | peaking |
-| Peaking time, 125 ns setting | 172.7 (ff_cold) to 285.9 ns (ss_hot) | 150 to 350 | peaking |
-| Peaking time, 150 ns setting | 200.4 (ff_cold) to 335.5 ns (ss_hot) | 180 to 420 | peaking |
-| Peaking time, 175 ns setting | 227.3 (ff_cold) to 384.6 ns (ss_hot) | 210 to 490 | peaking |
-| Peaking times 50 to 175 ns from their line | 1.76% (ff_hot) | at most 6% | peaking |
-| Peaking-time walk, 1 to 50 pe | 1.99% (ff_hot) | at most 3% | walk |
-| Held-peak INL, 1 to 50 pe | 0.211% FS (ff_hot) | at most 1% | linearity |
-| Held-peak INL over mismatch, 6 seeds | 0.152% FS (tt) | at most 1% | linearity |
-| Input-referred noise, 50 ns setting (.noise estimate) | 0.0632 pe rms (ss_hot), 0.0557 (tt) | at most 0.1 (stretch 0.07) | noise |
+| Peaking time, 25 ns setting | 63.1 ns (ss_hot) | at most 80 | peaking |
+| Peaking time, 50 ns setting | 76.8 (ff_cold) to 115.4 ns (ss_hot) | 60 to 140 | peaking |
+| Peaking time, 75 ns setting | 107.4 (ff_cold) to 166.0 ns (ss_hot) | 90 to 210 | peaking |
+| Peaking time, 100 ns setting | 137.5 (ff_cold) to 217.6 ns (ss_hot) | 120 to 280 | peaking |
+| Peaking time, 125 ns setting | 167.9 (ff_cold) to 270.8 ns (ss_hot) | 150 to 350 | peaking |
+| Peaking time, 150 ns setting | 196.0 (ff_cold) to 320.9 ns (ss_hot) | 180 to 420 | peaking |
+| Peaking time, 175 ns setting | 223.3 (ff_cold) to 370.6 ns (ss_hot) | 210 to 490 | peaking |
+| Peaking times 50 to 175 ns from their line | 1.72% (ff_hot) | at most 6% | peaking |
+| Peaking-time walk, 1 to 50 pe | 0.20% (ff_cold) | at most 3% | walk |
+| Held-peak INL, 1 to 50 pe | 0.109% FS (ff_hot) | at most 1% | linearity |
+| Held-peak INL over mismatch, 6 seeds | 0.063% FS (tt) | at most 1% | linearity |
+| Input-referred noise, 50 ns setting (.noise estimate) | 0.0623 pe rms (ss_hot), 0.0563 (tt) | at most 0.1 (stretch 0.07) | noise |
 | Droop of a 50-pe value after 2 us | 0.11% (ff_hot) | at most 1% | droop |
-| Idle power | 2.71 mW (tt) | at most 5.4 (stretch 3.6) | power |
-| Held gain, 10 pe, 50 ns setting | 7.94 mV/pe (tt), 7.34 (ss_hot) | 6 to 15 at tt, 5 to 18 | function |
-| Phase margin, preamplifier with the SiPM | 116.9 deg (ss_hot) | at least 45 | stability |
+| Idle power | 3.50 mW (tt) | at most 5.4 (stretch 3.6) | power |
+| Held gain, 10 pe, 50 ns setting | 8.43 mV/pe (tt), 7.91 (ss_hot) | 6 to 15 at tt, 5 to 18 | function |
+| Phase margin, preamplifier with the SiPM | 107.7 deg (ss_hot) | at least 45 | stability |
+| Phase margin, the preamplifier's recycling diode loop | 74.1 deg (ff_cold) | at least 45 | stability |
 | Phase margin, fvf | 59.6 deg (ff_cold) | at least 45 | stability |
 | Phase margin, band-pass stage at 25 / 175 ns | 74.6 / 57.8 deg (ff_cold) | at least 45 | stability |
 | Phase margin, peak detector at 0.5 and 25 uA | 57.3 deg (ff_cold) | at least 45 | stability |
-| A 1-pe event after 100 us of waiting, against one after 200 ns | 0.17 mV (ff_hot) | at most 4 mV | late |
-| Held-peak INL with 2 uA of DC input current | 0.211% FS (ff_hot) | at most 1% | dc_input |
-| Held gain with 2 uA of DC input current | 7.34 (ss_hot) to 8.56 mV/pe (ff_cold) | 5 to 18 | dc_input |
-| Phase margin, baseline servo, 0 and 2 uA, both GAIN states | 71.2 deg (ff_cold) | at least 45 | servo |
-| Peaking times 50 to 175 ns from their line, 6 mismatch seeds | 1.68% (ff_cold) | at most 6% | peaking |
-| Held gain over 6 mismatch seeds | 7.77 to 7.98 mV/pe (tt) | 6 to 15 | function |
-| Pedestal at OUT against vcm_sh, 6 mismatch seeds | mean 4.3 mV, sigma 3.6 mV (tt) | mean within 20 mV, sigma at most 10 mV | function |
-| Held amplitude of a 25-pe event, model against transistors | 0.71% (ss_hot), 0.63% (tt) | at most 2% | model |
+| A 1-pe event after 100 us of waiting, against one after 200 ns | 0.13 mV (ff_hot) | at most 4 mV | late |
+| Held-peak INL with 2 uA of DC input current | 0.108% FS (ff_hot) | at most 1% | dc_input |
+| Held gain with 2 uA of DC input current | 7.91 (ss_hot) to 8.87 mV/pe (ff_cold) | 5 to 18 | dc_input |
+| Held-peak INL with GAIN = 1, 2 to 100 pe | 0.106% FS (ff_hot) | at most 1% | gain1 |
+| Peaking-time shift with GAIN = 1, 2 to 100 pe | 0.76% (ss_cold) | at most 3% | gain1 |
+| Phase margin, baseline servo, 0 and 2 uA, both GAIN states | 73.9 deg (ff_cold) | at least 45 | servo |
+| Peaking times 50 to 175 ns from their line, 6 mismatch seeds | 1.63% (ff_cold) | at most 6% | peaking |
+| Held gain over 6 mismatch seeds | 8.37 to 8.58 mV/pe (tt) | 6 to 15 | function |
+| Pedestal at OUT against vcm_sh, 6 mismatch seeds | mean 4.5 mV, sigma 4.7 mV (tt) | mean within 20 mV, sigma at most 10 mV | function |
+| Held amplitude of a 25-pe event, model against transistors | 0.54% (ss_hot), 0.49% (tt) | at most 2% | model |
 
-The peaking windows keep 11.6% of margin on tp_25 (ss_hot), 8.2% on the upper
-end of tp_50 (ss_hot) and 8.2% on tp_175 (ff_cold). The model row is judged on
-the behavioural model against the transistors. Every row, the stretch rows
-included, is met, and the pending list is empty. The pedestal is not trimmed.
+The peaking windows keep 21.2% of margin on tp_25 (ss_hot), 17.6% on the
+upper end of tp_50 (ss_hot) and 6.3% on tp_175 (ff_cold). The model row is
+judged on the behavioural model against the transistors. Every row, the
+stretch rows included, is met, and the pending list is empty. The stretch
+power is met with 0.10 mW to spare. The pedestal is not trimmed.
 
-Power at tt by block, before and after the common-source preamplifier and the
-servo (`make block DECK=sim/power_blocks.sp CORNER=tt VIEW=extracted`, plain
-runs of the schematic with the band-pass stage extracted):
+Power at tt by block for the three preamplifiers this channel has had
+(`make block DECK=sim/power_blocks.sp CORNER=tt VIEW=extracted`, plain runs of
+the schematic with the band-pass stage extracted). The common-source
+preamplifier and its servo were retired because the specification names a
+folded-cascode OTA, the plain folded cascode met every row but the stretch
+power, and the recycling folded cascode is the channel as it stands.
 
-| Block | Folded-cascode preamplifier (mW) | Common-source preamplifier and servo (mW) |
-|---|---|---|
-| preamp | 3.683 | 1.506 |
-| servo | | 0.007 |
-| bias, with its new output to the servo | 0.124 | 0.141 |
-| fvf | 0.200 | 0.200 |
-| bandpass | 0.697 | 0.697 |
-| peak_det | 0.144 | 0.144 |
-| IBIAS pin | 0.018 | 0.018 |
-| Total | 4.865 | 2.713 |
+| Block | Common-source (mW) | Plain folded cascode (mW) | Recycling folded cascode (mW) |
+|---|---|---|---|
+| preamp | 1.506 | 3.131 | 2.298 |
+| servo | 0.007 | 0.004 | 0.004 |
+| bias | 0.141 | 0.141 | 0.141 |
+| fvf | 0.200 | 0.200 | 0.200 |
+| bandpass | 0.697 | 0.697 | 0.697 |
+| peak_det | 0.144 | 0.144 | 0.144 |
+| IBIAS pin | 0.018 | 0.018 | 0.018 |
+| Total | 2.713 | 4.336 | 3.503 |
 
 The band-pass stage alone is signed off by `signoff run
 signoff/bandpass.toml`: zero DRC errors in the kit's KLayout deck and in
@@ -114,11 +123,11 @@ Magic's full rules, an LVS match, and the lowest phase margin of its loop
 over codes 1 to 7 on the extracted layout, 57.4 deg at ff_cold (limit 45). Its
 drawn area is 34,879 um2 (198.4 by 175.8 um), with 1,900 fF of extracted
 wiring capacitance. The whole channel is not drawn. Its devices and MIM
-capacitors add up to 88,300 um2 (77,200 um2 of MIM), and with the MIM at the
+capacitors add up to 99,500 um2 (87,000 um2 of MIM), and with the MIM at the
 drawn array pitch (2.2 times its area) and the other devices at four times
-theirs, the channel is estimated at 0.21 mm2 (`make area`, from the
+theirs, the channel is estimated at 0.24 mm2 (`make area`, from the
 schematics). The drawn band-pass stage takes five times its device area, so
-an uncompacted channel would come nearer 0.44 mm2.
+an uncompacted channel would come nearer 0.50 mm2.
 
 ![band-pass layout](doc/bandpass_layout.png)
 
