@@ -11,142 +11,142 @@
      - Unit
      - Taken
    * - Peaking time, 25 ns setting
-     - 46.88
-     - 58.12
-     - 70.75
+     - 42.44
+     - 52.07
+     - 63.07
      - at most 80
      - ns
      - 5 corners
    * - Peaking time, 50 ns setting
-     - 82.61
-     - 104.1
-     - 128.5
+     - 76.82
+     - 94.79
+     - 115.4
      - 60 to 140
      - ns
      - 5 corners
    * - Peaking time, 75 ns setting
-     - 113
-     - 144.5
-     - 181
+     - 107.4
+     - 134.4
+     - 166
      - 90 to 210
      - ns
      - 5 corners
    * - Peaking time, 100 ns setting
-     - 142.7
-     - 184.3
-     - 232.9
+     - 137.5
+     - 174.2
+     - 217.6
      - 120 to 280
      - ns
      - 5 corners
    * - Peaking time, 125 ns setting
-     - 172.7
-     - 224.7
-     - 285.9
+     - 167.9
+     - 214.9
+     - 270.8
      - 150 to 350
      - ns
      - 5 corners
    * - Peaking time, 150 ns setting
-     - 200.4
-     - 262.3
-     - 335.5
+     - 196
+     - 253
+     - 320.9
      - 180 to 420
      - ns
      - 5 corners
    * - Peaking time, 175 ns setting
-     - 227.3
-     - 299.3
-     - 384.6
+     - 223.3
+     - 290.3
+     - 370.6
      - 210 to 490
      - ns
      - 5 corners
    * - Peaking times 50 to 175 ns from their line
-     - 0.757
-     - 1.215
-     - 1.759
+     - 0.5657
+     - 0.7916
+     - 1.718
      - at most 6
      - %
      - 5 corners
    * - Peaking-time walk, 1 to 50 pe
-     - 1.624
-     - 1.772
-     - 1.989
+     - 0.1492
+     - 0.1765
+     - 0.1967
      - at most 3
      - %
      - 5 corners
    * - Held-peak INL, 1 to 50 pe
-     - 0.1088
-     - 0.1323
-     - 0.2111
+     - 0.02947
+     - 0.05664
+     - 0.1085
      - at most 1
      - % FS
      - 5 corners
    * - Held-peak INL, 6 mismatch samples
-     - 0.1094
+     - 0.03964
      - 
-     - 0.1517
+     - 0.0628
      - at most 1
      - % FS
      - ss_cold, tt, 6 samples each
    * - Input-referred noise, 50 ns setting (.noise estimate)
-     - 0.05573
-     - 0.05573
-     - 0.06315
+     - 0.05631
+     - 0.05631
+     - 0.06233
      - at most 0.1
      - pe rms
      - 2 corners
    * - Input-referred noise, stretch row
-     - 0.05573
-     - 0.05573
-     - 0.06315
+     - 0.05631
+     - 0.05631
+     - 0.06233
      - at most 0.07 (stretch)
      - pe rms
      - 2 corners
    * - Droop of a 50-pe value after 2 us
-     - 0.1114
+     - 0.1072
      - 
-     - 0.1114
+     - 0.1072
      - at most 1
      - %
      - ff_hot
    * - Idle power
-     - 2.712
-     - 2.712
-     - 2.712
+     - 3.503
+     - 3.503
+     - 3.503
      - at most 5.4
      - mW
      - tt
    * - Idle power, stretch row
-     - 2.712
-     - 2.712
-     - 2.712
+     - 3.503
+     - 3.503
+     - 3.503
      - at most 3.6 (stretch)
      - mW
      - tt
    * - Held gain, 10 pe, 50 ns setting, tt
-     - 7.94
-     - 7.94
-     - 7.94
+     - 8.425
+     - 8.425
+     - 8.425
      - 6 to 15
      - mV/pe
      - tt
    * - Held gain, 10 pe, 50 ns setting
-     - 7.341
-     - 7.94
-     - 8.557
+     - 7.906
+     - 8.425
+     - 8.867
      - 5 to 18
      - mV/pe
      - 5 corners
    * - Phase margin, preamplifier with the SiPM
-     - 116.9
-     - 123.2
-     - 131.1
+     - 107.7
+     - 111.7
+     - 116
      - at least 45
      - deg
      - 5 corners
    * - Phase margin, follower
      - 59.63
-     - 62.83
-     - 65.71
+     - 62.82
+     - 65.7
      - at least 45
      - deg
      - 5 corners
@@ -172,65 +172,86 @@
      - deg
      - 5 corners
    * - Held amplitude, model against transistors, 25 pe
-     - 0.1339
-     - 0.6274
-     - 0.7106
+     - 0.04795
+     - 0.4914
+     - 0.5415
      - at most 2
      - %
      - 5 corners, model
    * - 1-pe event after 100 us of tracking
-     - 0.1734
+     - 0.1324
      - 
-     - 0.1734
+     - 0.1324
      - at most 4
      - mV
      - ff_hot
    * - Held-peak INL with 2 uA of DC input current
-     - 0.1086
-     - 0.132
-     - 0.211
+     - 0.0294
+     - 0.05639
+     - 0.1082
      - at most 1
      - % FS
      - 5 corners
    * - Held gain with 2 uA of DC input current
-     - 7.341
-     - 7.941
-     - 8.557
+     - 7.906
+     - 8.425
+     - 8.867
      - 5 to 18
      - mV/pe
      - 5 corners
    * - Phase margin, baseline servo, 0 and 2 uA, GAIN 0 and 1
-     - 71.2
-     - 77.49
-     - 81.15
+     - 73.95
+     - 79.41
+     - 82.44
+     - at least 45
+     - deg
+     - 5 corners
+   * - Held-peak INL with GAIN = 1, 2 to 100 pe
+     - 0.02805
+     - 0.05348
+     - 0.1064
+     - at most 1
+     - % FS
+     - 5 corners
+   * - Peaking-time shift with GAIN = 1, 2 to 100 pe
+     - 0.08777
+     - 0.1337
+     - 0.762
+     - at most 3
+     - %
+     - 5 corners
+   * - Phase margin, preamplifier's recycling diode loop
+     - 74.12
+     - 74.74
+     - 76.73
      - at least 45
      - deg
      - 5 corners
    * - Peaking-time line, 6 mismatch samples
-     - 1.561
+     - 1.424
      - 
-     - 1.679
+     - 1.631
      - at most 6
      - %
      - ff_cold, 6 samples each
    * - Held gain, 6 mismatch samples
-     - 7.773
+     - 8.366
      - 
-     - 7.984
+     - 8.576
      - 6 to 15
      - mV/pe
      - tt, 6 samples each
    * - Pedestal at OUT against vcm_sh, mean of 6 samples
-     - 4.314
+     - 4.513
      - 
-     - 4.314
+     - 4.513
      - -20 to 20
      - mV
      - tt, mean of 6 samples
    * - Pedestal at OUT against vcm_sh, sigma of 6 samples
-     - 3.598
+     - 4.706
      - 
-     - 3.598
+     - 4.706
      - at most 10
      - mV
      - tt, sigma of 6 samples

@@ -623,9 +623,13 @@ run as plain runs with signoff's init lines at the five corners.
        sources copy the input quarters' own currents through cascoded
        diodes, so the branch is twice one quarter less another of the same
        tail.
-     - ``sim/blocks/preamp_op.sp`` (``ibranch_ua``) at five corners.
+     - ``sim/blocks/preamp_op.sp`` (``ibranch_ua``) at five corners, and
+       ``ibranch_ua`` of the function bench over its six mismatch seeds at
+       tt (``signoff sim signoff/noonshaper.toml function --corner tt``).
      - Holds: 150.5 to 191.0 uA over the corners, lowest at ss_cold, where
        the quarter on the high drain takes 26% more than its twin (RC2).
+       Over the six seeds at tt the channel's branch current is 166.8 to
+       182.4 uA against 175.9 uA without mismatch.
    * - U3
      - The plan claimed both stretch rows in reach, but branches sized for
        U1 need about 1.6 mA (4.1 mW for the channel) and a preamplifier held

@@ -422,12 +422,14 @@ copy of the project:
      - the 14 Cu and 28 Cu bits of the integrator bank wired to each other's code bits
      - tp_line, the peaking times leave their line
    * - feedback_cap_oversized
-     - the preamplifier's Cf placed with 36 units in place of 24 (45 pF)
-     - function_tt, 5.60 mV/pe against at least 6 (signoff run, tt)
+     - the preamplifier's Cf placed with 48 units in place of 24 (60 pF), the
+       count of both capacitors of the 100-pe range
+     - function_tt, 5.47 mV/pe against at least 6 (signoff run, tt)
 
-The second one moves the model. With the patch applied to a copy and
-``tclsh model/bench.tcl tt DIR`` run there (band-pass stage
-extracted), the measured Rf Cf rose from 4548 to 6793 ns while Rf stayed at
-149.7 kOhm, and the model's held amplitude of a 25-pe event fell from 199.4 mV
-(the signoff run's model bench at tt) to 142.3 mV. The transistors gave
-141.6 mV, so the model still agreed within 0.5%.
+The second one moves the model. With the patch applied to a copy and the
+model bench run there at tt (``signoff sim signoff/noonshaper.toml model
+--corner tt``, band-pass stage extracted), the measured decay time Rf Cf rose
+from 4543 to 9025 ns while Rf stayed at 149.5 kOhm, and the model's held
+amplitude of a 25-pe event fell from 213.6 mV (the signoff run's model bench
+at tt) to 139.2 mV. The transistors gave 138.5 mV, so the model still agreed
+within 0.5%.

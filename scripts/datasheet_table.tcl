@@ -37,6 +37,9 @@ set labels {
     dc_input         {Held-peak INL with 2 uA of DC input current}
     dc_input_gain    {Held gain with 2 uA of DC input current}
     pm_servo         {Phase margin, baseline servo, 0 and 2 uA, GAIN 0 and 1}
+    gain1            {Held-peak INL with GAIN = 1, 2 to 100 pe}
+    gain1_walk       {Peaking-time shift with GAIN = 1, 2 to 100 pe}
+    pm_recycle       {Phase margin, preamplifier's recycling diode loop}
     tp_line_mismatch {Peaking-time line, 6 mismatch samples}
     function_mismatch {Held gain, 6 mismatch samples}
     pedestal_mean    {Pedestal at OUT against vcm_sh, mean of 6 samples}
