@@ -588,9 +588,12 @@ run as plain runs with signoff's init lines at the five corners.
        event. A differential pair sits at the top of its gm curve and loses
        gm only to second order.
      - Walk row at five corners (signoff).
-     - Fixed: 0.20% at worst (ff_cold). With GAIN = 1 the shift from 2 to
-       100 pe is 0.76% at worst (ss_cold, gain1 row), where the 100-pe
-       event turns one folded branch off for a moment.
+     - Fixed: 0.18, 0.15, 0.17, 0.19 and 0.20% at tt, ss_cold, ss_hot,
+       ff_hot and ff_cold. With GAIN = 1 the shift from 2 to 100 pe is 0.13,
+       0.76, 0.09, 0.09 and 0.50% (gain1 row). It is largest at the cold
+       corners, where the preamplifier is fastest and a 100-pe event turns
+       one folded branch off for a moment, so the output current, not the
+       input gm, sets it there.
    * - V3
      - The start from power-up took 21 to 25 ms at ss_cold.
      - minor

@@ -78,7 +78,7 @@ Static transfer
 
 The held peak of the transistor channel bends upwards with the charge,
 because the gain of the chain rises with the level. Its INL at the 50 ns
-setting is 0.11 to 0.21% FS over the corners (linearity row). The parameter bench
+setting is 0.03 to 0.11% FS over the corners (linearity row). The parameter bench
 follows events of 1 to 50 pe through the channel in place
 (``model/decks/transfer.sp``) and prints how much each stage's gain at 50 pe
 exceeds its gain at 5 pe, with the INL at each node. A stage's gain is the
@@ -95,15 +95,15 @@ preamplifier).
      - ff_hot
      - ff_cold
    * - Preamplifier (%)
-     - +0.05
-     - +0.06
-     - +0.14
-     - +0.07
-     - +0.04
-   * - Integrator, x over csa_out (%)
-     - -0.01
+     - -0.00
      - -0.02
-     - -0.01
+     - -0.07
+     - -0.00
+     - -0.02
+   * - Integrator, x over csa_out (%)
+     - -0.00
+     - +0.02
+     - +0.13
      - +0.23
      - -0.01
    * - Follower, fvf_out over x (%)
@@ -113,64 +113,68 @@ preamplifier).
      - +0.01
      - -0.10
    * - Band-pass stage, sh_out over fvf_out (%)
-     - +0.81
-     - +0.66
-     - +0.77
-     - +1.37
-     - +0.95
+     - +0.29
+     - +0.29
+     - +0.37
+     - +0.64
+     - +0.28
    * - INL at sh_out (% of its 50-pe excursion)
-     - 0.107
-     - 0.106
-     - 0.127
-     - 0.168
-     - 0.102
+     - 0.030
+     - 0.049
+     - 0.059
+     - 0.063
+     - 0.022
    * - INL at OUT (% FS)
-     - 0.132
+     - 0.057
+     - 0.049
+     - 0.082
      - 0.109
-     - 0.149
-     - 0.211
-     - 0.120
+     - 0.029
    * - shaper_k2_per_v (1/V)
-     - 0.033
-     - 0.021
-     - 0.036
-     - 0.074
-     - 0.038
+     - 0.015
+     - 0.006
+     - 0.019
+     - 0.050
+     - 0.017
    * - shaper_k3_per_v2 (1/V2)
-     - -0.020
-     - -0.002
-     - -0.018
-     - -0.068
-     - -0.031
+     - -0.016
+     - 0.003
+     - -0.012
+     - -0.061
+     - -0.027
    * - pd_k2_per_v (1/V)
-     - 0.0031
-     - 0.0002
-     - 0.0034
-     - 0.0060
-     - 0.0013
+     - 0.0019
+     - -0.0016
+     - 0.0022
+     - 0.0052
+     - 0.0010
 
-The band-pass stage is the largest share at every corner, 0.7 to 1.4% over
+The band-pass stage is the largest share at every corner, 0.28 to 0.64% over
 the range. Part of it is the stage's own (its step bench shows the extracted
 stage gaining more with the level than its schematic, band-pass stage guide,
-Block results). The rest is the shape of the pulse. The common-source input
-brings large events in a little faster (the walk row gives 1.6 to 2.0%), so
-they lose less to the shaper's ballistic deficit, and the ratio of the sh_out
-peak to the fvf_out peak reads that as gain. The folded cascode before it
-gave 0.2 to 0.6% here. The peak detector then adds to it, so the INL at OUT is
-1.0 to 1.3 times that at sh_out. Three smaller shares depend on the corner:
+Block results). The rest is the shape of the pulse. With the common-source
+input this share was 0.7 to 1.4%, because a single input device brings large
+events in a little faster (its walk row gave 1.6 to 2.0%), so they lose less
+to the shaper's ballistic deficit, and the ratio of the sh_out peak to the
+fvf_out peak reads that as gain. The recycling folded cascode, whose
+differential pair keeps its gm over a 50-pe step, walks by 0.2% at most, as
+the plain folded cascode before the common-source input did. The peak
+detector then adds to the INL, so the INL at OUT is 1.0 to 1.7 times that at
+sh_out. Three smaller shares depend on the corner:
 
 - At ff_hot the integrator's gain grows by 0.23%. It grows as much at code 1
   and not at all at code 7, where every bit of the C1 bank is on (plain runs
-  at ff_hot with events of 5 to 50 pe, on the channel with the folded-cascode
-  preamplifier), which points to the off plates of the bank.
-- At ss_hot the preamplifier's step per pe grows by 0.14%.
-- The follower's gain falls again near 50 pe, where x comes near the lower
-  edge of its window. At ff_cold it falls by 0.10% and takes the INL at
-  fvf_out to 0.056%, which the band-pass stage partly makes up.
+  at ff_hot with events of 5 to 50 pe, on the channel with the first
+  folded-cascode preamplifier), which points to the off plates of the bank.
+- At ss_hot the integrator and the follower add 0.13% and 0.07%, and the
+  preamplifier's step per pe falls by 0.07%.
+- The follower's gain falls near 50 pe, where x comes near the lower edge of
+  its window. At ff_cold it falls by 0.10% and takes the INL at fvf_out to
+  0.061%, which the band-pass stage partly makes up.
 
 The curvature is the circuit's and not the integration's. The same events at
 ff_hot with the time step held at 0.1 ns gave an INL at OUT of 0.120% against
-0.118% (plain runs).
+0.118% (plain runs on the channel with the common-source preamplifier).
 
 The bench fits T through zero to the peak of sh_out against the charge, and
 divides the square and cube terms by the square and cube of the linear one, so
@@ -259,25 +263,25 @@ tolerance of 1e-9 between them (``model::disagreement``).
      - Model (mV)
      - Difference (%)
    * - tt
-     - 200.77
-     - 202.03
-     - 0.63
+     - 212.56
+     - 213.60
+     - +0.49
    * - ss_cold
-     - 191.52
-     - 192.65
-     - 0.59
+     - 205.09
+     - 206.06
+     - +0.47
    * - ss_hot
-     - 185.85
-     - 187.17
-     - 0.71
+     - 199.75
+     - 200.83
+     - +0.54
    * - ff_hot
-     - 206.37
-     - 205.75
-     - -0.30
+     - 214.47
+     - 213.40
+     - -0.50
    * - ff_cold
-     - 216.15
-     - 216.44
-     - 0.13
+     - 223.38
+     - 223.27
+     - -0.05
 
 With the static transfer, the model's held value from 20 to 50 pe differs
 from the transistors' by the same share as its sh_out peak. That share is the
@@ -288,8 +292,8 @@ before HOLD. The servo moves neither figure, because it does not act within
 the 1 us of the event.
 
 In the signoff run at tt, on a loaded machine, the transistor channel took
-18.3 s of wall time for the event and its pedestal, Icarus 1.2 s and Verilator
-0.063 s (build time excluded).
+13.7 s of wall time for the event and its pedestal, Icarus 0.93 s and
+Verilator 0.032 s (build time excluded).
 
 The servo's figures from the same run:
 
@@ -302,36 +306,39 @@ The servo's figures from the same run:
      - Width (mV)
      - Sink gain (uS)
    * - tt
-     - 47.2
-     - 0.70
+     - 45.9
+     - 0.73
      - 6.7
-     - 12.2
+     - 4.5
    * - ss_cold
-     - 25.2
-     - 0.40
-     - 5.5
-     - 11.3
+     - 24.5
+     - 0.41
+     - 5.4
+     - 4.7
    * - ss_hot
-     - 47.3
-     - 0.59
+     - 45.8
+     - 0.61
      - 8.9
-     - 10.7
+     - 3.7
    * - ff_hot
-     - 69.8
-     - 0.66
-     - 8.0
-     - 13.6
+     - 56.8
+     - 0.73
+     - 7.9
+     - 4.1
    * - ff_cold
-     - 45.3
-     - 0.86
+     - 44.3
+     - 0.89
      - 4.8
-     - 14.3
+     - 5.4
 
-The model's servo leaves 1.04 mV at csa_out 25 us after a 10-pe event at tt,
-0.80 mV after 50 us and 0.27 mV after 100 us. The transistors leave at most
-1.17 mV, 0.81 mV after 50 us and 0.24 mV after 100 us (``sim/servo_tail.sp``,
-plain run, band-pass stage extracted; the model ran on the parameters of the
-signoff run's model bench at tt).
+The sink gain is measured at the standing sink of about 0.33 uA, where it is
+about a third of what it was with the common-source preamplifier's 3.5 uA
+(10.7 to 14.3 uS). With the common-source preamplifier, the model's servo left
+1.04 mV at csa_out 25 us after a 10-pe event at tt, against at most 1.17 mV
+on the transistors. That comparison was not rerun with the folded cascode.
+The transistors now leave at most 0.51 mV, 0.48 mV after 50 us and 0.31 mV
+after 100 us at tt (``sim/servo_tail.sp``, plain run, band-pass stage
+extracted).
 
 Running it
 ----------

@@ -297,7 +297,7 @@ the others are plain runs at the corners of the same names in scripts/corner.tcl
 peaking and function are judged against the windows of the specification's rows.
 Block benches are judged against what each bench must show:
   bias_op          every block current 9 to 11 uA
-  preamp_op        M1 to M4 saturated with the servo closed (smallest VDS - VDSAT above 0)
+  preamp_op        input quarters, PMOS copy, cascodes, mirror and tail saturated with the servo closed (smallest VDS - VDSAT above 0)
   integrator_rc    each code slower than the one below, codes 1 to 7 within 6% of their line
   fvf_window       window reaches 0.33 V below and 0.2 V above vref_csa of the same crossing
   bandpass_step    gain of the 250 mV step within 2% of the 10 mV step, out reaches 0.2 and 0.75 V
