@@ -704,7 +704,10 @@ run as plain runs with signoff's init lines at the five corners.
        ``sim/blocks/preamp_step.sp`` (``sink_peak_100pe_gain1_ua``), gain1
        row.
      - Holds: M1 carries 12 to 26% more than M1A, the branch 150.5 to
-       191.0 uA, and the gain1 row is met at every corner.
+       191.0 uA, and the gain1 row is met at every corner. The peak sink
+       current in the 100-pe event is 345 to 369 uA, as the reviewer found,
+       at the lower end of what the event asks, and the peaking time moves
+       by 0.76% at most.
    * - RC3
      - The reviewer's bench made 87% of the 1-pe step in 5 ns with Rz at
        1.2 kOhm, far above the 26 to 40% asked.
