@@ -60,9 +60,9 @@ specification's rows (tp_25 to tp_175, tp_line and function). Every block
 bench is judged against what it is meant to show:
 
 - ``bias_op`` must deliver every block current within 10% of 10 uA.
-- ``preamp_op`` must keep the input device, its cascodes and the PMOS source
-  (M1 to M4) saturated over the idle transient with the servo closed (the
-  smallest VDS - VDSAT is above 0).
+- ``preamp_op`` must keep the input quarters M1 and M1A, the PMOS copy M3,
+  the cascodes M6 and M8, the mirror M10 and the tail M11 saturated over the
+  idle transient with the servo closed (the smallest VDS - VDSAT is above 0).
 - ``integrator_rc`` must make each code slower than the one below it, with
   the time constants of codes 1 to 7 within 6% of their least-squares line.
 - ``fvf_window`` must reach 0.33 V below vref_csa (the fall of x in a 50-pe
@@ -89,10 +89,9 @@ band-pass ratio is the gain of the large step over that of the small one.
 
 Every block works and every row is met at all six crossings.
 
-The ``preamp_op`` rows below come from the first plain folded-cascode
-preamplifier, which preceded the common-source input, and the channel rows
-from the channel around it. The crossings were not rerun on the common-source
-input nor on the recycling folded cascode that the channel has now.
+The whole set was rerun on the recycling folded-cascode preamplifier
+(``make crossings``, 9 min 34 s wall). The rows of the other blocks did not
+change, because those blocks did not.
 
 .. list-table::
    :header-rows: 1
@@ -136,32 +135,32 @@ input nor on the recycling folded cascode that the channel has now.
    * - preamp
      - preamp_op
      - ss_cold
-     - smallest VDS - VDSAT 129 mV
+     - smallest VDS - VDSAT 76 mV
      - working
    * - preamp
      - preamp_op
      - ff_hot at 1.62 V
-     - smallest VDS - VDSAT 83 mV
+     - smallest VDS - VDSAT 93 mV
      - working
    * - preamp
      - preamp_op
      - ss_cold_lowrc
-     - smallest VDS - VDSAT 88 mV
+     - smallest VDS - VDSAT 65 mV
      - working
    * - preamp
      - preamp_op
      - ss_hot_lowrc
-     - smallest VDS - VDSAT 80 mV
+     - smallest VDS - VDSAT 79 mV
      - working
    * - preamp
      - preamp_op
      - ff_cold_highrc
-     - smallest VDS - VDSAT 100 mV
+     - smallest VDS - VDSAT 134 mV
      - working
    * - preamp
      - preamp_op
      - ff_hot_highrc
-     - smallest VDS - VDSAT 133 mV
+     - smallest VDS - VDSAT 136 mV
      - working
    * - integrator
      - integrator_rc
@@ -286,62 +285,62 @@ input nor on the recycling folded cascode that the channel has now.
    * - channel
      - peaking
      - ss_cold
-     - 65.0 / 119.0 / 168.3 / 217.1 / 266.9 / 313.6 / 359.8 ns, 0.87% from the line
+     - 57.7 / 106.0 / 153.1 / 201.3 / 251.4 / 298.6 / 345.2 ns, 0.57% from the line
      - met
    * - channel
      - peaking
      - ff_hot at 1.62 V
-     - 55.6 / 96.2 / 130.2 / 162.5 / 195.0 / 224.8 / 253.8 ns, 2.04% from the line
+     - 48.0 / 85.9 / 119.4 / 151.8 / 184.6 / 214.6 / 244.0 ns, 1.83% from the line
      - met
    * - channel
      - peaking
      - ss_cold_lowrc
-     - 47.9 / 84.1 / 114.6 / 143.7 / 173.1 / 199.9 / 226.3 ns, 1.95% from the line
+     - 42.0 / 76.0 / 106.1 / 135.4 / 165.2 / 192.3 / 219.0 ns, 1.73% from the line
      - met
    * - channel
      - peaking
      - ss_hot_lowrc
-     - 53.3 / 92.9 / 126.0 / 157.4 / 189.0 / 217.7 / 245.9 ns, 2.15% from the line
+     - 45.9 / 82.8 / 115.3 / 146.8 / 178.6 / 207.6 / 236.1 ns, 1.92% from the line
      - met
    * - channel
      - peaking
      - ff_cold_highrc
-     - 65.9 / 121.1 / 171.5 / 222.2 / 273.5 / 321.9 / 369.2 ns, 0.78% from the line
+     - 58.3 / 107.6 / 155.8 / 206.0 / 257.6 / 306.5 / 354.4 ns, 0.66% from the line
      - met
    * - channel
      - peaking
      - ff_hot_highrc
-     - 73.4 / 133.5 / 187.6 / 241.6 / 296.1 / 347.6 / 398.1 ns, 0.92% from the line
+     - 64.1 / 117.7 / 169.5 / 223.0 / 277.9 / 329.9 / 381.0 ns, 0.58% from the line
      - met
    * - channel
      - function
      - ss_cold
-     - 7.56 mV/pe
+     - 8.14 mV/pe
      - met
    * - channel
      - function
      - ff_hot at 1.62 V
-     - 7.66 mV/pe
+     - 8.13 mV/pe
      - met
    * - channel
      - function
      - ss_cold_lowrc
-     - 8.20 mV/pe
+     - 8.61 mV/pe
      - met
    * - channel
      - function
      - ss_hot_lowrc
-     - 7.81 mV/pe
+     - 8.32 mV/pe
      - met
    * - channel
      - function
      - ff_cold_highrc
-     - 7.68 mV/pe
+     - 8.27 mV/pe
      - met
    * - channel
      - function
      - ff_hot_highrc
-     - 7.40 mV/pe
+     - 7.99 mV/pe
      - met
 
 The smallest margins are these:
