@@ -345,16 +345,17 @@ change, because those blocks did not.
 
 The smallest margins are these:
 
-- tp_25 is 73.4 ns and tp_50 is 133.5 ns at ff_hot_highrc, against at most
+- tp_25 is 64.1 ns and tp_50 is 117.7 ns at ff_hot_highrc, against at most
   80 ns and 140 ns.
-- tp_175 is 226.3 ns at ss_cold_lowrc, against at least 210 ns.
+- tp_175 is 219.0 ns at ss_cold_lowrc, against at least 210 ns. That is
+  4.3% above the window's end, less than the 5% kept at the locked corners.
 - The fvf window starts 31 mV below vref_csa - 0.33 V at ff_cold_highrc
   (33 mV at ss_cold and ss_cold_lowrc), and ends 65 mV above vref_csa + 0.2 V
   at ff_hot at 1.62 V.
 - vcm_sh is 0.196 V at ss_cold_lowrc, just below the 0.2 V that the Ports
   section of the peak detector guide gives as the low end of its input range.
   It is not judged here. The follower bench starts from a 0.192 V baseline
-  and works at that crossing, and the channel holds 8.20 mV/pe there.
+  and works at that crossing, and the channel holds 8.61 mV/pe there.
 
 What was not run
 ----------------
