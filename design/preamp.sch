@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 20 -80 0 1 {name=p11 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=p12 sig_type=std_logic lab=inm}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=p13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=p14 sig_type=std_logic lab=vss}
-T {input on IN into f1, a quarter of the tail; L 0.5 so the quarters split it evenly with their drains 0.8 V apart} -60 30 0 0 0.2 0.2 {}
+T {input on IN into f1, a quarter of the tail; at L 0.5 it takes at most a quarter more than M1A, whose drain sits 0.8 V lower} -60 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -50 0 0 {name=M1A L=0.5 W=100 nf=20 mult=7 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -80 0 1 {name=p15 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 480 -50 0 0 {name=p16 sig_type=std_logic lab=inm}
