@@ -1,33 +1,41 @@
 Baseline servo in transient runs
 ================================
 
-The preamplifier's input IN rests at the VGS of its input device (0.53 to
-0.66 V), and the baseline servo (block ``servo``) sinks the DC current at IN
-so that the top of csa_out sits at vref_csa. Events only pull csa_out down,
-so the servo follows only its top. An event turns the fast pull-back off, and
-a leak of about 0.7 nA ramps the sink up slowly meanwhile. Every event
-therefore leaves a small positive tail at csa_out, which the pull-back then
-removes. At power-up the hold capacitor, which returns to vdd, starts with the
-sink off, so csa_out starts at the level of IN and the leak alone turns the
-sink on.
+The preamplifier holds its input IN at vref_in, 50 mV under vref_csa, and
+the baseline servo (block ``servo``) sinks the DC current at IN so that the
+top of csa_out sits at vref_csa. With no dark current, that is the current
+that Rf carries from csa_out to IN, a standing 0.28 to 0.38 uA over the
+corners (``isink_ua`` of ``sim/blocks/preamp_op.sp``, run with ``make block``
+at each corner, transistors, schematic), and a SiPM's dark current adds to
+it. Events only pull csa_out down, so the servo follows only its top. An
+event turns the fast pull-back off, and a leak of about 0.7 nA ramps the sink
+up slowly meanwhile. Every event therefore leaves a small positive tail at
+csa_out, which the pull-back then removes. At power-up the hold capacitor,
+which returns to vdd, starts with the sink off, so csa_out starts at the
+level of IN and the leak alone turns the sink on.
 
 The figures on this page come from plain ngspice runs on the transistors,
 with every block from its schematic and the band-pass stage from its
 extracted layout (``scripts/run_deck.tcl`` with the extracted view and
-signoff's init lines), and each table names the
-make target that produced it. No row of the specification covers them. Every
-run uses code 2 (50 ns) and GAIN = 0.
+signoff's init lines), and each table names the make target that produced
+it. No row of the specification covers them. Every run uses code 2 (50 ns)
+and GAIN = 0.
 
 Power-up
 --------
 
-``make startup`` runs ``sim/startup.sp`` at ss_cold and ff_hot, with no DC
-input current and with 2 uA, two runs at a time. VDD and IBIAS ramp to their
-full values in 10 us and the DC current ramps with them. VDD starts at 0.2 V
-because ngspice finds no operating point with the supply at 0 V, and the
-deck uses gear integration. The static pins follow VDD, RESET is asserted
-until 49.8 ms and the run ends at 50 ms. The idle levels come from an
-operating point of the same deck at full supply.
+The power-up runs were made on the present channel, with the recycling
+folded-cascode preamplifier. ``make startup`` runs ``sim/startup.sp`` at
+ss_cold and ff_hot, with no DC input current and with 2 uA, two runs at a
+time. VDD and IBIAS ramp to their full values in 10 us and the DC current
+ramps with them. VDD starts at 0.2 V because ngspice finds no operating
+point with the supply at 0 V, and the deck uses gear integration. The static
+pins follow VDD, RESET is asserted until 49.8 ms and the run ends at 50 ms.
+The idle levels come from an operating point of the same deck at full
+supply. At the end of every run, ``scripts/startup.tcl`` compares csa_out and
+the currents of the preamplifier's two PMOS diodes (M3A on the reference
+side, M4A on the side of IN) with that operating point, and it reports a run
+that ends more than 1 mV or 1% away from it.
 
 .. list-table:: Power-up, 50 ms (make startup, transistors with the extracted band-pass stage)
    :header-rows: 1
@@ -37,42 +45,63 @@ operating point of the same deck at full supply.
      - csa_out within 5 mV of its last value after (ms)
      - Last csa_out against vref_csa (mV)
      - Last csa_out against the operating point (mV)
+     - Both PMOS diodes above half their idle current after (us)
+     - M3A and M4A at the end (uA)
      - CPU time (s)
    * - ss_cold
      - 0
-     - 21.2
-     - -1.0
-     - -0.003
-     - 261
+     - 14.5
+     - -0.5
+     - 0.003
+     - 59
+     - 191.8, 191.5
+     - 221
    * - ss_cold
      - 2
-     - 25.4
-     - -1.3
-     - 0.000
-     - 267
+     - 20.3
+     - -0.9
+     - -0.001
+     - 40
+     - 191.8, 191.5
+     - 218
    * - ff_hot
      - 0
-     - 6.4
-     - -9.6
-     - 0.001
-     - 202
+     - 1.3
+     - -8.2
+     - -0.003
+     - 29
+     - 218.1, 217.8
+     - 194
    * - ff_hot
      - 2
-     - 8.4
-     - -10.0
-     - 0.000
-     - 188
+     - 4.3
+     - -9.3
+     - 0.003
+     - 24
+     - 218.1, 217.8
+     - 201
 
-The hold node comes up with ``vdd``, so MQ is off and the servo sinks
-nothing. Rf then carries only the DC input current, and csa_out settles at
-the level of IN (0.66 V at ss_cold), or 0.33 V lower with 2 uA flowing. The
-leak lowers the hold node at about 35 mV/ms at ss_cold until MQ conducts,
-and the sink then lifts csa_out to vref_csa. The settling time is the leak's
-slew over the hold node's travel, longest at ss_cold with 2 uA. During the
-supply ramp csa_out passes briefly near the top of its range (up to 1.61 V at
-ss_cold and 1.95 V at ff_hot, in the first 50 us). The last value of csa_out
-agrees with the operating point at full supply within 0.003 mV in all four
-runs, and sh_out and OUT end at their idle levels. You must allow 26 ms after
+At the start the SiPM's 320 pF holds IN near ground, so the input devices
+are off and csa_out runs to the top of its range (1.62 V at ss_cold and
+1.98 V at ff_hot). Rf charges the 320 pF from csa_out, and 100 us after the
+start IN is within 16 mV of vref_in. Both PMOS diodes carry more than half of
+their idle current from 24 to 59 us on, and from then on the preamplifier
+holds IN at vref_in. The run is therefore long enough for the new start.
+
+The hold node comes up with ``vdd``, so MQ is off and the servo sinks almost
+nothing. Rf then carries only the DC input current, and csa_out rests near
+vref_in, or 0.26 to 0.33 V lower with 2 uA flowing. The leak lowers the hold
+node at about 39 mV/ms at ss_cold and 81 to 86 mV/ms at ff_hot until MQ
+conducts, and the sink then lifts csa_out to vref_csa. The settling time is
+the leak's slew over the hold node's travel, longest at ss_cold with 2 uA.
+The common-source preamplifier, with its larger standing sink, settled in 21
+and 25 ms at ss_cold and in 6 and 8 ms at ff_hot (0 and 2 uA).
+
+At the end of every run, csa_out agrees with the operating point at full
+supply within 0.003 mV, and both PMOS diodes agree with their idle currents
+within 0.001%. sh_out ends at its idle level. OUT ends 5.0 mV (ss_cold) and
+6.5 mV (ff_hot) above its level with RESET asserted, which is the pedestal,
+because RESET is released 200 us before the end. You must allow 21 ms after
 power-up before the first measurement at the slow cold corner.
 
 With the hold capacitor returned to vss, an earlier version of the servo
@@ -83,15 +112,16 @@ supply rejection was preferred (servo guide).
 Events at 100 kHz
 -----------------
 
-``make servo-rate`` applies 10-pe events at tt at Poisson times with a mean
-rate of 100 kHz (``sim/servo_rate.sp``). ``scripts/servo_rate.tcl`` draws the
-times from a fixed seed, starting at 5 us, and writes each event as a 3 ns
-triangle of 1.6 pC into a PWL source in the run folder. It runs the first 20
-events (to 132 us) and the first 60 events (to 633 us), each with 20 us after
-the last event, and reads csa_out 5 ns before every event and its highest
-value since the previous event, both against its idle level before the
-first event (1.1114 V). The first 20 events of the longer run are the same
-events, and they give the same figures.
+These runs were made on the earlier common-source preamplifier and have not
+been rerun on the present channel. ``make servo-rate`` applies 10-pe events at
+tt at Poisson times with a mean rate of 100 kHz (``sim/servo_rate.sp``).
+``scripts/servo_rate.tcl`` draws the times from a fixed seed, starting at
+5 us, and writes each event as a 3 ns triangle of 1.6 pC into a PWL source in
+the run folder. It runs the first 20 events (to 132 us) and the first 60
+events (to 633 us), each with 20 us after the last event, and reads csa_out
+5 ns before every event and its highest value since the previous event, both
+against its idle level before the first event (1.1114 V). The first 20 events
+of the longer run are the same events, and they give the same figures.
 
 Between close events, csa_out is still pulled down by the Rf Cf tails
 (4.5 us) of the events before. The servo's own level shows before events that
@@ -162,15 +192,17 @@ for the 20-event run and 166 s for the 60-event run.
 Dark current as 1-pe pulses
 ---------------------------
 
-2 uA of dark current is about 12.5 MHz of 1-pe pulses (160 fC each), not a
-DC current. ``make dark-train`` runs ``sim/dark_train.sp`` at ss_cold. It
-starts from the operating point with 2 uA of DC, switches the DC off at 1 us
-and a Poisson train of 1-pe pulses on (fixed seed, 3,708 pulses to 301.4 us,
-3 ns triangles, a step of at most 1 ns). A 50-pe event at 301 us is held by
-the usual detector sequence (RESET released 200 ns before, HOLD 300 ns
-after, OUT read 380 ns after). The same event is run with 2 uA of DC, with
-its pedestal. csa_out and sh_out are read over the 100 us before the event,
-against their levels with 2 uA of DC (csa_out 1.1083 V).
+This run was made on the earlier common-source preamplifier and has not been
+rerun on the present channel. 2 uA of dark current is about 12.5 MHz of 1-pe
+pulses (160 fC each), not a DC current. ``make dark-train`` runs
+``sim/dark_train.sp`` at ss_cold. It starts from the operating point with 2 uA
+of DC, switches the DC off at 1 us and a Poisson train of 1-pe pulses on
+(fixed seed, 3,708 pulses to 301.4 us, 3 ns triangles, a step of at most
+1 ns). A 50-pe event at 301 us is held by the usual detector sequence (RESET
+released 200 ns before, HOLD 300 ns after, OUT read 380 ns after). The same
+event is run with 2 uA of DC, with its pedestal. csa_out and sh_out are read
+over the 100 us before the event, against their levels with 2 uA of DC
+(csa_out 1.1083 V).
 
 .. list-table:: 2 uA as 1-pe pulses against 2 uA of DC, ss_cold (make dark-train, transistors with the extracted band-pass stage)
    :header-rows: 1

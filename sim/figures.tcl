@@ -214,6 +214,27 @@ proc bench_startup {dir} {
     measure::figure servo_gate_final_v [lindex [measure::column $table gate] end]
     measure::figure sh_out_idle_mv [expr {([lindex [measure::column $table sh] end] - [logged $dir sh_out_idle_v]) * 1e3}]
     measure::figure out_idle_mv [expr {([lindex [measure::column $table held] end] - [logged $dir out_idle_v]) * 1e3}]
+
+    # both PMOS diodes of the preamplifier at the end against the operating point, and the
+    # time from which each carries at least half of its idle current
+    foreach {column device} {diode_ref m3a diode_in m4a} {
+        set current [measure::column $table $column]
+        set idle [expr {[logged $dir ${device}_idle_ua] * 1e-6}]
+        measure::figure ${device}_final_ua [expr {[lindex $current end] * 1e6}]
+        measure::figure ${device}_idle_pct [expr {([lindex $current end] / $idle - 1) * 100}]
+        set on {}
+        foreach t $times value $current {
+            if {$value < 0.5 * $idle} {
+                set on {}
+            } elseif {$on eq {}} {
+                set on $t
+            }
+        }
+        if {$on eq {}} {
+            error "$device never carries half of its idle current"
+        }
+        measure::figure ${device}_on_us [expr {$on * 1e6}]
+    }
 }
 
 # csa_out just before each event and its top since the previous one, against the idle

@@ -58,8 +58,15 @@ echo "csa_out_idle_v = $&csa_idle"
 echo "sh_out_idle_v = $&sh_idle"
 echo "out_idle_v = $&out_idle"
 
+* idle currents of the preamplifier's PMOS diodes, M3A on the reference side and M4A on IN's
+let m3a_idle_ua = abs(@m.xdut.xpreamp.xm3a.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let m4a_idle_ua = abs(@m.xdut.xpreamp.xm4a.msky130_fd_pr__pfet_01v8[id]) * 1e6
+echo "m3a_idle_ua = $&m3a_idle_ua"
+echo "m4a_idle_ua = $&m4a_idle_ua"
+
 * power-up
 save v(xdut.csa_out) v(xdut.vref_csa) v(xdut.servo_gate) v(xdut.sh_out) v(in) v(out)
+save @m.xdut.xpreamp.xm3a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpreamp.xm4a.msky130_fd_pr__pfet_01v8[id]
 tran 100n $&t_stop 0 1u
 let csa = v(xdut.csa_out)
 let vref = v(xdut.vref_csa)
@@ -67,7 +74,9 @@ let gate = v(xdut.servo_gate)
 let sh = v(xdut.sh_out)
 let input = v(in)
 let held = v(out)
-wrdata startup.txt csa vref gate sh input held
+let diode_ref = abs(@m.xdut.xpreamp.xm3a.msky130_fd_pr__pfet_01v8[id])
+let diode_in = abs(@m.xdut.xpreamp.xm4a.msky130_fd_pr__pfet_01v8[id])
+wrdata startup.txt csa vref gate sh input held diode_ref diode_in
 rusage time
 .endc
 .end

@@ -568,25 +568,34 @@ test read-csv-missing {a missing file fails} -body {
     measure::read_csv [file join [temporaryDirectory] none.csv]
 } -returnCodes error -match glob -result {no *none.csv}
 
-# power-up: csa_out tops out at 1.62 V, falls back with 50 us to 1.10 V from 100 us on
+# power-up: csa_out tops out at 1.62 V, falls back with 50 us to 1.10 V from 100 us on;
+# the diodes turn on at 80 and 120 us, one of them 1% short of its idle current
 test bench-startup-known {settling, levels on the way and at the end} -setup {
-    set lines [list "time csa vref gate sh input held"]
+    set lines [list "time csa vref gate sh input held diode_ref diode_in"]
     for {set index 0} {$index <= 2000} {incr index} {
         set t [expr {$index * 1e-6}]
         set csa [expr {$t < 100e-6 ? 1.62 : 1.10 + 0.52 * exp(-($t - 100e-6) / 50e-6)}]
         set input [expr {$index < 10 ? 0.0 : 0.3 + 0.3 * min(1.0, $t / 200e-6)}]
-        lappend lines [format "%.10e %.10e 1.105 0.6 0.25 %.10e 0.252" $t $csa $input]
+        set diode_ref [expr {$index < 80 ? 1e-6 : 100e-6}]
+        set diode_in [expr {$index < 120 ? 0.0 : 79.2e-6}]
+        lappend lines [format "%.10e %.10e 1.105 0.6 0.25 %.10e 0.252 %.10e %.10e" $t $csa $input $diode_ref $diode_in]
     }
     write_file [file join $bench_dir startup.txt] [join $lines \n]\n
-    write_file [file join $bench_dir run.log] "csa_out_idle_v = 1.1\nsh_out_idle_v = 0.25\nout_idle_v = 0.25\n"
+    write_file [file join $bench_dir run.log] \
+        "csa_out_idle_v = 1.1\nsh_out_idle_v = 0.25\nout_idle_v = 0.25\nm3a_idle_ua = 100\nm4a_idle_ua = 80\n"
 } -body {
     set figures [printed bench_startup $bench_dir]
     list [near [dict get $figures settle_ms] [expr {0.1 + 0.05 * log(0.52 / 0.005)}] 0.002] \
         [near [dict get $figures csa_out_vref_mv] -5 1e-3] \
         [near [dict get $figures csa_out_top_v] 1.62 1e-9] \
         [near [dict get $figures in_low_v] 0.315 0.002] \
-        [near [dict get $figures out_idle_mv] 2 1e-6]
-} -result {1 1 1 1 1}
+        [near [dict get $figures out_idle_mv] 2 1e-6] \
+        [near [dict get $figures m3a_on_us] 80 1e-6] \
+        [near [dict get $figures m4a_on_us] 120 1e-6] \
+        [near [dict get $figures m3a_idle_pct] 0 1e-6] \
+        [near [dict get $figures m4a_idle_pct] -1 1e-6] \
+        [near [dict get $figures m4a_final_ua] 79.2 1e-6]
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test bench-startup-missing {a run with no table fails} -setup {
     file delete [file join $bench_dir startup.txt]
