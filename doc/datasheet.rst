@@ -105,15 +105,15 @@ Operating conditions
    * - Charge, GAIN = 1
      - 2 to 100 pe
    * - DC input current into IN
-     - at most 8.25 uA (see DC input current)
+     - at most 11.25 uA (see DC input current)
 
 Operation
 ---------
 
-After power-up, allow 26 ms before the first event. The baseline servo starts
-with its sink off and brings csa_out up to vref_csa in 21 to 25 ms at ss_cold
-and 6 to 8 ms at ff_hot (``make startup``, transistors, band-pass stage
-extracted).
+After power-up, allow 21 ms before the first event. The baseline servo starts
+with its sink off and brings csa_out within 5 mV of its final level in 14.5
+(no DC input current) to 20.3 ms (2 uA) at ss_cold and 1.3 to 4.3 ms at
+ff_hot (``make startup``, transistors, band-pass stage extracted).
 
 Assert RESET for at least 200 ns before an event and release it. OUT then
 tracks the shaper baseline a few millivolts above it (the pedestal). Assert
@@ -256,18 +256,19 @@ DC input current
 ----------------
 
 The SiPM is DC-coupled, so its dark current flows into IN. The baseline servo
-sinks it, together with the current that Rf carries because IN rests below
-csa_out, and keeps the top of csa_out at vref_csa. Up to the largest current
-that the servo can sink, the held gain and the INL do not move: with 2 uA they
-agree with those at no current within 0.001 mV/pe and 0.001% FS at every
-corner (rows dc_input and dc_input_gain of the table above). Beyond it Rf
-carries the excess, csa_out falls, and the follower runs out of room at the
-bottom of a 50-pe event. The largest DC current at which the held gain and
-the INL still meet their limits is 12.00 uA at tt, 8.75 uA at ss_cold,
-8.25 uA at ss_hot, 15.50 uA at ff_hot and 16.75 uA at ff_cold (``make
-dc-current``, transistors, band-pass stage extracted). Keep the DC input
-current at or below 8.25 uA. The folded-cascode preamplifier that this one
-replaced took 1.25 uA at ss_cold.
+sinks it, together with the standing 0.28 to 0.38 uA that Rf carries because
+IN rests at vref_in, 50 mV below vref_csa (``make block
+DECK=sim/blocks/preamp_op.sp`` at each corner, transistors, schematic), and
+keeps the top of csa_out at vref_csa. Up to the largest current that the servo can sink, the held gain
+and the INL do not move. With 2 uA they agree with those at no current within
+0.001 mV/pe and 0.001% FS at every corner. Beyond it Rf carries the excess,
+csa_out falls, and the follower runs out of room at the bottom of a 50-pe
+event. The largest DC current at which the held gain and the INL still meet
+their limits is 15.25 uA at tt, 11.25 uA at ss_cold, 11.75 uA at ss_hot,
+20.00 uA at ff_hot and 20.00 uA at ff_cold (``make dc-current``, transistors,
+band-pass stage extracted). Keep the DC input current at or below 11.25 uA.
+The common-source preamplifier that this one replaced took 8.25 uA at ss_hot
+in an earlier run of the same target.
 
 Dark current
 ------------
@@ -285,7 +286,9 @@ A 50-pe event then reads 1.2 to 1.8% low on average, with 3.2 to 4.8% rms
 from event to event, against an isolated event with no dark current. That
 spread is the pulses' own, and a servo that followed the mean of csa_out
 instead gives the same figures at four corners (and worse at ss_hot). The
-model's table:
+transistor run and the model's sweep in this section were made on the
+earlier common-source preamplifier and have not been rerun. The model's
+table:
 
 .. include:: results/darkcount.rst
 

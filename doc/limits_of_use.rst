@@ -1,25 +1,31 @@
 Limits of use
 =============
 
-The preamplifier is DC-coupled to the SiPM. Its feedback resistor Rf
-(150 kOhm) resets Cf (30 pF) with Rf Cf = 4.5 us at tt, and the baseline
-servo sinks any DC current that flows into IN. The shaper has no pole-zero
-cancellation. Two limits of use follow. Every pulse is followed by a long
-undershoot, which no row of the specification covers. A DC input current,
-such as the dark current of the SiPM, is kept off the preamplifier's
-operating point only up to the largest current that the servo can sink, and
-beyond it the largest events soon lose linearity. The project's dc_input
-rows cover 2 uA, and this page gives the largest current at every corner.
+The preamplifier is DC-coupled to the SiPM and holds IN at vref_in, 50 mV
+under vref_csa. Its feedback resistor Rf (150 kOhm) resets Cf (30 pF) with
+Rf Cf = 4.5 us at tt. The baseline servo sinks the current that Rf carries from
+csa_out to IN, a standing 0.28 to 0.38 uA over the corners (``isink_ua`` of
+``sim/blocks/preamp_op.sp``, run with ``make block`` at each corner,
+transistors, schematic), and any DC current that flows into IN on top of it.
+The shaper has no pole-zero cancellation. Two limits of use follow. Every
+pulse is followed by a long undershoot, which no row of the specification
+covers. A DC input current, such as the dark current of the SiPM, is kept off
+the preamplifier's operating point only up to the largest current that the
+servo can sink, and beyond it the largest events soon lose linearity. The
+project's dc_input rows cover 2 uA, and this page gives the largest current at
+every corner.
 
 Every figure on this page comes from the transistors, with every block from
 its schematic and the band-pass stage from its extracted layout. The runs are
 plain ngspice runs at one corner each, with signoff's init lines
 (``scripts/run_deck.tcl`` with the extracted view). Each table names the make
-target that produced it. The undershoot runs were made on the channel with
-the folded-cascode preamplifier and no servo, and they have not been rerun
-since. The preamplifier's decay, which sets the undershoot, is the same Rf Cf
-in both. The DC-current runs were made on the present channel. The servo's own transient runs (power-up, events at 100 kHz, dark
-current as 1-pe pulses) are in the guide Baseline servo in transient runs.
+target that produced it. The undershoot runs were made on an earlier channel,
+with the first folded-cascode preamplifier and no servo, and they have not
+been rerun since. The preamplifier's decay, which sets the undershoot, is the
+same Rf Cf on the present channel. The DC-current runs were made on the present channel,
+with the recycling folded-cascode preamplifier. The servo's own transient
+runs (power-up, events at 100 kHz, dark current as 1-pe pulses) are in the
+guide Baseline servo in transient runs.
 
 Undershoot after a pulse
 ------------------------
@@ -173,14 +179,15 @@ DC input current
 
 A DC current into IN is sunk by the baseline servo, which keeps the top of
 csa_out at vref_csa. Up to the largest current that the servo can sink,
-csa_out, x and fvf_out rest within a few millivolts of where they rest with
-no current, and the held gain and INL do not move. Beyond it the excess
-flows through Rf, so csa_out falls by about 150 mV per microampere of
-excess, and x and fvf_out follow it down. The band-pass stage passes no DC,
-so sh_out and the pedestal at OUT do not move. The fvf follower then runs out
-of room at the bottom of the largest events, a 50-pe event reads low, and the
-held-peak INL rises quickly. At every corner the INL limit is missed first,
-while the held gain is still within 0.6% of its value with no current.
+csa_out, x and fvf_out rest within a few millivolts of where they rest with no
+current, and the held gain and INL do not move. Beyond it the excess flows
+through Rf, so csa_out falls by about 150 mV per microampere of excess at tt
+(126 to 173 mV over the corners), and x and fvf_out follow it down. The
+band-pass stage passes no DC, so sh_out and the pedestal at OUT do not move.
+The fvf follower then runs out of room at the bottom of the largest events, a
+50-pe event reads low, and the held-peak INL rises quickly. At every corner
+the INL limit is missed first, while the held gain is still within 1% of its
+value with no current.
 
 ``make dc-current`` adds a DC source beside the SiPM's own source, flowing
 the same way as the signal current (``sim/dc_current.sp``), and runs all five
@@ -190,9 +197,10 @@ judges the held gain of the 10-pe event (5 to 18 mV/pe, the function row) and
 the held-peak INL (at most 1% of full scale, the linearity row). The current
 is stepped by 2 uA from 0 to 30 uA and then at 35, 40 and 50 uA until a step
 misses a limit, and the gap below the first miss is then halved down to
-0.25 uA. Every corner missed by 18 uA, so the search ended with a miss at all
-five corners and the steps above 18 uA were not needed. The 54 runs took
-30 minutes, two at a time.
+0.25 uA. Every corner missed by 22 uA, so the search ended with a miss at all
+five corners and the steps above 22 uA were not needed. The target took
+32 minutes of wall time and 3,749 s of CPU time for its 62 runs, two at a
+time.
 
 .. list-table:: Largest DC input current that meets the held gain and INL (make dc-current, transistors with the extracted band-pass stage)
    :header-rows: 1
@@ -206,54 +214,59 @@ five corners and the steps above 18 uA were not needed. The 54 runs took
      - Gain at the next step (mV/pe)
      - INL at the next step (% FS)
    * - tt
-     - 12.00
-     - 7.92
-     - 0.66
-     - 0.317
-     - 12.25
-     - 7.90
-     - 1.72
-   * - ss_cold
-     - 8.75
-     - 7.59
-     - 0.37
-     - 0.298
-     - 9.00
-     - 7.57
-     - 1.18
-   * - ss_hot
-     - 8.25
-     - 7.34
-     - 0.31
-     - 0.364
-     - 8.50
-     - 7.31
-     - 1.06
-   * - ff_hot
+     - 15.25
+     - 8.41
+     - 0.71
+     - 0.325
      - 15.50
-     - 8.10
-     - 0.58
-     - 0.358
-     - 15.75
-     - 8.08
-     - 1.19
+     - 8.38
+     - 1.70
+   * - ss_cold
+     - 11.25
+     - 8.13
+     - 0.48
+     - 0.300
+     - 11.50
+     - 8.12
+     - 1.48
+   * - ss_hot
+     - 11.75
+     - 7.88
+     - 0.93
+     - 0.336
+     - 12.00
+     - 7.83
+     - 2.52
+   * - ff_hot
+     - 20.00
+     - 8.44
+     - 0.79
+     - 0.354
+     - 20.25
+     - 8.41
+     - 1.51
    * - ff_cold
-     - 16.75
-     - 8.56
-     - 0.64
-     - 0.319
-     - 17.00
-     - 8.55
-     - 1.37
+     - 20.00
+     - 8.86
+     - 0.98
+     - 0.308
+     - 20.25
+     - 8.85
+     - 2.01
 
-Keep the DC input current at or below 8.25 uA, the lowest of the five corners
-(ss_hot). csa_out stays within 2 mV of its level with no current up to 6 uA at
-ss_cold and ss_hot, 10 uA at tt, 12 uA at ff_hot and 14 uA at ff_cold, and
-the servo runs out before the next coarse step. At the largest current that
-meets both limits, csa_out has fallen 0.14 to 0.22 V below its level with no
-current, so Rf carries about 1 to 1.5 uA beyond what the servo sinks. At 2 uA, the current of the
-dc_input rows, the held gain and the INL agree with those at no
-current within 0.001 mV/pe and 0.001% FS at every corner.
+Keep the DC input current at or below 11.25 uA, the lowest of the five
+corners (ss_cold). csa_out stays within 4 mV of its level with no current up
+to 12 uA at tt, 10 uA at ss_cold and ss_hot, and 18 uA at ff_hot and
+ff_cold, and the servo runs out before the next coarse step. At the largest
+current that meets both limits, csa_out has fallen 0.16 to 0.25 V below its
+level with no current. At 2 uA, the current of the dc_input rows, the held
+gain and the INL agree with those at no current within 0.001 mV/pe and
+0.001% FS at every corner.
+
+Every corner takes 2.5 to 4.5 uA more than with the earlier common-source
+preamplifier (12.00 uA at tt, 8.75 uA at ss_cold, 8.25 uA at ss_hot, 15.50 uA
+at ff_hot and 16.75 uA at ff_cold, from the same make target on the
+transistors), whose servo already sank 2.8 to 4.3 uA with no DC input current.
 
 Every step that was run is listed below. csa_out and fvf_out are read just
 before the 50-pe event. Every step above the largest current that meets both
@@ -262,57 +275,65 @@ limits missed.
 .. csv-table:: Held gain and INL against DC input current (make dc-current, transistors with the extracted band-pass stage)
    :header: "Corner", "DC current (uA)", "Gain (mV/pe)", "INL (% FS)", "csa_out (V)", "fvf_out (V)", "Outcome"
 
-   tt, 0, 7.940, 0.132, 1.112, 0.526, met
-   tt, 2, 7.941, 0.132, 1.112, 0.526, met
-   tt, 4, 7.941, 0.132, 1.112, 0.525, met
-   tt, 6, 7.941, 0.132, 1.112, 0.525, met
-   tt, 8, 7.941, 0.132, 1.111, 0.525, met
-   tt, 10, 7.941, 0.132, 1.111, 0.525, met
-   tt, 12, 7.925, 0.664, 0.900, 0.317, met
-   tt, 12.25, 7.896, 1.723, 0.863, 0.280, missed
-   tt, 12.50, 7.845, 4.014, 0.826, 0.244, missed
-   tt, 13, 7.589, 7.418, 0.751, 0.171, missed
-   tt, 14, 3.559, 11.930, 0.601, 0.053, missed
-   ss_cold, 0, 7.587, 0.109, 1.109, 0.469, met
-   ss_cold, 2, 7.587, 0.109, 1.108, 0.469, met
-   ss_cold, 4, 7.587, 0.108, 1.108, 0.469, met
-   ss_cold, 6, 7.587, 0.108, 1.108, 0.469, met
-   ss_cold, 8, 7.591, 0.086, 1.057, 0.419, met
-   ss_cold, 8.50, 7.592, 0.106, 0.976, 0.338, met
-   ss_cold, 8.75, 7.586, 0.365, 0.935, 0.298, met
-   ss_cold, 9, 7.569, 1.178, 0.894, 0.258, missed
-   ss_cold, 10, 6.375, 9.117, 0.731, 0.100, missed
-   ss_hot, 0, 7.341, 0.149, 1.163, 0.579, met
-   ss_hot, 2, 7.341, 0.149, 1.162, 0.578, met
-   ss_hot, 4, 7.341, 0.149, 1.162, 0.578, met
-   ss_hot, 6, 7.341, 0.149, 1.162, 0.578, met
-   ss_hot, 8, 7.353, 0.095, 0.988, 0.407, met
-   ss_hot, 8.25, 7.339, 0.311, 0.945, 0.364, met
-   ss_hot, 8.50, 7.310, 1.061, 0.902, 0.322, missed
-   ss_hot, 9, 7.165, 4.143, 0.815, 0.237, missed
-   ss_hot, 10, 4.322, 7.423, 0.642, 0.091, missed
-   ff_hot, 0, 8.117, 0.211, 1.104, 0.564, met
-   ff_hot, 2, 8.117, 0.211, 1.103, 0.563, met
-   ff_hot, 4, 8.117, 0.211, 1.103, 0.563, met
-   ff_hot, 6, 8.117, 0.211, 1.103, 0.563, met
-   ff_hot, 8, 8.117, 0.210, 1.102, 0.562, met
-   ff_hot, 10, 8.117, 0.210, 1.102, 0.562, met
-   ff_hot, 12, 8.116, 0.210, 1.102, 0.562, met
-   ff_hot, 14, 8.116, 0.206, 1.095, 0.555, met
-   ff_hot, 15, 8.124, 0.104, 0.962, 0.424, met
-   ff_hot, 15.50, 8.101, 0.580, 0.895, 0.358, met
-   ff_hot, 15.75, 8.077, 1.191, 0.861, 0.326, missed
-   ff_hot, 16, 8.040, 2.542, 0.828, 0.293, missed
-   ff_cold, 0, 8.557, 0.120, 1.058, 0.461, met
-   ff_cold, 2, 8.557, 0.119, 1.057, 0.461, met
-   ff_cold, 4, 8.557, 0.119, 1.057, 0.461, met
-   ff_cold, 6, 8.557, 0.119, 1.057, 0.461, met
-   ff_cold, 8, 8.557, 0.119, 1.057, 0.461, met
-   ff_cold, 10, 8.557, 0.119, 1.057, 0.461, met
-   ff_cold, 12, 8.557, 0.119, 1.057, 0.460, met
-   ff_cold, 14, 8.557, 0.119, 1.057, 0.460, met
-   ff_cold, 16, 8.561, 0.073, 1.008, 0.412, met
-   ff_cold, 16.50, 8.562, 0.286, 0.945, 0.350, met
-   ff_cold, 16.75, 8.558, 0.635, 0.913, 0.319, met
-   ff_cold, 17, 8.549, 1.373, 0.882, 0.288, missed
-   ff_cold, 18, 8.306, 9.613, 0.755, 0.164, missed
+   tt, 0, 8.425, 0.057, 1.113, 0.527, met
+   tt, 2, 8.425, 0.056, 1.113, 0.527, met
+   tt, 4, 8.425, 0.056, 1.113, 0.526, met
+   tt, 6, 8.425, 0.056, 1.112, 0.526, met
+   tt, 8, 8.425, 0.056, 1.112, 0.526, met
+   tt, 10, 8.425, 0.056, 1.112, 0.526, met
+   tt, 12, 8.425, 0.056, 1.112, 0.525, met
+   tt, 14, 8.427, 0.051, 1.095, 0.509, met
+   tt, 15, 8.424, 0.354, 0.946, 0.362, met
+   tt, 15.25, 8.410, 0.707, 0.908, 0.325, met
+   tt, 15.50, 8.382, 1.700, 0.871, 0.288, missed
+   tt, 16, 8.251, 6.121, 0.796, 0.215, missed
+   ss_cold, 0, 8.139, 0.049, 1.109, 0.470, met
+   ss_cold, 2, 8.139, 0.049, 1.109, 0.470, met
+   ss_cold, 4, 8.139, 0.049, 1.109, 0.469, met
+   ss_cold, 6, 8.139, 0.049, 1.108, 0.469, met
+   ss_cold, 8, 8.139, 0.049, 1.108, 0.469, met
+   ss_cold, 10, 8.139, 0.049, 1.108, 0.469, met
+   ss_cold, 11, 8.141, 0.189, 0.978, 0.340, met
+   ss_cold, 11.25, 8.135, 0.477, 0.937, 0.300, met
+   ss_cold, 11.50, 8.117, 1.484, 0.896, 0.260, missed
+   ss_cold, 12, 7.983, 7.141, 0.815, 0.180, missed
+   ss_hot, 0, 7.906, 0.082, 1.164, 0.580, met
+   ss_hot, 2, 7.906, 0.082, 1.164, 0.579, met
+   ss_hot, 4, 7.906, 0.082, 1.163, 0.579, met
+   ss_hot, 6, 7.906, 0.082, 1.163, 0.579, met
+   ss_hot, 8, 7.906, 0.082, 1.162, 0.578, met
+   ss_hot, 10, 7.906, 0.082, 1.162, 0.578, met
+   ss_hot, 11, 7.919, 0.043, 1.046, 0.463, met
+   ss_hot, 11.50, 7.903, 0.324, 0.959, 0.378, met
+   ss_hot, 11.75, 7.877, 0.930, 0.916, 0.336, met
+   ss_hot, 12, 7.831, 2.520, 0.873, 0.293, missed
+   ff_hot, 0, 8.461, 0.109, 1.105, 0.565, met
+   ff_hot, 2, 8.461, 0.108, 1.104, 0.564, met
+   ff_hot, 4, 8.461, 0.108, 1.104, 0.564, met
+   ff_hot, 6, 8.461, 0.108, 1.104, 0.564, met
+   ff_hot, 8, 8.461, 0.108, 1.103, 0.564, met
+   ff_hot, 10, 8.461, 0.108, 1.103, 0.563, met
+   ff_hot, 12, 8.461, 0.108, 1.103, 0.563, met
+   ff_hot, 14, 8.461, 0.107, 1.103, 0.563, met
+   ff_hot, 16, 8.461, 0.107, 1.102, 0.562, met
+   ff_hot, 18, 8.461, 0.107, 1.102, 0.562, met
+   ff_hot, 20, 8.440, 0.786, 0.891, 0.354, met
+   ff_hot, 20.25, 8.413, 1.514, 0.857, 0.321, missed
+   ff_hot, 20.50, 8.373, 3.059, 0.824, 0.289, missed
+   ff_hot, 21, 8.212, 6.491, 0.757, 0.223, missed
+   ff_hot, 22, 5.135, 8.618, 0.623, 0.100, missed
+   ff_cold, 0, 8.867, 0.029, 1.058, 0.462, met
+   ff_cold, 2, 8.867, 0.029, 1.058, 0.462, met
+   ff_cold, 4, 8.867, 0.029, 1.058, 0.461, met
+   ff_cold, 6, 8.867, 0.029, 1.058, 0.461, met
+   ff_cold, 8, 8.867, 0.029, 1.058, 0.461, met
+   ff_cold, 10, 8.867, 0.029, 1.057, 0.461, met
+   ff_cold, 12, 8.867, 0.029, 1.057, 0.461, met
+   ff_cold, 14, 8.867, 0.029, 1.057, 0.461, met
+   ff_cold, 16, 8.867, 0.029, 1.057, 0.461, met
+   ff_cold, 18, 8.867, 0.029, 1.057, 0.460, met
+   ff_cold, 20, 8.862, 0.981, 0.902, 0.308, met
+   ff_cold, 20.25, 8.849, 2.008, 0.870, 0.277, missed
+   ff_cold, 20.50, 8.822, 4.000, 0.839, 0.246, missed
+   ff_cold, 21, 8.690, 8.735, 0.776, 0.184, missed
+   ff_cold, 22, 5.093, 12.613, 0.650, 0.066, missed
