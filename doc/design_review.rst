@@ -599,7 +599,10 @@ run as plain runs with signoff's init lines at the five corners.
      - minor
      - Recorded again with the standing sink of the OTA.
      - ``make startup`` at ss_cold and ff_hot, 0 and 2 uA.
-     - See the servo runs guide, section Power-up.
+     - Recorded: csa_out comes within 5 mV of its final level 14.5 and
+       20.3 ms after power-up at ss_cold (0 and 2 uA), 1.3 and 4.3 ms at
+       ff_hot, against 21 to 25 ms and 6 to 8 ms with the common-source
+       input. The standing sink leaves the hold node less far to travel.
    * - U1
      - Thin folded branches limit the output current to twice the branch
        current. With 100 uA branches a 100-pe event with GAIN = 1 peaked 13
@@ -678,8 +681,11 @@ run as plain runs with signoff's init lines at the five corners.
      - minor
      - No change. Every bench starts from the operating point. The power-up
        run lasts long enough to show it.
-     - ``make startup``.
-     - See the servo runs guide, section Power-up.
+     - ``make startup`` at ss_cold and ff_hot, 0 and 2 uA.
+     - Holds: both PMOS diodes carry more than half of their idle current
+       from 24 to 59 us after power-up on, IN is within 16 mV of vref_in
+       after 100 us, and every run ends at the operating point within
+       0.003 mV.
    * - RC1
      - M1A and M2A have their drains on the PMOS diode nodes, one VSG under
        vdd. With vref_csa at 1.18 V at ss_cold, M1A keeps 21 mV above VDSAT
@@ -739,8 +745,11 @@ run as plain runs with signoff's init lines at the five corners.
      - minor
      - No change. The power-up run must be long enough, and check that
        both diodes conduct at its end.
-     - ``make startup``.
-     - See the servo runs guide, section Power-up.
+     - ``make startup`` at ss_cold and ff_hot, 0 and 2 uA.
+     - Holds: both PMOS diodes carry more than half of their idle current
+       from 24 to 59 us after power-up on, IN is within 16 mV of vref_in
+       after 100 us, and every run ends at the operating point within
+       0.003 mV.
 
 Checked by the reviewers and found sound: the replica scheme's branch current
 over corners (236 to 255 uA) and over 40 mismatch seeds (6.7% spread), the
