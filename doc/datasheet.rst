@@ -259,16 +259,16 @@ The SiPM is DC-coupled, so its dark current flows into IN. The baseline servo
 sinks it, together with the standing 0.28 to 0.38 uA that Rf carries because
 IN rests at vref_in, 50 mV below vref_csa (``make block
 DECK=sim/blocks/preamp_op.sp`` at each corner, transistors, schematic), and
-keeps the top of csa_out at vref_csa. Up to the largest current that the servo can sink, the held gain
-and the INL do not move. With 2 uA they agree with those at no current within
-0.001 mV/pe and 0.001% FS at every corner. Beyond it Rf carries the excess,
-csa_out falls, and the follower runs out of room at the bottom of a 50-pe
-event. The largest DC current at which the held gain and the INL still meet
-their limits is 15.25 uA at tt, 11.25 uA at ss_cold, 11.75 uA at ss_hot,
-20.00 uA at ff_hot and 20.00 uA at ff_cold (``make dc-current``, transistors,
-band-pass stage extracted). Keep the DC input current at or below 11.25 uA.
-The common-source preamplifier that this one replaced took 8.25 uA at ss_hot
-in an earlier run of the same target.
+keeps the top of csa_out at vref_csa. Up to the largest current that the servo
+can sink, the held gain and the INL do not move. With 2 uA they agree with
+those at no current within 0.001 mV/pe and 0.001% FS at every corner. Beyond
+it Rf carries the excess, csa_out falls, and the follower runs out of room at
+the bottom of a 50-pe event. The largest DC current at which the held gain and
+the INL still meet their limits is 15.25 uA at tt, 11.25 uA at ss_cold,
+11.75 uA at ss_hot, 20.00 uA at ff_hot and 20.00 uA at ff_cold (``make
+dc-current``, transistors, band-pass stage extracted). Keep the DC input
+current at or below 11.25 uA. The common-source preamplifier that this one
+replaced took 8.25 uA at ss_hot in an earlier run of the same target.
 
 Dark current
 ------------
@@ -330,13 +330,16 @@ other settings.
 
 .. include:: results/linearity.rst
 
-The held gain rises with the setting because the preamplifier's lag takes
-less of a longer pulse. At the 50 ns setting and the linearity row's points
-the model's INL is 0.002 to 0.012% FS below the transistors' at every corner,
-because the transistors hold the smallest events a little higher than the
-model does. The INL of the
-transistors is also in the table of characteristics and in the INL plot
-below.
+The held gain rises from the 25 ns to the 75 ns setting at every corner
+because the preamplifier's lag takes less of a longer pulse. Above 75 ns it
+keeps rising at tt and at the ff corners, and it stays within 1% at the ss
+corners. The model's INL is 0.026 to 0.157% FS over every setting and corner.
+At the 50 ns setting and the linearity row's points the transistors' INL is
+0.029 to 0.108% FS, and the model's is 0.008 to 0.016% FS below it at every
+corner, because the transistors hold the smallest events a little higher
+than the model does. The table of characteristics comes from the last
+signoff run, which was made on the earlier common-source preamplifier, and
+the plot below has not been redrawn from this sweep.
 
 .. image:: plots/linearity.png
    :width: 80%

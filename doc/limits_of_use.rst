@@ -15,17 +15,18 @@ servo can sink, and beyond it the largest events soon lose linearity. The
 project's dc_input rows cover 2 uA, and this page gives the largest current at
 every corner.
 
-Every figure on this page comes from the transistors, with every block from
-its schematic and the band-pass stage from its extracted layout. The runs are
-plain ngspice runs at one corner each, with signoff's init lines
-(``scripts/run_deck.tcl`` with the extracted view). Each table names the make
-target that produced it. The undershoot runs were made on an earlier channel,
-with the first folded-cascode preamplifier and no servo, and they have not
-been rerun since. The preamplifier's decay, which sets the undershoot, is the
-same Rf Cf on the present channel. The DC-current runs were made on the present channel,
-with the recycling folded-cascode preamplifier. The servo's own transient
-runs (power-up, events at 100 kHz, dark current as 1-pe pulses) are in the
-guide Baseline servo in transient runs.
+Every figure on this page comes from the transistors. The undershoot and
+DC-current runs take every block from its schematic and the band-pass stage
+from its extracted layout. They are plain ngspice runs at one corner each,
+with signoff's init lines (``scripts/run_deck.tcl`` with the extracted view).
+Each table names the make target that produced it. The undershoot runs were
+made on an earlier channel, with the first folded-cascode preamplifier and no
+servo, and they have not been rerun since. The preamplifier's decay, which
+sets the undershoot, is the same Rf Cf on the present channel. The DC-current
+runs were made on the present channel, with the recycling folded-cascode
+preamplifier. The servo's own transient runs (power-up, events at 100 kHz,
+dark current as 1-pe pulses) are in the guide Baseline servo in transient
+runs.
 
 Undershoot after a pulse
 ------------------------

@@ -78,7 +78,11 @@ Static transfer
 
 The held peak of the transistor channel bends upwards with the charge,
 because the gain of the chain rises with the level. Its INL at the 50 ns
-setting is 0.11 to 0.21% FS over the corners (linearity row). The parameter bench
+setting is 0.029 to 0.108% FS over the corners on the present channel
+(``make sweep-linearity``, transistors with the band-pass stage extracted).
+The table below and the figures quoted with it come from the last signoff
+run, which was made on the earlier common-source preamplifier (INL 0.11 to
+0.21% FS, linearity row) and has not been rerun. The parameter bench
 follows events of 1 to 50 pe through the channel in place
 (``model/decks/transfer.sp``) and prints how much each stage's gain at 50 pe
 exceeds its gain at 5 pe, with the INL at each node. A stage's gain is the
@@ -182,13 +186,16 @@ pulse. That fit is within 0.03 mV as well.
 
 The model stops short of the transistors in two places. Below 5 pe the step
 up to the pedestal softens in the transistors, so against the line through
-the larger events they hold a 1-pe event about 0.2 mV higher than the model
-does. That is the largest residual of their INL, or nearly so at ff_cold,
-and the model's INL at the 50 ns setting is 0.002 to 0.012% FS below theirs
-at every corner (Fine linearity in the datasheet). And the curvature depends
-on the code. Plain runs at ff_hot with events of 5, 10, 25 and 50 pe gave
-shaper_k2_per_v of 0.076 at code 1 and 0.035 at code 7, against 0.054 at code
-2, so the model's INL at the other settings is an estimate.
+the linearity row's points they hold a 1-pe event 0.08 to 0.13 mV higher
+than the model does. That is the largest residual of their INL, or nearly so
+at ff_cold, and the model's INL at the 50 ns setting is 0.008 to 0.016% FS
+below theirs at every corner (``make sweep-linearity``, the model beside the
+transistors with the band-pass stage extracted, on the present channel, see
+Fine linearity in the datasheet). And the curvature depends on the code.
+Plain runs at ff_hot with events of 5, 10, 25 and 50 pe, made before the
+present preamplifier, gave shaper_k2_per_v of 0.076 at code 1 and 0.035 at
+code 7, against 0.054 at code 2, so the model's INL at the other settings is
+an estimate.
 
 Parameters
 ----------
@@ -247,6 +254,10 @@ stage extracted) and prints ``held_error_pct``, the difference of the held
 amplitudes above the pedestal as a share of the transistors' amplitude, the
 worse of the two simulators. The specification asks for at most 2% at every
 corner (row model_agreement).
+
+The figures of this section come from the last signoff run and from plain
+runs, all made on the earlier common-source preamplifier, and they have not
+been rerun.
 
 The two simulators agree to the last printed digit. The model's tests use a
 tolerance of 1e-9 between them (``model::disagreement``).

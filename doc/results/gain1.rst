@@ -7,17 +7,17 @@
      - Held gain (mV/pe)
      - INL (% FS)
    * - tt
-     - 4.147
-     - 0.164
+     - 4.298
+     - 0.059
    * - ss_cold
-     - 3.942
-     - 0.123
+     - 4.139
+     - 0.045
    * - ss_hot
-     - 3.846
-     - 0.181
+     - 4.042
+     - 0.094
    * - ff_hot
-     - 4.269
-     - 0.293
+     - 4.324
+     - 0.152
    * - ff_cold
-     - 4.448
-     - 0.153
+     - 4.491
+     - 0.026

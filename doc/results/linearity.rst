@@ -12,45 +12,45 @@
      - 150 ns
      - 175 ns
    * - tt
-     - 7.18 / 0.150
-     - 8.16 / 0.162
-     - 8.78 / 0.168
-     - 8.99 / 0.170
-     - 9.12 / 0.170
-     - 9.20 / 0.171
-     - 9.33 / 0.171
+     - 8.04 / 0.059
+     - 8.60 / 0.059
+     - 9.03 / 0.059
+     - 9.13 / 0.058
+     - 9.20 / 0.058
+     - 9.24 / 0.058
+     - 9.35 / 0.057
    * - ss_cold
-     - 7.22 / 0.114
-     - 7.77 / 0.121
-     - 8.15 / 0.126
-     - 8.24 / 0.127
-     - 8.28 / 0.127
-     - 8.32 / 0.127
-     - 8.39 / 0.127
+     - 8.22 / 0.045
+     - 8.28 / 0.045
+     - 8.44 / 0.046
+     - 8.41 / 0.046
+     - 8.39 / 0.045
+     - 8.38 / 0.045
+     - 8.43 / 0.045
    * - ss_hot
-     - 6.88 / 0.168
-     - 7.57 / 0.179
-     - 8.01 / 0.186
-     - 8.13 / 0.187
-     - 8.20 / 0.187
-     - 8.24 / 0.187
-     - 8.32 / 0.188
+     - 7.89 / 0.093
+     - 8.10 / 0.094
+     - 8.32 / 0.095
+     - 8.31 / 0.095
+     - 8.31 / 0.095
+     - 8.31 / 0.094
+     - 8.36 / 0.095
    * - ff_hot
-     - 6.91 / 0.274
-     - 8.35 / 0.291
-     - 9.29 / 0.296
-     - 9.68 / 0.296
-     - 9.93 / 0.295
-     - 10.11 / 0.295
-     - 10.32 / 0.294
+     - 7.52 / 0.157
+     - 8.62 / 0.153
+     - 9.42 / 0.145
+     - 9.73 / 0.141
+     - 9.94 / 0.138
+     - 10.09 / 0.135
+     - 10.29 / 0.132
    * - ff_cold
-     - 7.38 / 0.143
-     - 8.72 / 0.151
-     - 9.60 / 0.154
-     - 9.93 / 0.154
-     - 10.15 / 0.154
-     - 10.30 / 0.153
-     - 10.49 / 0.153
+     - 7.97 / 0.033
+     - 8.96 / 0.026
+     - 9.70 / 0.037
+     - 9.96 / 0.043
+     - 10.14 / 0.048
+     - 10.27 / 0.051
+     - 10.46 / 0.056
 
 .. list-table:: INL (% FS) and held gain (mV/pe) at 1, 2, 5, 10, 20, 30, 40 and 50 pe, 50 ns setting (make sweep-linearity: model in Verilator, transistors from sim/linearity.sp with the band-pass stage extracted)
    :header-rows: 1
@@ -61,27 +61,27 @@
      - Model gain
      - Transistors gain
    * - tt
-     - 0.124
-     - 0.132
-     - 8.15
-     - 8.11
+     - 0.041
+     - 0.057
+     - 8.59
+     - 8.55
    * - ss_cold
-     - 0.106
-     - 0.109
-     - 7.76
-     - 7.72
+     - 0.039
+     - 0.049
+     - 8.28
+     - 8.25
    * - ss_hot
-     - 0.145
-     - 0.149
-     - 7.56
-     - 7.51
+     - 0.071
+     - 0.082
+     - 8.09
+     - 8.05
    * - ff_hot
-     - 0.206
-     - 0.211
-     - 8.34
-     - 8.37
-   * - ff_cold
+     - 0.101
      - 0.108
-     - 0.120
-     - 8.72
-     - 8.72
+     - 8.61
+     - 8.66
+   * - ff_cold
+     - 0.017
+     - 0.029
+     - 8.96
+     - 8.97
