@@ -441,3 +441,50 @@ C {devices/lab_pin.sym} -20 7150 0 0 {name=p266 sig_type=std_logic lab=gainn}
 C {devices/lab_pin.sym} 20 7180 0 1 {name=p267 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 7150 0 1 {name=p268 sig_type=std_logic lab=vss}
 T {switch driver} -60 7230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 7500 0 0 {name=Rg1 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 0 7470 0 1 {name=p301 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 0 7530 0 1 {name=p302 sig_type=std_logic lab=rg1}
+C {devices/lab_pin.sym} -20 7500 0 0 {name=p303 sig_type=std_logic lab=vss}
+T {second Rf unit 1, in with the second Cf so Rf Cf stays 4.5 us} -60 7580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 7500 0 0 {name=Rg2 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 500 7470 0 1 {name=p304 sig_type=std_logic lab=rg1}
+C {devices/lab_pin.sym} 500 7530 0 1 {name=p305 sig_type=std_logic lab=rg2}
+C {devices/lab_pin.sym} 480 7500 0 0 {name=p306 sig_type=std_logic lab=vss}
+T {second Rf unit 2, in with the second Cf so Rf Cf stays 4.5 us} 440 7580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 7500 0 0 {name=Rg3 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 1000 7470 0 1 {name=p307 sig_type=std_logic lab=rg2}
+C {devices/lab_pin.sym} 1000 7530 0 1 {name=p308 sig_type=std_logic lab=rg3}
+C {devices/lab_pin.sym} 980 7500 0 0 {name=p309 sig_type=std_logic lab=vss}
+T {second Rf unit 3, in with the second Cf so Rf Cf stays 4.5 us} 940 7580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 7500 0 0 {name=Rg4 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 1500 7470 0 1 {name=p310 sig_type=std_logic lab=rg3}
+C {devices/lab_pin.sym} 1500 7530 0 1 {name=p311 sig_type=std_logic lab=rg4}
+C {devices/lab_pin.sym} 1480 7500 0 0 {name=p312 sig_type=std_logic lab=vss}
+T {second Rf unit 4, in with the second Cf so Rf Cf stays 4.5 us} 1440 7580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 7500 0 0 {name=Rg5 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 2000 7470 0 1 {name=p313 sig_type=std_logic lab=rg4}
+C {devices/lab_pin.sym} 2000 7530 0 1 {name=p314 sig_type=std_logic lab=rg5}
+C {devices/lab_pin.sym} 1980 7500 0 0 {name=p315 sig_type=std_logic lab=vss}
+T {second Rf unit 5, in with the second Cf so Rf Cf stays 4.5 us} 1940 7580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 7500 0 0 {name=Rg6 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 2500 7470 0 1 {name=p316 sig_type=std_logic lab=rg5}
+C {devices/lab_pin.sym} 2500 7530 0 1 {name=p317 sig_type=std_logic lab=rg6}
+C {devices/lab_pin.sym} 2480 7500 0 0 {name=p318 sig_type=std_logic lab=vss}
+T {second Rf unit 6, in with the second Cf so Rf Cf stays 4.5 us} 2440 7580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 7500 0 0 {name=Rg7 W=0.69 L=44.3 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 3000 7470 0 1 {name=p319 sig_type=std_logic lab=rg6}
+C {devices/lab_pin.sym} 3000 7530 0 1 {name=p320 sig_type=std_logic lab=rgs}
+C {devices/lab_pin.sym} 2980 7500 0 0 {name=p321 sig_type=std_logic lab=vss}
+T {second Rf unit 7, in with the second Cf so Rf Cf stays 4.5 us} 2940 7580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 7800 0 0 {name=M27 L=0.35 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 7770 0 1 {name=p322 sig_type=std_logic lab=rgs}
+C {devices/lab_pin.sym} -20 7800 0 0 {name=p323 sig_type=std_logic lab=gainn}
+C {devices/lab_pin.sym} 20 7830 0 1 {name=p324 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 20 7800 0 1 {name=p325 sig_type=std_logic lab=vdd}
+T {lvt gate, Ron under 1% of Rf at IN's level} -60 7880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 7800 0 0 {name=M28 L=0.35 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 7770 0 1 {name=p326 sig_type=std_logic lab=rgs}
+C {devices/lab_pin.sym} 480 7800 0 0 {name=p327 sig_type=std_logic lab=gainp}
+C {devices/lab_pin.sym} 520 7830 0 1 {name=p328 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 520 7800 0 1 {name=p329 sig_type=std_logic lab=vss}
+T {helps M24 at the fast corners} 440 7880 0 0 0.2 0.2 {}

@@ -148,6 +148,25 @@ proc bench_undershoot {dir} {
     }
 }
 
+# excursion of sh_out from its baseline between the end of the pulse and 5 us
+# after the event, as a share of the peak: 50 pe at codes 1, 2 and 7, 100 pe
+# at code 7 with GAIN = 1, and 50 pe at code 7 with 2 uA of DC input current
+proc bench_tail {dir} {
+    global event_time
+    set until [expr {$event_time + 5e-6}]
+    set shares {}
+    foreach case {code1 code2 code7 gain1 dc} {
+        lassign [pulse_table $dir tail_$case.txt] times values baseline
+        lassign [measure::tail_excursion $times $values $event_time $baseline $until] share
+        measure::figure undershoot_${case}_pct [expr {$share * 100}]
+        measure::figure baseline_${case}_v $baseline
+        dict set shares $case [expr {$share * 100}]
+    }
+    set dc [dict get $shares dc]
+    measure::figure undershoot_pct [tcl::mathfunc::max {*}[dict values [dict remove $shares dc]]]
+    measure::figure undershoot_dc_pct $dc
+}
+
 # the function row's gain (a 10-pe event) and the linearity row's INL, with a DC input current:
 # {gain_mv_pe inl_pct}
 proc dc_current_figures {dir} {

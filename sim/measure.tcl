@@ -254,6 +254,37 @@ proc measure::excursion {times values from baseline} {
     return $largest
 }
 
+# Largest distance from the baseline between the end of a pulse and until,
+# as a share of the pulse's height: {share t_end}. The pulse ends five
+# peaking times after its peak, where an ideal CR-RC2 pulse has fallen to
+# 0.16% of its height.
+proc measure::tail_excursion {times values from baseline until} {
+    foreach value [list $from $baseline $until] {
+        if {![is_number $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    lassign [pulse_peak $times $values $from $baseline] t_peak height
+    set rise [peaking_time $times $values $from $baseline]
+    set t_end [expr {$t_peak + 5.0 * $rise}]
+    if {$t_end >= $until} {
+        error "the pulse ends at $t_end, not before $until"
+    }
+    if {[lindex $times end] < $until} {
+        error "the waveform ends at [lindex $times end], before $until"
+    }
+    set largest {}
+    foreach t $times v $values {
+        if {$t >= $t_end && $t <= $until && ($largest eq {} || abs($v - $baseline) > $largest)} {
+            set largest [expr {abs($v - $baseline)}]
+        }
+    }
+    if {$largest eq {}} {
+        error "no sample between $t_end and $until"
+    }
+    return [list [expr {$largest / $height}] $t_end]
+}
+
 # first sample from which every later one stays within band of final
 proc measure::settling_time {times values final band} {
     check_pairs $times $values 1

@@ -187,6 +187,62 @@ test excursion-order {the larger of two excursions, first or last} -body {
         [near [measure::excursion {0 1 2} {0.25 0.251 0.253} 0 0.25] 0.003 1e-12]
 } -result {1 1}
 
+# tail after a pulse: a CR-RC2 pulse of 0.4 V (tau 50 ns from 50 ns) with
+# later bumps given as {start end size} in volts
+proc pulse_with_bumps {bumps} {
+    sampled 0 6e-6 1e-9 [string map [list BUMPS [list $bumps]] {
+        set x [expr {max(0.0, ($t - 50e-9) / 50e-9)}]
+        set v [expr {0.25 + 0.4 * $x * $x * exp(2 - $x) / 4}]
+        foreach bump BUMPS {
+            lassign $bump start end size
+            if {$t >= $start && $t < $end} {
+                set v [expr {$v + $size}]
+            }
+        }
+        set v
+    }]
+}
+
+test tail-known {a 3 mV dip after a 0.4 V pulse is 0.75% of it} -body {
+    lassign [pulse_with_bumps {{2e-6 2.5e-6 -0.003}}] times values
+    lassign [measure::tail_excursion $times $values 40e-9 0.25 5.05e-6] share t_end
+    # the pulse ends 5 x 96.2 ns after its peak at 150 ns
+    list [near $share 0.0075 2e-5] [near $t_end 631e-9 1e-9]
+} -result {1 1}
+
+test tail-sign {a 3 mV bump above the baseline counts the same} -body {
+    lassign [pulse_with_bumps {{2e-6 2.5e-6 0.003}}] times values
+    near [lindex [measure::tail_excursion $times $values 40e-9 0.25 5.05e-6] 0] 0.0075 2e-5
+} -result 1
+
+test tail-order {the larger of two dips, first or last} -body {
+    lassign [pulse_with_bumps {{1e-6 1.2e-6 -0.002} {3e-6 3.2e-6 -0.003}}] times values
+    set later [lindex [measure::tail_excursion $times $values 40e-9 0.25 5.05e-6] 0]
+    lassign [pulse_with_bumps {{1e-6 1.2e-6 -0.003} {3e-6 3.2e-6 -0.002}}] times values
+    set earlier [lindex [measure::tail_excursion $times $values 40e-9 0.25 5.05e-6] 0]
+    list [near $later 0.0075 2e-5] [near $earlier 0.0075 2e-5]
+} -result {1 1}
+
+test tail-window {a bump after the window is left out} -body {
+    lassign [pulse_with_bumps {{2e-6 2.5e-6 -0.003} {5.2e-6 5.4e-6 -0.01}}] times values
+    near [lindex [measure::tail_excursion $times $values 40e-9 0.25 5.05e-6] 0] 0.0075 2e-5
+} -result 1
+
+test tail-short {a waveform that ends before the window's end fails} -body {
+    lassign [pulse_with_bumps {}] times values
+    measure::tail_excursion [lrange $times 0 3000] [lrange $values 0 3000] 40e-9 0.25 5.05e-6
+} -returnCodes error -match glob -result {*before 5.05e-6*}
+
+test tail-late-end {a window that closes before the pulse ends fails} -body {
+    lassign [pulse_with_bumps {}] times values
+    measure::tail_excursion $times $values 40e-9 0.25 500e-9
+} -returnCodes error -match glob -result {*not before*}
+
+test tail-garbled {a missing window end fails} -body {
+    lassign [pulse_with_bumps {}] times values
+    measure::tail_excursion $times $values 40e-9 0.25 {}
+} -returnCodes error -match glob -result {*'' is not a number*}
+
 # largest step met below the first miss
 test last-met-known {met to 1.25, missed from 1.5} -body {
     measure::last_met {0 0.25 0.5 0.75 1.0 1.25 1.5 1.75} {pass pass pass pass pass pass MISSED MISSED}
