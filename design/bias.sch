@@ -88,9 +88,10 @@ C {devices/opin.sym} -300 200 0 0 {name=p6 lab=vref_csa}
 C {devices/opin.sym} -300 220 0 0 {name=p11 lab=vref_in}
 C {devices/opin.sym} -300 240 0 0 {name=p7 lab=vcm_sh}
 C {devices/opin.sym} -300 280 0 0 {name=p10 lab=ib_srv}
+C {devices/opin.sym} -300 300 0 0 {name=p12 lab=ib_blh}
 C {devices/iopin.sym} -300 320 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -300 360 0 0 {name=p9 lab=vss}
-T {Every output sources 10 uA. Blocks make their own cascode biases from it.} -300 420 0 0 0.3 0.3 {}
+T {Every output sources 10 uA, ib_blh 2 uA. Blocks make their own cascode biases from it.} -300 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 780 0 0 {name=MP7 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 750 0 1 {name=l_MP7_S sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 780 0 0 {name=l_MP7_G sig_type=std_logic lab=pmirf}
@@ -102,3 +103,9 @@ C {devices/lab_pin.sym} 880 750 0 1 {name=l_RREF_P sig_type=std_logic lab=vref_c
 C {devices/lab_pin.sym} 880 810 0 1 {name=l_RREF_M sig_type=std_logic lab=vref_in}
 C {devices/lab_pin.sym} 860 780 0 0 {name=l_RREF_B sig_type=std_logic lab=vss}
 T {5 kOhm, IN's reference 50 mV under vref_csa; the same res_high_po as Rf, so the servo's standing sink is about 0.33 uA at every corner} 920 820 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1080 0 0 {name=MP8 W=1.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 1050 0 1 {name=l_MP8_S sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 1080 0 0 {name=l_MP8_G sig_type=std_logic lab=pmirf}
+C {devices/lab_pin.sym} 480 1110 0 1 {name=l_MP8_D sig_type=std_logic lab=ib_blh}
+C {devices/lab_pin.sym} 480 1080 0 1 {name=l_MP8_B sig_type=std_logic lab=vdd}
+T {2 uA to the baseline holder} 500 1120 0 0 0.18 0.18 {}

@@ -167,6 +167,19 @@ proc bench_tail {dir} {
     measure::figure undershoot_dc_pct $dc
 }
 
+# OUT's pedestal from vcm_sh at codes 1, 2 and 7, the one farthest from zero
+proc bench_pedestal {dir} {
+    set offsets {}
+    foreach code {1 2 7} {
+        set offset [logged $dir pedestal_code${code}_mv]
+        if {$offset <= -999} {
+            error "the pedestal at code $code was not measured"
+        }
+        lappend offsets $offset
+    }
+    measure::figure pedestal_worst_mv [measure::largest_signed $offsets]
+}
+
 # the function row's gain (a 10-pe event) and the linearity row's INL, with a DC input current:
 # {gain_mv_pe inl_pct}
 proc dc_current_figures {dir} {

@@ -824,6 +824,18 @@ proc measure::clip_points {xs ys} {
     return $excursions
 }
 
+# the value farthest from zero, with its sign
+proc measure::largest_signed {values} {
+    check_pairs $values $values 1
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
 # the value of largest magnitude, every one required
 proc measure::largest_magnitude {values} {
     check_pairs $values $values 1

@@ -202,6 +202,19 @@ test polynomial-fit-powers {a repeated or negative power fails} -body {
 } -match glob -result {1 *repeat* 1 *not a whole number*}
 
 # worse of two simulators
+test largest-signed-order {the value farthest from zero keeps its sign, in either order} -body {
+    list [measure::largest_signed {0.5 -1.5}] [measure::largest_signed {-1.5 0.5}] \
+        [measure::largest_signed {1.2 0.4}] [measure::largest_signed {0.4 -1.2 0.3}]
+} -result {-1.5 -1.5 1.2 -1.2}
+
+test largest-signed-garbled {a word among the values fails} -body {
+    measure::largest_signed {0.5 high}
+} -returnCodes error -match glob -result {*'high' is not a number*}
+
+test largest-signed-empty {no values fail} -body {
+    measure::largest_signed {}
+} -returnCodes error -match glob -result {*at least 1*}
+
 test largest-magnitude-order {the larger error wins in either order} -body {
     list [measure::largest_magnitude {0.5 -1.5}] [measure::largest_magnitude {-1.5 0.5}] \
         [measure::largest_magnitude {1.2 0.4}] [measure::largest_magnitude {0.4 1.2}]
