@@ -53,7 +53,7 @@ set base(A)  46.4
 set tracks(C)  {p3b2 p3b1 p3b0 p2b2 p2b1 p2b0 taub2 taub1 taub0 ib pbias d1 nb clamp1 clamp2 out vss n1 n2 vsum}
 set tracks(BN) {taub2 taub1 taub0 tau2 tau1 tau0 ib d1 n1}
 set tracks(BP) {tau2 tau1 tau0 vn pbias vcmf}
-set tracks(A)  {p2b2 p2b1 p2b0 taub2 taub1 taub0 pbias d1 up1 up2 tail n1 vdd out}
+set tracks(A)  {taub2 taub1 taub0 pbias d1 up1 up2 tail n1 vdd out}
 
 proc ty {channel net} {
     set k [lsearch -exact $::tracks($channel) $net]
@@ -177,9 +177,6 @@ proc mimstrip {w ox oy} {
 # ---------------------------------------------------------------------------
 
 set prow {
-    Mk2b0  pfet_01v8 0.42 2    1  vdd p2b0  tau0  0.6
-    Mk2b1  pfet_01v8 0.42 2    1  vdd p2b1  tau1  0.6
-    Mk2b2  pfet_01v8 0.42 2    1  vdd p2b2  tau2  0.6
     Minvp0 pfet_01v8 0.84 0.15 1  vdd taub0 tau0  0.6
     Minvp1 pfet_01v8 0.84 0.15 1  vdd taub1 tau1  0.6
     Minvp2 pfet_01v8 0.84 0.15 1  vdd taub2 tau2  0.6
@@ -488,6 +485,86 @@ cut via2 $xcv [ty C vss]
 reach C vss $xcv
 
 # ---------------------------------------------------------------------------
+# Place the pole-zero resistor row
+# ---------------------------------------------------------------------------
+
+# Every bit's Rpz x C2 product must be the same, so the 84 units of Rpz0,
+# Rpz1 and Rpz2 (48, 24 and 12) share one row left of the C2/C3 array, with a
+# dummy at each end. Each chain is cut into pairs joined at the top, and the
+# 42 pairs follow the bits 0102010 six times over, a palindrome that puts every
+# chain's centroid at the row centre. The row hangs from its bottom ring, so a
+# change of lpz moves only its top. The generator's unit pitch is 0.83 um,
+# its ring runs 0.74 um outside the end units, and each head contact is
+# centred 0.9975 um beyond the body.
+set lpz 97.1
+set xpz -15.515
+set ypzring 73.2
+set pairs [string repeat 0102010 6]
+proc pzx {i} { expr {$::xpz + ($i - 42.5) * 0.83} }
+at [expr {[pzx 0] - 0.74}] $ypzring
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rpz w 0.35 l $lpz nx 86 viagl 100 viagr 100
+set pzbot [expr {$ypzring + 1.6475}]
+set pztop [expr {$pzbot + $lpz + 1.995}]
+
+# Give each chain, in and each chain end a metal2 track below the row
+set level 0
+foreach key {0 1 2 in p2b0 p2b1 p2b2} {
+    set pzy($key) [expr {$ypzring - 0.8 - 0.6 * $level}]
+    incr level
+}
+
+# Join the pairs at the top
+for {set p 0} {$p < 42} {incr p} {
+    set first [expr {2 * $p + 1}]
+    hwire metal1 [pzx $first] [pzx [expr {$first + 1}]] $pztop 0.6
+    lappend chain([string index $pairs $p]) $first [expr {$first + 1}]
+}
+
+# Drop a unit's bottom head to a track
+proc pzdrop {i y} {
+    vwire metal1 [pzx $i] $y $::pzbot 0.25
+    cut via1 [pzx $i] $y
+    return [pzx $i]
+}
+
+# Chain each bit's pairs from in to its bus jumper
+foreach bit {0 1 2} {
+    set units $chain($bit)
+    lappend inx [pzdrop [lindex $units 0] $pzy(in)]
+    foreach {from to} [lrange $units 1 end-1] {
+        hwire metal2 [expr {[pzdrop $from $pzy($bit)] - 0.16}] [expr {[pzdrop $to $pzy($bit)] + 0.16}] $pzy($bit) 0.3
+    }
+    set net p2b$bit
+    hwire metal2 [expr {$jumpx($net) - 0.2}] [expr {[pzdrop [lindex $units end] $pzy($net)] + 0.16}] $pzy($net) 0.3
+    cut via2 $jumpx($net) $pzy($net)
+}
+
+# Short the dummies to the ring
+foreach i {0 85} {
+    set edge [expr {$i == 0 ? [pzx 0] - 0.74 : [pzx 85] + 0.74}]
+    rect metal1 $edge [expr {$pzbot - 1.05}] [pzx $i] [expr {$pztop + 1.05}]
+    vwire metal1 [pzx $i] [expr {$pzbot - 1.05}] [expr {$pztop + 1.05}] 0.25
+}
+
+# Tie the ring to the array ring's vss strap
+set xpzring [expr {[pzx 85] + 0.74}]
+cut via1 $xpzring [expr {$y0 - $py}]
+cut via2 $xpzring [expr {$y0 - $py}]
+
+# Bring in from the C2 bands at the column 0 joint. The lead leaves the array
+# on metal3 between the two lowest dummies of the left ring column, 1.34 um
+# clear of both caps (capm.11), and crosses the vss strap on metal2.
+set xinpz 21.6
+set yinpz 79.9
+hwire metal2 [expr {[tcl::mathfunc::min {*}$inx] - 0.16}] $xinpz $pzy(in) 0.3
+vwire metal2 $xinpz [expr {$pzy(in) - 0.15}] $yinpz 0.3
+cut via2 $xinpz $yinpz
+lassign [gapx 0] gl gr
+hwire metal3 [expr {$xinpz - 0.25}] $gr $yinpz 0.5
+rect metal3 $gl [expr {$yinpz - 0.25}] $gr [expr {$y0 - $m3y}]
+puts "bandpass: pole-zero row placed, x = [um [expr {[pzx 0] - 0.74}]] to [um $xpzring]"
+
+# ---------------------------------------------------------------------------
 # Draw the jumpers
 # ---------------------------------------------------------------------------
 
@@ -497,7 +574,7 @@ foreach net {p3b2 p3b1 p3b0} {
     jumper $net $jumpx($net) [expr {[ty C $net] - 0.3}] [expr {$busy($net) + 0.3}] {C}
 }
 foreach net {p2b2 p2b1 p2b0} {
-    jumper $net $jumpx($net) [expr {[ty C $net] - 0.3}] [expr {$busy($net) + 0.3}] {C A}
+    jumper $net $jumpx($net) [expr {[ty C $net] - 0.3}] [expr {$pzy($net) + 0.3}] {C}
 }
 foreach net {taub2 taub1 taub0} {
     jumper $net $jumpx($net) [expr {[ty C $net] - 0.3}] [expr {[ty A $net] + 0.3}] {C BN A}

@@ -58,13 +58,14 @@ The block is drawn (see Layout), so its schematic carries no estimated wire load
 Layout
 ------
 
-``design/bandpass.tcl`` draws the block in Magic with the kit's device generators and explicit wires, and ``make layout`` writes ``build/layout/bandpass.gds`` from it. The block is 198.4 by 175.8 um (34,879 um2). The PMOS row (pbias devices, the tail, the input pair and the output source) and the NMOS row (bias, sinks, mirror, M6, switches and keepers) sit along routing channels of one metal2 track per net. The C2 and C3 banks sit above them, and the resistor row, Cc, Rz and the vcm filter capacitor to the right.
+``design/bandpass.tcl`` draws the block in Magic with the kit's device generators and explicit wires, and ``make layout`` writes ``build/layout/bandpass.gds`` from it. The block is 250.0 by 175.8 um (43,957 um2). The PMOS row (pbias devices, the tail, the input pair and the output source) and the NMOS row (bias, sinks, mirror, M6, switches and keepers) sit along routing channels of one metal2 track per net. The C2 and C3 banks sit above them, with the pole-zero resistor row to their left, and the resistor row, Cc, Rz and the vcm filter capacitor to the right.
 
 The matching follows what sets the stage's figures:
 
 - The input pair sets the offset, so M1 and M2 are nine two-finger pieces each in ABBA order, with a dummy piece on ``vdd`` at each end.
 - The mirror M3 and M4 (single 4 um fingers) are interleaved ABABBA. The sinks Msk1 and Msk2 set how the pair current splits, so they sit side by side with the same neighbours.
 - Every tau is a ratio of unit counts, so R2, the seven R3 units and the seven units of the vcm filter form one row of equal res_high_po units, with a dummy unit at each end.
+- Every bit's Rpz x C2 product must be the same, so the 84 units of Rpz0, Rpz1 and Rpz2 (48, 24 and 12 units of 0.35 by 97.1 um) form one row with a dummy unit at each end. Each chain is cut into pairs of adjacent units joined at the top, and the 42 pairs follow the bits 0102010 six times over, so every chain's centroid falls on the row centre. The pairs of each chain are joined below the row on a metal2 track of their own.
 - The 56 units of C2 and C3 form one common-centroid array of 8 by 7 inside a ring of dummy units, whose plates are tied to ``vss``. Each bank bit is point-symmetric about the centre of the array, and the seven C3 units fill the middle row, so the centroids of C2 and C3 coincide. C3b0 and one C2b0 unit share the two centre cells, the only half-pitch offset left. The bottom plates of each row are one metal3 band, and the rows are joined only in the column gaps, so the metal5 top-plate tracks cross no bottom plate between rows.
 
 The array, top row first (A, B, C are C2b2, C2b1, C2b0 with the bottom plate on ``in``; a, b, c are C3b2, C3b1, C3b0 with the bottom plate on ``out``):
@@ -79,7 +80,7 @@ The array, top row first (A, B, C are C2b2, C2b1, C2b0 with the bottom plate on 
     A B A A C A B A
     B B A C A A B A
 
-``signoff run signoff/bandpass.toml`` finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match of 63 devices and 11 ports. Magic extracts 1,900 fF of wiring capacitance. Note two parts of it:
+``signoff run signoff/bandpass.toml`` finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match of 144 devices and 11 ports. Magic extracts 1,970 fF of wiring capacitance. Note two parts of it:
 
 - Magic puts 7.3 to 8.6 fF in parallel with every C2 and C3 unit (5.2% to 6.2% of the unit at tt) and 21 fF across Cc. About 5.6 fF of each unit's share is counted twice. The kit's extraction rules let the metal4 on each top plate couple to the metal3 bottom plate through the MIM, whose capacitance the device model already contains. No layout change removes this, so the extracted tau is 5% to 7% longer than the schematic's over the corners and the peaking rows carry it. An extraction that shields the overlap gives peaking times about 2% shorter at ss_hot and ff_cold. The figures are in the note *Extra capacitance on the band-pass MIM units*.
 - A metal2 supply track runs between ``out`` and ``n1``, which otherwise coupled by about 20 fF across M6 and bypassed Rz. The coupling is now 6.6 fF.

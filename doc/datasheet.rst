@@ -204,7 +204,7 @@ Area
 ----
 
 The band-pass stage is drawn (``design/bandpass.tcl``, ``make layout``). It
-takes 34,879 um2 (198.4 by 175.8 um) and adds 1,900 fF of extracted wiring
+takes 43,957 um2 (250.0 by 175.8 um) and adds 1,970 fF of extracted wiring
 capacitance. It is clean in DRC and LVS (``signoff run
 signoff/bandpass.toml``).
 

@@ -120,8 +120,8 @@ power, and the recycling folded cascode is the channel as it stands.
 The band-pass stage alone is signed off by `signoff run
 signoff/bandpass.toml`: zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match, and the lowest phase margin of its loop
-over codes 1 to 7 on the extracted layout, 57.4 deg at ff_cold (limit 45). Its
-drawn area is 34,879 um2 (198.4 by 175.8 um), with 1,900 fF of extracted
+over codes 1 to 7 on the extracted layout, 58.2 deg at ff_cold (limit 45). Its
+drawn area is 43,957 um2 (250.0 by 175.8 um), with 1,970 fF of extracted
 wiring capacitance. The whole channel is not drawn. Its devices and MIM
 capacitors add up to 99,500 um2 (87,000 um2 of MIM), and with the MIM at the
 drawn array pitch (2.2 times its area) and the other devices at four times
