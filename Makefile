@@ -1,6 +1,6 @@
 # noonshaper
 
-BLOCKS := bias preamp servo integrator fvf bandpass peak_det
+BLOCKS := bias preamp servo integrator fvf bandpass blh peak_det
 BUILD := build
 NETLISTS := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 CHANNEL := $(BUILD)/noonshaper.spice

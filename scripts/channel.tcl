@@ -1,20 +1,22 @@
 #!/usr/bin/env tclsh
 # Channel netlist from the block netlists
 
-set blocks {bias preamp servo integrator fvf bandpass peak_det}
+set blocks {bias preamp servo integrator fvf bandpass blh peak_det}
 
 # block port -> channel net, loop pairs joined
 set joined {
     bias       {ibias ibias ib_pre ib_pre ib_fvf ib_fvf ib_bp ib_bp ib_pd ib_pd ib_srv ib_srv
-                vref_csa vref_csa vref_in vref_in vcm_sh vcm_sh vdd vdd vss vss}
+                ib_blh ib_blh vref_csa vref_csa vref_in vref_in vcm_sh vcm_sh vdd vdd vss vss}
     preamp     {fb in inm in out csa_out vref vref_in gain gain ib ib_pre vdd vdd vss vss
                 dbd recycle dbg recycle}
     servo      {sense csa_out ref vref_csa sink in hold servo_gate gate servo_gate ib ib_srv
                 vdd vdd vss vss}
     integrator {in csa_out out x tau0 tau0 tau1 tau1 tau2 tau2 vdd vdd vss vss}
     fvf        {in x out fvf_out drain fvf_drain gate fvf_drain ib ib_fvf vdd vdd vss vss}
-    bandpass   {in fvf_out vsum vsum vn vsum out sh_out vcm vcm_sh tau0 tau0 tau1 tau1 tau2 tau2
+    bandpass   {in fvf_out vsum vsum vn vsum out sh_out vcm vcm_bp tau0 tau0 tau1 tau1 tau2 tau2
                 ib ib_bp vdd vdd vss vss}
+    blh        {sense sh_out ref vcm_sh hold vcm_bp tau0 tau0 tau1 tau1 tau2 tau2 ib ib_blh
+                vdd vdd vss vss}
     peak_det   {in sh_out fbn out out out hold hold reset reset ib ib_pd vdd vdd vss vss}
 }
 
@@ -25,12 +27,14 @@ set opened [dict replace $joined \
     servo    {sense csa_out ref vref_csa sink in hold servo_hold gate servo_gate ib ib_srv
               vdd vdd vss vss} \
     fvf      {in x out fvf_out drain fvf_drain gate fvf_gate ib ib_fvf vdd vdd vss vss} \
-    bandpass {in fvf_out vsum vsum vn vn out sh_out vcm vcm_sh tau0 tau0 tau1 tau1 tau2 tau2
+    bandpass {in fvf_out vsum vsum vn vn out sh_out vcm blh_gate tau0 tau0 tau1 tau1 tau2 tau2
               ib ib_bp vdd vdd vss vss} \
+    blh      {sense sh_out ref vcm_sh hold blh_hold tau0 tau0 tau1 tau1 tau2 tau2 ib ib_blh
+              vdd vdd vss vss} \
     peak_det {in sh_out fbn fbn out out hold hold reset reset ib ib_pd vdd vdd vss vss}]
 
 set pins {in out tau0 tau1 tau2 gain hold reset ibias vdd vss}
-set loop_pins {inm fvf_gate fvf_drain vn vsum fbn servo_gate servo_hold recycle_gate recycle_drain}
+set loop_pins {inm fvf_gate fvf_drain vn vsum fbn servo_gate servo_hold recycle_gate recycle_drain blh_gate blh_hold}
 
 proc read_block {path name} {
     set handle [open $path]

@@ -222,6 +222,18 @@ proc bench_servo {dir} {
     measure::figure pm_servo_deg [measure::lowest $margins]
 }
 
+# the baseline holder's loop at codes 1, 2 and 7
+proc bench_blh {dir} {
+    set margins {}
+    foreach code {1 2 7} {
+        lassign [loop_margin $dir blh_code$code] margin crossing
+        measure::figure pm_blh_code${code}_deg $margin
+        measure::figure fc_blh_code${code}_hz $crossing
+        lappend margins $margin
+    }
+    measure::figure pm_blh_deg [measure::lowest $margins]
+}
+
 # power-up: csa_out settling within 5 mV of its last value, and the levels on the way
 proc bench_startup {dir} {
     set ramp 10e-6

@@ -12,12 +12,13 @@ Idc cath sipm dc {idc}
 
 * dut, every other loop closed at its port pair
 xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 inm fvf_gate fvf_drain vn vsum fbn servo_gate servo_hold
-+ recycle_gate recycle_drain noonshaper_loops
++ recycle_gate recycle_drain blh_gate blh_hold noonshaper_loops
 Vcsa inm in 0
 Vfvf fvf_gate fvf_drain 0
 Vbp vn vsum 0
 Vpd fbn out 0
 Vrep recycle_gate recycle_drain 0
+Vblh blh_gate blh_hold 0
 
 * probes at the servo's break, sink gate side first
 Vservo servo_gate servo_hold dc 0 ac 0

@@ -9,13 +9,19 @@ stability: loop gain of every feedback loop at its own port pair
 
 * dut
 xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 inm fvf_gate fvf_drain vn vsum fbn servo_gate servo_hold
-+ recycle_gate recycle_drain noonshaper_loops
++ recycle_gate recycle_drain blh_gate blh_hold noonshaper_loops
 
 * baseline servo: closed at DC, its gate held for AC, so that the preamplifier's
 * break does not also cross the servo's path from csa_out to IN. The servo
 * bench measures that loop.
 Lservo servo_gate servo_hold 1g
 Cservo servo_gate 0 1
+
+* baseline holder: closed at DC, its output held for AC, so that no other break
+* also crosses the holder's path from sh_out to the band-pass reference. The
+* holder bench measures that loop.
+Lblh blh_gate blh_hold 1g
+Cblh blh_gate 0 1
 
 * probes: voltage and current injection at each break, x side first
 Vcsa inm in dc 0 ac 0

@@ -15,7 +15,7 @@ Vsense sense sipm 0
 
 * dut, every loop closed
 xdut in out tau0 tau1 tau2 gain hold reset ibias vdd 0 inm fvf_gate fvf_drain vn vsum fbn servo_gate servo_hold
-+ recycle_gate recycle_drain noonshaper_loops
++ recycle_gate recycle_drain blh_gate blh_hold noonshaper_loops
 Vcsa inm in 0
 Vfvf fvf_gate fvf_drain 0
 Vbp vn vsum 0
@@ -26,6 +26,11 @@ Vrep recycle_gate recycle_drain 0
 * these runs see the preamplifier alone. The servo's own deck gives its figures.
 Lservo servo_gate servo_hold 1g
 Cservo servo_gate 0 1
+
+* The baseline holder is closed at DC and its output held for AC, so that these
+* runs see the shaper's own transfer, with its DC path through Rpz.
+Lblh blh_gate blh_hold 1g
+Cblh blh_gate 0 1
 
 * control
 .control
