@@ -21,7 +21,7 @@ Vpulse p m PWL(0n 0 10n {a*0.0605} 20n {a*0.1981} 30n {a*0.3650} 40n {a*0.5312} 
 * bias and the shaper baseline
 Vdd vdd 0 {vdd}
 Ibias vdd ibias dc 10u
-xbias ibias ib_pre ib_fvf ib_bp ib_pd vref_csa vref_in vcm_sh ib_srv vdd 0 bias
+xbias ibias ib_pre ib_fvf ib_bp ib_pd vref_csa vref_in vcm_sh ib_srv ib_blh vdd 0 bias
 Ebase base 0 vcm_sh 0 1
 
 * one pulse a period from 0.5 us, the last period a 0.1 V step

@@ -10,7 +10,7 @@ model_servo: pull-back and leak of the baseline servo, its sink gain and hold ca
 * bias block for vref_csa and the servo's current
 Vdd vdd 0 {vdd}
 Ibias vdd ibias dc 10u
-xbias ibias ib_pre ib_fvf ib_bp ib_pd vref_csa vref_in vcm_sh ib_srv vdd 0 bias
+xbias ibias ib_pre ib_fvf ib_bp ib_pd vref_csa vref_in vcm_sh ib_srv ib_blh vdd 0 bias
 
 * dut: sense from a source offset from vref_csa, hold and gate held, sink at the IN level
 Eoffset sense_ref vref_csa offset 0 1

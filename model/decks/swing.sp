@@ -12,7 +12,7 @@ model_swing: output swing of the band-pass stage
 * bias, code and the peak detector load
 Vdd vdd 0 {vdd}
 Ibias vdd ibias dc 10u
-xbias ibias ib_pre ib_fvf ib_bp ib_pd vref_csa vref_in vcm_sh ib_srv vdd 0 bias
+xbias ibias ib_pre ib_fvf ib_bp ib_pd vref_csa vref_in vcm_sh ib_srv ib_blh vdd 0 bias
 Vtau0 tau0 0 {vdd*tau_bit0}
 Vtau1 tau1 0 {vdd*tau_bit1}
 Vtau2 tau2 0 {vdd*tau_bit2}

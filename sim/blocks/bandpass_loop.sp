@@ -1,9 +1,10 @@
-bandpass loop gain at every code, driven by the fvf and loaded by the peak detector
+bandpass loop gain at every code, driven by the fvf, loaded by the peak detector, baseline held
 
 * include
 .include $ROOT/build/netlist/bandpass.spice
 .include $ROOT/build/netlist/fvf.spice
 .include $ROOT/build/netlist/peak_det.spice
+.include $ROOT/build/netlist/blh.spice
 
 * parameters
 .param code=1 vx0=1.1 vcm0=0.25
@@ -21,6 +22,7 @@ Rcm vcms vcm 20k
 Ifvf vdd ib_fvf dc 10u
 Ibp vdd ib_bp dc 10u
 Ipd vdd ib_pd dc 10u
+Iblh vdd ib_blh dc 2u
 Vtau0 tau0s 0 {vdd*tau_bit0}
 Vtau1 tau1s 0 {vdd*tau_bit1}
 Vtau2 tau2s 0 {vdd*tau_bit2}
@@ -35,7 +37,8 @@ Ii 0 vn dc 0 ac 0
 
 * dut between its own neighbours
 xfvf x fvf_out fvf_drain fvf_drain ib_fvf vdd 0 fvf
-xdut fvf_out vsum vn sh_out vcm tau0 tau1 tau2 ib_bp vdd 0 bandpass
+xdut fvf_out vsum vn sh_out vcm_bp tau0 tau1 tau2 ib_bp vdd 0 bandpass
+xblh sh_out vcm vcm_bp tau0 tau1 tau2 ib_blh vdd 0 blh
 xpd sh_out out 0 0 ib_pd out vdd 0 peak_det
 
 * control

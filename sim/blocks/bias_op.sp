@@ -12,7 +12,7 @@ Vpd ib_pd 0 dc 0.7
 Vsrv ib_srv 0 dc 0.7
 
 * dut
-xbias ibias ib_pre ib_fvf ib_bp ib_pd vref_csa vref_in vcm_sh ib_srv vdd 0 bias
+xbias ibias ib_pre ib_fvf ib_bp ib_pd vref_csa vref_in vcm_sh ib_srv ib_blh vdd 0 bias
 
 * control
 .control

@@ -25,7 +25,7 @@ Vbias_fvf bias_fvf 0 0.7
 Vbias_bp bias_bp 0 0.7
 Vbias_pd bias_pd 0 0.7
 Vbias_srv bias_srv 0 0.7
-xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vref_in vcm_sh bias_srv vdd 0 bias
+xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vref_in vcm_sh bias_srv ib_blh vdd 0 bias
 
 * sipm, no pulse, with a unit current into it as the noise input
 Cd sipm 0 320p

@@ -15,7 +15,7 @@ Vbias_fvf bias_fvf 0 0.7
 Vbias_bp bias_bp 0 0.7
 Vbias_pd bias_pd 0 0.7
 Vbias_srv bias_srv 0 0.7
-xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vref_in vcm_sh bias_srv vdd 0 bias
+xbias ibias bias_pre bias_fvf bias_bp bias_pd vref_csa vref_in vcm_sh bias_srv ib_blh vdd 0 bias
 
 * loop open, sense offset from vref_csa, hold and sink held near their idle levels
 Voffset sense vref_csa dc 0
