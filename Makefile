@@ -91,7 +91,8 @@ REVIEW := sim/blocks/bandpass_code0.sp:tt sim/blocks/bandpass_code0.sp:ss_cold \
 	sim/blocks/peak_det_follow.sp:ss_cold sim/linearity.sp:ss_cold \
 	sim/peaking.sp:ff_cold sim/review/plates.sp:ff_hot sim/linearity.sp:ff_hot \
 	sim/blocks/preamp_op.sp:tt sim/blocks/preamp_op.sp:ss_cold \
-	sim/blocks/preamp_op.sp:ss_hot sim/blocks/preamp_op.sp:ff_hot sim/blocks/preamp_op.sp:ff_cold
+	sim/blocks/preamp_op.sp:ss_hot sim/blocks/preamp_op.sp:ff_hot sim/blocks/preamp_op.sp:ff_cold \
+	sim/review/holder_code0.sp:tt sim/review/holder_code0.sp:ss_cold
 
 review: channel
 	@rm -f $(BUILD)/review.log

@@ -12,7 +12,9 @@ The C2 bottom plates sit on ``in``, which is driven at low impedance. Each C2 to
 
 The C3 bottom plates sit on ``out``. Each C3 top plate reaches ``vsum`` through a small nfet_01v8 switch (W = 1, 2 and 4 um).
 
-An off bit leaves a floating plate. A weak pfet keeper (W/L = 0.42/2) holds an off C2 plate at vdd, from where a -0.25 V pulse cannot take it past a rail. A weak nfet keeper ties an off C3 plate to ``out``, so the off bit carries no charge and its switch sees a negative gate-source voltage.
+Each C2 bit also carries its own pole-zero resistor Rpz from ``in`` to its top plate (48, 24 and 12 units of res_high_po, 0.35 by 97.1 um, for bits 0, 1 and 2), so Rpz C2 equals the preamplifier's decay time constant (Rf + Rz) Cf at every code and the stage's zero moves from s = 0 to -1/tau_f. The switch takes the bit and its resistor together. The pulse then has no undershoot, and the stage gains a DC path from ``in`` to ``out`` with a gain of -R3/(R2 + Rpz), -0.03 at code 1 to -0.22 at code 7. The baseline holder takes up that path (see Pole-zero cancellation and baseline holder).
+
+An off C2 plate is tied to ``in`` through its Rpz, so it stays inside the rails. A weak nfet keeper ties an off C3 plate to ``out``, so the off bit carries no charge and its switch sees a negative gate-source voltage.
 
 The OTA
 -------
@@ -43,8 +45,8 @@ Port     Direction Function
 in       input     follower output (fvf_out), 0.6 V to 1.0 V, pulses down to -0.25 V
 vsum     inout     summing node of R2/C2 and R3/C3, loop-break side y
 vn       input     OTA inverting gate, loop-break side x, joined to vsum in the channel
-out      output    sh_out, baseline at vcm, drives the peak detector gate (0.2 pF)
-vcm      input     vcm_sh, about 0.25 V at high impedance
+out      output    sh_out, baseline held at vcm_sh, drives the peak detector gate
+vcm      input     vcm_bp from the baseline holder, 0.25 to 0.42 V
 tau0     input     code LSB, CMOS level
 tau1     input     code bit 1
 tau2     input     code MSB
@@ -111,7 +113,7 @@ Every step has a 1 ns edge and starts at 300 ns. The step, code-0 and operating-
 Block results
 -------------
 
-Each deck was run once at each of the five corners, on the schematic and on the extracted layout (``make block`` with both views).
+Each deck was run once at each of the five corners, on the schematic and on the extracted layout (``make block`` with both views). These runs were made before the pole-zero resistors and the baseline holder were added, and were not repeated. The loop bench now includes the holder, and the signoff run's rows pm_bandpass and undershoot judge the stage as it is.
 
 =========================== ========= ======= ======= ======= ======= =======
 Figure                      View      tt      ss_cold ss_hot  ff_hot  ff_cold

@@ -44,7 +44,7 @@ foreach {corner idc} $cases {
 set results [jobs::run_all $job_list $most_at_once]
 
 # table of the cases
-set names {settle_ms csa_out_final_v csa_out_vref_mv csa_out_idle_mv csa_out_top_v in_low_v sh_out_idle_mv out_idle_mv
+set names {settle_ms sh_settle_ms csa_out_final_v csa_out_vref_mv csa_out_idle_mv csa_out_top_v in_low_v sh_out_idle_mv out_idle_mv
     m3a_final_ua m3a_idle_pct m3a_on_us m4a_final_ua m4a_idle_pct m4a_on_us}
 set columns [concat corner idc_ua $names cpu_s]
 set layout [join [lmap column $columns {format "%%%ds" [expr {max(8, [string length $column])}]}]]

@@ -122,9 +122,11 @@ proc bench_gain1 {dir} {
     peaking_shift $dir 2 100 walk_gain1_pct
 }
 
-# undershoot and recovery after a 50-pe event. Recovery is judged within 1 mV
-# of the baseline before the event, and sh_out must stay there for at least its
-# last 5 us. The run with no event must hold its baseline within half that band.
+# Excursion and recovery after a 50-pe event over 40 us. The excursion is the
+# largest distance of either sign from the baseline before the event, from five
+# peaking times after the peak to the end of the run. Recovery is judged within
+# 1 mV of that baseline, and sh_out must stay there for at least its last 5 us.
+# The run with no event must hold its baseline within half that band.
 proc bench_undershoot {dir} {
     global event_time
     set band 1e-3
@@ -138,12 +140,11 @@ proc bench_undershoot {dir} {
     foreach code {1 2 7} {
         lassign [pulse_table $dir sh_code$code.txt] times values baseline
         lassign [measure::pulse_peak $times $values $event_time $baseline] t_peak peak
-        lassign [measure::undershoot $times $values $event_time $baseline] t_low depth
+        lassign [measure::tail_excursion $times $values $event_time $baseline [lindex $times end]] share
         set recovered [measure::recovery_time $times $values $event_time $baseline $band $hold]
         measure::figure peak_code${code}_mv [expr {$peak * 1e3}]
-        measure::figure undershoot_code${code}_mv [expr {$depth * 1e3}]
-        measure::figure undershoot_code${code}_pct [expr {$depth / $peak * 100}]
-        measure::figure undershoot_time_code${code}_us [expr {($t_low - $event_time) * 1e6}]
+        measure::figure undershoot_code${code}_mv [expr {$share * $peak * 1e3}]
+        measure::figure undershoot_code${code}_pct [expr {$share * 100}]
         measure::figure recovery_code${code}_us [expr {($recovered - $event_time) * 1e6}]
     }
 }
@@ -160,6 +161,7 @@ proc bench_tail {dir} {
         lassign [measure::tail_excursion $times $values $event_time $baseline $until] share
         measure::figure undershoot_${case}_pct [expr {$share * 100}]
         measure::figure baseline_${case}_v $baseline
+        measure::figure top_${case}_v [expr {$baseline + [lindex [measure::pulse_peak $times $values $event_time $baseline] 1]}]
         dict set shares $case [expr {$share * 100}]
     }
     set dc [dict get $shares dc]
@@ -222,6 +224,22 @@ proc bench_servo {dir} {
     measure::figure pm_servo_deg [measure::lowest $margins]
 }
 
+# sh_out's baseline once code 7 follows code 0 at 20 us: the time from the code
+# change to within 1 mV of its end value, and the largest offset from vcm_sh after it
+proc bench_holder_code0 {dir} {
+    set change 20e-6
+    set table [measure::read_table [file join $dir holder_code0.txt]]
+    set times [measure::column $table time]
+    set offsets [measure::column $table offset_mv]
+    set final [lindex $offsets end]
+    set settled [measure::settling_time $times $offsets $final 1.0]
+    measure::figure code0_settle_us [expr {($settled - $change) * 1e6}]
+    measure::figure code0_final_offset_mv $final
+    lassign [measure::window_stats $times $offsets [expr {$change + 1e-6}] [lindex $times end]] - - top bottom
+    measure::figure code0_top_offset_mv $top
+    measure::figure code0_bottom_offset_mv $bottom
+}
+
 # the baseline holder's loop at codes 1, 2 and 7
 proc bench_blh {dir} {
     set margins {}
@@ -257,6 +275,12 @@ proc bench_startup {dir} {
     measure::figure in_low_v $bottom
     measure::figure servo_gate_final_v [lindex [measure::column $table gate] end]
     measure::figure sh_out_idle_mv [expr {([lindex [measure::column $table sh] end] - [logged $dir sh_out_idle_v]) * 1e3}]
+
+    # Judge sh_out's baseline, which the baseline holder places, within 1 mV of its
+    # level 0.1 ms before RESET is released, because the release kicks sh_out.
+    set before [expr {[logged $dir t_release_s] - 1e-4}]
+    lassign [measure::window $times [measure::column $table sh] 0 $before] sh_times sh
+    measure::figure sh_settle_ms [expr {[measure::settling_time $sh_times $sh [lindex $sh end] 1e-3] * 1e3}]
     measure::figure out_idle_mv [expr {([lindex [measure::column $table held] end] - [logged $dir out_idle_v]) * 1e3}]
 
     # both PMOS diodes of the preamplifier at the end against the operating point, and the

@@ -6,6 +6,7 @@ startup: the channel from power-up, with a DC input current
 .param code=2 gain_level=0 idc=0
 .param t_ramp=10u t_stop=50m t_release=49.8m
 .csparam t_stop={t_stop}
+.csparam t_release={t_release}
 .param tau_bit0={code - 2*floor(code/2)}
 .param tau_bit1={floor(code/2) - 2*floor(code/4)}
 .param tau_bit2={floor(code/4)}
@@ -57,6 +58,7 @@ let out_idle = v(out)
 echo "csa_out_idle_v = $&csa_idle"
 echo "sh_out_idle_v = $&sh_idle"
 echo "out_idle_v = $&out_idle"
+echo "t_release_s = $&t_release"
 
 * idle currents of the preamplifier's PMOS diodes, M3A on the reference side and M4A on IN's
 let m3a_idle_ua = abs(@m.xdut.xpreamp.xm3a.msky130_fd_pr__pfet_01v8[id]) * 1e6
