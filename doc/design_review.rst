@@ -758,3 +758,28 @@ headroom at the bottom of a 50-pe event, vref_csa - vref_in (45.6 to 62.3 mV,
 a standing sink of about 0.36 uA), the K ratio of the recycling mirrors (2.02
 to 2.05), the margin of its cascoded diode loop (72 to 79 deg), and the
 preamplifier's share of the noise with an ideal shaper (0.026 to 0.029 pe).
+
+Review of the pole-zero cancellation and the baseline holder
+------------------------------------------------------------
+
+Pole-zero cancellation opens a DC path through the band-pass stage, and the
+baseline holder is a new feedback loop, so a reviewer who had no part in
+them read only the specification and the changed plan (the section Plan of
+the guide Pole-zero cancellation and baseline holder) and hunted serious
+faults with hand analysis, a small linear model of the chain and ngspice
+runs of single devices. The pole-zero resistors were drawn into the
+band-pass schematic while the review ran. The holder was built after its
+findings B1 to B7 had been read, and it follows them. P1 and P2 come from
+the review of the plan beyond the specification and N3 from the review of
+the specification stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 22 18 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Outcome

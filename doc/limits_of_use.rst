@@ -7,11 +7,11 @@ Rf Cf = 4.5 us at tt. The baseline servo sinks the current that Rf carries from
 csa_out to IN, a standing 0.28 to 0.38 uA over the corners (``isink_ua`` of
 ``sim/blocks/preamp_op.sp``, run with ``make block`` at each corner,
 transistors, schematic), and any DC current that flows into IN on top of it.
-The shaper has no pole-zero cancellation. Two limits of use follow. Every
-pulse is followed by a long undershoot, which no row of the specification
-covers. A DC input current, such as the dark current of the SiPM, is kept off
-the preamplifier's operating point only up to the largest current that the
-servo can sink, and beyond it the largest events soon lose linearity. The
+Each C2 bank bit of the band-pass stage carries a pole-zero resistor, so a
+pulse leaves only a small tail, and a baseline holder keeps sh_out's baseline
+at vcm_sh. A DC input current, such as the dark current of the SiPM, is kept
+off the preamplifier's operating point only up to the largest current that
+the servo can sink, and beyond it the largest events soon lose linearity. The
 project's dc_input rows cover 2 uA, and this page gives the largest current at
 every corner.
 
@@ -19,31 +19,144 @@ Every figure on this page comes from the transistors. The undershoot and
 DC-current runs take every block from its schematic and the band-pass stage
 from its extracted layout. They are plain ngspice runs at one corner each,
 with signoff's init lines (``scripts/run_deck.tcl`` with the extracted view).
-Each table names the make target that produced it. The undershoot runs were
-made on an earlier channel, with the first folded-cascode preamplifier and no
-servo, and they have not been rerun since. The preamplifier's decay, which
-sets the undershoot, is the same Rf Cf on the present channel. The DC-current
-runs were made on the present channel, with the recycling folded-cascode
-preamplifier. The servo's own transient runs (power-up, events at 100 kHz,
-dark current as 1-pe pulses) are in the guide Baseline servo in transient
-runs.
+Each table names the make target that produced it. The first undershoot
+table comes from the present channel. The second was made on an earlier
+channel, with the first folded-cascode preamplifier, no servo and no
+pole-zero cancellation. The DC-current runs were made with the recycling
+folded-cascode preamplifier before the pole-zero resistors were added, and
+were not rerun since. The servo's own transient runs (power-up, events at
+100 kHz, dark current as 1-pe pulses) are in the guide Baseline servo in
+transient runs.
 
 Undershoot after a pulse
 ------------------------
 
 A charge Q steps the preamplifier output by Q/Cf, which then decays back with
-Rf Cf. The band-pass stage passes no DC, so the positive shaper pulse is
-followed by a negative tail that decays with Rf Cf. The tail is deeper at
-longer shaping times, because the area of the positive pulse grows with tau.
+Rf Cf. Without pole-zero cancellation the band-pass stage passes no DC, so
+the positive shaper pulse was followed by a negative tail that decayed with
+Rf Cf and was deeper at longer shaping times. With a resistor across each C2
+bit whose product with the bit equals Rf Cf, the stage's zero cancels the
+preamplifier's pole and the tail is gone, up to the tracking of the MIM cells
+of Cf and C2 over the cap corners.
 
 ``make undershoot`` applies a 50-pe event at codes 1, 2 and 7 (GAIN = 0) and
 records sh_out for 40 us after it, at five corners (``sim/undershoot.sp``).
-The peak and the undershoot are measured from the mean of sh_out over the
-100 ns before the event. Recovery is the time after which sh_out stays
-within 1 mV of that baseline until the end of the run. In the same run with no
-event, sh_out stays within 0.1 mV of its baseline for 40 us at every corner.
+The peak is measured from the mean of sh_out over the 100 ns before the
+event. On the present channel the tail is the largest excursion of either
+sign from that baseline from five peaking times after the peak to the end of
+the run, where an ideal CR-RC2 pulse has fallen to 0.16% of its height. The
+second table gives the depth of the negative tail at its lowest point instead.
+Recovery is the time after which sh_out stays within 1 mV of the baseline
+until the end of the run. In the same run with no event, sh_out stays within
+0.1 mV of its baseline for 40 us at every corner.
 
-.. list-table:: Undershoot after a 50-pe event (make undershoot, transistors with the extracted band-pass stage, 2026-12-20)
+.. list-table:: Tail after a 50-pe event with pole-zero cancellation (make undershoot, transistors with the extracted band-pass stage, 2026-12-21)
+   :header-rows: 1
+
+   * - Code
+     - Corner
+     - Peak (mV)
+     - Largest excursion (mV)
+     - Largest excursion (% of peak)
+     - Within 1 mV after (us)
+   * - 1
+     - tt
+     - 416.6
+     - 1.05
+     - 0.252
+     - 0.45
+   * - 1
+     - ss_cold
+     - 423.2
+     - 1.47
+     - 0.346
+     - 0.48
+   * - 1
+     - ss_hot
+     - 409.8
+     - 1.31
+     - 0.320
+     - 0.51
+   * - 1
+     - ff_hot
+     - 393.2
+     - 1.16
+     - 0.296
+     - 0.91
+   * - 1
+     - ff_cold
+     - 411.6
+     - 1.08
+     - 0.263
+     - 0.90
+   * - 2
+     - tt
+     - 434.2
+     - 1.26
+     - 0.291
+     - 2.15
+   * - 2
+     - ss_cold
+     - 416.8
+     - 0.99
+     - 0.238
+     - 0.62
+   * - 2
+     - ss_hot
+     - 408.7
+     - 0.99
+     - 0.242
+     - 0.67
+   * - 2
+     - ff_hot
+     - 438.5
+     - 1.61
+     - 0.367
+     - 2.68
+   * - 2
+     - ff_cold
+     - 453.3
+     - 1.60
+     - 0.354
+     - 2.10
+   * - 7
+     - tt
+     - 464.6
+     - 2.36
+     - 0.509
+     - 4.81
+   * - 7
+     - ss_cold
+     - 419.0
+     - 1.82
+     - 0.435
+     - 4.74
+   * - 7
+     - ss_hot
+     - 415.9
+     - 1.83
+     - 0.439
+     - 5.75
+   * - 7
+     - ff_hot
+     - 511.6
+     - 3.06
+     - 0.598
+     - 5.36
+   * - 7
+     - ff_cold
+     - 518.8
+     - 3.07
+     - 0.593
+     - 3.41
+
+The excursion is largest at code 7 and at the fast corners, 0.60% of the peak
+at ff_hot, where the cap-low corner moves the 8.2 um C2 cells against the
+24.85 um Cf cells, and sh_out is back within 1 mV of its baseline after 0.5
+to 5.8 us. The same figure at 5 us after the event is the project's
+undershoot row in the signoff run.
+
+.. list-table:: Undershoot after a 50-pe event without pole-zero cancellation (make undershoot, transistors with the extracted band-pass stage, 2026-12-20, earlier channel)
    :header-rows: 1
 
    * - Code
@@ -159,21 +272,14 @@ event, sh_out stays within 0.1 mV of its baseline for 40 us at every corner.
      - 1.29
      - 14.6
 
-The share of the peak depends on the code and hardly on the corner, about 3%
-at code 1, 4% at code 2 and 10% at code 7. Recovery is longest at ss_hot and
-shortest at ff_cold, because Rf Cf follows the resistor and capacitor
-corners. Only 50-pe events were run. The chain is linear within 0.12% of full
-scale, so a smaller event should leave a proportionally smaller tail, which
-reaches 1 mV sooner.
-
-A second event that arrives during the tail adds to it, so its held value
-reads low by the depth of the tail at the second event's peak. After a 50-pe
-event at code 7, that error is up to 50 mV (10% of the first event's peak)
-and falls below 1 mV only after 14.6 to 24.2 us. If your events come closer
-together than the last column, expect this error in the held value, or choose
-a shorter shaping time. The pile-up sweep of the behavioural model, which
-carries the same reset decay, gives the effect at a given event rate (see the
-datasheet, section Undershoot and pile-up).
+Without pole-zero cancellation the tail's share of the peak depended on the
+code and hardly on the corner, about 3% at code 1, 4% at code 2 and 10% at
+code 7, and recovery took 10 to 24 us. A second event that arrived during
+that tail read low by the tail's depth at its peak, up to 50 mV after a 50-pe
+event at code 7. On the present channel such an error stays within about
+3 mV after five peaking times. The pile-up sweep of the behavioural model
+gives the effect at a given event rate (see the datasheet, section
+Undershoot and pile-up).
 
 DC input current
 ----------------

@@ -556,7 +556,14 @@ proc measure::phase_margin {freqs gains} {
             set share [expr {log($previous_magnitude) / (log($previous_magnitude) - log($magnitude))}]
             set crossing_phase [expr {$previous_phase + $share * ($phase - $previous_phase)}]
             set crossing [expr {exp(log($previous_f) + $share * (log($f) - log($previous_f)))}]
-            return [list [expr {180.0 + $crossing_phase}] $crossing]
+            set margin [expr {180.0 + $crossing_phase}]
+
+            # A margin past 180 deg means the phase turned a whole cycle on the way up,
+            # which a loop closed elsewhere around the break can cause.
+            if {$margin > 180.0 || $margin < -180.0} {
+                error "the phase at the crossing is [format %.1f $crossing_phase] deg from the lowest frequency, a whole turn away"
+            }
+            return [list $margin $crossing]
         }
         set previous_magnitude $magnitude
         set previous_phase $phase

@@ -328,6 +328,16 @@ test phase-margin-positive-feedback {a loop gain negative at low frequency fails
     measure::phase_margin {1 10 100} {{-10 0} {-5 -1} {-0.5 -1}}
 } -returnCodes error -match glob -result {*not negative*}
 
+test phase-margin-whole-turn {a phase that climbs a whole turn before the crossing fails} -body {
+    # the phase rises from 0 through 90, 180 and 270 deg and crosses unity at 300 deg
+    set gains {}
+    foreach phase {0 90 180 270 300} magnitude {10 8 6 4 0.5} {
+        set radians [expr {$phase * acos(-1) / 180.0}]
+        lappend gains [list [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]]
+    }
+    measure::phase_margin {1 10 100 1000 10000} $gains
+} -returnCodes error -match glob -result {*whole turn*}
+
 test phase-margin-no-crossing {a loop gain that stays above unity fails} -body {
     measure::phase_margin {1 10 100} {{10 0} {9 -1} {8 -2}}
 } -returnCodes error -match glob -result {*never falls*}
@@ -482,7 +492,7 @@ proc write_shaper {path {pulse 0.4} {tail 0.038}} {
 
 set bench_dir [makeDirectory benches]
 
-test bench-undershoot-known {peak, undershoot, its time and the recovery of a known tail} -setup {
+test bench-undershoot-known {peak, tail excursion and the recovery of a known tail} -setup {
     write_shaper [file join $bench_dir sh_quiet.txt] 0 0
     foreach code {1 2 7} {
         write_shaper [file join $bench_dir sh_code$code.txt]
@@ -492,10 +502,19 @@ test bench-undershoot-known {peak, undershoot, its time and the recovery of a kn
     list [near [dict get $figures peak_code7_mv] 400 0.1] \
         [near [dict get $figures undershoot_code7_mv] 38 0.01] \
         [near [dict get $figures undershoot_code7_pct] 9.5 0.01] \
-        [near [dict get $figures undershoot_time_code7_us] 1.0 1e-6] \
         [near [dict get $figures recovery_code7_us] [expr {1.0 + 4.5 * log(38)}] 0.002] \
         [near [dict get $figures quiet_drift_mv] 0 1e-9]
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1}
+
+test bench-undershoot-sign {a tail above the baseline counts the same} -setup {
+    foreach code {1 2 7} {
+        write_shaper [file join $bench_dir sh_code$code.txt] 0.4 -0.038
+    }
+} -body {
+    set figures [printed bench_undershoot $bench_dir]
+    list [near [dict get $figures undershoot_code7_mv] 38 0.01] \
+        [near [dict get $figures undershoot_code7_pct] 9.5 0.01]
+} -result {1 1}
 
 test bench-undershoot-missing {a code with no table fails} -setup {
     file delete [file join $bench_dir sh_code2.txt]
@@ -625,7 +644,8 @@ test read-csv-missing {a missing file fails} -body {
 } -returnCodes error -match glob -result {no *none.csv}
 
 # power-up: csa_out tops out at 1.62 V, falls back with 50 us to 1.10 V from 100 us on;
-# the diodes turn on at 80 and 120 us, one of them 1% short of its idle current
+# the diodes turn on at 80 and 120 us, one of them 1% short of its idle current; sh_out
+# settles with 100 us and steps by 5 mV after RESET's release at 1.9 ms
 test bench-startup-known {settling, levels on the way and at the end} -setup {
     set lines [list "time csa vref gate sh input held diode_ref diode_in"]
     for {set index 0} {$index <= 2000} {incr index} {
@@ -634,11 +654,12 @@ test bench-startup-known {settling, levels on the way and at the end} -setup {
         set input [expr {$index < 10 ? 0.0 : 0.3 + 0.3 * min(1.0, $t / 200e-6)}]
         set diode_ref [expr {$index < 80 ? 1e-6 : 100e-6}]
         set diode_in [expr {$index < 120 ? 0.0 : 79.2e-6}]
-        lappend lines [format "%.10e %.10e 1.105 0.6 0.25 %.10e 0.252 %.10e %.10e" $t $csa $input $diode_ref $diode_in]
+        set sh [expr {0.25 + 0.05 * exp(-$t / 100e-6) + ($t > 1.95e-3 ? 0.005 : 0.0)}]
+        lappend lines [format "%.10e %.10e 1.105 0.6 %.10e %.10e 0.252 %.10e %.10e" $t $csa $sh $input $diode_ref $diode_in]
     }
     write_file [file join $bench_dir startup.txt] [join $lines \n]\n
     write_file [file join $bench_dir run.log] \
-        "csa_out_idle_v = 1.1\nsh_out_idle_v = 0.25\nout_idle_v = 0.25\nm3a_idle_ua = 100\nm4a_idle_ua = 80\n"
+        "csa_out_idle_v = 1.1\nsh_out_idle_v = 0.25\nout_idle_v = 0.25\nm3a_idle_ua = 100\nm4a_idle_ua = 80\nt_release_s = 1.9e-3\n"
 } -body {
     set figures [printed bench_startup $bench_dir]
     list [near [dict get $figures settle_ms] [expr {0.1 + 0.05 * log(0.52 / 0.005)}] 0.002] \
@@ -650,8 +671,9 @@ test bench-startup-known {settling, levels on the way and at the end} -setup {
         [near [dict get $figures m4a_on_us] 120 1e-6] \
         [near [dict get $figures m3a_idle_pct] 0 1e-6] \
         [near [dict get $figures m4a_idle_pct] -1 1e-6] \
-        [near [dict get $figures m4a_final_ua] 79.2 1e-6]
-} -result {1 1 1 1 1 1 1 1 1 1}
+        [near [dict get $figures m4a_final_ua] 79.2 1e-6] \
+        [near [dict get $figures sh_settle_ms] [expr {0.1 * log(50)}] 0.002]
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 test bench-startup-missing {a run with no table fails} -setup {
     file delete [file join $bench_dir startup.txt]

@@ -38,7 +38,11 @@ Ii 0 vn dc 0 ac 0
 * dut between its own neighbours
 xfvf x fvf_out fvf_drain fvf_drain ib_fvf vdd 0 fvf
 xdut fvf_out vsum vn sh_out vcm_bp tau0 tau1 tau2 ib_bp vdd 0 bandpass
-xblh sh_out vcm vcm_bp tau0 tau1 tau2 ib_blh vdd 0 blh
+xblh sh_out vcm blh_hold tau0 tau1 tau2 ib_blh vdd 0 blh
+
+* The holder sets vcm_bp at DC only, so that the break sees the stage's own loop
+Lblh blh_hold vcm_bp 1g
+Cblh vcm_bp 0 1
 xpd sh_out out 0 0 ib_pd out vdd 0 peak_det
 
 * control
