@@ -17,16 +17,17 @@ Block diagram
 
 ::
 
-              IBIAS --> bias --> (10 uA to every block, vref_csa, vref_in, vcm_sh)
+              IBIAS --> bias --> (currents to every block, vref_csa, vref_in, vcm_sh)
 
                   +---------+ csa_out +------------+  x  +-----+ fvf_out +----------+ sh_out +----------+
-     SiPM     +-->| preamp  |---+---->| integrator |---->| fvf |-------->| bandpass |------->| peak_det |--> OUT
-     320 pF --+   | Cf, Rf  |   |     | R1, C1 bank|     +-----+         | R2+C2 in |        | HOLD,    |    2 pF
-     50 Ohm   |   +---------+   |     +------------+                   | R3||C3 fb|        | RESET    |
-       IN ----+ GAIN, vref_in   |        TAU[2:0]                      +----------+        +----------+
-              |   +---------+   |                                        TAU[2:0]
-              +---| servo   |<--+  vref_csa
-             sink +---------+
+     SiPM     +-->| preamp  |---+---->| integrator |---->| fvf |-------->| bandpass |---+--->| peak_det |--> OUT
+     320 pF --+   | Cf, Rf  |   |     | R1, C1 bank|     +-----+         | C2||Rpz  |   |    | HOLD,    |    2 pF
+     50 Ohm   |   +---------+   |     +------------+                   | R3||C3   |   |    | RESET    |
+       IN ----+ GAIN, vref_in   |        TAU[2:0]                      +----------+   |    +----------+
+              |   +---------+   |                                     vcm_bp ^        |
+              +---| servo   |<--+  vref_csa                             +----------+   |
+             sink +---------+                                           |   blh    |<--+  vcm_sh
+                                                                        +----------+
 
 A charge Q into IN moves csa_out down by Q/Cf (Cf = 30 pF), and Rf (150 kOhm)
 brings it back with Rf Cf = 4.5 us. The passive integrator R1 C1 and the
@@ -35,6 +36,14 @@ feedback) form H(s) = -(C2/C3) s tau / (1 + s tau)^3 with C2/C3 = 7, so the
 pulse at sh_out is positive and peaks near 2 tau. The flipped-voltage follower
 (fvf) keeps the band-pass stage from loading the integrator. The peak
 detector follows sh_out upward and keeps its largest value on OUT.
+
+Each C2 bit carries a pole-zero resistor Rpz with Rpz C2 = (Rf + Rz) Cf, so
+the stage's zero cancels the preamplifier's decay and a pulse leaves no
+undershoot. Rpz also gives the stage a small DC gain from fvf_out, so the
+baseline holder (blh) compares sh_out with vcm_sh and moves the band-pass
+stage's reference, vcm_bp, until sh_out's baseline sits at vcm_sh. It acts
+quickly when sh_out falls below its baseline and only at a leak's pace while
+a pulse lifts sh_out above it.
 
 The preamplifier is a recycling folded-cascode OTA with IN on one input and
 vref_in on the other, so IN rests at vref_in, 1.01 to 1.12 V over the corners
@@ -145,10 +154,12 @@ Power by block
 
 Idle power at tt, 1.8 V, from ``make block DECK=sim/power_blocks.sp
 CORNER=tt VIEW=extracted`` (transistors, band-pass stage extracted), which
-puts every block on its own supply meter. The first two columns are the same
-bench on the channel with the earlier preamplifiers: the common-source input
-with the servo, retired because the specification names a folded-cascode OTA,
-and the plain folded cascode that was built before the recycling one.
+puts every block on its own supply meter. The last column is the channel as
+it stands, with the pole-zero resistors and the baseline holder. The others
+are the same bench on the channel with the earlier preamplifiers: the
+common-source input with the servo, retired because the specification names
+a folded-cascode OTA, the plain folded cascode that was built before the
+recycling one, and the recycling one before the holder was added.
 
 .. list-table::
    :header-rows: 1
@@ -157,19 +168,29 @@ and the plain folded cascode that was built before the recycling one.
      - Common-source input and servo (mW)
      - Plain folded cascode (mW)
      - Recycling folded cascode (mW)
+     - With pole-zero cancellation and holder (mW)
    * - preamp
      - 1.506
      - 3.131
      - 2.298
+     - 2.298
    * - servo
      - 0.007
+     - 0.004
      - 0.004
      - 0.004
    * - bandpass
      - 0.697
      - 0.697
      - 0.697
+     - 0.696
+   * - blh
+     - 
+     - 
+     - 
+     - 0.009
    * - fvf
+     - 0.200
      - 0.200
      - 0.200
      - 0.200
@@ -177,11 +198,14 @@ and the plain folded cascode that was built before the recycling one.
      - 0.144
      - 0.144
      - 0.144
-   * - bias (with the servo's 10 uA)
+     - 0.144
+   * - bias (with the servo's 10 uA and the holder's 2 uA)
      - 0.141
      - 0.141
      - 0.141
+     - 0.146
    * - integrator
+     - 0.000
      - 0.000
      - 0.000
      - 0.000
@@ -189,31 +213,38 @@ and the plain folded cascode that was built before the recycling one.
      - 0.018
      - 0.018
      - 0.018
+     - 0.018
    * - Total
      - 2.713
      - 4.336
      - 3.503
+     - 3.515
 
 In the recycling folded cascode the PMOS devices that fold the input pair's
 current copy it twice over from the other side, so they carry signal too. It
 reaches the transconductance of a plain folded cascode with 1.2 mA of tail
-from 0.92 mA. The signoff run's power row gives 3.50 mW at tt, which meets
-the stretch row of 3.6 mW with 0.10 mW to spare.
+from 0.92 mA. The holder and its bias add 14 uW. The signoff run's power row
+gives 3.52 mW at tt, which meets the stretch row of 3.6 mW with 0.08 mW to
+spare.
 
 Area
 ----
 
 The band-pass stage is drawn (``design/bandpass.tcl``, ``make layout``). It
-takes 43,957 um2 (250.0 by 175.8 um) and adds 1,970 fF of extracted wiring
-capacitance. It is clean in DRC and LVS (``signoff run
+takes 43,957 um2 (250.0 by 175.8 um), of which the row of pole-zero
+resistors on its left takes a strip 72 um wide, and it adds 1,970 fF of
+extracted wiring capacitance. Before the pole-zero resistors it took
+34,879 um2 (198.4 by 175.8 um). It is clean in DRC and LVS (``signoff run
 signoff/bandpass.toml``).
 
 The other blocks are not drawn. Their devices and MIM capacitors add up to
-99,500 um2 (87,000 um2 of MIM) in the schematics. With the MIM at the pitch of
-the drawn array (2.2 times its area) and the other devices at four times
-theirs, the channel is estimated at 0.24 mm2 (``make area``, an estimate from
-the schematics). The drawn band-pass stage takes five times its device area,
-so an uncompacted channel would come nearer 0.50 mm2.
+109,700 um2 (92,000 um2 of MIM) in the schematics, the baseline holder's
+10 pF hold capacitor and 5,100 um of 0.35 um resistor included. With the MIM
+at the pitch of the drawn array (2.2 times its area) and the other devices
+at four times theirs, the channel is estimated at 0.27 mm2 (``make area``,
+an estimate from the schematics). The drawn band-pass stage takes about 4.5
+times its 9,863 um2 of devices, so an uncompacted channel would come nearer
+0.50 mm2.
 
 .. image:: bandpass_layout.png
    :width: 60%
@@ -221,13 +252,53 @@ so an uncompacted channel would come nearer 0.50 mm2.
 Pedestal
 --------
 
-The pedestal is OUT with no event, less vcm_sh. It is not trimmed. Over six
-mismatch samples at tt its mean is 4.5 mV and its sigma 4.7 mV (the function
-bench of the signoff run, transistors, band-pass stage extracted). The six
-samples draw other mismatch values whenever devices are added to the channel:
-with the common-source preamplifier the same bench gave a mean of 4.3 mV and
-a sigma of 3.6 mV. A 50-pe event therefore stays inside the peak detector's
-range at every corner.
+The pedestal is OUT with no event, less vcm_sh. It is not trimmed. The
+baseline holder keeps sh_out's baseline 1.3 to 4.0 mV above vcm_sh at every
+code, and the peak detector adds its own offset of about 4 to 6 mV. The
+pedestal bench of the signoff run (transistors, band-pass stage extracted)
+gives OUT's pedestal at codes 1, 2 and 7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 1 (mV)
+     - Code 2 (mV)
+     - Code 7 (mV)
+     - sh_out's baseline, code 2 (mV)
+   * - tt
+     - 7.14
+     - 7.03
+     - 7.12
+     - 1.84
+   * - ss_cold
+     - 6.08
+     - 6.07
+     - 6.06
+     - 1.38
+   * - ss_hot
+     - 8.43
+     - 8.43
+     - 8.41
+     - 2.36
+   * - ff_hot
+     - 10.02
+     - 10.01
+     - 9.97
+     - 4.01
+   * - ff_cold
+     - 5.42
+     - 5.42
+     - 5.41
+     - 1.31
+
+Without the holder the pole-zero resistors would pull sh_out's baseline down
+by a different amount at each code, 10 mV at code 1 to 61 mV at code 7 at tt.
+Over six mismatch samples at tt the pedestal's mean is 7.0 mV and its sigma
+3.8 mV (the function bench of the signoff run). The six samples draw other
+mismatch values whenever devices are added to the channel: before the holder
+the same bench gave a mean of 4.5 mV and a sigma of 4.7 mV. A 50-pe event
+therefore stays inside the peak detector's range at every corner.
 
 Undershoot and pile-up
 ----------------------

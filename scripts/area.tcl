@@ -8,7 +8,7 @@ source [file join $root sim measure.tcl]
 set mim_allowance 2.2
 set other_allowance 4.0
 
-set blocks {bias preamp servo integrator fvf bandpass peak_det}
+set blocks {bias preamp servo integrator fvf bandpass blh peak_det}
 set total_mim 0.0
 set total_other 0.0
 puts [format "%-12s %10s %10s %10s" block mim_um2 res_um2 mos_um2]
