@@ -145,6 +145,12 @@ servo-rate: channel-extracted
 dark-train: channel-extracted
 	tclsh scripts/dark_train.tcl
 
+# held values at 100 kHz on the transistors against the model, outside CI, two runs at once
+.PHONY: rate-run
+rate-run: channel-extracted
+	tclsh scripts/rate_run.tcl
+	tclsh scripts/results_tables.tcl
+
 # long sweeps on the behavioural model, results in doc/results
 # SWEEP_JOBS sets how many parameter benches and transistor runs go at once
 .PHONY: sweep-linearity sweep-pileup sweep-darkcount plots

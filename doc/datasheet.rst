@@ -241,28 +241,32 @@ transistors, band-pass stage extracted, five corners). An event that arrives
 in the tail is held low by the depth of the tail at its peak. The full tables
 are in Limits of use.
 
-The behavioural model carries the same decay, and ``make sweep-pileup`` runs
-it with 10-pe events at random times (a fixed seed) from 10 kHz to 4 MHz at
-tt. Each event that finds the channel idle starts one read cycle (HOLD after
-the peak, a sample, then 200 ns of RESET), and the events inside that dead time
-add their charge only.
+The behavioural model carries the pole-zero cancellation and the baseline
+holder, and ``make sweep-pileup`` runs it with 10-pe events at random times (a
+fixed seed) from 10 kHz to 4 MHz at tt and ss_hot. Each event that finds the
+channel idle starts one read cycle (HOLD after the peak, a sample, then 200 ns
+of RESET), and the events inside that dead time add their charge only. Each
+held value is read against the idle pedestal.
 
 .. include:: results/pileup.rst
 
-At the 50 ns setting and 10 kHz, 282 of 297 events read within 1% of an
-isolated event, and the mean error stays within 0.5% up to 300 kHz. A single
-event that falls on the pulse or the tail of an earlier one still reads up to
-30% high or a few percent low, which the RMS error shows. The events also
-carry a mean current of 1.6 pC times the rate into IN. The baseline servo
-follows only the top of csa_out, so between events csa_out sits lower by the
-tails of the earlier events but not by Rf times that current (the last
-column, 12.1 mV at 100 kHz, where Rf times the mean current would be 24 mV).
-At 4 MHz the follower runs out of room and the held values collapse. At the
-175 ns setting every rate is worse, because the pulse is longer and its tail
-deeper. The table comes from the model with the servo, and the undershoot,
-not the servo, sets the share of events within 1%. The pile-up sweep was
-last run with the common-source preamplifier and its servo, and it was not
-rerun with the folded cascode.
+At 100 kHz, 96.1% of the events read within 1% of an isolated event at the
+50 ns setting and 90.7% at 175 ns at tt, and 84.0% and 63.3% at ss_hot. Before
+the pole-zero cancellation the same sweep gave 50.5% and 30.4% at tt (run with
+the common-source preamplifier and its servo). An event that falls on the
+pulse of an earlier one still reads up to about 200% high, which the RMS error
+shows. The misses at ss_hot are mostly events that read 1 to 3% low. The
+servo's positive tail after each event reaches sh_out through the band-pass
+stage's DC path, and at ss_hot the holder takes it back with a time constant
+of about 30 us. In the model with the servo's sink gain set to zero, the
+ss_hot shares rise to 96.1% and 79.3%, while the band-pass stage's schematic
+in place of its extraction, whose cancellation is exact at ss_hot, leaves them
+at 83.6% and 67.8% (plain runs of the model, the ss_hot stimuli of the sweep).
+At 4 MHz the follower runs out of room and the held values collapse. A
+transistor run of 20 events at 100 kHz at tt agrees with the model event by
+event (model guide, section Events at 100 kHz).
+
+The plot gives the tt rows.
 
 .. image:: plots/pileup.png
    :width: 80%

@@ -34,7 +34,13 @@ node's baseline, except OUT, which is absolute.
    * - Integrator and follower
      - fvf = integrator_c(s) x csa, clipped to [fvf_low_v, fvf_high_v]
    * - Band-pass stage
-     - sh = T(v) with v = bandpass_c(s) x fvf, clipped to [shaper_low_v, shaper_high_v]
+     - sh = T(v) with v = bandpass_c(s) x (fvf - r) + r, clipped to [shaper_low_v,
+       shaper_high_v]
+   * - Baseline holder, hold node
+     - dh/dt = (blh_push_a / (1 + exp((sh - c) / blh_width_v)) - blh_leak_a) /
+       blh_hold_f, with c = -blh_width_v ln(blh_push_a / blh_leak_a - 1)
+   * - Baseline holder, reference
+     - r = h / (1 + s blh_vcm_ns), the band-pass stage's reference behind its vcm filter
    * - Static transfer up to sh_out
      - T(v) = v (1 + shaper_k2_per_v v + shaper_k3_per_v2 v^2)
    * - Peak detector, tracking
@@ -54,9 +60,11 @@ leaves the small positive tail of the circuit. I_dc is a DC input current that
 a stimulus can set (``current T UA``); the servo takes it over as the circuit
 does.
 
-Q/Cf is the step height of the preamplifier (Cf = Rf Cf / Rf), and its decay
-with Rf Cf (about 4.5 us at tt) is what leaves the undershoot after every pulse
-(see Limits of use). The lag of the preamplifier holds the input pole of the
+Q/Cf is the step height of the preamplifier (Cf = Rf Cf / Rf). Its decay with
+Rf Cf (about 4.5 us at tt) is cancelled in the band-pass stage by the zero that
+Rpz places at the same time constant, and the band-pass fits carry that zero
+with the stage's DC gain -G (see Pole-zero cancellation and baseline holder).
+The lag of the preamplifier holds the input pole of the
 SiPM capacitance and the fixed zero of Rz, which set the shortest peaking time.
 The pedestal sits a few millivolts above the level that OUT follows on a rising
 input (pd_track_offset_v is lower than pd_offset_v), so a held value is about
@@ -72,6 +80,46 @@ follows, which is the peak detector's own share. Both are measured at the
 rises over the whole swing from shaper_low_v to shaper_high_v. The model holds
 no noise. When the code changes during a run, the filter states carry over to
 the new bank, which is a transient of its own rather than the circuit's.
+
+Pole-zero cancellation and baseline holder
+------------------------------------------
+
+Each C2 bank bit of the band-pass stage has its own Rpz, so the stage passes DC
+from fvf_out with a gain of -G, G = R3 / (R2 + Rpz) of the code. The model
+needs no parameter of its own for that. The AC deck runs from 100 Hz, far
+below the zero near 35 kHz, and each band-pass section is fitted with its
+constant term, so bandpass_cN_n0 is -G. At tt the fits give -0.0311 at code 1,
+-0.0620 at code 2 and -0.2122 at code 7 (``tclsh model/bench.tcl tt DIR
+params``, band-pass stage extracted), each within 0.5% of the response at
+100 Hz. The bench stops with an error when a fitted DC gain is further off.
+
+The cancellation is exact only on the schematic. With the band-pass stage
+extracted, the fitted zero lies at 4.94 us at code 2 and 4.79 us at code 7,
+against Rf Cf = 4.54 us at tt, while the schematic's lies within 0.3% of Rf Cf
+at ss_hot. So a pulse leaves a small negative tail that decays with Rf Cf, and
+the tail bench gives 0.51% of a 50-pe peak at tt with the stage extracted
+against 0.13% on the schematic (plain runs of ``sim/tail.sp``). The model
+carries that tail through the fits.
+
+The baseline holder drives the stage's reference, which reaches the OTA's
+non-inverting input through the vcm filter. The stage then gives
+H (fvf - r) + r, so the reference reaches sh through 1 - H, which is 1 + G at
+DC and the stage's own non-inverting gain at the shaping frequencies. The
+model writes the stage that way, with the same section H for both inputs.
+
+The holder is one-sided, like the servo. Its push equals its leak at sh = 0,
+which places c below the rest point. While a pulse holds sh a few widths above
+its rest point, only the leak acts, so the hold node falls by blh_leak_a T /
+blh_hold_f over the pulse and the baseline of sh by 1 + G times that. Below
+its rest point the push rises to blh_push_a, so the holder answers a falling
+baseline quickly and a pulse slowly. Under events at a rate, the push must
+make up the leak in the time sh spends at its baseline, so with D the share of
+time that sh spends above its rest point, the baseline settles about
+blh_width_v ln(1 / (1 - D)) below rest. blh_hold_f is the hold node's
+capacitance with the vcm filter's capacitor behind it, and blh_vcm_ns is the
+time constant that the filter's resistor gives the reference behind the two
+capacitors in series. With these the reference follows a current into the hold
+node exactly as the RC network does.
 
 Static transfer
 ---------------
@@ -149,6 +197,13 @@ preamplifier).
      - 0.0052
      - 0.0010
 
+The table comes from the channel before the pole-zero cancellation and the
+baseline holder. With both, the model bench at tt gives a band-pass share of
++0.25%, an INL of 0.025% at sh_out and 0.052% FS at OUT, shaper_k2_per_v of
+0.014, shaper_k3_per_v2 of -0.015 and pd_k2_per_v of 0.0019 (``signoff sim
+signoff/noonshaper.toml model --corner tt``, band-pass stage extracted). The
+other corners have not been rerun.
+
 The band-pass stage is the largest share at every corner, 0.28 to 0.64% over
 the range. Part of it is the stage's own (its step bench shows the extracted
 stage gaining more with the level than its schematic, band-pass stage guide,
@@ -210,12 +265,21 @@ corner, in ngspice, and writes them to ``params.txt`` in its run folder:
      - What it measures
    * - ``model/decks/ac.sp``
      - The channel in place, with the SiPM model and the 2 pF load. AC ratios
-       csa_out/I, fvf_out/csa_out and sh_out/fvf_out at every code, the preamplifier
-       at GAIN = 1, and a 0.1 uA/us ramp of DC input current for the follower's
-       headroom (where its slope halves).
+       csa_out/I, fvf_out/csa_out and sh_out/fvf_out from 100 Hz at every code,
+       the preamplifier at GAIN = 1, and a 0.1 uA/us ramp of DC input current for
+       the follower's headroom (where its slope halves).
    * - ``model/decks/swing.sp``
-     - The band-pass stage driven 0.45 V each way from the follower's baseline, for
-       its output swing.
+     - The band-pass stage with the baseline holder on its reference, driven 0.45 V
+       each way from the follower's baseline, for its output swing from its own
+       baseline.
+   * - ``model/decks/blh.sp``
+     - The baseline holder with its bias block, its hold node held at the channel's
+       level for code 7 and the band-pass stage on it: the current into the hold
+       node against sh_out's offset from vcm_sh (a logistic step through it gives
+       blh_push_a, blh_leak_a and blh_width_v), and the reference at the OTA's
+       input for a test current into the hold node (a one-pole fit gives
+       blh_hold_f and blh_vcm_ns). sh_out against the reference at 100 Hz checks
+       1 + G of the code-7 fit within 1%.
    * - ``model/decks/peak_det.sp``
      - The peak detector with its bias block, driven by CR-RC2 pulses of 0.02 to 0.4 V
        on the shaper baseline: pedestal, droop over 2 us of HOLD, reset and tracking
@@ -241,7 +305,10 @@ preamplifier's Rf and Rf Cf come from a one-pole fit below 50 kHz, and its lag
 from the response divided by that pole. The AC deck closes the servo at DC and
 holds its gate for AC and for its slow ramp, so that these figures belong to the
 preamplifier alone. With the servo left closed, the response below a few kHz
-is the servo's, and the one-pole fit fails.
+is the servo's, and the one-pole fit fails. It holds the baseline holder's
+output in the same way, so that sh_out/fvf_out is the band-pass stage's own
+response with its DC path. Each band-pass section has a constant term, and its
+fit runs from 100 Hz (see Pole-zero cancellation and baseline holder).
 
 Agreement with the transistors
 ------------------------------
@@ -258,7 +325,7 @@ corner (row model_agreement).
 The two simulators agree to the last printed digit. The model's tests use a
 tolerance of 1e-9 between them (``model::disagreement``).
 
-.. list-table:: Held amplitude of a 25-pe event at the 50 ns setting (model bench of the signoff run, band-pass stage extracted)
+.. list-table:: Held amplitude of a 25-pe event at the 50 ns setting (model bench of the signoff run, band-pass stage extracted, before the pole-zero cancellation and with the transistors' default time step)
    :header-rows: 1
 
    * - Corner
@@ -294,9 +361,19 @@ the level it follows, while the transistors' OUT creeps up by about 0.3 mV
 before HOLD. The servo moves neither figure, because it does not act within
 the 1 us of the event.
 
-In the signoff run at tt, on a loaded machine, the transistor channel took
-13.7 s of wall time for the event and its pedestal, Icarus 0.93 s and
-Verilator 0.032 s (build time excluded).
+The bench now holds the transistors' time step to 0.1 ns. With the default
+step of 0.5 ns, the SiPM's EXP sources, which set no breakpoints, lost 0.9% of
+their charge at tt, so the transistors' amplitudes in the table are about 0.9%
+low and the model's differences about 0.9% too high. With the pole-zero
+cancellation and the baseline holder, the bench at tt gives 214.04 mV on the
+transistors and 214.24 mV in the model, +0.09% (``signoff sim
+signoff/noonshaper.toml model --corner tt``, band-pass stage extracted). The
+other corners have not been rerun. Note that the function and linearity
+benches still run with the default step.
+
+In that run, on a loaded machine, the transistor channel took 28.4 s for the
+event and its pedestal, Icarus 0.41 s and Verilator 0.017 s (build time
+excluded).
 
 The servo's figures from the same run:
 
@@ -334,6 +411,36 @@ The servo's figures from the same run:
      - 4.8
      - 5.4
 
+The baseline holder's figures at tt, from the run with the pole-zero
+cancellation (``signoff sim signoff/noonshaper.toml model --corner tt``,
+band-pass stage extracted):
+
+.. list-table:: Baseline holder parameters at tt (model bench, one corner)
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - blh_push_a
+     - 90.3 nA
+   * - blh_leak_a
+     - 1.73 nA
+   * - blh_width_v
+     - 2.22 mV
+   * - blh_hold_f
+     - 14.1 pF
+   * - blh_vcm_ns
+     - 429 ns
+   * - Rest point from the fitted curve
+     - +2.00 mV from vcm_sh (+1.85 mV in the channel)
+   * - sh_out against the reference at 100 Hz, code 7
+     - 1.2123 (1 + G of the fit 1.2122)
+
+The push and the leak are larger than the 50 nA and 1 nA of the holder's plan.
+With n U_T of about 35 mV, the width corresponds to a gain of about 16 from
+sh_out to the push pair, against 45 in the plan. The rest point of the fitted curve is 0.15 mV off the channel's
+because the logistic follows the measured curve only within about 0.2 nA near
+its rest.
+
 The sink gain is measured at the standing sink of about 0.33 uA, where it is
 about a third of what it was with the common-source preamplifier's 3.5 uA
 (10.7 to 14.3 uS). With the common-source preamplifier, the model's servo left
@@ -342,6 +449,43 @@ on the transistors. That comparison was not rerun with the folded cascode.
 The transistors now leave at most 0.51 mV, 0.48 mV after 50 us and 0.31 mV
 after 100 us at tt (``sim/servo_tail.sp``, plain run, band-pass stage
 extracted).
+
+Events at 100 kHz
+-----------------
+
+``make rate-run`` compares the model with the transistors under a train of
+events. It runs an isolated 10-pe event at 0.5 us and then 20 10-pe events at
+a mean rate of 100 kHz from 20 us on (Poisson times, seed 11) on the transistor
+channel with the band-pass stage extracted (``sim/rate_run.sp``, tt, a time
+step of at most 1 ns), and the model on the same event times with parameters
+from the bench at tt. Both read the events as the pile-up sweep does. An event
+that finds the channel idle is held 300 ns plus 100 ns per code later, OUT is
+sampled 80 ns after HOLD against the idle pedestal (OUT 180 ns after the first
+release of RESET), and RESET follows for 200 ns. Events within that dead time
+add their charge only. Each transistor run took about 5.5 min of CPU.
+
+.. include:: results/rate_run.rst
+
+The model follows the transistors event by event. Its heights differ from
+theirs by a nearly constant amount, -0.37 mV at the 50 ns setting and
++0.72 mV at 175 ns, which is its error on the isolated event (-0.4% and
++0.8%). Against its own isolated event, its error differs from the
+transistors' by at most 0.32 percentage points, and both read the same events
+within 1%: all 19 at 50 ns and 15 of 18 at 175 ns. Of the three misses at
+175 ns, one event has the next one 0.46 us behind it and reads 34% high, and
+two follow close predecessors and read 1.1 to 1.5% low.
+
+At 175 ns both read most events 0.1 to 1.0% low, because each pulse leaves a
+small negative tail on sh_out that takes tens of microseconds to recover. Part
+of it is the holder's leak during the pulse, which its push takes back with a
+time constant of blh_hold_f / (g (1 + G)), about 15 us at code 7 at tt, where
+g = blh_leak_a (1 - blh_leak_a / blh_push_a) / blh_width_v is the push's slope
+at rest. The rest is the servo's positive tail at csa_out, which reaches
+sh_out through -G. The first event of the train, 19.5 us after the isolated
+one, reads 0.08% low on the transistors and 0.06% low in the model, and under
+events about 10 us apart the tails add up. The hold node before the events
+rises by up to 0.84 mV on the transistors and 0.87 mV in the model over the
+run, as the holder makes up the servo's share.
 
 Running it
 ----------
@@ -363,20 +507,26 @@ Running it
      - held peak from 1 to 50 pe in 0.5 pe steps, every code and corner, and the
        transistors' linearity deck (``sim/linearity.sp``) at every corner
    * - ``make sweep-pileup``
-     - 10-pe events at random times from 10 kHz to 4 MHz, tt, codes 2 and 7
+     - 10-pe events at random times from 10 kHz to 4 MHz, tt and ss_hot, codes 2
+       and 7
+   * - ``make rate-run``
+     - 20 10-pe events at 100 kHz after an isolated one, on the transistor channel
+       (``sim/rate_run.sp``, band-pass stage extracted) and in the model on the same
+       event times, tt, codes 2 and 7, outside CI
    * - ``make sweep-darkcount``
      - 2 uA of dark current as 1-pe pulses at random times, at every corner, with
        and without crosstalk, and with a mean-following servo for comparison:
        csa_out's level and spread, and 50-pe events against an isolated one
 
-The sweeps write their results to ``doc/results`` (``linearity.csv``,
-``linearity_summary.csv``, ``linearity_transistors.csv`` and ``pileup.csv``,
-with tables for the datasheet made by ``scripts/results_tables.tcl``). The
-datasheet gives them in its sections Undershoot and pile-up, GAIN = 1 and Fine
-linearity. Each sweep starts the parameter bench of every corner at once, and
-the linearity sweep also the transistors' run of every corner. Each holds one
-ngspice, so on a shared machine you can run fewer at a time with
-``make sweep-linearity SWEEP_JOBS=2``.
+The sweeps and the rate run write their results to ``doc/results``
+(``linearity.csv``, ``linearity_summary.csv``, ``linearity_transistors.csv``,
+``pileup.csv`` and ``rate_run.csv``, with tables made by
+``scripts/results_tables.tcl``). The datasheet gives the sweeps in its sections
+Undershoot and pile-up, GAIN = 1 and Fine linearity, and this guide gives the
+rate run in Events at 100 kHz. Each sweep starts the parameter bench of every
+corner at once, and the linearity sweep also the transistors' run of every
+corner. Each holds one ngspice, so on a shared machine you can run fewer at a
+time with ``make sweep-linearity SWEEP_JOBS=2``.
 
 To place the model in a testbench of your own, use ``noonshaper_pins``. It
 advances one step of 0.25 ns at every rising edge of ``clk``, so your clock
@@ -413,7 +563,8 @@ it when you give it a testbench and its top module.
 A stimulus file holds one command a line (``code``, ``gain``, ``reset``,
 ``hold``, ``event``, ``current``, ``sample``, ``probe``, ``end``, each with its
 time in ns), and the testbench prints ``NAME = value`` for every sample. A
-probe prints csa, fvf, sh, OUT and the servo's added sink current. See
+probe prints csa, fvf, sh, OUT, the servo's added sink current and the baseline
+holder's hold node excursion. See
 ``tests/cases/model_*.stim`` for examples.
 
 Planted circuit faults

@@ -142,8 +142,8 @@ proc checked_fit {what table name from candidates {transform {}}} {
 
 set lag_candidates {{{0 1 2} 3 100e6} {{0 1 2} 3 50e6} {{0 1} 2 100e6}}
 set integrator_candidates {{{0 1} 3 100e6} {{0 1} 3 50e6} {{0 1} 2 100e6}}
-set bandpass_candidates {{{1 2 3} 5 100e6} {{1 2 3} 5 50e6} {{1 2 3} 5 30e6}
-                         {{1 2} 4 100e6} {{1 2} 4 50e6} {{1 2} 4 30e6}}
+set bandpass_candidates {{{0 1 2 3} 5 100e6} {{0 1 2 3} 5 50e6} {{0 1 2 3} 5 30e6}
+                         {{0 1 2} 4 100e6} {{0 1 2} 4 50e6} {{0 1 2} 4 30e6}}
 
 # response over -Rf / (1 + s decay), the lag of the preamplifier
 proc divide_decay {rf decay freqs values} {
@@ -176,6 +176,7 @@ proc preamp_parameters {table gain} {
 lassign [run_deck ac] ac_log
 # the shaper's own baseline, a few mV off vcm_sh by the band-pass stage's offset
 set parameters [dict create vcm_v [logged $ac_log shaper_baseline_v]]
+set dc_gains {}
 foreach code $codes {
     set table [measure::read_complex_table [file join $run_dir ac_code$code.txt]]
     if {$code == 2} {
@@ -183,9 +184,19 @@ foreach code $codes {
     }
     lassign [checked_fit "integrator, code $code" $table integrator 10e3 $integrator_candidates] numerator denominator
     set parameters [dict merge $parameters [section_parameters integrator_c$code $numerator $denominator]]
-    lassign [checked_fit "band-pass, code $code" $table bandpass 10e3 $bandpass_candidates] numerator denominator
+    lassign [checked_fit "band-pass, code $code" $table bandpass 100 $bandpass_candidates] numerator denominator
     set parameters [dict merge $parameters [section_parameters bandpass_c$code $numerator $denominator]]
+
+    # the fitted DC gain -G against the response at the lowest frequency, far below the zero
+    set fitted [dict get $parameters bandpass_c${code}_n0]
+    set measured [lindex [dict get $table bandpass] 0 0]
+    if {abs($fitted - $measured) > 0.005 * abs($measured)} {
+        error [format "band-pass, code %d: fitted DC gain %.5g against %.5g at %g Hz" $code $fitted $measured \
+                   [lindex [dict get $table frequency] 0]]
+    }
+    lappend dc_gains [format %.4f $fitted]
 }
+puts "model: band-pass DC gain -G at codes 1 to 7: [join $dc_gains {, }]"
 set table [measure::read_complex_table [file join $run_dir ac_gain1.txt]]
 set parameters [dict merge $parameters [preamp_parameters $table 1]]
 
@@ -211,6 +222,44 @@ dict set parameters servo_gm_s [expr {-$sink_slope}]
 puts [format "model: servo pull-back %.3g nA, leak %.3g nA, width %.3g mV, centre %.3g mV from vref_csa, sink gain %.3g uS, hold %.3g pF" \
           [expr {($high - $low) * 1e9}] [expr {-$low * 1e9}] [expr {$width * 1e3}] [expr {$centre * 1e3}] \
           [expr {-$sink_slope * 1e6}] [expr {[logged $servo_log hold_f] * 1e12}]]
+
+# Baseline holder at code 7, its hold node where the holder puts it at that code: the
+# current into the hold node against sh_out's offset from vcm_sh, then the hold
+# capacitance and the vcm filter. The AC deck's operating point is at code 1, and
+# sh_out's level is vcm_bp (1 + G) - G fvf_out.
+set gain_7 [expr {-[dict get $parameters bandpass_c7_n0]}]
+set fvf_level [logged $ac_log fvf_baseline_v]
+set hold_level [expr {([logged $ac_log shaper_baseline_v] + $gain_7 * $fvf_level) / (1.0 + $gain_7)}]
+run_deck blh [list hold_level $hold_level fvf_level $fvf_level]
+set curve [measure::read_table [file join $run_dir blh_curve.txt]]
+lassign [measure::push_fit [measure::column $curve offset] [measure::column $curve into_hold]] push leak width centre rest
+dict set parameters blh_push_a $push
+dict set parameters blh_leak_a $leak
+dict set parameters blh_width_v $width
+
+# the reference for 1 A into the hold node
+set table [measure::read_complex_table [file join $run_dir blh_ac.txt]]
+lassign [band $table reference 1e3 2e6] freqs values
+lassign [measure::charge_pole $freqs $values] hold_f vcm_ns worst
+if {$worst > $fit_limit_pct} {
+    error [format "the holder's vcm filter misses its one-pole fit by %.3g%%" $worst]
+}
+set fit_worst [expr {max($fit_worst, $worst)}]
+puts [format "model: holder's vcm filter fitted within %.3g%% (order 1 to 2 MHz)" $worst]
+dict set parameters blh_hold_f $hold_f
+dict set parameters blh_vcm_ns $vcm_ns
+
+# the reference reaches sh_out through 1 - H, which must be 1 + G of the code-7 fit
+set through [lindex [measure::cdiv [lindex [dict get $table shaper] 0] [lindex [dict get $table reference] 0]] 0]
+set expected [expr {1.0 - [dict get $parameters bandpass_c7_n0]}]
+if {abs($through - $expected) > 0.01 * $expected} {
+    error [format "sh_out follows the band-pass reference by %.5g at code 7, against 1 + G = %.5g of the fit" \
+               $through $expected]
+}
+puts [format "model: holder push %.3g nA, leak %.3g nA, width %.3g mV, centre %+.2f mV and rest %+.2f mV from vcm_sh (channel %+.2f mV), hold %.3g pF, vcm filter %.0f ns, 1 + G at code 7 %.4f (fit %.4f)" \
+          [expr {$push * 1e9}] [expr {$leak * 1e9}] [expr {$width * 1e3}] [expr {$centre * 1e3}] [expr {$rest * 1e3}] \
+          [expr {([logged $ac_log shaper_baseline_v] - [logged $ac_log vcm_v]) * 1e3}] \
+          [expr {$hold_f * 1e12}] $vcm_ns $through $expected]
 
 # band-pass swing, from the follower's baseline
 lassign [run_deck swing [list base [logged $ac_log fvf_baseline_v]]] swing_log

@@ -168,14 +168,14 @@ module rational_section #(
 
 endmodule
 
-// Channel with its preamplifier, integrator and follower, band-pass stage and peak detector
+// Channel with its preamplifier, integrator and follower, band-pass stage, baseline holder and peak detector
 module noonshaper ();
   import noonshaper_text::*;
 
   localparam real STEP_NS = 0.25;
   localparam real PE_PC = 0.16;
   localparam int CODES = 7;
-  localparam int PARAMETERS = 1 + 2 * 13 + 5 + CODES * 22 + 4 + 2 + 9;
+  localparam int PARAMETERS = 1 + 2 * 13 + 5 + 5 + CODES * 22 + 4 + 2 + 9;
 
   // pins
   int code;
@@ -196,6 +196,10 @@ module noonshaper ();
   // baseline servo: hold node excursion and the sink current it adds at IN
   real servo_hold_v;
   real servo_a;
+
+  // baseline holder: hold node excursion and the band-pass reference behind the vcm filter
+  real blh_hold_v;
+  real blh_reference_v;
 
   // parameter file
   string names[PARAMETERS];
@@ -225,11 +229,17 @@ module noonshaper ();
   real servo_centre_v;
   real servo_step_per_a;
   real servo_gm_s;
+  real blh_push_a;
+  real blh_leak_a;
+  real blh_width_v;
+  real blh_centre_v;
+  real blh_step_per_a;
 
   rational_section #(.BANKS(2), .STEP_NS(STEP_NS)) preamp_decay ();
   rational_section #(.BANKS(2), .STEP_NS(STEP_NS)) preamp_lag ();
   rational_section #(.BANKS(CODES), .STEP_NS(STEP_NS)) integrator ();
   rational_section #(.BANKS(CODES), .STEP_NS(STEP_NS)) bandpass ();
+  rational_section #(.BANKS(1), .STEP_NS(STEP_NS)) vcm_filter ();
 
   // list the required names
   task automatic name_section(input string prefix, inout int index);
@@ -252,6 +262,11 @@ module noonshaper ();
     names[index++] = "servo_width_v";
     names[index++] = "servo_hold_f";
     names[index++] = "servo_gm_s";
+    names[index++] = "blh_push_a";
+    names[index++] = "blh_leak_a";
+    names[index++] = "blh_width_v";
+    names[index++] = "blh_hold_f";
+    names[index++] = "blh_vcm_ns";
     for (int c = 1; c <= CODES; c++) begin
       name_section($sformatf("integrator_c%0d", c), index);
       name_section($sformatf("bandpass_c%0d", c), index);
@@ -436,11 +451,26 @@ module noonshaper ();
     if (servo_gm_s < 0.0)
       $fatal(1, "ERROR: servo_gm_s must not be negative");
 
+    // take the baseline holder, whose push on the hold node equals its leak at sh = 0
+    blh_push_a = positive("blh_push_a");
+    blh_leak_a = positive("blh_leak_a");
+    if (!(blh_leak_a < blh_push_a))
+      $fatal(1, "ERROR: blh_leak_a %g must lie below blh_push_a %g", blh_leak_a, blh_push_a);
+    blh_width_v = positive("blh_width_v");
+    blh_centre_v = -blh_width_v * $ln(blh_push_a / blh_leak_a - 1.0);
+    blh_step_per_a = STEP_NS * 1e-9 / positive("blh_hold_f");
+    for (int k = 0; k <= 5; k++) begin
+      vcm_filter.numerator[k] = k == 0 ? 1.0 : 0.0;
+      vcm_filter.denominator[k] = k == 0 ? 1.0 : k == 1 ? positive("blh_vcm_ns") : 0.0;
+    end
+    vcm_filter.discretise(0, "blh vcm filter");
+
     // start at rest with code 1, GAIN 0, RESET asserted and OUT at the pedestal
     preamp_decay.clear();
     preamp_lag.clear();
     integrator.clear();
     bandpass.clear();
+    vcm_filter.clear();
     code = 1;
     gain = 0;
     reset = 1;
@@ -449,6 +479,8 @@ module noonshaper ();
     dc_a = 0.0;
     servo_hold_v = 0.0;
     servo_a = 0.0;
+    blh_hold_v = 0.0;
+    blh_reference_v = 0.0;
     csa = 0.0;
     fvf = 0.0;
     sh = 0.0;
@@ -516,9 +548,16 @@ module noonshaper ();
     integrator.advance(code - 1, csa, integrated);
     fvf = clip(integrated, fvf_low_v, fvf_high_v);
 
-    // band-pass stage, with the static transfer of the chain up to sh_out
-    bandpass.advance(code - 1, fvf, shaped);
-    sh = clip(transfer(shaped, shaper_k2, shaper_k3), shaper_low_v, shaper_high_v);
+    // Band-pass stage with the static transfer of the chain up to sh_out. Its reference
+    // reaches sh through 1 - H, which is 1 + G at DC.
+    bandpass.advance(code - 1, fvf - blh_reference_v, shaped);
+    sh = clip(transfer(shaped + blh_reference_v, shaper_k2, shaper_k3), shaper_low_v, shaper_high_v);
+
+    // Baseline holder: the push raises the hold node while sh is below its centre, the
+    // leak lowers it always, and the reference follows through the vcm filter.
+    blh_hold_v += (blh_push_a / (1.0 + $exp((sh - blh_centre_v) / blh_width_v)) - blh_leak_a)
+                  * blh_step_per_a;
+    vcm_filter.advance(0, blh_hold_v, blh_reference_v);
 
     // peak detector
     if (reset) begin

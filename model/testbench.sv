@@ -135,6 +135,7 @@ module testbench ();
         $display("%s_sh = %.15g", printed_names[0], channel.sh);
         $display("%s_out = %.15g", printed_names[0], channel.out);
         $display("%s_servo = %.15g", printed_names[0], channel.servo_a);
+        $display("%s_blh = %.15g", printed_names[0], channel.blh_hold_v);
       end else begin
         $display("%s = %.15g", printed_names[0], channel.out);
       end

@@ -183,7 +183,7 @@ set columns {}
 foreach code {2 7} setting {50 175} {
     set lines {}
     foreach row $rows {
-        if {[dict get $row code] == $code} {
+        if {[dict get $row corner] eq "tt" && [dict get $row code] == $code} {
             lappend lines "[dict get $row rate_hz] [dict get $row mean_error_pct] [dict get $row rms_error_pct]"
         }
     }

@@ -85,19 +85,59 @@ if {[file exists [file join $results linearity_summary.csv]]} {
         {Corner {Held gain (mV/pe)} {INL (% FS)}} $rows]
 }
 
-# pile-up against rate
+# pile-up against rate, one table a corner
 if {[file exists [file join $results pileup.csv]]} {
-    set rows {}
-    foreach row [measure::read_csv [file join $results pileup.csv]] {
-        lappend rows [list [expr {[dict get $row code] == 2 ? 50 : 175}] \
-            [format %g [expr {[dict get $row rate_hz] / 1e3}]] [dict get $row caught] \
-            [format %.2f [dict get $row mean_error_pct]] [format %.2f [dict get $row rms_error_pct]] \
-            [format %.2f [dict get $row worst_error_pct]] [dict get $row within_1pct] \
-            [format %.2f [dict get $row shaper_baseline_mv]] [format %.1f [dict get $row csa_shift_mv]]]
+    set pileup [measure::read_csv [file join $results pileup.csv]]
+    set tables {}
+    set pileup_corners {}
+    foreach row $pileup {
+        if {[dict get $row corner] ni $pileup_corners} {
+            lappend pileup_corners [dict get $row corner]
+        }
     }
-    write_table pileup.rst [list_table \
-        "Held-peak error of 10-pe events against an isolated one (make sweep-pileup, model, tt, 300 events a rate, seed 7)" \
-        {{Setting (ns)} {Rate (kHz)} {Read} {Mean error (%)} {RMS error (%)} {Worst error (%)} {Within 1%} {sh_out before the event (mV)} {csa_out shift (mV)}} \
+    foreach corner $pileup_corners {
+        set rows {}
+        foreach row $pileup {
+            if {[dict get $row corner] ne $corner} {
+                continue
+            }
+            lappend rows [list [expr {[dict get $row code] == 2 ? 50 : 175}] \
+                [format %g [expr {[dict get $row rate_hz] / 1e3}]] [dict get $row caught] \
+                [format %.2f [dict get $row mean_error_pct]] [format %.2f [dict get $row rms_error_pct]] \
+                [format %.2f [dict get $row worst_error_pct]] \
+                [format "%d (%.1f%%)" [dict get $row within_1pct] [expr {100.0 * [dict get $row within_1pct] / [dict get $row caught]}]] \
+                [format %.2f [dict get $row shaper_baseline_mv]] [format %.1f [dict get $row csa_shift_mv]] \
+                [format %.2f [dict get $row blh_shift_mv]]]
+        }
+        lappend tables [list_table \
+            "Held-peak error of 10-pe events against an isolated one (make sweep-pileup, model, $corner, 300 events a rate, seed 7)" \
+            {{Setting (ns)} {Rate (kHz)} {Read} {Mean error (%)} {RMS error (%)} {Worst error (%)} {Within 1%} {sh_out before the event (mV)} {csa_out shift (mV)} {Holder shift (mV)}} \
+            $rows]
+    }
+    write_table pileup.rst [join $tables \n\n]
+}
+
+# held values at 100 kHz, transistors against the model
+if {[file exists [file join $results rate_run.csv]]} {
+    set rows {}
+    foreach row [measure::read_csv [file join $results rate_run.csv]] {
+        set cells [list [expr {[dict get $row code] == 2 ? 50 : 175}] [dict get $row event] \
+            [format %.2f [dict get $row time_us]]]
+        foreach name {previous_us next_us} {
+            set value [dict get $row $name]
+            lappend cells [expr {$value eq "" ? "" : [format %.2f $value]}]
+        }
+        foreach name {transistor_mv model_mv} {
+            lappend cells [format %.2f [dict get $row $name]]
+        }
+        foreach name {difference_mv transistor_error_pct model_error_pct transistor_hold_mv model_hold_mv} {
+            lappend cells [format %+.2f [dict get $row $name]]
+        }
+        lappend rows $cells
+    }
+    write_table rate_run.rst [list_table \
+        "Held heights of 10-pe events at a mean rate of 100 kHz, event 0 isolated (make rate-run, tt, seed 11: transistors from sim/rate_run.sp with the band-pass stage extracted, and the model in Verilator on the same events)" \
+        {{Setting (ns)} Event {Time (us)} {From the previous event (us)} {To the next event (us)} {Transistors (mV)} {Model (mV)} {Model - transistors (mV)} {Transistors' error (%)} {Model's error (%)} {Transistors' holder shift (mV)} {Model's holder shift (mV)}} \
         $rows]
 }
 

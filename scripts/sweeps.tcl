@@ -5,6 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model runner.tcl]
 source [file join $root sim measure.tcl]
 source [file join $root scripts jobs.tcl]
+source [file join $root scripts readout.tcl]
 
 set corners {tt ss_cold ss_hot ff_hot ff_cold}
 set codes {1 2 3 4 5 6 7}
@@ -63,11 +64,6 @@ proc corner_runs {with_transistors} {
     return [list $paths $transistors]
 }
 
-# the HOLD delay after an event, late enough for the slowest peak of each code
-proc hold_delay {code} {
-    return [expr {300 + 100 * $code}]
-}
-
 proc write_file {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
@@ -81,7 +77,7 @@ proc held_heights {executable path code gain charges spacing stimulus} {
     set start 0
     foreach charge $charges {
         set event [expr {$start + 500}]
-        set hold [expr {$event + [hold_delay $code]}]
+        set hold [expr {$event + [readout::hold_delay $code]}]
         lappend lines "reset [expr {$start + 300}] 0" "sample [expr {$start + 480}] before_$charge" \
             "event $event $charge" "hold $hold 1" "sample [expr {$hold + 80}] held_$charge" \
             "hold [expr {$hold + 100}] 0" "reset [expr {$hold + 100}] 1"
@@ -179,85 +175,75 @@ proc pileup {paths executable} {
     set charge 10
     set count 300
     set seed 7
-    set rows [list "# written by scripts/sweeps.tcl pileup, behavioural model (verilator), tt, $charge pe events, $count events a rate, seed $seed"]
-    lappend rows "code,rate_hz,caught,mean_error_pct,rms_error_pct,worst_error_pct,within_1pct,shaper_baseline_mv,csa_shift_mv"
-    set path [dict get $paths tt]
-    foreach code {2 7} {
-        set dead [expr {[hold_delay $code] + 100 + 200}]
+    set rows [list "# written by scripts/sweeps.tcl pileup, behavioural model (verilator), [join [dict keys $paths] { and }], $charge pe events, $count events a rate, seed $seed"]
+    lappend rows "corner,code,rate_hz,caught,mean_error_pct,rms_error_pct,worst_error_pct,within_1pct,shaper_baseline_mv,csa_shift_mv,blh_shift_mv"
+    dict for {corner path} $paths {
+        foreach code {2 7} {
 
-        # the isolated event sets the reference height
-        set lines [list "code 0 $code" "gain 0 0" "reset 0 1" "reset 300 0" "sample 480 before" "event 500 $charge" \
-                       "hold [expr {500 + [hold_delay $code]}] 1" "sample [expr {580 + [hold_delay $code]}] held" "end 3000"]
-        set stimulus [file join $work pileup_reference_$code.stim]
-        write_file $stimulus [join $lines \n]\n
-        set figures [model::run verilator $executable $path $stimulus]
-        set pedestal [dict get $figures before]
-        set reference [expr {[dict get $figures held] - $pedestal}]
-
-        foreach rate $rates {
-            expr {srand($seed)}
-            set lines [list "code 0 $code" "gain 0 0" "reset 0 1" "reset 300 0"]
-            set time 1000.0
-            set busy_until 0.0
-            set caught {}
-            set events {}
-            for {set index 0} {$index < $count} {incr index} {
-                set time [expr {$time - log(1.0 - rand()) / $rate * 1e9}]
-                lappend events $time
-            }
-            set pending {}
-            foreach time $events {
-                # the trigger ignores events within the dead time
-                if {$time >= $busy_until} {
-                    set hold [expr {$time + [hold_delay $code]}]
-                    lappend pending [list $time probe p[llength $caught]]
-                    lappend pending [list $time event $charge]
-                    lappend pending [list $hold hold 1]
-                    lappend pending [list [expr {$hold + 80}] sample held[llength $caught]]
-                    lappend pending [list [expr {$hold + 100}] reset 1]
-                    lappend pending [list [expr {$hold + 100}] hold 0]
-                    lappend pending [list [expr {$hold + 300}] reset 0]
-                    lappend caught $time
-                    set busy_until [expr {$hold + 300}]
-                } else {
-                    lappend pending [list $time event $charge]
-                }
-            }
-            foreach item [lsort -real -index 0 $pending] {
-                lassign $item at kind value
-                lappend lines [format "%s %.3f %s" $kind $at $value]
-            }
-            lappend lines [format "end %.3f" [expr {$busy_until + 1000}]]
-            set stimulus [file join $work pileup_${code}_$rate.stim]
+            # the isolated event sets the reference height
+            set lines [list "code 0 $code" "gain 0 0" "reset 0 1" "reset 300 0" "sample 480 before" "event 500 $charge" \
+                           "hold [expr {500 + [readout::hold_delay $code]}] 1" \
+                           "sample [expr {580 + [readout::hold_delay $code]}] held" "end 3000"]
+            set stimulus [file join $work pileup_reference_${corner}_$code.stim]
             write_file $stimulus [join $lines \n]\n
             set figures [model::run verilator $executable $path $stimulus]
+            set pedestal [dict get $figures before]
+            set reference [expr {[dict get $figures held] - $pedestal}]
 
-            # error of each caught event against the isolated one, from the static pedestal
-            set errors {}
-            set baselines {}
-            set shifts {}
-            for {set index 0} {$index < [llength $caught]} {incr index} {
-                set held [dict get $figures held$index]
-                lappend errors [expr {($held - $pedestal - $reference) / $reference * 100.0}]
-                lappend baselines [dict get $figures p${index}_sh]
-                lappend shifts [dict get $figures p${index}_csa]
-            }
-            set mean [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
-            set square 0.0
-            set within 0
-            foreach error $errors {
-                set square [expr {$square + $error * $error}]
-                if {abs($error) <= 1.0} {
-                    incr within
+            foreach rate $rates {
+                expr {srand($seed)}
+                set time 1000.0
+                set events {}
+                for {set index 0} {$index < $count} {incr index} {
+                    set time [expr {$time - log(1.0 - rand()) / $rate * 1e9}]
+                    lappend events $time
                 }
+                lassign [readout::schedule $events $code $charge] items caught
+
+                # probe each caught event as it arrives
+                for {set index 0} {$index < [llength $caught]} {incr index} {
+                    lappend items [list [lindex $caught $index] probe p$index]
+                }
+                set items [lsort -real -index 0 $items]
+                set lines [list "code 0 $code" "gain 0 0" "reset 0 1" "reset 300 0"]
+                foreach item $items {
+                    lassign $item at kind value
+                    lappend lines [format "%s %.3f %s" $kind $at $value]
+                }
+                lappend lines [format "end %.3f" [expr {[lindex $items end 0] + 1000}]]
+                set stimulus [file join $work pileup_${corner}_${code}_$rate.stim]
+                write_file $stimulus [join $lines \n]\n
+                set figures [model::run verilator $executable $path $stimulus]
+
+                # error of each caught event against the isolated one, from the static pedestal
+                set helds {}
+                set baselines {}
+                set shifts {}
+                set holds {}
+                for {set index 0} {$index < [llength $caught]} {incr index} {
+                    lappend helds [dict get $figures held$index]
+                    lappend baselines [dict get $figures p${index}_sh]
+                    lappend shifts [dict get $figures p${index}_csa]
+                    lappend holds [dict get $figures p${index}_blh]
+                }
+                set errors [readout::errors $helds $pedestal $reference]
+                lassign [measure::mean_rms $errors] mean
+                set square 0.0
+                foreach error $errors {
+                    set square [expr {$square + $error * $error}]
+                }
+                set rms [expr {sqrt($square / [llength $errors])}]
+                set worst [measure::largest_magnitude $errors]
+                set within [readout::within $errors 1.0]
+                set baseline [expr {[lindex [measure::mean_rms $baselines] 0] * 1000}]
+                set shift [expr {[lindex [measure::mean_rms $shifts] 0] * 1000}]
+                set hold_shift [expr {[lindex [measure::mean_rms $holds] 0] * 1000}]
+                puts [format "sweeps: pile-up %-6s code %d %8.0f Hz  %d caught  mean %.3f%%  rms %.3f%%  worst %.2f%%  within 1%%: %d (%.1f%%)  shaper baseline %.2f mV  csa %.1f mV  holder %.2f mV" \
+                          $corner $code $rate [llength $caught] $mean $rms $worst $within \
+                          [expr {100.0 * $within / [llength $caught]}] $baseline $shift $hold_shift]
+                lappend rows [format "%s,%d,%.0f,%d,%.4f,%.4f,%.4f,%d,%.3f,%.2f,%.3f" $corner $code $rate [llength $caught] \
+                                  $mean $rms $worst $within $baseline $shift $hold_shift]
             }
-            set rms [expr {sqrt($square / [llength $errors])}]
-            set worst [measure::largest_magnitude $errors]
-            set baseline [expr {[tcl::mathop::+ {*}$baselines] / [llength $baselines] * 1000}]
-            set shift [expr {[tcl::mathop::+ {*}$shifts] / [llength $shifts] * 1000}]
-            puts [format "sweeps: pile-up code %d %8.0f Hz  %d caught  mean %.3f%%  rms %.3f%%  worst %.2f%%  within 1%%: %d  shaper baseline %.2f mV  csa %.1f mV" \
-                      $code $rate [llength $caught] $mean $rms $worst $within $baseline $shift]
-            lappend rows [format "%d,%.0f,%d,%.4f,%.4f,%.4f,%d,%.3f,%.2f" $code $rate [llength $caught] $mean $rms $worst $within $baseline $shift]
         }
     }
     write_file [file join $results pileup.csv] [join $rows \n]\n
@@ -295,7 +281,7 @@ proc darkcount {paths executable} {
 
         # the isolated event at this corner
         set lines [list "code 0 $code" "gain 0 0" "reset 0 1" "reset 300 0" "sample 480 before" "event 500 $charge" \
-                       "hold [expr {500 + [hold_delay $code]}] 1" "sample [expr {580 + [hold_delay $code]}] held" "end 3000"]
+                       "hold [expr {500 + [readout::hold_delay $code]}] 1" "sample [expr {580 + [readout::hold_delay $code]}] held" "end 3000"]
         set stimulus [file join $work darkcount_reference_$corner.stim]
         write_file $stimulus [join $lines \n]\n
         set figures [model::run verilator $executable $path $stimulus]
@@ -321,7 +307,7 @@ proc darkcount {paths executable} {
             # events would hold the highest dark-count pulse since the last read.
             set index 0
             for {set time [expr {$read_from + 10e3}]} {$time < $stop - 10e3} {set time [expr {$time + 50e3}]} {
-                set hold [expr {$time + [hold_delay $code]}]
+                set hold [expr {$time + [readout::hold_delay $code]}]
                 lappend pending [list [expr {$time - 200}] reset 0]
                 lappend pending [list [expr {$time - 20}] sample before$index]
                 lappend pending [list $time event $charge]
@@ -403,6 +389,6 @@ if {$sweep eq "linearity"} {
 } elseif {$sweep eq "darkcount"} {
     darkcount [lindex [corner_runs 0] 0] $executable
 } else {
-    set corners tt
+    set corners {tt ss_hot}
     pileup [lindex [corner_runs 0] 0] $executable
 }

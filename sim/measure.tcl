@@ -1062,3 +1062,42 @@ proc measure::logistic_fit {xs ys} {
     }
     return [list $low $high [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
 }
+
+# Push of a one-sided holder against the offset of its input, falling as the offset
+# rises, less a constant leak: {push leak width centre rest}. The logistic is fitted to
+# the fall, its centre is the offset of half the push, and rest is the offset where
+# push and leak balance.
+proc measure::push_fit {offsets currents} {
+    check_pairs $offsets $currents 5
+    set falls [lmap offset $offsets {expr {-$offset}}]
+    lassign [logistic_fit $falls $currents] low high centre width
+    if {!($low < 0 && $high > 0)} {
+        error [format "the current runs from %.3g to %.3g, not through zero" $low $high]
+    }
+    set push [expr {$high - $low}]
+    set leak [expr {-$low}]
+    return [list $push $leak $width [expr {-$centre}] [expr {$width * log($push / $leak - 1.0) - $centre}]]
+}
+
+# Capacitance and pole of a node fed by a test current of 1 A, from a voltage behind
+# it, j omega V = 1 / (C (1 + s tau)): {capacitance tau_ns worst_pct}
+proc measure::charge_pole {freqs voltages} {
+    check_pairs $freqs $freqs 2
+    if {[llength $freqs] != [llength $voltages]} {
+        error "[llength $freqs] frequencies against [llength $voltages] voltages"
+    }
+    set values {}
+    foreach f $freqs value $voltages {
+        if {[llength $value] != 2 || ![is_number [lindex $value 0]] || ![is_number [lindex $value 1]]} {
+            error "'$value' is not a complex pair"
+        }
+        lappend values [cmul [list 0.0 [expr {2.0 * acos(-1) * $f}]] $value]
+    }
+    lassign [rational_fit $freqs $values {0} 1] numerator denominator worst
+    set capacitance [expr {1.0 / [lindex $numerator 1]}]
+    set tau [lindex $denominator 1]
+    if {!($capacitance > 0 && $tau > 0)} {
+        error [format "capacitance %.3g F and pole %.3g ns must be positive" $capacitance $tau]
+    }
+    return [list $capacitance $tau $worst]
+}

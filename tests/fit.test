@@ -271,4 +271,77 @@ test logistic-short {four points are not enough} -body {
     measure::logistic_fit {0 1 2 3} {0 0 1 1}
 } -returnCodes error -result {need at least 5 points, got 4}
 
+# push of the baseline holder against sh_out's offset: 90 nA less a leak of 1.7 nA,
+# half the push at -4 mV, 2.2 mV wide, so push and leak balance at
+# -4 mV + 2.2 mV ln(90 / 1.7 - 1) = +4.69 mV
+proc push_curve {push leak centre width} {
+    set offsets {}
+    set currents {}
+    for {set index -160} {$index <= 100} {incr index} {
+        set offset [expr {$index * 0.25e-3}]
+        lappend offsets $offset
+        lappend currents [expr {$push / (1.0 + exp(($offset - $centre) / $width)) - $leak}]
+    }
+    return [list $offsets $currents]
+}
+
+test push-fit-known {a known push gives its span, leak, width, centre and rest} -body {
+    lassign [push_curve 90e-9 1.7e-9 -4e-3 2.2e-3] offsets currents
+    lassign [measure::push_fit $offsets $currents] push leak width centre rest
+    list [near $push 90e-9 1e-11] [near $leak 1.7e-9 1e-12] [near $width 2.2e-3 2.2e-5] \
+        [near $centre -4e-3 2e-5] [near $rest [expr {-4e-3 + 2.2e-3 * log(90 / 1.7 - 1)}] 5e-5]
+} -result {1 1 1 1 1}
+
+test push-fit-order {points in any order give the same push} -body {
+    lassign [push_curve 90e-9 1.7e-9 -4e-3 2.2e-3] offsets currents
+    expr {[measure::push_fit $offsets $currents] eq [measure::push_fit [lreverse $offsets] [lreverse $currents]]}
+} -result 1
+
+test push-fit-swapped {a push that rises with the offset fails} -body {
+    lassign [push_curve 90e-9 1.7e-9 -4e-3 2.2e-3] offsets currents
+    measure::push_fit [lmap offset $offsets {expr {-$offset}}] $currents
+} -returnCodes error -result {the curve does not rise}
+
+test push-fit-no-leak {a push with no leak below it fails} -body {
+    lassign [push_curve 90e-9 -1e-9 -4e-3 2.2e-3] offsets currents
+    measure::push_fit $offsets $currents
+} -returnCodes error -match glob -result {*not through zero}
+
+test push-fit-garbled {a current that is not a number fails} -body {
+    measure::push_fit {0 1 2 3 4} {2 2 1 x 0}
+} -returnCodes error -result {'x' is not a number}
+
+# 14.1 pF on the hold node and 429 ns behind it, from 1 kHz to 2 MHz
+proc charge_response {capacitance tau_ns} {
+    set freqs {}
+    set values {}
+    for {set index 0} {$index <= 66} {incr index} {
+        set f [expr {1e3 * 10 ** ($index / 20.0)}]
+        set omega [expr {2 * acos(-1) * $f}]
+        lappend freqs $f
+        lappend values [measure::cdiv {1.0 0.0} [measure::cmul [list 0.0 [expr {$omega * $capacitance}]] \
+                                                    [list 1.0 [expr {$omega * $tau_ns * 1e-9}]]]]
+    }
+    return [list $freqs $values]
+}
+
+test charge-pole-known {a known capacitance and pole come back} -body {
+    lassign [charge_response 14.1e-12 429.0] freqs values
+    lassign [measure::charge_pole $freqs $values] capacitance tau worst
+    list [near $capacitance 14.1e-12 1e-17] [near $tau 429.0 1e-4] [expr {$worst < 1e-6}]
+} -result {1 1 1}
+
+test charge-pole-negative {a node that charges the wrong way fails} -body {
+    lassign [charge_response 14.1e-12 429.0] freqs values
+    measure::charge_pole $freqs [lmap value $values {lmap part $value {expr {-$part}}}]
+} -returnCodes error -match glob -result {*must be positive}
+
+test charge-pole-garbled {a voltage that is not a complex pair fails} -body {
+    measure::charge_pole {1e3 2e3 3e3} {{1 2} {1 x} {1 2}}
+} -returnCodes error -result {'1 x' is not a complex pair}
+
+test charge-pole-missing {a voltage short fails} -body {
+    measure::charge_pole {1e3 2e3 3e3} {{1 2} {1 2}}
+} -returnCodes error -result {3 frequencies against 2 voltages}
+
 cleanupTests

@@ -237,6 +237,73 @@ foreach simulator $simulators {
         run_model $simulator [changed_params servo_order.params {servo_leak_a 40e-9}] [file join $cases model_event.stim]
     } -returnCodes error -match glob -result {*servo_leak_a*must lie below servo_pull_a*}
 
+    # Baseline holder on a band-pass stage that is a plain gain of -0.2 at code 2, behind a
+    # preamplifier of 150 kOhm that settles in 100 ns: a DC current at IN moves fvf by
+    # -0.15 V per uA and sh by 0.2 of that, against the holder's own 1.2 times its reference.
+    set holder_changes {
+        preamp_g0_rf_ohm 150e3 preamp_g0_decay_ns 100
+        bandpass_c2_n0 -0.2 bandpass_c2_n1 0 bandpass_c2_d1 0 bandpass_c2_d2 0
+        blh_push_a 50e-9 blh_leak_a 1e-9 blh_width_v 0.8e-3 blh_hold_f 10e-12 blh_vcm_ns 400
+    }
+
+    # 1 uA into IN holds sh 30 mV above rest, so only the leak acts: the hold node sags by
+    # 1 nA x 10 us / 10 pF = 1 mV between the probes, and sh by 1.2 times that
+    test model-blh-sag-$simulator "the leak alone lowers the hold node above rest in $simulator" -body {
+        set params [changed_params blh_sag.params $holder_changes]
+        set stimulus [makeFile [join [list "# 1 uA into IN, the holder probed twice" \
+            "reset 0 0" "code 0 2" "current 0 1" "probe 5000 early" "probe 15000 late" "end 15000"] \n] blh_sag.stim]
+        set figures [run_model $simulator $params $stimulus]
+        set sag [expr {[dict get $figures late_blh] - [dict get $figures early_blh]}]
+        set fall [expr {[dict get $figures late_sh] - [dict get $figures early_sh]}]
+        list [expr {[dict get $figures early_sh] > 0.02}] [near_relative $sag -1e-3 1e-4] \
+            [near_relative $fall -1.2e-3 1e-4]
+    } -result {1 1 1}
+
+    # 1 uA out of IN holds sh 30 mV below rest, so the push less the leak raises the hold
+    # node by 49 nA x 1 us / 10 pF = 4.9 mV between the probes
+    test model-blh-push-$simulator "the push raises the hold node below rest in $simulator" -body {
+        set params [changed_params blh_push.params $holder_changes]
+        set stimulus [makeFile [join [list "# 1 uA out of IN, the holder probed twice" \
+            "reset 0 0" "code 0 2" "current 0 -1" "probe 1000 early" "probe 2000 late" "end 2000"] \n] blh_push.stim]
+        set figures [run_model $simulator $params $stimulus]
+        set rise [expr {[dict get $figures late_blh] - [dict get $figures early_blh]}]
+        list [expr {[dict get $figures early_sh] < -0.01}] [expr {[dict get $figures late_sh] < -0.01}] \
+            [near_relative $rise 4.9e-3 1e-4]
+    } -result {1 1 1}
+
+    # and then settles where the push equals the leak, at sh = 0, with the hold node at
+    # G fvf / (1 + G) = 0.2 x 0.15 V / 1.2 = 25 mV
+    test model-blh-rest-$simulator "the holder returns sh to rest in $simulator" -body {
+        set params [changed_params blh_rest.params $holder_changes]
+        set stimulus [makeFile [join [list "# 1 uA out of IN, the holder probed once settled" \
+            "reset 0 0" "code 0 2" "current 0 -1" "probe 80000 settled" "end 80000"] \n] blh_rest.stim]
+        set figures [run_model $simulator $params $stimulus]
+        list [near [dict get $figures settled_fvf] 0.15 1e-9] [near [dict get $figures settled_sh] 0.0 1e-5] \
+            [near_relative [dict get $figures settled_blh] 0.025 1e-3]
+    } -result {1 1 1}
+
+    test model-blh-order-$simulator "a holder leak above its push fails in $simulator" -body {
+        run_model $simulator [changed_params blh_order.params {blh_leak_a 60e-9}] [file join $cases model_event.stim]
+    } -returnCodes error -match glob -result {*blh_leak_a*must lie below blh_push_a*}
+
+    test model-blh-hold-$simulator "a holder without a hold capacitance fails in $simulator" -body {
+        run_model $simulator [changed_params blh_hold.params {blh_hold_f 0}] [file join $cases model_event.stim]
+    } -returnCodes error -match glob -result {*blh_hold_f must be positive*}
+
+    test model-blh-filter-$simulator "a negative vcm filter time fails in $simulator" -body {
+        run_model $simulator [changed_params blh_filter.params {blh_vcm_ns -400}] [file join $cases model_event.stim]
+    } -returnCodes error -match glob -result {*blh_vcm_ns must be positive*}
+
+    test model-blh-missing-$simulator "a parameter file without the holder's leak fails in $simulator" -body {
+        set params [edited_params no_blh_leak.params {^blh_leak_a .*$} {}]
+        run_model $simulator $params [file join $cases model_event.stim]
+    } -returnCodes error -match glob -result {*lacks blh_leak_a*}
+
+    test model-blh-garbled-$simulator "a garbled holder width fails in $simulator" -body {
+        set params [edited_params garbled_blh.params {^blh_width_v .*$} {blh_width_v 0.8e-3x}]
+        run_model $simulator $params [file join $cases model_event.stim]
+    } -returnCodes error -match glob -result {*'0.8e-3x' of blh_width_v is not a number*}
+
     # clip levels hit exactly, and OUT capped below the shaper's own clip
     test model-clip-$simulator "fvf, shaper and OUT clip at their levels in $simulator" -body {
         set changes {fvf_low_v -0.3 fvf_high_v 0.3 shaper_low_v -0.6 shaper_high_v 0.6 pd_high_v 1.3}
@@ -480,7 +547,7 @@ test model-agreement {Icarus and Verilator print the same figures for one event}
     set icarus [run_model icarus $ideal [file join $cases model_event.stim]]
     set verilator [run_model verilator $ideal [file join $cases model_event.stim]]
     list [dict size $icarus] [model::disagreement $icarus $verilator]
-} -result {17 {}}
+} -result {20 {}}
 
 test model-steps {the run ends at its end line} -body {
     dict get [run_model verilator $ideal [file join $cases model_event.stim]] steps
@@ -490,7 +557,7 @@ test model-sample-names {sample names may carry a charge with a point} -body {
     set stimulus [makeFile "reset 0 0\nsample 10 before_1.5\nprobe 20 early_2.0\nend 20" names.stim]
     set figures [run_model icarus $ideal $stimulus]
     lsort [dict keys $figures]
-} -result {before_1.5 early_2.0_csa early_2.0_fvf early_2.0_out early_2.0_servo early_2.0_sh steps}
+} -result {before_1.5 early_2.0_blh early_2.0_csa early_2.0_fvf early_2.0_out early_2.0_servo early_2.0_sh steps}
 
 # runner
 test model-read-garbled {a parameter file line that is not a name and a number fails} -body {

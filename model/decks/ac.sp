@@ -54,11 +54,12 @@ echo "fvf_baseline_v = $&fvf_v"
 echo "servo_hold_v = $&hold_v"
 echo "in_v = $&in_v"
 
-* block ratios at every code
+* Block ratios at every code, from 100 Hz so that the band-pass fits hold the DC gain
+* that Rpz gives the stage, far below its zero near 35 kHz.
 foreach setting 1 2 3 4 5 6 7
   alterparam code=$setting
   reset
-  ac dec 20 1k 300meg
+  ac dec 20 100 300meg
   let preamp = v(xdut.csa_out)
   let integrator = v(xdut.fvf_out)/v(xdut.csa_out)
   let bandpass = v(xdut.sh_out)/v(xdut.fvf_out)
@@ -69,7 +70,7 @@ end
 alterparam code=2
 alterparam gain_level=1
 reset
-ac dec 20 1k 300meg
+ac dec 20 100 300meg
 let preamp = v(xdut.csa_out)
 wrdata ac_gain1.txt preamp
 

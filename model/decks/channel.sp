@@ -18,7 +18,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.sh_out)
-tran 0.5n 900n
+
+* Hold the step to 0.1 ns. The SiPM's EXP sources set no breakpoints, and with the
+* default step the 1 ns pulse lost 0.9% of its charge at tt.
+tran 0.1n 900n 0 0.1n
 meas tran held find v(out) at=880n
 set held_value = "$&held"
 let sh = v(xdut.sh_out)
@@ -27,7 +30,7 @@ linearize sh output
 wrdata channel_event.txt sh output
 alterparam npe=0
 reset
-tran 0.5n 900n
+tran 0.1n 900n 0 0.1n
 meas tran pedestal find v(out) at=880n
 echo "held = $held_value"
 echo "pedestal = $&pedestal"

@@ -25,15 +25,17 @@ xpeak_det sh_out out hold reset ib_pd out vdd 0 peak_det
 Vin src 0 PWL(0 {base} 1u {base} 1.005u {base-0.45} 3u {base-0.45} 3.005u {base+0.45})
 Rsrc src fvf_out 100
 
-* dut
-xbandpass fvf_out vsum vsum sh_out vcm_sh tau0 tau1 tau2 ib_bp vdd 0 bandpass
+* dut, its reference from the baseline holder as in the channel
+xbandpass fvf_out vsum vsum sh_out vcm_bp tau0 tau1 tau2 ib_bp vdd 0 bandpass
+xblh sh_out vcm_sh vcm_bp tau0 tau1 tau2 ib_blh vdd 0 blh
 
 * control
 .control
 set num_threads=1
-save v(sh_out) v(vcm_sh)
+save v(sh_out)
 tran 0.5n 5u
-let excursion = v(sh_out) - v(vcm_sh)
+meas tran baseline find v(sh_out) at=0.9u
+let excursion = v(sh_out) - baseline
 meas tran shaper_high_v max excursion from=1u to=3u
 meas tran shaper_low_v min excursion from=3u to=5u
 echo "shaper_high_v = $&shaper_high_v"

@@ -180,7 +180,8 @@ The behavioural model (`doc/model.rst`) has its own commands:
 make model              # builds the model in Icarus Verilog and Verilator (build/model)
 make model-test         # the model's tests with known answers, in both simulators
 make sweep-linearity    # 1 to 50 pe in 0.5 pe steps, every setting and corner, beside the transistors' INL (doc/results)
-make sweep-pileup       # 10-pe events at random times, 10 kHz to 4 MHz, tt (doc/results)
+make sweep-pileup       # 10-pe events at random times, 10 kHz to 4 MHz, tt and ss_hot (doc/results)
+make rate-run           # about 20 10-pe events at 100 kHz on the transistors against the model, tt (doc/results)
 make sweep-darkcount    # 2 uA of dark current as 1-pe pulses, every corner (doc/results)
 make plots              # the datasheet plots and table from the last signoff run and the sweeps
 ```
