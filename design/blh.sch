@@ -90,27 +90,17 @@ C {devices/lab_pin.sym} 1500 430 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {matched to RLA} 1440 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MA2 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l51 sig_type=std_logic lab=sa2}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l51 sig_type=std_logic lab=tail3}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l52 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l53 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {second stage} -60 880 0 0 0.2 0.2 {}
+T {second stage, gain near 10 into RLA2} -60 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=MR2 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 770 0 1 {name=l55 sig_type=std_logic lab=sr2}
+C {devices/lab_pin.sym} 520 770 0 1 {name=l55 sig_type=std_logic lab=tail3}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l56 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l57 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {matched to MA2} 440 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=RSA W=0.35 L=264 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 1000 770 0 1 {name=l59 sig_type=std_logic lab=tail3}
-C {devices/lab_pin.sym} 1000 830 0 1 {name=l60 sig_type=std_logic lab=sa2}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {264 kOhm, gain RL2 / (RS + 1/gm)} 940 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 800 0 0 {name=RSB W=0.35 L=264 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 1500 770 0 1 {name=l62 sig_type=std_logic lab=tail3}
-C {devices/lab_pin.sym} 1500 830 0 1 {name=l63 sig_type=std_logic lab=sr2}
-C {devices/lab_pin.sym} 1480 800 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {matched to RSA} 1440 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 800 0 0 {name=RLA2 W=0.35 L=1400 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 2000 770 0 1 {name=l65 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 2000 830 0 1 {name=l66 sig_type=std_logic lab=vss}
@@ -121,13 +111,13 @@ C {devices/lab_pin.sym} 2500 770 0 1 {name=l68 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 2500 830 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2480 800 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {matched to RLA2} 2440 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MC L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MC L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l71 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l72 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l73 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l74 sig_type=std_logic lab=vdd}
 T {pushes the hold node up while sense is below its rest point} -60 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MD L=4 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MD L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 1170 0 1 {name=l75 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 1200 0 0 {name=l77 sig_type=std_logic lab=r2}

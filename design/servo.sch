@@ -134,10 +134,10 @@ C {devices/lab_pin.sym} 1480 1950 0 0 {name=p84 sig_type=std_logic lab=dc}
 C {devices/lab_pin.sym} 1520 1980 0 1 {name=p85 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1520 1950 0 1 {name=p86 sig_type=std_logic lab=vdd}
 T {pull-back into hold} 1440 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1950 0 0 {name=CS W=24.85 L=24.85 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1950 0 0 {name=CS W=24.85 L=24.85 MF=24 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1920 0 1 {name=p87 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 2000 1980 0 1 {name=p88 sig_type=std_logic lab=vdd}
-T {10 pF to vdd, so MQ keeps its VSG when vdd moves; sets the loop crossing near 3 kHz} 1940 2030 0 0 0.2 0.2 {}
+T {30 pF to vdd, so MQ keeps its VSG when vdd moves; slows the sink's ramp during events, which reaches sh_out through the pole-zero path} 1940 2030 0 0 0.2 0.2 {}
 T {sink} -100 2250 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2550 0 0 {name=RQ W=0.69 L=210 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 2520 0 1 {name=p89 sig_type=std_logic lab=vdd}

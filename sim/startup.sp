@@ -4,7 +4,7 @@ startup: the channel from power-up, with a DC input current
 
 * parameters (idc is the DC input current)
 .param code=2 gain_level=0 idc=0
-.param t_ramp=10u t_stop=50m t_release=49.8m
+.param t_ramp=10u t_stop=120m t_release=119.8m
 .csparam t_stop={t_stop}
 .csparam t_release={t_release}
 .param tau_bit0={code - 2*floor(code/2)}
