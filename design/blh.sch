@@ -111,18 +111,18 @@ C {devices/lab_pin.sym} 2500 770 0 1 {name=l68 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 2500 830 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2480 800 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {matched to RLA2} 2440 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MC L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MC L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l71 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l72 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l73 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l74 sig_type=std_logic lab=vdd}
 T {pushes the hold node up while sense is below its rest point} -60 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MD L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MD L=1 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 1170 0 1 {name=l75 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 1200 0 0 {name=l77 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 520 1200 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {40 times MC, so MC carries about the leak with sense at ref} 440 1280 0 0 0.2 0.2 {}
+T {W/L 40 times MC, so MC carries about the leak with sense at ref; short for a small gate load on r2} 440 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=MS L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1170 0 1 {name=l79 sig_type=std_logic lab=push}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=l80 sig_type=std_logic lab=tail2}

@@ -23,8 +23,12 @@ resistor-loaded stage has a gain of its load drop over n U_T, about 13 at
 Fix
 ---
 
-A second stage with 264 kOhm in each source and 1.4 MOhm loads adds a gain
-of about 3.5 that rests on a resistor ratio, so the loop gain ahead of the
-push is about 45. The rest point no longer comes from a wider input device:
-MD is 40 times MC, so MC carries about the leak with the inputs equal. The
-loop still crosses at 10 to 12 kHz with about 88 deg at tt (``sim/blh.sp``).
+A second stage with 264 kOhm in each source and 1.4 MOhm loads added a gain
+of about 3.5 that rested on a resistor ratio. The rest point no longer comes
+from a wider input device: MD is 40 times MC, so MC carries about the leak
+with the inputs equal. The loop crossed at 10 to 12 kHz with about 88 deg at
+tt (``sim/blh.sp``). The model's fit of the push gave a width of 2.2 mV at
+tt, a gain of about 16 ahead of the push rather than the 45 of the hand
+estimate. The second stage later lost its source resistors for the pile-up
+at ss_hot (note: Servo ramp in the pile-up at ss_hot), and the loop now
+crosses at 37 to 45 kHz with 85 deg at tt.
