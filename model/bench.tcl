@@ -249,13 +249,17 @@ puts [format "model: holder's vcm filter fitted within %.3g%% (order 1 to 2 MHz)
 dict set parameters blh_hold_f $hold_f
 dict set parameters blh_vcm_ns $vcm_ns
 
-# the reference reaches sh_out through 1 - H, which must be 1 + G of the code-7 fit
+# The reference reaches sh_out through k (1 - H), 1 + G of the code-7 fit for an ideal
+# OTA. The OTA's common-mode error makes k about 1.01 at ff_hot, and the model carries
+# the measured k. A k far from 1 means a wrong path or sign, so it stops the bench.
 set through [lindex [measure::cdiv [lindex [dict get $table shaper] 0] [lindex [dict get $table reference] 0]] 0]
 set expected [expr {1.0 - [dict get $parameters bandpass_c7_n0]}]
-if {abs($through - $expected) > 0.01 * $expected} {
+set ref_gain [expr {$through / $expected}]
+if {abs($ref_gain - 1.0) > 0.05} {
     error [format "sh_out follows the band-pass reference by %.5g at code 7, against 1 + G = %.5g of the fit" \
                $through $expected]
 }
+dict set parameters blh_ref_gain $ref_gain
 puts [format "model: holder push %.3g nA, leak %.3g nA, width %.3g mV, centre %+.2f mV and rest %+.2f mV from vcm_sh (channel %+.2f mV), hold %.3g pF, vcm filter %.0f ns, 1 + G at code 7 %.4f (fit %.4f)" \
           [expr {$push * 1e9}] [expr {$leak * 1e9}] [expr {$width * 1e3}] [expr {$centre * 1e3}] [expr {$rest * 1e3}] \
           [expr {([logged $ac_log shaper_baseline_v] - [logged $ac_log vcm_v]) * 1e3}] \

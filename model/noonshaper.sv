@@ -175,7 +175,7 @@ module noonshaper ();
   localparam real STEP_NS = 0.25;
   localparam real PE_PC = 0.16;
   localparam int CODES = 7;
-  localparam int PARAMETERS = 1 + 2 * 13 + 5 + 5 + CODES * 22 + 4 + 2 + 9;
+  localparam int PARAMETERS = 1 + 2 * 13 + 5 + 5 + CODES * 22 + 4 + 2 + 10;
 
   // pins
   int code;
@@ -234,6 +234,7 @@ module noonshaper ();
   real blh_width_v;
   real blh_centre_v;
   real blh_step_per_a;
+  real blh_ref_gain;
 
   rational_section #(.BANKS(2), .STEP_NS(STEP_NS)) preamp_decay ();
   rational_section #(.BANKS(2), .STEP_NS(STEP_NS)) preamp_lag ();
@@ -267,6 +268,7 @@ module noonshaper ();
     names[index++] = "blh_width_v";
     names[index++] = "blh_hold_f";
     names[index++] = "blh_vcm_ns";
+    names[index++] = "blh_ref_gain";
     for (int c = 1; c <= CODES; c++) begin
       name_section($sformatf("integrator_c%0d", c), index);
       name_section($sformatf("bandpass_c%0d", c), index);
@@ -464,6 +466,7 @@ module noonshaper ();
       vcm_filter.denominator[k] = k == 0 ? 1.0 : k == 1 ? positive("blh_vcm_ns") : 0.0;
     end
     vcm_filter.discretise(0, "blh vcm filter");
+    blh_ref_gain = positive("blh_ref_gain");
 
     // start at rest with code 1, GAIN 0, RESET asserted and OUT at the pedestal
     preamp_decay.clear();
@@ -549,9 +552,10 @@ module noonshaper ();
     fvf = clip(integrated, fvf_low_v, fvf_high_v);
 
     // Band-pass stage with the static transfer of the chain up to sh_out. Its reference
-    // reaches sh through 1 - H, which is 1 + G at DC.
-    bandpass.advance(code - 1, fvf - blh_reference_v, shaped);
-    sh = clip(transfer(shaped + blh_reference_v, shaper_k2, shaper_k3), shaper_low_v, shaper_high_v);
+    // reaches sh through k (1 - H), which is k (1 + G) at DC; k carries the OTA's
+    // common-mode error, about 1% at ff_hot.
+    bandpass.advance(code - 1, fvf - blh_ref_gain * blh_reference_v, shaped);
+    sh = clip(transfer(shaped + blh_ref_gain * blh_reference_v, shaper_k2, shaper_k3), shaper_low_v, shaper_high_v);
 
     // Baseline holder: the push raises the hold node while sh is below its centre, the
     // leak lowers it always, and the reference follows through the vcm filter.

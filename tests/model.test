@@ -282,6 +282,21 @@ foreach simulator $simulators {
             [near_relative [dict get $figures settled_blh] 0.025 1e-3]
     } -result {1 1 1}
 
+    # the same sag with the reference's gain doubled lowers sh by 2.4 times the hold node's sag
+    test model-blh-ref-gain-$simulator "the reference's measured gain scales its path to sh in $simulator" -body {
+        set params [changed_params blh_ref.params [concat $holder_changes {blh_ref_gain 2}]]
+        set stimulus [makeFile [join [list "# 1 uA into IN, the holder probed twice" \
+            "reset 0 0" "code 0 2" "current 0 1" "probe 5000 early" "probe 15000 late" "end 15000"] \n] blh_ref.stim]
+        set figures [run_model $simulator $params $stimulus]
+        set sag [expr {[dict get $figures late_blh] - [dict get $figures early_blh]}]
+        set fall [expr {[dict get $figures late_sh] - [dict get $figures early_sh]}]
+        list [near_relative $sag -1e-3 1e-4] [near_relative $fall -2.4e-3 1e-4]
+    } -result {1 1}
+
+    test model-blh-ref-gain-zero-$simulator "a reference gain of zero fails in $simulator" -body {
+        run_model $simulator [changed_params blh_ref_zero.params {blh_ref_gain 0}] [file join $cases model_event.stim]
+    } -returnCodes error -match glob -result {*blh_ref_gain must be positive*}
+
     test model-blh-order-$simulator "a holder leak above its push fails in $simulator" -body {
         run_model $simulator [changed_params blh_order.params {blh_leak_a 60e-9}] [file join $cases model_event.stim]
     } -returnCodes error -match glob -result {*blh_leak_a*must lie below blh_push_a*}

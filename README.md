@@ -12,16 +12,17 @@ Verilog and Verilator. The channel has no logic. The datasheet is
 `doc/datasheet.rst`.
 
 ```
-          IBIAS --> bias --> (10 uA to every block, vref_csa, vref_in, vcm_sh)
+          IBIAS --> bias --> (currents to every block, vref_csa, vref_in, vcm_sh)
 
               +---------+  csa_out  +------------+  x  +-----+  fvf_out  +----------+  sh_out  +----------+
- SiPM     +-->| preamp  |-----+---->| integrator |---->| fvf |---------->| bandpass |--------->| peak_det |--> OUT (2 pF)
- 320 pF --+   | Cf, Rf  |     |     | R1, C1 bank|     +-----+           | R2+C2 in |          | hold,    |
- 50 ohm   |   +---------+     |     +------------+                     | R3||C3 fb|          | reset    |
-   IN ----+  GAIN, vref_in    |          TAU[2:0]                      +----------+          +----------+
-          |   +---------+     |                                           TAU[2:0]            HOLD  RESET
-          +---| servo   |<----+  vref_csa
-         sink +---------+
+ SiPM     +-->| preamp  |-----+---->| integrator |---->| fvf |---------->| bandpass |----+---->| peak_det |--> OUT (2 pF)
+ 320 pF --+   | Cf, Rf  |     |     | R1, C1 bank|     +-----+           | C2||Rpz  |    |     | hold,    |
+ 50 ohm   |   +---------+     |     +------------+                     | R3||C3   |    |     | reset    |
+   IN ----+  GAIN, vref_in    |          TAU[2:0]                      +----------+    |     +----------+
+          |   +---------+     |                                    vcm_bp ^  TAU[2:0]  |      HOLD  RESET
+          +---| servo   |<----+  vref_csa                           +----------+       |
+         sink +---------+                                           |   blh    |<------+  vcm_sh
+                                                                    +----------+
 ```
 
 A positive charge into IN pulls csa_out down by Q/Cf. The inverting band-pass
@@ -32,6 +33,14 @@ vref_csa (1.01 to 1.12 V over the corners). The baseline servo sinks the DC
 current at IN that places the top of csa_out at vref_csa (about 1.1 V), a
 standing 0.28 to 0.38 uA through Rf, and a SiPM's dark current on top of it.
 It follows only the top of csa_out, which pulses never lift.
+
+Each C2 bank bit of the band-pass stage carries a pole-zero resistor Rpz with
+Rpz C2 = (Rf + Rz) Cf, so a pulse leaves no undershoot, and a second Rf
+switches in with the second Cf so that this holds in both ranges. Rpz gives
+the stage a small DC gain from fvf_out, so the baseline holder (blh) compares
+sh_out with vcm_sh and moves the band-pass stage's reference until sh_out's
+baseline sits at vcm_sh. It is one-sided, so a pulse moves it only at the
+pace of a 2 nA leak.
 
 ## Pins
 
