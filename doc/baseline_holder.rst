@@ -185,3 +185,35 @@ vss      supply    ground
 The channel script joins ``hold`` and the band-pass stage's ``vcm`` as
 ``vcm_bp``. In ``noonshaper_loops`` they stay apart as ``blh_hold`` and
 ``blh_gate``, and the bench ``sim/blh.sp`` breaks the loop there.
+
+Results
+-------
+
+The rows below come from the signoff run (``make test``), transistors with
+the band-pass stage extracted, at the five corners.
+
+============ ======= ======= ======= ======= ======= ======================
+Figure       tt      ss_cold ss_hot  ff_hot  ff_cold Limit
+============ ======= ======= ======= ======= ======= ======================
+tail code 1  0.252   0.346   0.320   0.297   0.261   (% of the peak)
+tail code 2  0.283   0.230   0.237   0.360   0.337   (% of the peak)
+tail code 7  0.443   0.364   0.398   0.559   0.476   undershoot, at most 1%
+tail GAIN 1  0.424   0.340   0.377   0.542   0.465   undershoot, at most 1%
+tail 2 uA    0.444   0.364   0.398   0.558   0.476   undershoot_dc, at most 1%
+pm_blh (deg) 86.6    85.2    87.4    88.6    84.9    at least 45
+crossing kHz 31-38   35-45   18-21   16-19   64-81   (codes 1 to 7)
+pedestal mV  5.30    4.80    6.31    6.10    4.13    within 20 (code 2)
+============ ======= ======= ======= ======= ======= ======================
+
+The tail is the largest excursion of sh_out from its baseline from five
+peaking times after the peak to 5 us after a 50-pe event (100 pe with
+GAIN = 1). Most of it on the extracted stage comes from the extra
+capacitance that the extraction puts on the C2 units, about 5% of each
+(band-pass guide, section Layout). On the schematic the same bench gives
+0.13% at code 7 at tt.
+
+``sim/review/holder_code0.sp`` sets code 7 after 20 us at code 0, where the
+hold node has fallen to a few millivolts. sh_out's baseline starts 235 mV
+(ss_cold 254 mV) below vcm_sh, overshoots by 0.9 mV at tt (5.9 mV at
+ss_cold) and is within 1 mV of its rest 58 us (345 us) after the code change
+(plain runs of the schematic).

@@ -2,7 +2,7 @@ Channel
 =======
 
 The channel netlist is written by ``scripts/channel.tcl`` from the xschem
-netlists of the seven blocks. It connects the block ports by name and writes two
+netlists of the eight blocks. It connects the block ports by name and writes two
 subcircuits: ``noonshaper``, with every loop closed, and ``noonshaper_loops``,
 with every loop open at its own pair of ports, which the stability bench uses.
 
@@ -17,6 +17,9 @@ fvf          gate            drain         fvf_drain
 bandpass     vn              vsum          vsum
 peak_det     fbn             out           OUT
 servo        gate            hold          servo_gate
+preamp       dbg             dbd           recycle
+blh          gate (bandpass  hold          vcm_bp
+             vcm)
 ============ =============== ============= =============================
 
 The stability bench inserts a voltage and a current probe at every pair, with
@@ -25,13 +28,16 @@ forms the loop gain from the two return ratios (double injection) and reads
 the phase margin at unity loop gain. The servo's own bench (``sim/servo.sp``)
 breaks its pair. In the stability bench the servo stays closed at DC through a
 bench-only 1 GH inductor with its gate held for AC, because its path from
-csa_out to IN crosses the preamplifier's break.
+csa_out to IN crosses the preamplifier's break. The baseline holder is held
+the same way in the stability bench and the model's AC deck, and its own
+bench (``sim/blh.sp``) breaks it between its ``hold`` port and the band-pass
+stage's ``vcm`` pin.
 
 Budgets
 -------
 
 Currents at tt from the block testbenches (``sim/blocks``), all on the
-schematic. The channel draws 3.50 mW at tt in the power bench of the signoff
+schematic. The channel draws 3.52 mW at tt in the power bench of the signoff
 run, the IBIAS current included.
 
 ============ ================ ==============================================
@@ -42,7 +48,8 @@ servo        2 uA             first stage 1 uA, sink 0.33 uA (and its 10 uA)
 bandpass     0.38 mA          0.24 mA input pair, 0.15 mA output stage
 fvf          0.14 mA          120 uA follower current
 peak_det     0.10 mA          detector OTA and the 2 nA sink
-bias         0.09 mA          seven 10 uA outputs and the input mirror
+blh          5 uA             first stage 1 uA, second 0.5 uA, push 50 nA
+bias         0.09 mA          seven 10 uA outputs, 2 uA to the holder, the input mirror
 ============ ================ ==============================================
 
 Shaping time

@@ -120,10 +120,13 @@ Operating conditions
 Operation
 ---------
 
-After power-up, allow 21 ms before the first event. The baseline servo starts
-with its sink off and brings csa_out within 5 mV of its final level in 14.5
-(no DC input current) to 20.3 ms (2 uA) at ss_cold and 1.3 to 4.3 ms at
-ff_hot (``make startup``, transistors, band-pass stage extracted).
+After power-up, allow 60 ms before the first event. The baseline servo starts
+with its sink off and brings csa_out within 5 mV of its final level in 39.7
+(no DC input current) to 58.3 ms (2 uA) at ss_cold and 3.7 to 12.8 ms at
+ff_hot (``make startup``, transistors, band-pass stage extracted). The
+baseline holder has sh_out within 1 mV of its level after 0.1 to 0.5 ms.
+After code 0 the holder brings sh_out's baseline back within 1 mV in 58 us at
+tt and 345 us at ss_cold (``sim/review/holder_code0.sp``, schematic).
 
 Assert RESET for at least 200 ns before an event and release it. OUT then
 tracks the shaper baseline a few millivolts above it (the pedestal). Assert
@@ -238,13 +241,14 @@ extracted wiring capacitance. Before the pole-zero resistors it took
 signoff/bandpass.toml``).
 
 The other blocks are not drawn. Their devices and MIM capacitors add up to
-109,700 um2 (92,000 um2 of MIM) in the schematics, the baseline holder's
-10 pF hold capacitor and 5,100 um of 0.35 um resistor included. With the MIM
+119,200 um2 (101,900 um2 of MIM) in the schematics, the baseline holder's
+10 pF hold capacitor, its 5,100 um of 0.35 um resistor and the servo's 30 pF
+hold capacitor included. With the MIM
 at the pitch of the drawn array (2.2 times its area) and the other devices
-at four times theirs, the channel is estimated at 0.27 mm2 (``make area``,
+at four times theirs, the channel is estimated at 0.29 mm2 (``make area``,
 an estimate from the schematics). The drawn band-pass stage takes about 4.5
 times its 9,863 um2 of devices, so an uncompacted channel would come nearer
-0.50 mm2.
+0.54 mm2.
 
 .. image:: bandpass_layout.png
    :width: 60%
@@ -253,7 +257,7 @@ Pedestal
 --------
 
 The pedestal is OUT with no event, less vcm_sh. It is not trimmed. The
-baseline holder keeps sh_out's baseline 1.3 to 4.0 mV above vcm_sh at every
+baseline holder keeps sh_out's baseline within 0.25 mV of vcm_sh at every
 code, and the peak detector adds its own offset of about 4 to 6 mV. The
 pedestal bench of the signoff run (transistors, band-pass stage extracted)
 gives OUT's pedestal at codes 1, 2 and 7:
@@ -267,75 +271,78 @@ gives OUT's pedestal at codes 1, 2 and 7:
      - Code 7 (mV)
      - sh_out's baseline, code 2 (mV)
    * - tt
-     - 7.14
-     - 7.03
-     - 7.12
-     - 1.84
+     - 5.30
+     - 5.30
+     - 5.29
+     - 0.12
    * - ss_cold
-     - 6.08
-     - 6.07
-     - 6.06
-     - 1.38
+     - 4.80
+     - 4.80
+     - 4.80
+     - 0.11
    * - ss_hot
-     - 8.43
-     - 8.43
-     - 8.41
-     - 2.36
+     - 6.31
+     - 6.31
+     - 6.30
+     - 0.24
    * - ff_hot
-     - 10.02
-     - 10.01
-     - 9.97
-     - 4.01
+     - 6.10
+     - 6.10
+     - 6.08
+     - 0.09
    * - ff_cold
-     - 5.42
-     - 5.42
-     - 5.41
-     - 1.31
+     - 4.13
+     - 4.13
+     - 4.12
+     - 0.02
 
 Without the holder the pole-zero resistors would pull sh_out's baseline down
 by a different amount at each code, 10 mV at code 1 to 61 mV at code 7 at tt.
-Over six mismatch samples at tt the pedestal's mean is 7.0 mV and its sigma
-3.8 mV (the function bench of the signoff run). The six samples draw other
-mismatch values whenever devices are added to the channel: before the holder
-the same bench gave a mean of 4.5 mV and a sigma of 4.7 mV. A 50-pe event
-therefore stays inside the peak detector's range at every corner.
+Over six mismatch samples at tt the pedestal's mean is 5.7 mV and its sigma
+5.4 mV (the function bench of the signoff run). The holder's input pair adds
+its offset to the peak detector's. Before the holder the same bench gave a
+mean of 4.5 mV and a sigma of 4.7 mV. A 50-pe event therefore stays inside
+the peak detector's range at every corner.
 
 Undershoot and pile-up
 ----------------------
 
-The shaper has no pole-zero cancellation, so the reset decay of the
-preamplifier (Rf Cf, 4.5 us at tt) leaves a negative tail after every pulse.
-After a 50-pe event the tail reaches about 3% of the peak at the 25 ns
-setting, 4% at 50 ns and 10% at 175 ns, and it returns within 1 mV of the
-baseline after 8 to 12 us, 10 to 16 us and 15 to 24 us (``make undershoot``,
-transistors, band-pass stage extracted, five corners). An event that arrives
-in the tail is held low by the depth of the tail at its peak. The full tables
-are in Limits of use.
+Each C2 bank bit carries a pole-zero resistor, so the reset decay of the
+preamplifier (Rf Cf, 4.5 us at tt) no longer leaves a negative tail after a
+pulse. After a 50-pe event the largest excursion of sh_out from its baseline,
+from five peaking times after the peak on, is 0.23 to 0.35% of the peak at
+the 25 and 50 ns settings and 0.36 to 0.56% at 175 ns, and sh_out is back
+within 1 mV of its baseline after 0.5 to 3.6 us (``make undershoot``,
+transistors, band-pass stage extracted, five corners). Without the
+resistors the tail reached about 3% of the peak at 25 ns, 4% at 50 ns and
+10% at 175 ns, and took 8 to 24 us to return within 1 mV. The full tables
+are in Limits of use. The project's row undershoot judges the same excursion
+up to 5 us after the event, also with GAIN = 1 and with 2 uA of DC input
+current: 0.56% at ff_hot at most (limit 1%).
 
 The behavioural model carries the pole-zero cancellation and the baseline
 holder, and ``make sweep-pileup`` runs it with 10-pe events at random times (a
 fixed seed) from 10 kHz to 4 MHz at tt and ss_hot. Each event that finds the
 channel idle starts one read cycle (HOLD after the peak, a sample, then 200 ns
 of RESET), and the events inside that dead time add their charge only. Each
-held value is read against the idle pedestal.
+held value is read against the idle pedestal, as a single-sample readout
+sees it.
 
 .. include:: results/pileup.rst
 
-At 100 kHz, 96.1% of the events read within 1% of an isolated event at the
-50 ns setting and 90.7% at 175 ns at tt, and 84.0% and 63.3% at ss_hot. Before
-the pole-zero cancellation the same sweep gave 50.5% and 30.4% at tt (run with
-the common-source preamplifier and its servo). An event that falls on the
-pulse of an earlier one still reads up to about 200% high, which the RMS error
-shows. The misses at ss_hot are mostly events that read 1 to 3% low. The
-servo's positive tail after each event reaches sh_out through the band-pass
-stage's DC path, and at ss_hot the holder takes it back with a time constant
-of about 30 us. In the model with the servo's sink gain set to zero, the
-ss_hot shares rise to 96.1% and 79.3%, while the band-pass stage's schematic
-in place of its extraction, whose cancellation is exact at ss_hot, leaves them
-at 83.6% and 67.8% (plain runs of the model, the ss_hot stimuli of the sweep).
-At 4 MHz the follower runs out of room and the held values collapse. A
-transistor run of 20 events at 100 kHz at tt agrees with the model event by
-event (model guide, section Events at 100 kHz).
+At 100 kHz, 270 of 281 events (96.1%) read within 1% of an isolated event at
+the 50 ns setting and 253 of 270 (93.7%) at 175 ns at tt, and 257 of 281
+(91.5%) and 229 of 270 (84.8%) at ss_hot. Before the pole-zero cancellation
+the same sweep gave 142 of 281 (50.5%) and 82 of 270 (30.4%) at tt, with the
+common-source preamplifier and its servo. An event that falls on the pulse
+of an earlier one still reads up to about 200% high, which the RMS error
+shows. The misses are those and events that read 1 to 3% low after close
+predecessors, where the servo's ramp under the events reaches sh_out through
+the band-pass stage's DC path before the holder takes it back (note: Servo
+ramp in the pile-up at ss_hot). At 4 MHz the follower runs out of room and
+the held values collapse. A transistor run of 20 events at 100 kHz at tt
+agrees with the model event by event (model guide, section Events at
+100 kHz).
 
 The plot gives the tt rows.
 
@@ -406,12 +413,15 @@ Behavioural model
 
 The model (``model/noonshaper.sv``, see Behavioural model) runs in Icarus
 Verilog and Verilator with parameters measured on the transistor blocks at
-each corner, the baseline servo included. Its held amplitude of a 25-pe event
-at the 50 ns setting agrees with the transistors within 0.54% (ss_hot) and
-0.49% at tt, the model row of the table above. In the bench that compares them
-at tt, the transistor channel took 13.7 s of wall time for the event and its
-pedestal, Icarus took 0.93 s and Verilator 0.032 s (one run, ``model`` bench of
-the signoff run, build time excluded, on a loaded machine).
+each corner, the baseline servo, the pole-zero resistors and the baseline
+holder included. Its held amplitude of a 25-pe event at the 50 ns setting
+agrees with the transistors within 0.17% (ff_cold) and 0.10% at tt, the model
+row of the table above. Part of the gain over the earlier 0.54% is the
+bench's own: its transistor run now steps at most 0.1 ns, where the earlier
+0.5 ns print step let the charge pulse lose about 0.9% of its charge at tt.
+The benches function, linearity and the model's transfer deck still use the
+0.5 ns step, so their absolute mV/pe may read about 0.9% low. They were not
+changed, because every row they feed is relative or far from its limit.
 
 Fine linearity
 --------------

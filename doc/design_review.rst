@@ -604,6 +604,9 @@ run as plain runs with signoff's init lines at the five corners.
        20.3 ms after power-up at ss_cold (0 and 2 uA), 1.3 and 4.3 ms at
        ff_hot, against 21 to 25 ms and 6 to 8 ms with the common-source
        input. The standing sink leaves the hold node less far to travel.
+       The servo's hold capacitor later grew to 30 pF for the pile-up with
+       pole-zero cancellation, and the start now takes 39.7 and 58.3 ms at
+       ss_cold and 3.7 and 12.8 ms at ff_hot (``make startup``).
    * - U1
      - Thin folded branches limit the output current to twice the branch
        current. With 100 uA branches a 100-pe event with GAIN = 1 peaked 13
@@ -796,7 +799,18 @@ the specification stage.
      - Rows undershoot and undershoot_dc (signoff), ``make undershoot``,
        ``make sweep-pileup`` at tt and ss_hot (model), ``make rate-run``
        (transistors against the model).
-     - PILEUP_N3
+     - Fixed: the tail after a 50-pe event is 0.23 to 0.56% of the peak
+       over codes 1, 2 and 7 and the corners (``make undershoot``,
+       extracted), against up to 10% before, and the rows undershoot and
+       undershoot_dc are met at every corner (0.56% at ff_hot at most). At
+       100 kHz the model holds 270 of 281 events within 1% at code 2 and 253
+       of 270 at code 7 at tt, and 257 of 281 (91.5%) and 229 of 270
+       (84.8%) at ss_hot, against targets of 85% and 70% (``make
+       sweep-pileup``). A transistor run of 20 events at 100 kHz at tt (``make
+       rate-run``, extracted) reads all 19 caught events within 1% at code 2
+       and 17 of 18 at code 7, the same events as the model, whose error
+       against its isolated event stays within 0.48 percentage points of the
+       transistors'.
    * - P1
      - With pole-zero cancellation the servo's hold on the top of csa_out
        moves sh_out's baseline by the event rate times the pulse area: 1.8%
@@ -809,7 +823,14 @@ the specification stage.
        (B1).
      - ``make sweep-pileup`` at tt and ss_hot (model with the holder),
        ``make rate-run`` (transistors).
-     - PILEUP_P1
+     - Holds, after a fix: with the first holder and the 10 pF servo the model
+       held only 84.0% and 63.3% at ss_hot, because the servo's ramp under
+       the events reached sh_out through the DC path. The servo's hold
+       capacitor is now 30 pF and the holder's gain about three times
+       higher, and the shares are those of N3. sh_out's mean baseline before
+       the events stays within 0.2 mV of idle at 100 kHz at both corners
+       (``make sweep-pileup``, model; note: Servo ramp in the pile-up at
+       ss_hot).
    * - P2
      - The plan once offered vcm_sh from a replica of fvf_out's level to stop
        the DC current through Rpz, which would take a 50-pe peak to 0.86 to
@@ -820,9 +841,9 @@ the specification stage.
        every code.
      - Rows pedestal_codes, pedestal_mean and pedestal_sigma (signoff), the
        top of a 50-pe pulse in the tail bench.
-     - Holds: OUT's pedestal is 5.4 to 10.0 mV from vcm_sh at codes 1, 2 and
-       7 over the corners (worst 10.0 mV at ff_hot), with mean 7.0 mV and
-       sigma 3.8 mV over six mismatch samples at tt. A 50-pe pulse at code 7
+     - Holds: OUT's pedestal is 4.1 to 6.3 mV from vcm_sh at codes 1, 2 and
+       7 over the corners (worst 6.3 mV at ss_hot), with mean 5.7 mV and
+       sigma 5.4 mV over six mismatch samples at tt. A 50-pe pulse at code 7
        tops out at 0.68 V at ss_cold and 0.74 V at ff_hot (signoff, tail
        bench, extracted).
    * - B1
@@ -840,7 +861,12 @@ the specification stage.
        ss_hot).
      - Row pm_blh (signoff), ``make sweep-pileup`` at tt and ss_hot,
        ``make rate-run``.
-     - PILEUP_B1
+     - Holds: the model's fit of the final holder gives a width of 0.71 mV
+       at tt, a gain of about 50 ahead of the push, and the holder's own
+       shift of the hold node under the 100 kHz events is 0.43 mV at code 2
+       and 1.15 mV at code 7 at tt, which its push makes up between events
+       (``make sweep-pileup``). pm_blh is 84.9 deg at ff_cold at the
+       lowest (signoff).
    * - B2
      - The rest point depends on the gain ahead of the push and moves by 13
        to 18 mV at 85 C if the gain falls. With the n-wells of the input
@@ -848,9 +874,10 @@ the specification stage.
      - serious at ff_hot
      - Input pairs with their n-wells on vdd, and the gain of B1.
      - Row pedestal_codes (signoff).
-     - Holds: sh_out's baseline sits 1.3 to 4.0 mV above vcm_sh over the
-       corners (4.0 mV at ff_hot), the same at codes 1, 2 and 7 within
-       0.05 mV (signoff, pedestal bench).
+     - Holds: with the first holder (gain about 16) sh_out's baseline sat 1.3
+       to 4.0 mV above vcm_sh over the corners. With the second stage
+       undegenerated it sits 0.02 to 0.24 mV above, the same at codes 1, 2
+       and 7 within 0.02 mV (signoff, pedestal bench).
    * - B3
      - Each Rpz is a distributed RC line. Its body capacitance was estimated
        to move the zero by 11% at code 1 and 2.8% at codes 2 and 7, which
@@ -865,7 +892,8 @@ the specification stage.
        -0.004% and -0.033% of the peak at codes 1, 2 and 4. On the extracted
        stage the excursion after the pulse is 0.25 to 0.60% of the peak
        over codes 1, 2 and 7 and the corners, largest at code 7 at ff_hot
-       (signoff, ``make undershoot``). The extracted MIM units carry about
+       (first signoff run with the holder; 0.23 to 0.56% in the last, worst
+       0.56% at ff_hot). The extracted MIM units carry about
        5% more capacitance than the schematic's (note: Extra capacitance on
        the band-pass MIM units), which leaves most of that tail.
    * - B4
@@ -877,7 +905,7 @@ the specification stage.
        equal. The second Rf's lvt gate (10/0.35 and 5/0.35 um) sits at IN's
        level, where its Ron is under 1% of Rf.
      - Row undershoot, its 100-pe case with GAIN = 1 (signoff).
-     - Holds: the 100-pe case leaves 0.40 to 0.58% of its peak, below the
+     - Holds: the 100-pe case leaves 0.34 to 0.54% of its peak, below the
        50-pe case at code 7 at every corner (signoff, tail bench, extracted).
    * - B5
      - The planned lvt clamp diode from the hold node to vcm_sh would leak
@@ -887,10 +915,10 @@ the specification stage.
        takes the hold node to vss, and the push brings it back when a code
        is set.
      - ``sim/review/holder_code0.sp`` (``make review``, tt and ss_cold).
-     - Holds: after 20 us at code 0 the hold node sits at 4 mV. Once code 7
-       is set, sh_out's baseline overshoots by 12.2 mV at tt (6.9 mV at
-       ss_cold) and is within 1 mV of its rest 169 us (346 us) after the
-       code change (plain runs, tt extracted, ss_cold schematic).
+     - Holds: after 20 us at code 0 the hold node sits at a few millivolts.
+       Once code 7 is set, sh_out's baseline overshoots by 0.9 mV at tt
+       (5.9 mV at ss_cold) and is within 1 mV of its rest 58 us (345 us)
+       after the code change (plain runs of the schematic).
    * - B6
      - An error above the rest point recovers only at the leak's pace, about
        0.07 mV/us, so a start from power-up could overshoot and take about
@@ -909,16 +937,17 @@ the specification stage.
      - minor
      - None needed.
      - The tail bench's pulse tops (signoff), rows linearity and function.
-     - Holds: a 50-pe pulse at code 7 tops out at 0.716 V at tt, 0.682 V at
-       ss_cold, 0.704 V at ss_hot, 0.744 V at ff_hot and 0.732 V at ff_cold
+     - Holds: a 50-pe pulse at code 7 tops out at 0.714 V at tt, 0.681 V at
+       ss_cold, 0.702 V at ss_hot, 0.740 V at ff_hot and 0.731 V at ff_cold
        (signoff, extracted). The held gain at code 2 is 7.90 to 8.94 mV/pe
-       over the corners and the INL 0.095% FS at most.
+       over the corners and the INL 0.097% FS at most.
 
 Checked by the reviewer and found sound: the loop's polarity, its phase
 margin with the vcm filter as second pole (85 to 87 deg by hand; the bench
-gives 87.6 to 89.3 deg over the corners), the noise of the resistors and the
-holder (the noise row gives 0.0611 pe at ss_hot and 0.0550 pe at tt, below
-the 0.0623 and 0.0563 of the channel without them), the tracking of the
+gives 84.9 to 88.6 deg over the corners with the final holder, crossing at
+16 to 81 kHz), the noise of the resistors and the holder (the noise row gives
+0.0615 pe at ss_hot and 0.0554 pe at tt, below the 0.0623 and 0.0563 of the
+channel without them), the tracking of the
 0.35 um units against Rf, the peaking times (tp_175 at ff_cold rose from
 223.3 to 228.2 ns), the dropped C2 keepers and the holder's power (14 uW
 with its bias).

@@ -79,81 +79,81 @@ until the end of the run. In the same run with no event, sh_out stays within
      - 0.51
    * - 1
      - ff_hot
-     - 393.2
-     - 1.16
-     - 0.296
-     - 0.91
+     - 393.1
+     - 1.17
+     - 0.297
+     - 0.67
    * - 1
      - ff_cold
      - 411.6
-     - 1.08
-     - 0.263
-     - 0.90
+     - 1.07
+     - 0.261
+     - 0.50
    * - 2
      - tt
      - 434.2
-     - 1.26
-     - 0.291
-     - 2.15
+     - 1.23
+     - 0.283
+     - 1.18
    * - 2
      - ss_cold
      - 416.8
-     - 0.99
-     - 0.238
+     - 0.96
+     - 0.230
      - 0.62
    * - 2
      - ss_hot
      - 408.7
-     - 0.99
-     - 0.242
+     - 0.97
+     - 0.237
      - 0.67
    * - 2
      - ff_hot
-     - 438.5
-     - 1.61
-     - 0.367
-     - 2.68
+     - 438.4
+     - 1.58
+     - 0.360
+     - 1.86
    * - 2
      - ff_cold
      - 453.3
-     - 1.60
-     - 0.354
-     - 2.10
+     - 1.53
+     - 0.337
+     - 0.85
    * - 7
      - tt
      - 464.6
-     - 2.36
-     - 0.509
-     - 4.81
+     - 2.06
+     - 0.443
+     - 2.49
    * - 7
      - ss_cold
      - 419.0
-     - 1.82
-     - 0.435
-     - 4.74
+     - 1.52
+     - 0.364
+     - 2.73
    * - 7
      - ss_hot
-     - 415.9
-     - 1.83
-     - 0.439
-     - 5.75
+     - 415.8
+     - 1.65
+     - 0.398
+     - 3.53
    * - 7
      - ff_hot
-     - 511.6
-     - 3.06
-     - 0.598
-     - 5.36
+     - 511.5
+     - 2.86
+     - 0.559
+     - 3.58
    * - 7
      - ff_cold
      - 518.8
-     - 3.07
-     - 0.593
-     - 3.41
+     - 2.47
+     - 0.476
+     - 1.65
 
-The excursion is largest at code 7 and at the fast corners, 0.60% of the peak
+The excursion is largest at code 7 and at the fast corners, 0.56% of the peak
 at ff_hot, where the cap-low corner moves the 8.2 um C2 cells against the
 24.85 um Cf cells, and sh_out is back within 1 mV of its baseline after 0.5
-to 5.8 us. The same figure at 5 us after the event is the project's
+to 3.6 us. The same figure at 5 us after the event is the project's
 undershoot row in the signoff run.
 
 .. list-table:: Undershoot after a 50-pe event without pole-zero cancellation (make undershoot, transistors with the extracted band-pass stage, 2026-12-20, earlier channel)

@@ -103,9 +103,11 @@ carries that tail through the fits.
 
 The baseline holder drives the stage's reference, which reaches the OTA's
 non-inverting input through the vcm filter. The stage then gives
-H (fvf - r) + r, so the reference reaches sh through 1 - H, which is 1 + G at
-DC and the stage's own non-inverting gain at the shaping frequencies. The
-model writes the stage that way, with the same section H for both inputs.
+H (fvf - k r) + k r, so the reference reaches sh through k (1 - H), which is
+k (1 + G) at DC and the stage's own non-inverting gain at the shaping
+frequencies. The model writes the stage that way, with the same section H for
+both inputs. k is blh_ref_gain, 1 for an ideal OTA. The OTA's common-mode
+error makes it 1.0107 at ff_hot and within 0.1% of 1 at the other corners.
 
 The holder is one-sided, like the servo. Its push equals its leak at sh = 0,
 which places c below the rest point. While a pulse holds sh a few widths above
@@ -278,8 +280,9 @@ corner, in ngspice, and writes them to ``params.txt`` in its run folder:
        node against sh_out's offset from vcm_sh (a logistic step through it gives
        blh_push_a, blh_leak_a and blh_width_v), and the reference at the OTA's
        input for a test current into the hold node (a one-pole fit gives
-       blh_hold_f and blh_vcm_ns). sh_out against the reference at 100 Hz checks
-       1 + G of the code-7 fit within 1%.
+       blh_hold_f and blh_vcm_ns). sh_out against the reference at 100 Hz,
+       over 1 + G of the code-7 fit, gives blh_ref_gain, which must lie within
+       5% of 1.
    * - ``model/decks/peak_det.sp``
      - The peak detector with its bias block, driven by CR-RC2 pulses of 0.02 to 0.4 V
        on the shaper baseline: pedestal, droop over 2 us of HOLD, reset and tracking
@@ -413,7 +416,8 @@ The servo's figures from the same run:
 
 The baseline holder's figures at tt, from the run with the pole-zero
 cancellation (``signoff sim signoff/noonshaper.toml model --corner tt``,
-band-pass stage extracted):
+band-pass stage extracted), with the final holder, whose second stage has no
+source resistors (the signoff run's model bench).
 
 .. list-table:: Baseline holder parameters at tt (model bench, one corner)
    :header-rows: 1
@@ -425,21 +429,22 @@ band-pass stage extracted):
    * - blh_leak_a
      - 1.73 nA
    * - blh_width_v
-     - 2.22 mV
+     - 0.708 mV
    * - blh_hold_f
      - 14.1 pF
    * - blh_vcm_ns
      - 429 ns
    * - Rest point from the fitted curve
-     - +2.00 mV from vcm_sh (+1.85 mV in the channel)
+     - +0.14 mV from vcm_sh (+0.12 mV in the channel)
    * - sh_out against the reference at 100 Hz, code 7
-     - 1.2123 (1 + G of the fit 1.2122)
+     - 1.2123 (1 + G of the fit 1.2122, so blh_ref_gain is 1.0001)
 
 The push and the leak are larger than the 50 nA and 1 nA of the holder's plan.
-With n U_T of about 35 mV, the width corresponds to a gain of about 16 from
-sh_out to the push pair, against 45 in the plan. The rest point of the fitted curve is 0.15 mV off the channel's
-because the logistic follows the measured curve only within about 0.2 nA near
-its rest.
+With n U_T of about 35 mV, the width corresponds to a gain of about 50 from
+sh_out to the push pair at tt. Over the corners the width is 0.43 to 0.96 mV,
+and 2.05 mV at ff_hot, where the first stage leaves weak inversion. The first
+holder, with 264 kOhm in each source of its second stage, had a width of
+2.22 mV at tt.
 
 The sink gain is measured at the standing sink of about 0.33 uA, where it is
 about a third of what it was with the common-source preamplifier's 3.5 uA
@@ -470,22 +475,20 @@ The model follows the transistors event by event. Its heights differ from
 theirs by a nearly constant amount, -0.37 mV at the 50 ns setting and
 +0.72 mV at 175 ns, which is its error on the isolated event (-0.4% and
 +0.8%). Against its own isolated event, its error differs from the
-transistors' by at most 0.32 percentage points, and both read the same events
-within 1%: all 19 at 50 ns and 15 of 18 at 175 ns. Of the three misses at
-175 ns, one event has the next one 0.46 us behind it and reads 34% high, and
-two follow close predecessors and read 1.1 to 1.5% low.
+transistors' by at most 0.48 percentage points at 50 ns and 0.37 at 175 ns
+(0.93 for the event that the next one follows 0.46 us later), and both read
+the same events within 1%: all 19 at 50 ns and 17 of 18 at 175 ns. The one
+miss reads 34.9% high on the transistors and 34.0% in the model, because the
+next event arrives before its hold. Every other event reads within 0.51% of
+the isolated one on the transistors, the largest errors after predecessors
+1.5 to 2.5 us ahead.
 
-At 175 ns both read most events 0.1 to 1.0% low, because each pulse leaves a
-small negative tail on sh_out that takes tens of microseconds to recover. Part
-of it is the holder's leak during the pulse, which its push takes back with a
-time constant of blh_hold_f / (g (1 + G)), about 15 us at code 7 at tt, where
-g = blh_leak_a (1 - blh_leak_a / blh_push_a) / blh_width_v is the push's slope
-at rest. The rest is the servo's positive tail at csa_out, which reaches
-sh_out through -G. The first event of the train, 19.5 us after the isolated
-one, reads 0.08% low on the transistors and 0.06% low in the model, and under
-events about 10 us apart the tails add up. The hold node before the events
-rises by up to 0.84 mV on the transistors and 0.87 mV in the model over the
-run, as the holder makes up the servo's share.
+The run was made with the servo's 30 pF hold capacitor and the final holder.
+With 10 pF and the first holder the same run read 15 of 18 events within 1%
+at 175 ns, with errors of 0.1 to 1.5% low after close predecessors, from the
+servo's ramp under the events. The hold node before the events rises by up to
+0.52 mV on the transistors and 0.51 mV in the model over the run, as the
+holder makes up the servo's share.
 
 Running it
 ----------

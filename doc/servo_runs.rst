@@ -25,24 +25,27 @@ Power-up
 --------
 
 The power-up runs were made on the present channel, with the recycling
-folded-cascode preamplifier. ``make startup`` runs ``sim/startup.sp`` at
+folded-cascode preamplifier, the servo's 30 pF hold capacitor, the pole-zero
+resistors and the baseline holder. ``make startup`` runs ``sim/startup.sp`` at
 ss_cold and ff_hot, with no DC input current and with 2 uA, two runs at a
 time. VDD and IBIAS ramp to their full values in 10 us and the DC current
 ramps with them. VDD starts at 0.2 V because ngspice finds no operating
 point with the supply at 0 V, and the deck uses gear integration. The static
-pins follow VDD, RESET is asserted until 49.8 ms and the run ends at 50 ms.
+pins follow VDD, RESET is asserted until 119.8 ms and the run ends at 120 ms.
 The idle levels come from an operating point of the same deck at full
 supply. At the end of every run, ``scripts/startup.tcl`` compares csa_out and
 the currents of the preamplifier's two PMOS diodes (M3A on the reference
 side, M4A on the side of IN) with that operating point, and it reports a run
-that ends more than 1 mV or 1% away from it.
+that ends more than 1 mV or 1% away from it. sh_out's settling is judged
+within 1 mV of its level 0.1 ms before RESET is released.
 
-.. list-table:: Power-up, 50 ms (make startup, transistors with the extracted band-pass stage)
+.. list-table:: Power-up, 120 ms (make startup, transistors with the extracted band-pass stage)
    :header-rows: 1
 
    * - Corner
      - DC input current (uA)
      - csa_out within 5 mV of its last value after (ms)
+     - sh_out within 1 mV of its last value after (ms)
      - Last csa_out against vref_csa (mV)
      - Last csa_out against the operating point (mV)
      - Both PMOS diodes above half their idle current after (us)
@@ -50,58 +53,59 @@ that ends more than 1 mV or 1% away from it.
      - CPU time (s)
    * - ss_cold
      - 0
-     - 14.5
+     - 39.7
+     - 0.40
      - -0.5
      - 0.003
-     - 59
+     - 61
      - 191.8, 191.5
-     - 221
+     - 298
    * - ss_cold
      - 2
-     - 20.3
+     - 58.3
+     - 0.46
      - -0.9
      - -0.001
      - 40
      - 191.8, 191.5
-     - 218
+     - 279
    * - ff_hot
      - 0
-     - 1.3
+     - 3.7
+     - 0.11
      - -8.2
      - -0.003
-     - 29
+     - 28
      - 218.1, 217.8
-     - 194
+     - 308
    * - ff_hot
      - 2
-     - 4.3
+     - 12.8
+     - 0.12
      - -9.3
      - 0.003
-     - 24
+     - 23
      - 218.1, 217.8
-     - 201
+     - 280
 
-At the start the SiPM's 320 pF holds IN near ground, so the input devices
-are off and csa_out runs to the top of its range (1.62 V at ss_cold and
-1.98 V at ff_hot). Rf charges the 320 pF from csa_out, and 100 us after the
-start IN is within 16 mV of vref_in. Both PMOS diodes carry more than half of
-their idle current from 24 to 59 us on, and from then on the preamplifier
-holds IN at vref_in. The run is therefore long enough for the new start.
-
-The hold node comes up with ``vdd``, so MQ is off and the servo sinks almost
-nothing. Rf then carries only the DC input current, and csa_out rests near
-vref_in, or 0.26 to 0.33 V lower with 2 uA flowing. The leak lowers the hold
-node at about 39 mV/ms at ss_cold and 81 to 86 mV/ms at ff_hot until MQ
+The sink starts from zero, because the hold capacitor returns to vdd and the
+hold node starts high. The leak lowers the hold node until the sink
 conducts, and the sink then lifts csa_out to vref_csa. The settling time is
 the leak's slew over the hold node's travel, longest at ss_cold with 2 uA.
-The common-source preamplifier, with its larger standing sink, settled in 21
-and 25 ms at ss_cold and in 6 and 8 ms at ff_hot (0 and 2 uA).
+With the 10 pF hold capacitor the same runs settled in 14.5 and 20.3 ms at
+ss_cold and 1.3 and 4.3 ms at ff_hot, and the common-source preamplifier in
+21 and 25 ms and 6 and 8 ms (0 and 2 uA). The 30 pF that keeps the servo's
+ramp out of the pile-up makes the start three times slower.
+
+sh_out's baseline settles within half a millisecond at every case, long
+before csa_out, because the baseline holder takes up the slow drift of
+csa_out that the pole-zero resistors pass to sh_out.
 
 At the end of every run, csa_out agrees with the operating point at full
 supply within 0.003 mV, and both PMOS diodes agree with their idle currents
 within 0.001%. sh_out ends at its idle level. OUT ends 5.0 mV (ss_cold) and
 6.5 mV (ff_hot) above its level with RESET asserted, which is the pedestal,
-because RESET is released 200 us before the end. You must allow 21 ms after
+because RESET is released 200 us before the end. You must allow 60 ms after
 power-up before the first measurement at the slow cold corner.
 
 With the hold capacitor returned to vss, an earlier version of the servo

@@ -16,142 +16,142 @@
    * - 50
      - 10
      - 297
-     - 0.11
+     - 0.12
      - 1.83
-     - 31.20
+     - 31.29
      - 295 (99.3%)
-     - -0.01
+     - -0.00
      - -0.8
-     - 0.04
+     - 0.05
    * - 50
      - 30
      - 293
-     - 0.64
-     - 6.72
-     - 88.02
+     - 0.66
+     - 6.73
+     - 88.20
      - 288 (98.3%)
-     - -0.02
+     - -0.00
      - -2.8
-     - 0.13
+     - 0.15
    * - 50
      - 100
      - 281
-     - 1.71
-     - 13.42
-     - 153.30
+     - 1.79
+     - 13.45
+     - 153.48
      - 270 (96.1%)
-     - -0.06
-     - -12.3
-     - 0.42
+     - 0.01
+     - -13.2
+     - 0.43
    * - 50
      - 300
      - 247
-     - 4.15
-     - 20.25
-     - 196.58
-     - 218 (88.3%)
-     - -0.03
-     - -41.8
-     - 0.93
+     - 4.39
+     - 20.28
+     - 196.62
+     - 221 (89.5%)
+     - 0.18
+     - -49.8
+     - 0.67
    * - 50
      - 1000
      - 180
-     - 13.16
-     - 34.83
-     - 202.63
-     - 68 (37.8%)
-     - 2.09
-     - -188.7
-     - 0.56
+     - 13.94
+     - 35.13
+     - 203.40
+     - 124 (68.9%)
+     - 2.75
+     - -193.7
+     - 0.89
    * - 50
      - 2000
      - 123
-     - 20.78
-     - 54.92
-     - 242.74
-     - 6 (4.9%)
-     - 5.32
-     - -392.2
-     - 0.12
+     - 22.08
+     - 55.32
+     - 244.48
+     - 44 (35.8%)
+     - 6.85
+     - -394.6
+     - 1.30
    * - 50
      - 4000
      - 77
-     - -60.52
-     - 68.67
+     - -60.53
+     - 68.68
      - 130.97
      - 0 (0.0%)
      - 28.95
-     - -799.9
+     - -801.1
      - -4.86
    * - 175
      - 10
      - 294
-     - 0.64
-     - 6.78
-     - 88.47
+     - 0.65
+     - 6.79
+     - 88.69
      - 291 (99.0%)
-     - -0.02
+     - -0.00
      - -0.2
-     - 0.12
+     - 0.14
    * - 175
      - 30
      - 288
-     - 1.54
-     - 12.71
-     - 145.18
+     - 1.60
+     - 12.74
+     - 145.38
      - 282 (97.9%)
-     - -0.07
-     - -2.1
-     - 0.36
+     - -0.02
+     - -2.2
+     - 0.40
    * - 175
      - 100
      - 270
-     - 3.64
-     - 18.97
-     - 196.90
-     - 245 (90.7%)
-     - -0.20
-     - -9.8
-     - 1.14
+     - 3.85
+     - 19.00
+     - 197.27
+     - 253 (93.7%)
+     - -0.01
+     - -10.7
+     - 1.15
    * - 175
      - 300
      - 224
-     - 10.69
-     - 32.67
-     - 201.12
-     - 102 (45.5%)
-     - 0.55
-     - -37.3
-     - 2.44
+     - 11.33
+     - 32.85
+     - 200.94
+     - 166 (74.1%)
+     - 1.15
+     - -45.2
+     - 1.57
    * - 175
      - 1000
      - 138
-     - 45.95
-     - 79.00
-     - 434.10
-     - 2 (1.4%)
-     - 10.35
-     - -183.1
-     - 0.52
+     - 47.98
+     - 80.21
+     - 436.42
+     - 37 (26.8%)
+     - 12.22
+     - -188.2
+     - 1.16
    * - 175
      - 2000
      - 88
-     - 91.96
-     - 127.51
-     - 470.75
-     - 0 (0.0%)
-     - 49.79
-     - -389.0
-     - -1.56
+     - 94.70
+     - 128.98
+     - 467.84
+     - 3 (3.4%)
+     - 52.97
+     - -391.4
+     - 0.63
    * - 175
      - 4000
      - 52
-     - 27.19
-     - 49.40
-     - 223.60
+     - 27.20
+     - 49.41
+     - 223.62
      - 0 (0.0%)
-     - 110.05
-     - -794.4
+     - 110.04
+     - -795.6
      - -4.81
 
 .. list-table:: Held-peak error of 10-pe events against an isolated one (make sweep-pileup, model, ss_hot, 300 events a rate, seed 7)
@@ -170,140 +170,140 @@
    * - 50
      - 10
      - 297
-     - 0.17
-     - 2.71
-     - 45.57
+     - 0.18
+     - 2.72
+     - 45.69
      - 295 (99.3%)
-     - -0.01
-     - -0.8
-     - 0.06
+     - -0.00
+     - -0.9
+     - 0.07
    * - 50
      - 30
      - 293
-     - 0.75
-     - 7.61
-     - 92.38
+     - 0.78
+     - 7.62
+     - 92.58
      - 288 (98.3%)
-     - -0.04
-     - -3.0
-     - 0.17
+     - -0.01
+     - -3.1
+     - 0.19
    * - 50
      - 100
      - 281
-     - 1.44
-     - 14.66
-     - 168.88
-     - 236 (84.0%)
-     - -0.13
-     - -13.5
-     - 0.50
+     - 1.89
+     - 14.64
+     - 169.02
+     - 257 (91.5%)
+     - -0.03
+     - -15.8
+     - 0.48
    * - 50
      - 300
      - 247
-     - 4.35
-     - 22.18
-     - 198.64
-     - 194 (78.5%)
-     - -0.03
-     - -52.9
-     - 0.73
+     - 5.18
+     - 22.12
+     - 199.09
+     - 218 (88.3%)
+     - 0.28
+     - -62.6
+     - 0.49
    * - 50
      - 1000
      - 180
-     - 15.69
-     - 39.23
-     - 204.98
-     - 10 (5.6%)
-     - 2.43
-     - -225.1
-     - -0.07
+     - 16.89
+     - 39.76
+     - 206.30
+     - 103 (57.2%)
+     - 3.39
+     - -228.6
+     - 0.62
    * - 50
      - 2000
      - 123
-     - 37.95
-     - 69.91
-     - 382.61
-     - 4 (3.3%)
-     - 5.00
-     - -459.0
-     - -0.51
+     - 40.15
+     - 71.20
+     - 385.13
+     - 23 (18.7%)
+     - 6.74
+     - -460.7
+     - 1.02
    * - 50
      - 4000
      - 77
-     - 10.55
-     - 58.73
-     - 167.85
-     - 1 (1.3%)
-     - 42.02
-     - -918.2
-     - -2.54
+     - 13.40
+     - 59.26
+     - 174.34
+     - 0 (0.0%)
+     - 44.35
+     - -919.0
+     - -0.36
    * - 175
      - 10
      - 294
-     - 0.81
-     - 7.96
-     - 93.51
+     - 0.85
+     - 7.97
+     - 93.81
      - 290 (98.6%)
-     - -0.04
+     - -0.01
      - -0.3
-     - 0.17
+     - 0.19
    * - 175
      - 30
      - 288
-     - 1.71
-     - 14.19
-     - 166.83
-     - 277 (96.2%)
-     - -0.13
-     - -2.4
-     - 0.49
+     - 1.82
+     - 14.23
+     - 167.16
+     - 280 (97.2%)
+     - -0.03
+     - -2.6
+     - 0.54
    * - 175
      - 100
      - 270
-     - 3.80
-     - 21.15
-     - 199.27
-     - 171 (63.3%)
-     - -0.12
-     - -11.1
-     - 1.38
+     - 4.57
+     - 21.30
+     - 199.63
+     - 229 (84.8%)
+     - 0.18
+     - -13.4
+     - 1.27
    * - 175
      - 300
      - 224
-     - 12.80
-     - 37.44
-     - 214.02
-     - 16 (7.1%)
-     - 1.37
-     - -48.5
-     - 1.85
+     - 14.53
+     - 37.90
+     - 215.14
+     - 135 (60.3%)
+     - 2.34
+     - -58.2
+     - 1.03
    * - 175
      - 1000
      - 138
-     - 59.63
-     - 95.04
-     - 489.37
-     - 4 (2.9%)
-     - 16.86
-     - -220.5
-     - -1.29
+     - 63.08
+     - 97.32
+     - 493.51
+     - 12 (8.7%)
+     - 19.70
+     - -224.1
+     - 0.40
    * - 175
      - 2000
      - 88
-     - 135.54
-     - 175.62
-     - 568.10
+     - 140.32
+     - 179.30
+     - 574.82
      - 2 (2.3%)
-     - 63.92
-     - -455.6
-     - -3.23
+     - 67.89
+     - -457.3
+     - -0.32
    * - 175
      - 4000
      - 52
-     - 185.01
-     - 199.99
-     - 455.57
+     - 184.99
+     - 199.96
+     - 455.65
      - 0 (0.0%)
-     - 178.68
-     - -913.3
+     - 178.86
+     - -914.1
      - -3.50

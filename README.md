@@ -71,72 +71,80 @@ that a row names is given.
 
 | Figure | Worst (corner) | Limit | Bench |
 |---|---|---|---|
-| Peaking time, 25 ns setting | 63.1 ns (ss_hot) | at most 80 | peaking |
-| Peaking time, 50 ns setting | 76.8 (ff_cold) to 115.4 ns (ss_hot) | 60 to 140 | peaking |
-| Peaking time, 75 ns setting | 107.4 (ff_cold) to 166.0 ns (ss_hot) | 90 to 210 | peaking |
-| Peaking time, 100 ns setting | 137.5 (ff_cold) to 217.6 ns (ss_hot) | 120 to 280 | peaking |
-| Peaking time, 125 ns setting | 167.9 (ff_cold) to 270.8 ns (ss_hot) | 150 to 350 | peaking |
-| Peaking time, 150 ns setting | 196.0 (ff_cold) to 320.9 ns (ss_hot) | 180 to 420 | peaking |
-| Peaking time, 175 ns setting | 223.3 (ff_cold) to 370.6 ns (ss_hot) | 210 to 490 | peaking |
-| Peaking times 50 to 175 ns from their line | 1.72% (ff_hot) | at most 6% | peaking |
-| Peaking-time walk, 1 to 50 pe | 0.20% (ff_cold) | at most 3% | walk |
-| Held-peak INL, 1 to 50 pe | 0.109% FS (ff_hot) | at most 1% | linearity |
-| Held-peak INL over mismatch, 6 seeds | 0.063% FS (tt) | at most 1% | linearity |
-| Input-referred noise, 50 ns setting (.noise estimate) | 0.0623 pe rms (ss_hot), 0.0563 (tt) | at most 0.1 (stretch 0.07) | noise |
+| Peaking time, 25 ns setting | 63.4 ns (ss_hot) | at most 80 | peaking |
+| Peaking time, 50 ns setting | 78.0 (ff_cold) to 116.6 ns (ss_hot) | 60 to 140 | peaking |
+| Peaking time, 75 ns setting | 109.2 (ff_cold) to 168.0 ns (ss_hot) | 90 to 210 | peaking |
+| Peaking time, 100 ns setting | 140.1 (ff_cold) to 221.6 ns (ss_hot) | 120 to 280 | peaking |
+| Peaking time, 125 ns setting | 171.2 (ff_cold) to 275.9 ns (ss_hot) | 150 to 350 | peaking |
+| Peaking time, 150 ns setting | 200.3 (ff_cold) to 328.3 ns (ss_hot) | 180 to 420 | peaking |
+| Peaking time, 175 ns setting | 228.2 (ff_cold) to 379.1 ns (ss_hot) | 210 to 490 | peaking |
+| Peaking times 50 to 175 ns from their line | 1.58% (ff_hot) | at most 6% | peaking |
+| Peaking-time walk, 1 to 50 pe | 0.20% (ff_hot) | at most 3% | walk |
+| Held-peak INL, 1 to 50 pe | 0.097% FS (ff_hot) | at most 1% | linearity |
+| Held-peak INL over mismatch, 6 seeds | 0.058% FS (tt) | at most 1% | linearity |
+| Input-referred noise, 50 ns setting (.noise estimate) | 0.0615 pe rms (ss_hot), 0.0554 (tt) | at most 0.1 (stretch 0.07) | noise |
 | Droop of a 50-pe value after 2 us | 0.11% (ff_hot) | at most 1% | droop |
-| Idle power | 3.50 mW (tt) | at most 5.4 (stretch 3.6) | power |
-| Held gain, 10 pe, 50 ns setting | 8.43 mV/pe (tt), 7.91 (ss_hot) | 6 to 15 at tt, 5 to 18 | function |
-| Phase margin, preamplifier with the SiPM | 107.7 deg (ss_hot) | at least 45 | stability |
+| Idle power | 3.52 mW (tt) | at most 5.4 (stretch 3.6) | power |
+| Held gain, 10 pe, 50 ns setting | 8.44 mV/pe (tt), 7.90 (ss_hot) | 6 to 15 at tt, 5 to 18 | function |
+| Phase margin, preamplifier with the SiPM | 107.6 deg (ss_hot) | at least 45 | stability |
 | Phase margin, the preamplifier's recycling diode loop | 74.1 deg (ff_cold) | at least 45 | stability |
-| Phase margin, fvf | 59.6 deg (ff_cold) | at least 45 | stability |
-| Phase margin, band-pass stage at 25 / 175 ns | 74.6 / 57.8 deg (ff_cold) | at least 45 | stability |
+| Phase margin, fvf | 58.6 deg (ff_cold) | at least 45 | stability |
+| Phase margin, band-pass stage at 25 / 175 ns | 74.4 / 57.4 deg (ff_cold) | at least 45 | stability |
 | Phase margin, peak detector at 0.5 and 25 uA | 57.3 deg (ff_cold) | at least 45 | stability |
-| A 1-pe event after 100 us of waiting, against one after 200 ns | 0.13 mV (ff_hot) | at most 4 mV | late |
-| Held-peak INL with 2 uA of DC input current | 0.108% FS (ff_hot) | at most 1% | dc_input |
-| Held gain with 2 uA of DC input current | 7.91 (ss_hot) to 8.87 mV/pe (ff_cold) | 5 to 18 | dc_input |
-| Held-peak INL with GAIN = 1, 2 to 100 pe | 0.106% FS (ff_hot) | at most 1% | gain1 |
-| Peaking-time shift with GAIN = 1, 2 to 100 pe | 0.76% (ss_cold) | at most 3% | gain1 |
-| Phase margin, baseline servo, 0 and 2 uA, both GAIN states | 73.9 deg (ff_cold) | at least 45 | servo |
-| Peaking times 50 to 175 ns from their line, 6 mismatch seeds | 1.63% (ff_cold) | at most 6% | peaking |
-| Held gain over 6 mismatch seeds | 8.37 to 8.58 mV/pe (tt) | 6 to 15 | function |
-| Pedestal at OUT against vcm_sh, 6 mismatch seeds | mean 4.5 mV, sigma 4.7 mV (tt) | mean within 20 mV, sigma at most 10 mV | function |
-| Held amplitude of a 25-pe event, model against transistors | 0.54% (ss_hot), 0.49% (tt) | at most 2% | model |
+| A 1-pe event after 100 us of waiting, against one after 200 ns | 0.14 mV (ff_hot) | at most 4 mV | late |
+| Held-peak INL with 2 uA of DC input current | 0.097% FS (ff_hot) | at most 1% | dc_input |
+| Held gain with 2 uA of DC input current | 7.90 (ss_hot) to 8.94 mV/pe | 5 to 18 | dc_input |
+| Held-peak INL with GAIN = 1, 2 to 100 pe | 0.097% FS (ff_hot) | at most 1% | gain1 |
+| Peaking-time shift with GAIN = 1, 2 to 100 pe | 0.74% (ss_cold) | at most 3% | gain1 |
+| Phase margin, baseline servo, 0 and 2 uA, both GAIN states | 86.8 deg (ff_cold) | at least 45 | servo |
+| Tail after the pulse, 50 pe at codes 1, 2, 7 and 100 pe with GAIN = 1 | 0.56% of the peak (ff_hot) | at most 1% | tail |
+| The same with 2 uA of DC input current, code 7 | 0.56% of the peak (ff_hot) | at most 1% | tail |
+| Phase margin, baseline holder, codes 1, 2 and 7 | 84.9 deg (ff_cold) | at least 45 | blh |
+| OUT's pedestal against vcm_sh, codes 1, 2 and 7 | 6.3 mV (ss_hot) | within 20 mV | pedestal |
+| Peaking times 50 to 175 ns from their line, 6 mismatch seeds | 1.49% (ff_cold) | at most 6% | peaking |
+| Held gain over 6 mismatch seeds | 8.34 to 8.58 mV/pe (tt) | 6 to 15 | function |
+| Pedestal at OUT against vcm_sh, 6 mismatch seeds | mean 5.7 mV, sigma 5.4 mV (tt) | mean within 20 mV, sigma at most 10 mV | function |
+| Held amplitude of a 25-pe event, model against transistors | 0.17% (ff_cold), 0.10% (tt) | at most 2% | model |
 
-The peaking windows keep 21.2% of margin on tp_25 (ss_hot), 17.6% on the
-upper end of tp_50 (ss_hot) and 6.3% on tp_175 (ff_cold). The model row is
+The peaking windows keep 20.8% of margin on tp_25 (ss_hot), 16.7% on the
+upper end of tp_50 (ss_hot) and 8.7% on tp_175 (ff_cold). The model row is
 judged on the behavioural model against the transistors. Every row, the
 stretch rows included, is met, and the pending list is empty. The stretch
-power is met with 0.10 mW to spare. The pedestal is not trimmed.
+power is met with 0.08 mW to spare. The pedestal is not trimmed. The tail,
+holder and pedestal rows are the project's own, beyond the specification.
 
 Power at tt by block for the three preamplifiers this channel has had
 (`make block DECK=sim/power_blocks.sp CORNER=tt VIEW=extracted`, plain runs of
 the schematic with the band-pass stage extracted). The common-source
 preamplifier and its servo were retired because the specification names a
 folded-cascode OTA, the plain folded cascode met every row but the stretch
-power, and the recycling folded cascode is the channel as it stands.
+power, and the recycling folded cascode is the channel as it stands, last
+with the pole-zero resistors and the baseline holder.
 
-| Block | Common-source (mW) | Plain folded cascode (mW) | Recycling folded cascode (mW) |
-|---|---|---|---|
-| preamp | 1.506 | 3.131 | 2.298 |
-| servo | 0.007 | 0.004 | 0.004 |
-| bias | 0.141 | 0.141 | 0.141 |
-| fvf | 0.200 | 0.200 | 0.200 |
-| bandpass | 0.697 | 0.697 | 0.697 |
-| peak_det | 0.144 | 0.144 | 0.144 |
-| IBIAS pin | 0.018 | 0.018 | 0.018 |
-| Total | 2.713 | 4.336 | 3.503 |
+| Block | Common-source (mW) | Plain folded cascode (mW) | Recycling folded cascode (mW) | With the holder (mW) |
+|---|---|---|---|---|
+| preamp | 1.506 | 3.131 | 2.298 | 2.298 |
+| servo | 0.007 | 0.004 | 0.004 | 0.004 |
+| bias | 0.141 | 0.141 | 0.141 | 0.146 |
+| fvf | 0.200 | 0.200 | 0.200 | 0.200 |
+| bandpass | 0.697 | 0.697 | 0.697 | 0.696 |
+| blh | | | | 0.009 |
+| peak_det | 0.144 | 0.144 | 0.144 | 0.144 |
+| IBIAS pin | 0.018 | 0.018 | 0.018 | 0.018 |
+| Total | 2.713 | 4.336 | 3.503 | 3.515 |
 
 The band-pass stage alone is signed off by `signoff run
 signoff/bandpass.toml`: zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match, and the lowest phase margin of its loop
-over codes 1 to 7 on the extracted layout, 58.2 deg at ff_cold (limit 45). Its
-drawn area is 43,957 um2 (250.0 by 175.8 um), with 1,970 fF of extracted
-wiring capacitance. The whole channel is not drawn. Its devices and MIM
-capacitors add up to 99,500 um2 (87,000 um2 of MIM), and with the MIM at the
-drawn array pitch (2.2 times its area) and the other devices at four times
-theirs, the channel is estimated at 0.24 mm2 (`make area`, from the
-schematics). The drawn band-pass stage takes five times its device area, so
-an uncompacted channel would come nearer 0.50 mm2.
+over codes 1 to 7 on the extracted layout, 57.1 deg at ff_cold (limit 45),
+with the baseline holder setting its reference. Its drawn area is 43,957 um2
+(250.0 by 175.8 um), 34,879 um2 before the row of pole-zero resistors was
+added, with 1,970 fF of extracted wiring capacitance. The whole channel is
+not drawn. Its devices and MIM capacitors add up to 119,200 um2 (101,900 um2
+of MIM), and with the MIM at the drawn array pitch (2.2 times its area) and
+the other devices at four times theirs, the channel is estimated at 0.29 mm2
+(`make area`, from the schematics). The drawn band-pass stage takes about 4.5
+times its device area, so an uncompacted channel would come nearer 0.54 mm2.
 
 ![band-pass layout](doc/bandpass_layout.png)
 
