@@ -890,10 +890,9 @@ the specification stage.
        carries the body capacitance, and after the unit length was set from
        the tail deck the slow tail 3 us after a 50-pe event is +0.029%,
        -0.004% and -0.033% of the peak at codes 1, 2 and 4. On the extracted
-       stage the excursion after the pulse is 0.25 to 0.60% of the peak
+       stage the excursion after the pulse is 0.23 to 0.56% of the peak
        over codes 1, 2 and 7 and the corners, largest at code 7 at ff_hot
-       (first signoff run with the holder; 0.23 to 0.56% in the last, worst
-       0.56% at ff_hot). The extracted MIM units carry about
+       (signoff, ``make undershoot``). The extracted MIM units carry about
        5% more capacitance than the schematic's (note: Extra capacitance on
        the band-pass MIM units), which leaves most of that tail.
    * - B4
