@@ -316,7 +316,40 @@ within 1 mV of its baseline after 0.5 to 3.6 us (``make undershoot``,
 transistors, band-pass stage extracted, five corners). Without the
 resistors the tail reached about 3% of the peak at 25 ns, 4% at 50 ns and
 10% at 175 ns, and took 8 to 24 us to return within 1 mV. The full tables
-are in Limits of use. The project's row undershoot judges the same excursion
+are in Limits of use, and this table gives the tail as a share of the peak
+with the resistors (the largest excursion of either sign) and, in
+parentheses, the undershoot without them (``make undershoot``, 2026-12-21
+and, on the earlier channel, 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt (%)
+     - ss_cold (%)
+     - ss_hot (%)
+     - ff_hot (%)
+     - ff_cold (%)
+   * - 1
+     - 0.25 (3.01)
+     - 0.35 (2.71)
+     - 0.32 (2.76)
+     - 0.30 (3.33)
+     - 0.26 (3.18)
+   * - 2
+     - 0.28 (4.06)
+     - 0.23 (3.84)
+     - 0.24 (3.92)
+     - 0.36 (4.41)
+     - 0.34 (4.23)
+   * - 7
+     - 0.44 (9.70)
+     - 0.36 (9.67)
+     - 0.40 (9.71)
+     - 0.56 (9.81)
+     - 0.48 (9.74)
+
+The project's row undershoot judges the same excursion
 up to 5 us after the event, also with GAIN = 1 and with 2 uA of DC input
 current: 0.56% at ff_hot at most (limit 1%).
 
