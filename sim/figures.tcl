@@ -139,8 +139,7 @@ proc bench_undershoot {dir} {
     }
     foreach code {1 2 7} {
         lassign [pulse_table $dir sh_code$code.txt] times values baseline
-        lassign [measure::pulse_peak $times $values $event_time $baseline] t_peak peak
-        lassign [measure::tail_excursion $times $values $event_time $baseline [lindex $times end]] share
+        lassign [measure::tail_excursion $times $values $event_time $baseline [lindex $times end]] share - peak
         set recovered [measure::recovery_time $times $values $event_time $baseline $band $hold]
         measure::figure peak_code${code}_mv [expr {$peak * 1e3}]
         measure::figure undershoot_code${code}_mv [expr {$share * $peak * 1e3}]
@@ -158,10 +157,10 @@ proc bench_tail {dir} {
     set shares {}
     foreach case {code1 code2 code7 gain1 dc} {
         lassign [pulse_table $dir tail_$case.txt] times values baseline
-        lassign [measure::tail_excursion $times $values $event_time $baseline $until] share
+        lassign [measure::tail_excursion $times $values $event_time $baseline $until] share - height
         measure::figure undershoot_${case}_pct [expr {$share * 100}]
         measure::figure baseline_${case}_v $baseline
-        measure::figure top_${case}_v [expr {$baseline + [lindex [measure::pulse_peak $times $values $event_time $baseline] 1]}]
+        measure::figure top_${case}_v [expr {$baseline + $height}]
         dict set shares $case [expr {$share * 100}]
     }
     set dc [dict get $shares dc]

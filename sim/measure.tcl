@@ -255,7 +255,7 @@ proc measure::excursion {times values from baseline} {
 }
 
 # Largest distance from the baseline between the end of a pulse and until,
-# as a share of the pulse's height: {share t_end}. The pulse ends five
+# as a share of the pulse's height: {share t_end height}. The pulse ends five
 # peaking times after its peak, where an ideal CR-RC2 pulse has fallen to
 # 0.16% of its height.
 proc measure::tail_excursion {times values from baseline until} {
@@ -282,7 +282,7 @@ proc measure::tail_excursion {times values from baseline until} {
     if {$largest eq {}} {
         error "no sample between $t_end and $until"
     }
-    return [list [expr {$largest / $height}] $t_end]
+    return [list [expr {$largest / $height}] $t_end $height]
 }
 
 # first sample from which every later one stays within band of final
@@ -845,14 +845,7 @@ proc measure::largest_signed {values} {
 
 # the value of largest magnitude, every one required
 proc measure::largest_magnitude {values} {
-    check_pairs $values $values 1
-    set worst [lindex $values 0]
-    foreach value $values {
-        if {abs($value) > abs($worst)} {
-            set worst $value
-        }
-    }
-    return [expr {abs($worst)}]
+    return [expr {abs([largest_signed $values])}]
 }
 
 # Routh test of 1 + d1 s + ... + dn s^n, denominator as {power coefficient ...}:

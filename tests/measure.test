@@ -205,10 +205,10 @@ proc pulse_with_bumps {bumps} {
 
 test tail-known {a 3 mV dip after a 0.4 V pulse is 0.75% of it} -body {
     lassign [pulse_with_bumps {{2e-6 2.5e-6 -0.003}}] times values
-    lassign [measure::tail_excursion $times $values 40e-9 0.25 5.05e-6] share t_end
+    lassign [measure::tail_excursion $times $values 40e-9 0.25 5.05e-6] share t_end height
     # the pulse ends 5 x 96.2 ns after its peak at 150 ns
-    list [near $share 0.0075 2e-5] [near $t_end 631e-9 1e-9]
-} -result {1 1}
+    list [near $share 0.0075 2e-5] [near $t_end 631e-9 1e-9] [near $height 0.4 1e-4]
+} -result {1 1 1}
 
 test tail-sign {a 3 mV bump above the baseline counts the same} -body {
     lassign [pulse_with_bumps {{2e-6 2.5e-6 0.003}}] times values
