@@ -163,6 +163,9 @@ so no current is injected at vsum.
 - At code 0 the band-pass stage holds sh_out at vss. A three-input NOR of
   the code bits then opens the push with MS, and the leak takes the hold node
   to vss. When a code is set again the push brings sh_out back from below.
+  At 85 C with typical or fast transistors the open MS leaks more than MB7,
+  so the hold node rises at code 0 and sh_out comes back from above at the
+  leak's pace.
 - The bias is ``ib_blh``, a 2 uA output of the bias block.
 
 Ports
@@ -212,8 +215,8 @@ capacitance that the extraction puts on the C2 units, about 5% of each
 (band-pass guide, section Layout). On the schematic the same bench gives
 0.13% at code 7 at tt.
 
-``sim/review/holder_code0.sp`` sets code 7 after 20 us at code 0, where the
-hold node has fallen to a few millivolts. sh_out's baseline starts 235 mV
-(ss_cold 254 mV) below vcm_sh, overshoots by 0.9 mV at tt (5.9 mV at
-ss_cold) and is within 1 mV of its rest 58 us (345 us) after the code change
-(plain runs of the schematic).
+``sim/review/holder_code0.sp`` sets code 7 after 20 us at code 0, where at
+tt and ss_cold the hold node has fallen to a few millivolts. sh_out's
+baseline starts 235 mV (ss_cold 254 mV) below vcm_sh, overshoots by 0.9 mV at
+tt (5.9 mV at ss_cold) and is within 1 mV of its rest 58 us (345 us) after
+the code change (plain runs of the schematic).

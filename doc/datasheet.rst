@@ -120,20 +120,27 @@ Operating conditions
 Operation
 ---------
 
-After power-up, allow 60 ms before the first event. The baseline servo starts
-with its sink off and brings csa_out within 5 mV of its final level in 39.7
-(no DC input current) to 58.3 ms (2 uA) at ss_cold and 3.7 to 12.8 ms at
-ff_hot (``make startup``, transistors, band-pass stage extracted). The
-baseline holder has sh_out within 1 mV of its level after 0.1 to 0.5 ms.
-After code 0 the holder brings sh_out's baseline back within 1 mV in 58 us at
-tt and 345 us at ss_cold (``sim/review/holder_code0.sp``, schematic).
+After power-up, allow 60 ms before the first event with up to 2 uA of DC
+input current. With more, the servo starts later, and at ss_cold with
+11.25 uA an event 60 ms after power-up is not yet read. The baseline servo
+starts with its sink off and brings csa_out within 5 mV of its final level in
+39.7 (no DC input current) to 58.3 ms (2 uA) at ss_cold and 3.7 to 12.8 ms at
+ff_hot, with the supply ramped from 0.2 V (``make startup``, transistors,
+band-pass stage extracted). The baseline holder has sh_out within 1 mV of its
+level after 0.1 to 0.5 ms. When code 7 follows code 0, the holder brings
+sh_out's baseline back within 1 mV in 58 us at tt and 345 us at ss_cold
+(``sim/review/holder_code0.sp``, schematic). At 85 C with typical or fast
+transistors the hold node does not fall at code 0, and at ff_hot the return
+fails to come within 345 us.
 
 Assert RESET for at least 200 ns before an event and release it. OUT then
 tracks the shaper baseline a few millivolts above it (the pedestal). Assert
 HOLD after the pulse has peaked, which is 2 tau plus the lag of the chain (see
-the peaking times below, at most 371 ns at the 175 ns setting), and read OUT
-80 ns later. The characterisation benches release RESET 200 ns before the
-event and assert HOLD 300 ns after it at the 50 ns setting. Subtract the
+the peaking times below, at most 379.1 ns at the 175 ns setting), and read OUT
+80 ns later. The peaking times count from the first 1% crossing of sh_out,
+which lags the charge, so give HOLD some margin after them. The
+characterisation benches release RESET 200 ns before the event and assert
+HOLD 300 ns after it at the 50 ns setting. Subtract the
 pedestal, which you can read with no event in the same sequence, because the
 channel has no trim.
 

@@ -913,11 +913,15 @@ the specification stage.
      - No clamp. At code 0 a NOR of the code bits opens the push, the leak
        takes the hold node to vss, and the push brings it back when a code
        is set.
-     - ``sim/review/holder_code0.sp`` (``make review``, tt and ss_cold).
-     - Holds: after 20 us at code 0 the hold node sits at a few millivolts.
-       Once code 7 is set, sh_out's baseline overshoots by 0.9 mV at tt
-       (5.9 mV at ss_cold) and is within 1 mV of its rest 58 us (345 us)
-       after the code change (plain runs of the schematic).
+     - ``sim/review/holder_code0.sp`` (``make review``, tt and ss_cold; a
+       plain run at ff_hot).
+     - Holds at tt and ss_cold: after 20 us at code 0 the hold node sits at
+       a few millivolts. Once code 7 is set, sh_out's baseline overshoots by
+       0.9 mV at tt (5.9 mV at ss_cold) and is within 1 mV of its rest 58 us
+       (345 us) after the code change (plain runs of the schematic). Fails
+       at 85 C with typical or fast transistors: the open MS leaks more than
+       MB7, the hold node rises at code 0, and at ff_hot the return does not
+       come within 345 us.
    * - B6
      - An error above the rest point recovers only at the leak's pace, about
        0.07 mV/us, so a start from power-up could overshoot and take about

@@ -106,7 +106,8 @@ supply within 0.003 mV, and both PMOS diodes agree with their idle currents
 within 0.001%. sh_out ends at its idle level. OUT ends 5.0 mV (ss_cold) and
 6.5 mV (ff_hot) above its level with RESET asserted, which is the pedestal,
 because RESET is released 200 us before the end. You must allow 60 ms after
-power-up before the first measurement at the slow cold corner.
+power-up before the first measurement at the slow cold corner, with up to
+2 uA of DC input current.
 
 With the hold capacitor returned to vss, an earlier version of the servo
 started with the sink at its largest current and settled in 0.3 ms, but a
